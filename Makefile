@@ -1,0 +1,43 @@
+# ==============================================================================
+# Makefile: build, test and sign off Khuren
+# ==============================================================================
+PYTHON  ?= python3
+export PYTHONPATH := $(CURDIR)
+export TMPDIR     ?= /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all ci cosim tables test loop signoff pending clean
+
+all: cosim
+
+# ------------------------------------------------------------------ build
+cosim:
+	bash scripts/build_cosim.sh
+
+tables:
+	$(PYTHON) -m khuren.sizing
+
+# ------------------------------------------------------------------ checks
+test:
+	$(PYTHON) -m pytest -q tests
+
+loop: cosim
+	$(PYTHON) -m khuren.benches.loop --corner tt
+
+signoff: cosim
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ $$code = 0 ] || status=1; \
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending: open rows =="; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+ci: cosim test signoff
+
+clean:
+	rm -rf build

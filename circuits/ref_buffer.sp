@@ -1,0 +1,10 @@
+* ==============================================================================
+* ref_buffer.sp: reference clock buffer
+* ==============================================================================
+
+.subckt ref_buffer in out vdd vss
+xn1  mid in  vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp1  mid in  vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2  out mid vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp2  out mid vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends ref_buffer

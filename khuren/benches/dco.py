@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dco.py: DCO tuning range, fine step and swing bench
+# ==============================================================================
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from khuren import spice
+from khuren.measure.edges import MeasurementError
+from khuren.measure.frequency import frequency, peak_swing
+from khuren.measure.waves import read_wrdata
+
+BENCH = spice.ROOT / "benches" / "dco"
+
+# Runs start near steady state from the .ic of tank.sp, so 2.5 ns settles the
+# frequency to about 0.1 MHz. The step matches the closed-loop deck, because
+# trap at 50 steps a cycle reads about 0.1% slow.
+STEP = "5p"
+STOP = "6.5n"
+SETTLE = 2.5e-9
+TARGET = 4.0e9
+FINE_ENDS = (0, 127)
+FINE_NEAR = range(60, 69)                     # crosses the 63 to 64 edge of the fine MSB
+STRESS_CODES = (0, 21, 42, 63)
+TANK = ["v(tank_p)", "v(tank_n)", "v(xdco.tail)"]
+SWITCHES = [f"v(xbank.{node}{bit})" for bit in range(6) for node in ("gate", "sw_p", "sw_n")]
+
+
+# ------------------------------------------------------------------ decks
+
+def testbench(corner):
+    """Models, circuits and the testbench body, with the fine stand-in while the array is missing."""
+    netlist = spice.netlist()
+    parts = [spice.header(corner), netlist]
+    if not re.search(r"(?im)^\s*\.subckt\s+fine_array\b", netlist):
+        parts.append((BENCH / "fine_standin.sp").read_text())
+    parts.append((BENCH / "tank.sp").read_text())
+    return "\n".join(parts)
+
+
+def sweep_deck(corner, runs):
+    """One ngspice session that steps the codes with alterparam and writes one table a run."""
+    lines = ["set wr_singlescale", "set wr_vecnames", "op",
+             'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"', "destroy all"]
+    for coarse, fine in runs:
+        vectors = TANK + (SWITCHES if fine == FINE_ENDS[1] and coarse in STRESS_CODES else [])
+        lines += [f"alterparam coarse={coarse}", f"alterparam fine={fine}", "reset",
+                  f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {table_name(coarse, fine)} {' '.join(vectors)}",
+                  "destroy all"]
+    control = "\n".join(lines)
+    return f"* dco code sweep\n{testbench(corner)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
+
+
+def table_name(coarse, fine):
+    return f"code_{coarse:02d}_{fine:03d}.txt"
+
+
+def run_deck(name, corner, folder):
+    """A deck of benches/dco at one corner, with the testbench placed under its title line."""
+    title, _, rest = (BENCH / f"{name}.sp").read_text().partition("\n")
+    log = spice.run(f"{title}\n{testbench(corner)}\n{rest}", folder, name)
+    measured = spice.values(log)
+    for key in re.findall(r"(?im)^\.meas\s+tran\s+(\w+)", rest):
+        print(f"{key} = {measured[key.lower()]:.6g}")
+
+
+# ------------------------------------------------------------------ measurement
+
+def measure(folder, coarse, fine):
+    table = read_wrdata(Path(folder, table_name(coarse, fine)), TANK)
+    time = table["time"]
+    diff = table["v(tank_p)"] - table["v(tank_n)"]
+    late = time >= SETTLE
+    tail = table["v(xdco.tail)"][late]
+    figures = {"f": frequency(time, diff, SETTLE), "swing": peak_swing(time, diff, SETTLE),
+               "vce_mean": max(np.mean(table[name][late] - tail) for name in TANK[:2]),
+               "vce_peak": max(np.max(table[name][late] - tail) for name in TANK[:2])}
+    if coarse in STRESS_CODES and fine == FINE_ENDS[1]:
+        figures["tox"] = oxide_stress(Path(folder, table_name(coarse, fine)))
+    return figures
+
+
+def oxide_stress(path):
+    """Largest terminal-to-terminal or terminal-to-substrate voltage of the bank switches."""
+    table = read_wrdata(path, SWITCHES)
+    late = table["time"] >= SETTLE
+    worst = 0.0
+    for bit in range(6):
+        gate, drain, source = (table[f"v(xbank.{node}{bit})"][late] for node in ("gate", "sw_p", "sw_n"))
+        for pair in ((gate, drain), (gate, source), (drain, source)):
+            worst = max(worst, float(np.max(np.abs(pair[0] - pair[1]))))
+        worst = max(worst, float(np.max(np.abs(drain))), float(np.max(np.abs(source))))
+    return worst
+
+
+def bands(table):
+    """Fine-end frequencies of each coarse code, as low and high edges with the mid estimate."""
+    codes = sorted({coarse for coarse, _ in table})
+    ends = np.array([[table[coarse, fine]["f"] for fine in FINE_ENDS] for coarse in codes])
+    return np.array(codes), ends.min(axis=1), ends.max(axis=1), ends.mean(axis=1)
+
+
+def overlaps(low, high, middle):
+    """Overlap of each adjacent pair of bands over the fine span, in units of their band step."""
+    step = np.abs(np.diff(middle))
+    if np.any(step <= 0):
+        raise MeasurementError("two adjacent coarse codes give the same frequency")
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    return shared / step
+
+
+def fine_figures(middle_code, near, low, high, middle, codes):
+    """Largest fine step near the target and the fine span in bands at the target code."""
+    frequencies = np.array([near[fine] for fine in FINE_NEAR])
+    lsb = float(np.max(np.abs(np.diff(frequencies))))
+    index = int(np.flatnonzero(codes == middle_code)[0])
+    neighbours = [abs(middle[index + side] - middle[index]) for side in (-1, 1) if 0 <= index + side < codes.size]
+    span = (high[index] - low[index]) / np.mean(neighbours)
+    return lsb, span
+
+
+# ------------------------------------------------------------------ bench
+
+def bench(corner, folder):
+    runs = [(coarse, fine) for coarse in range(64) for fine in FINE_ENDS]
+    log = spice.run(sweep_deck(corner, runs), folder, "sweep")
+    tank_dc, tail_dc = (float(x) for x in re.search(r"vce_op_p = (\S+) (\S+)", log).groups())
+    table = {run: measure(folder, *run) for run in runs}
+    codes, low, high, middle = bands(table)
+    middle_code = int(codes[np.argmin(np.abs(middle - TARGET))])
+
+    near_runs = [(middle_code, fine) for fine in FINE_NEAR]
+    spice.run(sweep_deck(corner, near_runs), folder, "fine")
+    near = {fine: measure(folder, middle_code, fine)["f"] for _, fine in near_runs}
+    lsb, span = fine_figures(middle_code, near, low, high, middle, codes)
+
+    with open(Path(folder, "bands.csv"), "w") as handle:
+        handle.write("coarse,f_fine0_ghz,f_fine127_ghz\n")
+        for coarse in codes:
+            handle.write(f"{coarse},{table[coarse, 0]['f'] / 1e9:.6f},{table[coarse, 127]['f'] / 1e9:.6f}\n")
+
+    every = list(table.values())
+    return {
+        "f_low_ghz": float(low.min()) / 1e9,
+        "f_high_ghz": float(high.max()) / 1e9,
+        "overlap_band": float(overlaps(low, high, middle).min()),
+        "fine_lsb_khz": lsb / 1e3,
+        "fine_span_band": float(span),
+        "swing_v": min(run["swing"] for run in every),
+        "vce_max_v": max(tank_dc - tail_dc, *(run["vce_mean"] for run in every)),
+        "vce_peak_v": max(run["vce_peak"] for run in every),
+        "tox_max_v": max(run["tox"] for run in every if "tox" in run),
+        "coarse_4g": middle_code,
+        "f_4g_ghz": float(middle[codes == middle_code][0]) / 1e9,
+        "band_step_mhz": float(np.mean(np.abs(np.diff(middle))[max(middle_code - 1, 0):middle_code + 1])) / 1e6,
+    }
+
+
+def plot(path):
+    """Tuning curves of the corners already run by hand, from their band tables."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=110)
+    for corner, colour in (("slow", "tab:blue"), ("tt", "tab:green"), ("fast", "tab:red")):
+        table = np.loadtxt(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}" / "bands.csv",
+                           delimiter=",", skiprows=1)
+        axes.fill_between(table[:, 0], table[:, 1], table[:, 2], color=colour, alpha=0.35, lw=0)
+        axes.plot(table[:, 0], (table[:, 1] + table[:, 2]) / 2, color=colour, lw=1, label=corner)
+    axes.axhspan(3.90, 4.10, color="0.85", zorder=0, label="3.90 to 4.10 GHz")
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_xlim(0, 63)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("DCO bands over the fine span (5 ps trap step)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DCO tuning range, fine step and swing bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--deck", help="run one deck of benches/dco instead of the sweep")
+    parser.add_argument("--plot", help="draw the tuning curves of the tt, slow and fast runs to this file")
+    args = parser.parse_args()
+    if args.plot:
+        plot(args.plot)
+        return 0
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    folder = os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+
+    try:
+        if args.deck:
+            run_deck(args.deck, corner, folder)
+            return 0
+        figures = bench(corner, folder)
+    except (spice.SimulationError, MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
