@@ -18,7 +18,7 @@
 .subckt coarse_bank tank_p tank_n c0 c1 c2 c3 c4 c5 vdd vss
 
 * ------------------------------------------------------------------ fixed part
-Xfix    tank_p  tank_n  cap_cmim    w=22.62u l=22.62u          ; centres the range between slow and fast
+Xfix    tank_p  tank_n  cap_cmim    w=22.79u l=22.79u          ; centres the range between slow and fast
 Xwirep  tank_p  vss     cparasitic  c=15f                           ; tank bus along the bank
 Xwiren  tank_n  vss     cparasitic  c=15f
 

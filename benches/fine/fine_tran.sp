@@ -12,8 +12,11 @@ Vvdd   vdd    0  dc {vdd}
 * ---------------------------------------------------------------- tank drive
 * The tank is replaced by ideal ports swinging in antiphase about vreg, so the
 * first harmonic of the port current gives the array capacitance per cycle.
-Vtp    tp     0  dc {vreg} sin({vreg} {swing}  {drive})
-Vtn    tn     0  dc {vreg} sin({vreg} {-swing} {drive})
+* The 2f0 common mode of the oscillating tank is added in series, with its
+* minimum at the differential peaks as in the DCO.
+Vtp    tp     tcm  dc 0 sin(0 {swing}  {drive})
+Vtn    tn     tcm  dc 0 sin(0 {-swing} {drive})
+Vcm    tcm    0  dc {vreg} sin({vreg} {common} {2*drive} 0 0 90)
 Xarr   tp tn f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_array
 
 .options method=trap

@@ -29,6 +29,7 @@ START = 2e-9
 EDGE = 50e-12
 STEP = 1.25e-12                 # 200 steps a cycle
 SWING = 0.5                     # tank peak per side
+COMMON = 0.23                   # 2f0 common-mode peak of the oscillating tank
 
 
 def deck(name, corner, extra=""):
@@ -47,8 +48,8 @@ def rows(log):
 
 
 # ---------------------------------------------------------------- code sweep
-def code_sweep(corner):
-    log = spice.run(deck("fine_ac.sp", corner), RUNS / corner, name="fine_ac")
+def code_sweep(corner, folder=RUNS):
+    log = spice.run(deck("fine_ac.sp", corner), folder / corner, name="fine_ac")
     table = rows(log)
     if table.shape != (128, 4):
         raise spice.SimulationError(f"code sweep gave {table.shape[0]} codes")
@@ -90,14 +91,15 @@ def code_lines(vdd):
     return "\n".join(lines)
 
 
-def code_edges(corner, step=STEP, swing=SWING):
+def code_edges(corner, step=STEP, swing=SWING, common=COMMON, folder=RUNS):
     vdd = spice.corner(corner)["vdd"]
     stop = START + len(CODES) * HOLD
-    plan = "\n".join([f".param swing={swing} drive={DRIVE_HZ} tstep={step} tstop={stop:.4g}", code_lines(vdd)])
+    plan = "\n".join([f".param swing={swing} common={common} drive={DRIVE_HZ} tstep={step} tstop={stop:.4g}",
+                      code_lines(vdd)])
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spice.run(deck("fine_tran.sp", corner, plan), RUNS / corner, name="fine_tran")
+    log = spice.run(deck("fine_tran.sp", corner, plan), folder / corner, name="fine_tran")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    data = np.loadtxt(RUNS / corner / "fine_tran.txt")
+    data = np.loadtxt(folder / corner / "fine_tran.txt")
     times = data[:, 0]
     columns = data[:, 1:]
     current_p, current_n, volt_p, volt_n = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3]
@@ -146,13 +148,15 @@ def main():
     parser.add_argument("--skip", action="append", default=[], choices=["ac", "tran"])
     parser.add_argument("--step", type=float, default=STEP, help="largest transient step in seconds")
     parser.add_argument("--swing", type=float, default=SWING, help="tank peak per side in volts")
+    parser.add_argument("--common", type=float, default=COMMON, help="2f0 common-mode peak in volts")
+    parser.add_argument("--folder", type=Path, default=RUNS, help="run folder")
     args = parser.parse_args()
     for corner in args.corner or ["tt", "slow", "fast"]:
         figures = {}
         if "ac" not in args.skip:
-            figures.update(code_sweep(corner))
+            figures.update(code_sweep(corner, args.folder))
         if "tran" not in args.skip:
-            figures.update(code_edges(corner, args.step, args.swing))
+            figures.update(code_edges(corner, args.step, args.swing, args.common, args.folder))
         for key, value in figures.items():
             print(f"{corner}_{key} = {value:.6g}")
 

@@ -59,11 +59,12 @@ class Context:
             self.netlist.write_text(spice.netlist())
         self.cpu = 0.0
         self.tdc_cell = "tdc"
+        self.bias_seeds = []
 
-    def simulate(self, name, body):
+    def simulate(self, name, body, reltol=1e-3):
         extra = [f".include {BEHAVIOURAL_TDC}"] if self.tdc_cell != "tdc" else []
         deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}", *extra,
-                          ".options method=trap reltol=5e-4 itl1=500 abstol=1e-11 vntol=1e-5", body, ".end", ""])
+                          f".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5", body, ".end", ""])
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
             log = spice.run(deck, self.folder, name)
@@ -102,8 +103,7 @@ def tank(ctx, coarse):
         "xspine_p clk_out_p 0 cparasitic c={150f/cap_cpara}",
         "xspine_n clk_out_n 0 cparasitic c={150f/cap_cpara}",
         "xdiv1 tank_p tank_n d2g_p d2g_n ibias_div1 vdda 0 cml_div2",
-        # The self-biased reference has a dead state, so its operating point is seeded.
-        ".nodeset v(xbias.x)=1.58 v(xbias.vb)=1.58 v(xbias.tail)=0.81 v(xbias.d1)=1.6",
+        *ctx.bias_seeds,
     ]
     return lines + code_ties("c", coarse, 6)
 
@@ -163,9 +163,53 @@ def logic(preset, kp_field, ki_field):
     ]
 
 
-def transient(stop, vectors, table):
+def transient(stop, vectors, table, raw=None):
+    keep = [f"write {raw}"] if raw else []
     return [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6e} 0 {STEP}",
-            f"wrdata {table} {' '.join(vectors)}", "rusage totcputime", ".endc"]
+            f"wrdata {table} {' '.join(vectors)}", *keep, ".endc"]
+
+
+def nodesets(raw):
+    """.nodeset of every node at the first point of a run, to seed a tighter run of the same deck."""
+    from khuren.benches.divider_ic import read_raw
+
+    lines = []
+    for name, wave in read_raw(raw).items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if name == "time" or "#" in node or name.startswith("i("):
+            continue
+        lines.append(f".nodeset v({node})={wave[0]:.9g}")
+    if not lines:
+        raise BenchError(f"{raw} holds no node voltages")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Bias operating point
+# ------------------------------------------------------------------------------
+
+def bias_start(ctx, stop=1.0e-6):
+    """Node voltages of the bias block after a supply ramp, to seed every later deck.
+
+    The self-biased reference has a dead state and its operating point is hard for
+    Newton from a cold guess, so it is found the way the chip finds it.
+    """
+    raw = ctx.folder / "bias.raw"
+    sinks = [f"xsink_{name} ibias_{name} 0 0 rppd w=1u l=30u" for name in ("dco", "div1", "div2", "c2c", "out")]
+    body = ["vvdda vdda 0 pwl(0 0 0.5u {vreg})", "vvdd vdd 0 {vdd}", tie("en", 1, "en"),
+            "xbias en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
+            ".control", f"tran 0.5n {stop:.3e} 0 0.5n uic", f"write {raw}", ".endc"]
+    ctx.simulate("bias", "\n".join(body))
+    from khuren.benches.divider_ic import read_raw
+
+    seeds = []
+    for name, wave in read_raw(raw).items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith("xbias.") and "#" not in node:
+            seeds.append(f".nodeset v({node})={wave[-1]:.9g}")
+    if not seeds:
+        raise BenchError("the bias run gave no internal node")
+    return seeds
 
 
 # ------------------------------------------------------------------------------
@@ -214,6 +258,53 @@ def find_codes(ctx):
 
 
 # ------------------------------------------------------------------------------
+# TDC step
+# ------------------------------------------------------------------------------
+
+def clock_pwl(edges, period, level):
+    points = ["0 0"]
+    for rise in edges:
+        points += [f"{rise - REF_EDGE / 2:.6e} 0", f"{rise + REF_EDGE / 2:.6e} {level}",
+                   f"{rise + period / 2 - REF_EDGE / 2:.6e} {level}", f"{rise + period / 2 + REF_EDGE / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def tdc_step_at(ctx, span=56e-12, increment=4e-12, period=4e-9):
+    """Mean TDC step from a sweep of the divided-edge lag, one lag a cycle.
+
+    Both edges come through a ref_buffer from 50 ohm sources with 200 ps edges, so
+    lag 0 is close to zero phase error at the TDC inputs.
+    """
+    from khuren.measure.tdc import transfer
+
+    lags = np.arange(-span, span + increment / 2, increment)
+    first = 2e-9
+    edges = first + np.arange(lags.size) * period
+    stop = edges[-1] + 0.75 * period
+    table = ctx.folder / "tdc_step.txt"
+    body = ["vvdd vdd 0 {vdd}",
+            f"vref ref_source 0 pwl({clock_pwl(edges, period, ctx.vdd)})", "rref ref_source ref_in 50",
+            "xrefbuf ref_in ref_clk vdd 0 ref_buffer",
+            f"vdiv div_source 0 pwl({clock_pwl(edges + lags, period, ctx.vdd)})", "rdiv div_source div_in 50",
+            "xdivbuf div_in div_clk vdd 0 ref_buffer",
+            "xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc",
+            *(f"xwire_q{bit} q{bit} 0 cparasitic c={{5f/cap_cpara}}" for bit in range(8))]
+    vectors = ["v(ref_clk)", *(f"v(q{bit})" for bit in range(8))]
+    body += transient(stop, vectors, table)
+    ctx.simulate("tdc_step", "\n".join(body))
+    wave = read_wrdata(table, vectors)
+    falling = crossings(wave["time"], wave["v(ref_clk)"], ctx.vdd / 2, rising=False)
+    if falling.size < lags.size:
+        raise BenchError(f"{falling.size} reference cycles in the TDC run, {lags.size} lags swept")
+    ones = sum((np.interp(falling[:lags.size], wave["time"], wave[f"v(q{bit})"]) > ctx.vdd / 2).astype(int)
+               for bit in range(8))
+    try:
+        return transfer(lags, ones)["step"]
+    except ValueError as error:
+        raise BenchError(f"the TDC sweep gave no step: {error}; codes {ones.tolist()}") from None
+
+
+# ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
@@ -230,14 +321,14 @@ VECTORS = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(
            *(f"v(f{bit})" for bit in range(7)), "i(vvdda)", "i(vvdd)"]
 
 
-def loop_deck(ctx, codes, fields, start_lines, first_edge, stop, table):
+def loop_deck(ctx, codes, fields, start_lines, first_edge, stop, table, raw=None):
     coarse, preset = codes
     body = supplies(ctx) + tank(ctx, coarse) + chain()
     body += reference(ctx, first_edge, CYCLES_BEFORE, stop)
     body += [f"xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 {ctx.tdc_cell}"]
     body += logic(preset, *fields)
     body += [tank_start(ctx), *start_lines]
-    body += transient(stop, VECTORS, table)
+    body += transient(stop, VECTORS, table, raw)
     return "\n".join(body)
 
 
@@ -245,7 +336,8 @@ def alignment(ctx, codes, fields, start_lines):
     """First divided edge and the reference buffer's delay, from a short run of the whole deck."""
     table = ctx.folder / "align.txt"
     probe = 3e-9
-    ctx.simulate("align", loop_deck(ctx, codes, fields, start_lines, probe, probe + 9e-9, table))
+    raw = ctx.folder / "align.raw"
+    ctx.simulate("align", loop_deck(ctx, codes, fields, start_lines, probe, probe + 9e-9, table, raw))
     wave = read_wrdata(table, VECTORS)
     threshold = ctx.vdd / 2
     divided = crossings(wave["time"], wave["v(div_clk)"], threshold)
@@ -256,7 +348,7 @@ def alignment(ctx, codes, fields, start_lines):
     edge = divided[0]
     while edge - buffer_delay < 1e-9:
         edge += T_REF
-    return edge - buffer_delay, buffer_delay, divided[0]
+    return edge - buffer_delay, buffer_delay, divided[0], nodesets(raw)
 
 
 def judge(ctx, table, hertz_per_code):
@@ -310,22 +402,26 @@ def run(corner, folder, behavioural_tdc=None):
 
     ctx = Context(corner, folder)
     started = clock.time()
+    ctx.bias_seeds = bias_start(ctx)
     coarse, preset, hertz_per_code, frequency = find_codes(ctx)
     if behavioural_tdc:
         ctx.tdc_cell, tdc_step = f"tdc_behavioural step={behavioural_tdc}", behavioural_tdc
     else:
-        from khuren.benches import tdc
-        tdc_step = tdc.loop_step(ctx)
+        tdc_step = tdc_step_at(ctx)
     kp, ki = loop_gain.gains(BANDWIDTH, DAMPING, hertz_per_code, tdc_step, F_TARGET)
     kp_field, ki_field = fields(kp, ki)
     start_lines = divider_start(ctx, frequency)
     codes = (coarse, preset)
 
-    first_edge, buffer_delay, _ = alignment(ctx, codes, (kp_field, ki_field), start_lines)
+    # The main run uses a tighter reltol, at which trap survives the whole run but the
+    # self-biased reference no longer finds its operating point unaided, so every node
+    # is seeded from the alignment run.
+    first_edge, buffer_delay, _, seeds = alignment(ctx, codes, (kp_field, ki_field), start_lines)
     stop = first_edge + (CYCLES_BEFORE + CYCLES_SETTLE + CYCLES_JUDGED + 0.5) * T_REF
     table = ctx.folder / "loop.txt"
     deck_cpu = ctx.cpu
-    ctx.simulate("loop", loop_deck(ctx, codes, (kp_field, ki_field), start_lines, first_edge, stop, table))
+    ctx.simulate("loop", loop_deck(ctx, codes, (kp_field, ki_field), start_lines + seeds, first_edge, stop, table),
+                 reltol=5e-4)
     deck_cpu = ctx.cpu - deck_cpu
     result, offsets, code_trace = judge(ctx, table, hertz_per_code)
     np.savetxt(ctx.folder / "offsets.csv", offsets * 1e12, header="divided-edge offset (ps), one per cycle", fmt="%.4f")
