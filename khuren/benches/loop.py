@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import resource
 import sys
 import time as clock
@@ -28,6 +29,8 @@ CYCLES_SETTLE = 16
 CYCLES_JUDGED = 32
 REF_EDGE = 200e-12
 COSIM = spice.ROOT / "build" / "cosim" / "pi_cosim.so"
+SHUNTS = (1e10, 1e9, 1e11, 1e12)
+OPERATING_POINT_LOST = re.compile(r"Transient op failed|initial timepoint")
 BEHAVIOURAL_TDC = spice.ROOT / "benches" / "behavioural" / "tdc.sp"
 
 
@@ -63,13 +66,21 @@ class Context:
 
     def simulate(self, name, body, reltol=1e-3):
         extra = [f".include {BEHAVIOURAL_TDC}"] if self.tdc_cell != "tdc" else []
-        deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}", *extra,
-                          f".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5", body, ".end", ""])
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        try:
-            log = spice.run(deck, self.folder, name)
-        except spice.SimulationError as error:
-            raise BenchError(str(error)) from None
+        # rshunt puts a large resistor from every node to ground (at most 2.5 nA at
+        # vdda). Newton loses the bias block's operating point at the slow and fast
+        # corners without it, and which value lets it converge varies from deck to
+        # deck, so a failed operating point is retried with the next one.
+        for shunt in SHUNTS:
+            options = f".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5 rshunt={shunt:g}"
+            deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}", *extra,
+                              options, body, ".end", ""])
+            try:
+                log = spice.run(deck, self.folder, name)
+                break
+            except spice.SimulationError as error:
+                if not OPERATING_POINT_LOST.search(str(error)) or shunt == SHUNTS[-1]:
+                    raise BenchError(str(error)) from None
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
         return log
 
