@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim tables test loop signoff pending clean
+.PHONY: all ci cosim tables test loop plots signoff pending clean
 
 all: cosim
 
@@ -23,6 +23,10 @@ test:
 
 loop: cosim
 	$(PYTHON) -m khuren.benches.loop --corner tt
+
+plots:
+	$(PYTHON) -m khuren.plots build/run/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
 
 signoff: cosim
 	@mkdir -p build

@@ -1,9 +1,6 @@
 * ==============================================================================
 * tdc.sp: 8-stage vernier TDC with early and late flags
 * ==============================================================================
-* Arbiter k samples div lane k on the falling edge of ref node nk. The lost
-* output of arbiters 8 down to 1 gives q0 up to q7, so the count of ones rises
-* as div lags ref. Arbiter 0 gives late, and the won output of arbiter 9 gives early.
 
 .subckt tdc ref div q0 q1 q2 q3 q4 q5 q6 q7 early late vdd vss
 
@@ -25,7 +22,7 @@ xp     y     a     vdd   vdd  sg13_lv_pmos w={wp} l=0.13u
 * path to ground after the data lane has switched off its input device, so the
 * latch always completes instead of stalling near the threshold.
 .subckt tdc_arbiter pre src dp dn won lost vdd vss
-xrsh   sp    sn    vss        rppd w=0.5u l=8u            $ 4.2 kohm, small against the pair at evaluation
+xrsh   sp    sn    vss        rppd w=0.5u l=8u            $ 4.2 kohm, a 0.8 kohm short gave code bubbles
 xinp   sp    dp    src   vss  sg13_lv_nmos w=2u l=0.13u
 +      as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ input pair, 0.3 ps offset share at 2 um
 xinn   sn    dn    src   vss  sg13_lv_nmos w=2u l=0.13u
@@ -62,15 +59,15 @@ xhlp   lost  won   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u
 * rfix places the centre of code 4 at zero lag. Its RC delay barely moves over
 * PVT, and the div input buffer below tracks the arbiter aperture, so the centre
 * stays within a few ps at every corner.
-xrfix  ref   p0    vss        rppd w=0.5u l=10.8u
+xrfix  ref   p0    vss        rppd w=0.5u l=11.4u
 
 * ------------------------------------------------------------------------------
 * Ref line, the fast line
 * ------------------------------------------------------------------------------
 * nk is the arbiter tail, so its inverter is 4 um to keep the arbiter current
 * from moving the line delay.
-xrn0   p0    n0    vdd   vss  tdc_inv wn=4u wp=4u
-xrp1   n0    p1    vdd   vss  tdc_inv wn=1.5u wp=3u
+xrn0   p0    n0    vdd   vss  tdc_inv wn=4u wp=4u          $ arbiter tail, its current barely moves the edge
+xrp1   n0    p1    vdd   vss  tdc_inv wn=1.5u wp=3u        $ with xrnk gives the 60 ps ref stage
 xrn1   p1    n1    vdd   vss  tdc_inv wn=4u wp=4u
 xrp2   n1    p2    vdd   vss  tdc_inv wn=1.5u wp=3u
 xrn2   p2    n2    vdd   vss  tdc_inv wn=4u wp=4u
@@ -96,16 +93,16 @@ xrn9   p9    n9    vdd   vss  tdc_inv wn=4u wp=4u
 * the MOS corner. The first stages carry their own lengths because the line
 * starts without arbiters ahead of them, which loads the early taps less.
 xdi1   div   di    vdd   vss  tdc_inv wn=1u wp=2u          $ light load on the div pin
-xdi2   di    a0    vdd   vss  tdc_inv wn=3u wp=6u
-xdb0   a0    b0    vdd   vss  tdc_inv wn=3u wp=6u
+xdi2   di    a0    vdd   vss  tdc_inv wn=3u wp=6u          $ drives a0 like every other lane
+xdb0   a0    b0    vdd   vss  tdc_inv wn=3u wp=6u          $ 3 um, so a firing arbiter barely loads the lane
 xda1   b0    c1    vdd   vss  tdc_inv wn=3u wp=6u
-xra1   c1    a1    vss        rppd w=0.5u l=1.4u
+xra1   c1    a1    vss        rppd w=0.5u l=1.4u          $ late one LSB above the q7 threshold
 xdb1   a1    b1    vdd   vss  tdc_inv wn=3u wp=6u
 xda2   b1    c2    vdd   vss  tdc_inv wn=3u wp=6u
-xra2   c2    a2    vss        rppd w=0.5u l=0.6u
+xra2   c2    a2    vss        rppd w=0.5u l=0.6u          $ code 7 comes out wide at the start of the line
 xdb2   a2    b2    vdd   vss  tdc_inv wn=3u wp=6u
 xda3   b2    c3    vdd   vss  tdc_inv wn=3u wp=6u
-xra3   c3    a3    vss        rppd w=0.5u l=1.0u
+xra3   c3    a3    vss        rppd w=0.5u l=1.0u          $ 12 ps step, trimmed per stage at tt
 xdb3   a3    b3    vdd   vss  tdc_inv wn=3u wp=6u
 xda4   b3    c4    vdd   vss  tdc_inv wn=3u wp=6u
 xra4   c4    a4    vss        rppd w=0.5u l=1.1u
@@ -123,12 +120,15 @@ xda8   b7    c8    vdd   vss  tdc_inv wn=3u wp=6u
 xra8   c8    a8    vss        rppd w=0.5u l=1.1u
 xdb8   a8    b8    vdd   vss  tdc_inv wn=3u wp=6u
 xda9   b8    c9    vdd   vss  tdc_inv wn=3u wp=6u
-xra9   c9    a9    vss        rppd w=0.5u l=1.2u
+xra9   c9    a9    vss        rppd w=0.5u l=1.2u          $ early one LSB below the q0 threshold
 xdb9   a9    b9    vdd   vss  tdc_inv wn=3u wp=6u
 
 * ------------------------------------------------------------------------------
 * Arbiters
 * ------------------------------------------------------------------------------
+* Arbiter k decides whether lane ak rose before ref node nk fell. The lost outputs
+* of arbiters 8 down to 1 drive q0 up to q7, so the count of ones rises as div
+* lags ref. Arbiter 0 drives late, and the won output of arbiter 9 drives early.
 xa0    p0    n0    a0    b0    w0    late  vdd vss tdc_arbiter
 xa1    p1    n1    a1    b1    w1    q7    vdd vss tdc_arbiter
 xa2    p2    n2    a2    b2    w2    q6    vdd vss tdc_arbiter

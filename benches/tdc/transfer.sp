@@ -1,12 +1,12 @@
-* tdc transfer: one reference cycle for each div delay, swept in 1 ps steps
+* tdc transfer: one reference cycle for each div delay, swept in 1 ps steps over 180 ps
 * ==============================================================================
 * transfer.sp: TDC transfer testbench at 125 MHz
 * ==============================================================================
 
 .param period = 8n
 .param shift  = 1p
-.param first  = -80p
-.param cycles = 161
+.param first  = -90p
+.param cycles = 181
 
 .options method=trap
 
@@ -44,7 +44,7 @@ xwl     late  0     cparasitic c=3f
 
 .control
 * The sample point is the falling ref edge, where the logic reads the outputs.
-let cycles = 161
+let cycles = 181
 let sample = 4n
 run
 let half = vecmax(v(vdd)) / 2

@@ -4,8 +4,8 @@
 import argparse
 import os
 import re
-import sys
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -86,12 +86,14 @@ def simulate(header, netlist, requested, vdd, folder, name):
 
 def sweep(header, netlist, vdd, folder):
     """Coarse sweep, then bisection of every threshold of codes 1 to 8."""
-    requested = np.arange(-SPAN, SPAN + COARSE / 2, COARSE)
-    lag, bits = simulate(header, netlist, requested, vdd, folder, "coarse")
+    # The ref_buffer delay moves with the corner, so one cycle first measures the
+    # lag that a zero source delay gives at the pins.
+    offset = simulate(header, netlist, np.zeros(1), vdd, folder, "offset")[0][0]
+    grid = np.arange(-SPAN, SPAN + COARSE / 2, COARSE) * 1e12
+    lag, bits = simulate(header, netlist, (grid - offset) * 1e-12, vdd, folder, "coarse")
     ones, early, late = decode(bits)
     if not (early[0] and late[-1]):
         raise RuntimeError("the coarse sweep does not reach both flags")
-    offset = np.mean(lag - requested * 1e12)
 
     for round_ in range(1, ROUNDS + 1):
         order = np.argsort(lag)
@@ -106,10 +108,22 @@ def sweep(header, netlist, vdd, folder):
     return lag, ones
 
 
+def linear(header, netlist, folder):
+    """The 125 MHz deck as written: one cycle per 1 ps of lag, sampled at the falling ref edge."""
+    title, body = DECK.read_text().split("\n", 1)
+    log = spice.run(f"{title}\n{header}{netlist}{body}", folder, "transfer")
+    lag, bits = cycles(log)
+    ones, _, _ = decode(bits)
+    figures = spice.values(log)
+    print(f"TDC {figures['tdc_ma']:.3f} mA, ref_buffer {figures['ref_buffer_ma']:.3f} mA at 125 MHz")
+    return lag, ones
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TDC step and DNL")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--deck", action="store_true", help="run benches/tdc/transfer.sp at 125 MHz instead")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -117,14 +131,15 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_CORNER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = ROOT / "build" / "run" / "tdc" / "bench" / (corner + (f"_seed{seed}" if seed else ""))
+        name = corner + (f"_seed{seed}" if seed else "") + ("_deck" if args.deck else "")
+        folder = ROOT / "build" / "run" / "tdc" / "bench" / name
     header = spice.header(corner, seed)
     netlist = spice.netlist()
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        lag, ones = sweep(header, netlist, vdd, folder)
+        lag, ones = linear(header, netlist, folder) if args.deck else sweep(header, netlist, vdd, folder)
         step, dnl = measure.step_and_dnl(lag, ones)
         centre = measure.transfer(lag, ones)["centre"]
     except (RuntimeError, ValueError, spice.SimulationError) as error:

@@ -20,7 +20,52 @@ kit's devices, and the logic is SystemVerilog.
 
 ## 1 Results
 
-RESULTS
+Every figure below comes from a schematic simulation with every block as transistors
+on the kit's models, except where the table says otherwise. The loop figures come from
+one run of the loop bench at tt (`make loop`), which measures its own fine step and TDC
+step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes found by
+oscillator runs at the deck's own 5 ps step, steps the reference by 40 ps after 16
+cycles, and judges the last 32 of 64 cycles. The DCO figures come from the dco bench
+(`python3 -m khuren.benches.dco --corner CORNER`). Figures that sign-off renews on each
+run are in `build/signoff/khuren/report.json` after `make ci`.
+
+The results of those runs are listed in the following table.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Lock error, last 32 cycles (ps) | 1.91 | LOCK_SLOW | LOCK_FAST | at most 20 | loop bench, transistors |
+| Divide count error (cycles) | 0 | COUNT_SLOW | COUNT_FAST | 0 | loop bench, transistors |
+| Correction sign after the step | 1 | SIGN_SLOW | SIGN_FAST | 1 | loop bench, transistors |
+| Power, both supplies (mW) | 47.6 | | | at most 60 | loop bench, transistors, vdda counted at vin |
+| Fine step in the loop (kHz) | 114.3 | FSTEP_SLOW | FSTEP_FAST | | loop bench, oscillator runs |
+| TDC step in the loop (ps) | 12.0 | TSTEP_SLOW | TSTEP_FAST | 7 to 19 | loop bench, TDC sweep |
+| Loop deck CPU (s, one thread) | 1052 | CPU_SLOW | CPU_FAST | | loop bench |
+| Lowest frequency (GHz) | 3.679 | 3.516 | 3.876 | at most 3.90 | dco bench |
+| Highest frequency (GHz) | 4.311 | 4.124 | 4.524 | at least 4.10 | dco bench |
+| Band overlap (band) | 0.416 | 0.415 | 0.402 | at least 0.25 | dco bench |
+| Fine step near 4.0 GHz (kHz) | 122.5 | 128.6 | 120.3 | at most 150 | dco bench |
+| Fine span (band) | 1.460 | 1.424 | 1.537 | at least 1.25 | dco bench |
+| DCO swing, peak differential (V) | 0.931 | 0.763 | 1.083 | at least 0.7 | dco bench |
+
+The power figure leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
+power budget), and the regulator, which is not built (1.0 mW of quiescent power in the
+budget). The DCO figures come from the schematic, not from an extracted bank, because
+the layout is not built yet. Every row not met and every part not built stands in
+`signoff/pending`.
+
+The fine varactors meet the tank through their own small cap_cmim and are biased through
+rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the
+opposite collectors through MIMs, after the 10 GHz LC VCO paper (sections 2.3 and 2.4).
+The series MIM blocks the DC and low-frequency path from the code lines and wells to the
+tank, which is what lets the fine array be switched from the 1.2 V logic supply. No
+pushing or phase-noise figure has been simulated yet to show what that buys. The base
+coupling lets the tank swing 0.76 to 1.08 V peak (dco bench) with the pair's DC Vce at
+or below 1.41 V.
+
+The lock transient at tt is shown below (`doc/plots/lock_transient.png`, drawn by
+`python3 -m khuren.plots build/run/loop/tt doc/plots/lock_transient.png`).
+
+![Lock transient at tt](doc/plots/lock_transient.png)
 
 ## 2 Use
 
