@@ -49,8 +49,11 @@ The findings of the first review are listed in the following table.
    * - 3
      - With 15.8 fF coarse units the fine span falls to 1.23 bands at the slow corner.
      - High
-     - Coarse unit of 13.5 fF, giving about 1.6 bands at tt and 1.46 at slow.
-     - DCO bench (``fine_span_band``, ``overlap_band``) at tt, slow and fast.
+     - Coarse unit of 13.5 fF, giving about 1.6 bands at tt and 1.46 at slow. The
+       built bank has 12.3 fF units, because the oscillating tank reads a larger step
+       than small-signal analysis, and the fine array was enlarged until the span held.
+     - DCO bench at tt, slow and fast: fine span 1.42 to 1.54 bands, overlap 0.40 to
+       0.42 band (schematic).
    * - 4
      - Temperature drift after lock walks the fine code into a rail and forces a full
        re-search.
@@ -69,24 +72,27 @@ The findings of the first review are listed in the following table.
      - High
      - The loop bench measures only the fine step and TDC step, presets come from a
        DCO run at the deck's own step, ``minutes`` is set on each bench.
-     - Loop bench at tt, with its CPU time in the README.
+     - Loop bench at every corner: presets from oscillator runs at 5 ps, fine and
+       TDC steps measured in the bench, whole deck about 18 CPU-minutes at tt.
    * - 7
      - A 3.0 mA tail gives 0.63 V peak differential, not 0.8 to 1.2 V.
      - Medium
      - 4.5 mA tail, at least 0.7 V peak at every corner.
-     - DCO bench prints ``swing_v`` at every corner.
+     - DCO bench row ``dco_swing``: 0.76 to 1.08 V peak at tt, slow and fast.
    * - 8
      - Skew between fine bits of 0.47 ns gives a reference spur near -40 dBc.
      - Medium
      - Each driver sized to its bit's load, skew at most 0.15 ns at slow.
-     - Fine-array bench (skew at tt, slow and fast). The spur bench is open.
+     - Fine-array bench: skew 43 to 87 ps at tt, slow and fast. The spur bench is
+       open.
    * - 9
      - The transistor loop deck starts with the divider in an arbitrary state, outside
        the TDC range.
      - Medium
      - ``.ic`` on every divider and retiming node, the reference aligned to the first
        divided edge, the deck fails on a flag before the reference step.
-     - Loop bench at tt (``lock_typical``).
+     - Loop bench (``lock_typical``, ``lock_corners``): the first divided edge lands
+       within 1 ps of the reference edge at tt.
    * - 10
      - ACQUIRE needs 22 to 41 µs for a 6 to 7.5 MHz residual against 15 µs allowed.
      - Medium

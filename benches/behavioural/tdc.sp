@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt tdc_behavioural ref div q0 q1 q2 q3 q4 q5 q6 q7 early late vdd vss
-+ step=12p latency=60p edge=30p
++ step=12p centre=0 latency=60p edge=30p
 
 * ------------------------------------------------------------------ edge time
 * Each input is integrated while high (1 V per ns on 1 pF) and discharged
@@ -20,7 +20,8 @@ rad  ad vss 1e9
 blag lag vss v = v(ar,vss) - v(ad,vss)
 
 * ------------------------------------------------------------------ compare
-* Thresholds in ns, at half steps so that zero lag gives four ones.
+* Thresholds in ns, at half steps about centre, so a lag of centre gives four
+* ones.
 ac0 [lag] [k0] tdc_c0
 ac1 [lag] [k1] tdc_c1
 ac2 [lag] [k2] tdc_c2
@@ -32,16 +33,16 @@ ac7 [lag] [k7] tdc_c7
 ace [lag] [ke] tdc_ce
 acl [lag] [kl] tdc_cl
 
-.model tdc_c0 adc_bridge in_low={-3.5 * step / 1n} in_high={-3.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c1 adc_bridge in_low={-2.5 * step / 1n} in_high={-2.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c2 adc_bridge in_low={-1.5 * step / 1n} in_high={-1.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c3 adc_bridge in_low={-0.5 * step / 1n} in_high={-0.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c4 adc_bridge in_low={ 0.5 * step / 1n} in_high={ 0.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c5 adc_bridge in_low={ 1.5 * step / 1n} in_high={ 1.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c6 adc_bridge in_low={ 2.5 * step / 1n} in_high={ 2.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_c7 adc_bridge in_low={ 3.5 * step / 1n} in_high={ 3.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_ce adc_bridge in_low={-4.5 * step / 1n} in_high={-4.5 * step / 1n} rise_delay=1p fall_delay=1p
-.model tdc_cl adc_bridge in_low={ 4.5 * step / 1n} in_high={ 4.5 * step / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c0 adc_bridge in_low={(-3.5 * step + centre) / 1n} in_high={(-3.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c1 adc_bridge in_low={(-2.5 * step + centre) / 1n} in_high={(-2.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c2 adc_bridge in_low={(-1.5 * step + centre) / 1n} in_high={(-1.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c3 adc_bridge in_low={(-0.5 * step + centre) / 1n} in_high={(-0.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c4 adc_bridge in_low={( 0.5 * step + centre) / 1n} in_high={( 0.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c5 adc_bridge in_low={( 1.5 * step + centre) / 1n} in_high={( 1.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c6 adc_bridge in_low={( 2.5 * step + centre) / 1n} in_high={( 2.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_c7 adc_bridge in_low={( 3.5 * step + centre) / 1n} in_high={( 3.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_ce adc_bridge in_low={(-4.5 * step + centre) / 1n} in_high={(-4.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
+.model tdc_cl adc_bridge in_low={( 4.5 * step + centre) / 1n} in_high={( 4.5 * step + centre) / 1n} rise_delay=1p fall_delay=1p
 
 * ------------------------------------------------------------------ capture
 * The code is taken a latency after the later rising edge and held until the

@@ -22,7 +22,9 @@ xlogic  ref   0     cparasitic c=10f
 
 * ------------------------------------------------------------------ divided clock
 * The div period is longer than the ref period by shift, so every cycle adds one
-* step of lag. The source impedance stands for the retiming flop of tspc_div8.
+* step of lag. The 1.188 ns start allows for the ref_buffer delay, so first is
+* close to the lag at the pins at tt. The source impedance stands for the
+* retiming flop of tspc_div8.
 vdiv    dsrc  0     pulse(0 {vdd} {1.188n+first} 40p 40p {period/2-40p} {period+shift})
 rdiv    dsrc  div   1k
 xwdiv   div   0     cparasitic c=5f

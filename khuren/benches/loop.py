@@ -337,6 +337,7 @@ def loop_deck(ctx, codes, fields, start_lines, first_edge, stop, table, raw=None
     body = supplies(ctx) + tank(ctx, coarse) + chain()
     body += reference(ctx, first_edge, CYCLES_BEFORE, stop)
     body += [f"xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 {ctx.tdc_cell}"]
+    body += [f"xwire_{name} {name} 0 cparasitic c={{3f/cap_cpara}}" for name in (*(f"q{bit}" for bit in range(8)), "early", "late")]
     body += logic(preset, *fields)
     body += [tank_start(ctx), *start_lines]
     body += transient(stop, VECTORS, table, raw)

@@ -15,6 +15,7 @@ from khuren.measure import tdc as measure
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "tdc" / "transfer.sp"
+BUFFER_DECK = ROOT / "benches" / "tdc" / "ref_buffer.sp"
 
 # ------------------------------------------------------------------ sweep plan
 # The reference period is compressed to 2 ns so that the coarse sweep and the
@@ -119,11 +120,37 @@ def linear(header, netlist, folder):
     return lag, ones
 
 
+def spectrum(path):
+    """Frequency and value columns written by wrdata."""
+    data = np.loadtxt(path)
+    return data[:, 0], data[:, 1]
+
+
+def buffer_jitter(header, netlist, folder):
+    """Added jitter of ref_buffer, an estimate: noise at each stage's trip point over that stage's slew."""
+    title, body = BUFFER_DECK.read_text().split("\n", 1)
+    log = spice.run(f"{title}\n{header}{netlist}{body}", folder, "ref_buffer")
+    figures = spice.values(log)
+    freq, first = spectrum(folder / "noise_stage1.txt")
+    _, out = spectrum(folder / "noise_out.txt")
+    _, mid = spectrum(folder / "noise_mid.txt")
+    _, gain = spectrum(folder / "gain_stage2.txt")
+    # The second stage's own noise is what remains at out once the first stage's
+    # noise, carried through the second stage's gain, is taken away.
+    stage1 = np.sqrt(np.trapezoid(first**2, freq)) / figures["slew_mid"]
+    stage2 = np.sqrt(max(np.trapezoid(out**2 - (gain * mid) ** 2, freq), 0.0)) / figures["slew_out"]
+    print(f"ref_buffer {figures['ref_buffer_ma']:.3f} mA, edges {figures['rise_ps']:.1f} and "
+          f"{figures['fall_ps']:.1f} ps, delay {figures['delay_ps']:.1f} ps")
+    print(f"added jitter (estimate): stage 1 {stage1 * 1e12:.3f} ps, stage 2 {stage2 * 1e12:.3f} ps, "
+          f"total {np.hypot(stage1, stage2) * 1e12:.3f} ps rms")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TDC step and DNL")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--deck", action="store_true", help="run benches/tdc/transfer.sp at 125 MHz instead")
+    parser.add_argument("--ref-buffer", action="store_true", help="current, edges and jitter estimate of ref_buffer")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -131,11 +158,16 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_CORNER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        name = corner + (f"_seed{seed}" if seed else "") + ("_deck" if args.deck else "")
+        name = corner + (f"_seed{seed}" if seed else "")
+        name += "_deck" if args.deck else "_buffer" if args.ref_buffer else ""
         folder = ROOT / "build" / "run" / "tdc" / "bench" / name
     header = spice.header(corner, seed)
     netlist = spice.netlist()
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+
+    if args.ref_buffer:
+        buffer_jitter(header, netlist, folder)
+        return 0
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:

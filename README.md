@@ -26,7 +26,8 @@ one run of the loop bench at tt (`make loop`), which measures its own fine step 
 step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes found by
 oscillator runs at the deck's own 5 ps step, steps the reference by 40 ps after 16
 cycles, and judges the last 32 of 64 cycles. The DCO figures come from the dco bench
-(`python3 -m khuren.benches.dco --corner CORNER`). Figures that sign-off renews on each
+(`python3 -m khuren.benches.dco --corner CORNER`) and the TDC figures from the tdc bench
+(`python3 -m khuren.benches.tdc --corner CORNER`), both as run by sign-off. Figures that sign-off renews on each
 run are in `build/signoff/khuren/report.json` after `make ci`.
 
 The results of those runs are listed in the following table.
@@ -46,6 +47,10 @@ The results of those runs are listed in the following table.
 | Fine step near 4.0 GHz (kHz) | 122.5 | 128.6 | 120.3 | at most 150 | dco bench |
 | Fine span (band) | 1.460 | 1.424 | 1.537 | at least 1.25 | dco bench |
 | DCO swing, peak differential (V) | 0.931 | 0.763 | 1.083 | at least 0.7 | dco bench |
+| Pair DC Vce, worst (V) | 1.382 | 1.366 | 1.414 | at most 1.6 | dco bench |
+| TDC step (ps) | 12.15 | 12.44 | 12.57 | 7 to 19 | tdc bench |
+| TDC DNL, worst of codes 1 to 7 (LSB) | 0.153 | 0.090 | 0.132 | at most 0.5 | tdc bench |
+| TDC DNL over 20 mismatch samples (LSB) | 0.366 | | | at most 0.5 | tdc bench, seeds 1 to 20 |
 
 The power figure leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
 power budget), and the regulator, which is not built (1.0 mW of quiescent power in the
