@@ -24,8 +24,10 @@ test:
 loop: cosim
 	$(PYTHON) -m khuren.benches.loop --corner tt
 
+LOOP_RUN ?= build/signoff/khuren/spec/loop/tt
+
 plots:
-	$(PYTHON) -m khuren.plots build/run/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png
 	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
 
 signoff: cosim

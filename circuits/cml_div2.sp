@@ -34,7 +34,8 @@ xmts   tails gate  vss vss sg13_lv_nmos w=2u l=0.5u m={ntail}
 * ------------------------------------------------------------------------------
 * Every npn13G2 runs with selft=0. With self-heating on, the VBIC temperature
 * limiter in ngspice receives NaN at some 5 ps steps and the transient stops
-* (IHP-Open-PDK issue 674). The devices warm by less than 10 K, which moves
+* (IHP-Open-PDK issue "Transient simulation converges on one computer but not
+* on another"). The devices warm by less than 10 K, which moves
 * Vbe by less than 20 mV.
 xqmc   mtrk cp   tailm vss npn13G2 Nx=1 selft=0       $ 1.2 mA, half the 2.25 mA knee (ikf)
 xqmh   mhld cn   tailm vss npn13G2 Nx=1 selft=0

@@ -21,26 +21,26 @@ kit's devices, and the logic is SystemVerilog.
 ## 1 Results
 
 Every figure below comes from a schematic simulation with every block as transistors
-on the kit's models, except where the table says otherwise. The loop figures come from
-one run of the loop bench at tt (`make loop`), which measures its own fine step and TDC
-step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes found by
-oscillator runs at the deck's own 5 ps step, steps the reference by 40 ps after 16
+on the kit's models. The loop figures come from the loop bench as sign-off runs it at
+tt, slow and fast in `make ci`. At each corner the bench measures its own fine step and
+TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes found
+by oscillator runs at the deck's own 5 ps step, steps the reference by 40 ps after 16
 cycles, and judges the last 32 of 64 cycles. The DCO figures come from the dco bench
 (`python3 -m khuren.benches.dco --corner CORNER`) and the TDC figures from the tdc bench
-(`python3 -m khuren.benches.tdc --corner CORNER`), both as run by sign-off. Figures that sign-off renews on each
-run are in `build/signoff/khuren/report.json` after `make ci`.
+(`python3 -m khuren.benches.tdc --corner CORNER`), both as run by sign-off. After
+`make ci` every figure of that run is in `build/signoff/khuren/report.json`.
 
 The results of those runs are listed in the following table.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Lock error, last 32 cycles (ps) | 1.91 | LOCK_SLOW | LOCK_FAST | at most 20 | loop bench, transistors |
-| Divide count error (cycles) | 0 | COUNT_SLOW | COUNT_FAST | 0 | loop bench, transistors |
-| Correction sign after the step | 1 | SIGN_SLOW | SIGN_FAST | 1 | loop bench, transistors |
+| Lock error, last 32 cycles (ps) | 1.40 | 1.88 | 1.98 | at most 20 | loop bench, transistors |
+| Divide count error (cycles) | 0 | 0 | 0 | 0 | loop bench, transistors |
+| Correction sign after the step | 1 | 1 | 1 | 1 | loop bench, transistors |
 | Power, both supplies (mW) | 47.6 | | | at most 60 | loop bench, transistors, vdda counted at vin |
-| Fine step in the loop (kHz) | 114.3 | FSTEP_SLOW | FSTEP_FAST | | loop bench, oscillator runs |
-| TDC step in the loop (ps) | 12.0 | TSTEP_SLOW | TSTEP_FAST | 7 to 19 | loop bench, TDC sweep |
-| Loop deck CPU (s, one thread) | 1052 | CPU_SLOW | CPU_FAST | | loop bench |
+| Fine step in the loop (kHz) | 113.5 | 126.8 | 102.7 | | loop bench, oscillator runs |
+| TDC step in the loop (ps) | 12.57 | 12.00 | 12.57 | | loop bench, TDC sweep in 4 ps steps (about 0.6 ps resolution) |
+| Loop deck CPU (s, one thread) | 1283 | 1207 | 1669 | | loop bench |
 | Lowest frequency (GHz) | 3.679 | 3.516 | 3.876 | at most 3.90 | dco bench |
 | Highest frequency (GHz) | 4.311 | 4.124 | 4.524 | at least 4.10 | dco bench |
 | Band overlap (band) | 0.416 | 0.415 | 0.402 | at least 0.25 | dco bench |
@@ -51,6 +51,11 @@ The results of those runs are listed in the following table.
 | TDC step (ps) | 12.15 | 12.44 | 12.57 | 7 to 19 | tdc bench |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.153 | 0.090 | 0.132 | at most 0.5 | tdc bench |
 | TDC DNL over 20 mismatch samples (LSB) | 0.366 | | | at most 0.5 | tdc bench, seeds 1 to 20 |
+
+That sign-off run ended in SIGNOFF OPEN and took 49 minutes of wall time and 154
+CPU-minutes for the whole of `.ci/run` on 8 cores, bounded by the loop bench at the fast
+corner (42 minutes, of which 28 are the deck and most of the rest operating-point
+retries).
 
 The power figure leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
 power budget), and the regulator, which is not built (1.0 mW of quiescent power in the
@@ -67,8 +72,8 @@ pushing or phase-noise figure has been simulated yet to show what that buys. The
 coupling lets the tank swing 0.76 to 1.08 V peak (dco bench) with the pair's DC Vce at
 or below 1.41 V.
 
-The lock transient at tt is shown below (`doc/plots/lock_transient.png`, drawn by
-`python3 -m khuren.plots build/run/loop/tt doc/plots/lock_transient.png`).
+The lock transient of that run at tt is shown below (`doc/plots/lock_transient.png`,
+drawn by `make plots` from `build/signoff/khuren/spec/loop/tt`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
