@@ -180,18 +180,18 @@ def transient(stop, vectors, table, raw=None):
             f"wrdata {table} {' '.join(vectors)}", *keep, ".endc"]
 
 
-def nodesets(raw):
-    """.nodeset of every node at the first point of a run, to seed a tighter run of the same deck."""
+def nodesets(raw, point=0, within=""):
+    """.nodeset of every node (or every node under within) at one point of a run, to seed another deck."""
     from khuren.benches.divider_ic import read_raw
 
     lines = []
     for name, wave in read_raw(raw).items():
         node = name[2:-1] if name.startswith("v(") else name
-        if name == "time" or "#" in node or name.startswith("i("):
+        if name == "time" or "#" in node or name.startswith("i(") or not node.startswith(within):
             continue
-        lines.append(f".nodeset v({node})={wave[0]:.9g}")
+        lines.append(f".nodeset v({node})={wave[point]:.9g}")
     if not lines:
-        raise BenchError(f"{raw} holds no node voltages")
+        raise BenchError(f"{raw} holds no node voltages{' under ' + within if within else ''}")
     return lines
 
 
@@ -211,16 +211,7 @@ def bias_start(ctx, stop=1.0e-6):
             "xbias en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
             ".control", f"tran 0.5n {stop:.3e} 0 0.5n uic", f"write {raw}", ".endc"]
     ctx.simulate("bias", "\n".join(body))
-    from khuren.benches.divider_ic import read_raw
-
-    seeds = []
-    for name, wave in read_raw(raw).items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if node.startswith("xbias.") and "#" not in node:
-            seeds.append(f".nodeset v({node})={wave[-1]:.9g}")
-    if not seeds:
-        raise BenchError("the bias run gave no internal node")
-    return seeds
+    return nodesets(raw, point=-1, within="xbias.")
 
 
 # ------------------------------------------------------------------------------
