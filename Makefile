@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim tables test loop plots signoff pending clean
+.PHONY: all ci cosim tables test loop logic reset plots signoff pending clean
 
 all: cosim
 
@@ -25,6 +25,12 @@ loop: cosim
 	$(PYTHON) -m khuren.benches.loop --corner tt
 
 LOOP_RUN ?= build/signoff/khuren/spec/loop/tt
+
+logic:
+	$(PYTHON) -m khuren.cosim.bench
+
+reset:
+	$(PYTHON) -m khuren.cosim.reset
 
 plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png

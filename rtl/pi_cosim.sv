@@ -1,13 +1,17 @@
 // ==============================================================================
-// pi_cosim.sv: d_cosim shell of the PI filter
+// pi_cosim.sv: d_cosim shell of the PI filter and dither
 // ==============================================================================
 
 // vlnggen sorts the ports of the top module, so every signal is packed into one
-// input and one output vector. The shim sets input bits with an int shift,
+// input and one output vector. The shim sets and reads bits with an int shift,
 // which limits each vector to 32 bits.
-module pi_cosim (
+module pi_cosim
+    import khuren_pkg::*;
+#(
+    parameter bit Dither = 1'b1
+) (
     input  logic [31:0] inputs,
-    output logic [17:0] outputs
+    output logic [23:0] outputs
 );
 
     // --------------------------------------------------------------------------
@@ -36,45 +40,87 @@ module pi_cosim (
     // Preset at start
     // --------------------------------------------------------------------------
 
-    // The filter leaves reset on the second falling edge after rst_n rises and
-    // takes the preset on the third. The preset code is driven until then, so
-    // the loop starts in tracking from time zero.
-    logic [1:0] edges;
+    // The synchronised reset is released on the second falling edge after rst_n
+    // rises, and the filter takes the preset on the third. The preset code is
+    // driven until then, so the loop starts in tracking from time zero.
+    logic reset_n;
+    logic started;
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)            edges <= 2'd0;
-        else if (edges != 2'd3) edges <= edges + 2'd1;
+    reset_sync reset_sync_ref (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .reset_n (reset_n)
+    );
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) started <= 1'b0;
+        else          started <= 1'b1;
     end
+
+    // --------------------------------------------------------------------------
+    // Dither
+    // --------------------------------------------------------------------------
+
+    logic [2:0]           d;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [LfsrWidth-1:0] lfsr_state;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    lfsr dither_sequence (
+        .ref_clk (ref_clk),
+        .reset_n (reset_n),
+        .enable  (Dither && started),
+        .load    (1'b0),
+        .seed    (LfsrWidth'(LfsrSeed)),
+        .state   (lfsr_state),
+        .d       (d)
+    );
 
     // --------------------------------------------------------------------------
     // Filter
     // --------------------------------------------------------------------------
 
     logic [6:0]         fine;
-    logic signed [3:0]  error;
+    logic signed [6:0]  error;
     /* verilator lint_off UNUSEDSIGNAL */
+    logic               flagged;
     logic signed [19:0] integral;
     /* verilator lint_on UNUSEDSIGNAL */
 
     pi_filter filter (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .q        (q),
-        .early    (early),
-        .late     (late),
-        .kp       ({2'b00, kp_field, 3'b000}),
-        .ki       ({3'b000, ki_field, 7'b0000000}),
-        .load     (edges == 2'd2),
-        .preset   ({~preset_code[6], preset_code[5:0], 13'd0}),
-        .fine     (fine),
-        .error    (error),
-        .integral (integral)
+        .ref_clk          (ref_clk),
+        .reset_n          (reset_n),
+        .q                (q),
+        .early            (early),
+        .late             (late),
+        .d_applied        (d),
+        .alpha            (16'd0),
+        .rho              (16'd0),
+        .scale            (16'd0),
+        .gain_override    (1'b1),
+        .kp_override      ({3'd0, kp_field, 7'd0}),
+        .ki_override      ({4'd0, ki_field, 14'd0}),
+        .hold             (1'b0),
+        .freeze           (1'b0),
+        .proportional_off (1'b0),
+        .load             (!started),
+        .preset           ({~preset_code[6], preset_code[5:0], 13'd0}),
+        .step             (21'sd0),
+        .offset           (8'sd0),
+        .fine             (fine),
+        .error            (error),
+        .flagged          (flagged),
+        .integral         (integral)
     );
 
     // --------------------------------------------------------------------------
     // Output map
     // --------------------------------------------------------------------------
+    // outputs[23:17] fine[6:0], [16:14] d[2:0], [13:7] error[6:0] in eighths of
+    // a TDC step (two's complement), [6:0] integrator integer part (two's
+    // complement, fine LSB). outputs[23] is the first output pin of the
+    // d_cosim instance.
 
-    assign outputs = {(edges == 2'd3) ? fine : preset_code, error, integral[19:13]};
+    assign outputs = {started ? fine : preset_code, d, error, integral[19:13]};
 
 endmodule

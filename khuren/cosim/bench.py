@@ -1,0 +1,130 @@
+# ==============================================================================
+# bench.py: self-checking logic bench
+# ==============================================================================
+import argparse
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import simulate
+from .sources import ToolError, run_folder
+
+# ------------------------------------------------------------------ cases
+# Two simulator processes, each running its modules' cases in order. The
+# groups are balanced by their cycle counts.
+GROUPS = (
+    ("test_start", ("start_tt", "start_slow", "start_fast", "band_edge_tie", "band_edge_exact",
+                    "lock_code_20", "lock_code_40", "lock_code_64", "lock_code_90", "lock_code_108")),
+    ("test_track,test_divider,test_failure", ("dither_mean", "temperature_ramp", "loss_of_lock", "loop_gains",
+                                              "johnson_wrap", "restart_illegal", "cal_fail_above",
+                                              "cal_fail_below", "cal_fail_stuck_bit")),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _run_group(folder, index, modules, names):
+    runner = simulate.build(folder, always=False)
+    group = Path(folder) / f"group{index}"
+    group.mkdir(parents=True, exist_ok=True)
+    simulate.run(runner, group, modules, testcase=",".join(names), name="run",
+                 build_dir=Path(folder) / "sim_build", results=Path(folder) / "results")
+    return index
+
+
+def collect(results, names):
+    """Failed checks by case, and the cases that left no record."""
+    failures, missing = [], []
+    for name in names:
+        path = Path(results) / f"{name}.json"
+        if not path.is_file():
+            missing.append(name)
+            failures.append((name, "case left no record", "the simulator stopped before it ran or while it ran"))
+            continue
+        try:
+            data = json.loads(path.read_text())
+            checks = data["checks"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            missing.append(name)
+            failures.append((name, "case record unreadable", str(error)))
+            continue
+        if not checks:
+            failures.append((name, "case recorded no checks", ""))
+        for check in checks:
+            if not check["passed"]:
+                failures.append((name, check["label"], check["detail"]))
+        if data.get("error"):
+            missing.append(name)
+    return failures, missing
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run every logic bench case and count failed checks")
+    parser.add_argument("--cases", help="comma-separated case names (default: all)")
+    args = parser.parse_args()
+    started = time.process_time()
+
+    folder = run_folder("logic")
+    results = folder / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for stale in results.glob("*.json"):
+        stale.unlink()
+
+    groups = [(modules, names) for modules, names in GROUPS]
+    if args.cases:
+        wanted = set(args.cases.split(","))
+        unknown = wanted - {name for _, names in GROUPS for name in names}
+        if unknown:
+            print(f"unknown cases: {sorted(unknown)}", file=sys.stderr)
+            return 2
+        groups = [(modules, tuple(name for name in names if name in wanted)) for modules, names in GROUPS]
+        groups = [(modules, names) for modules, names in groups if names]
+    names = [name for _, group in groups for name in group]
+
+    try:
+        simulate.build(folder)
+    except (ToolError, Exception) as error:
+        print(f"logic bench cannot build: {error}", file=sys.stderr)
+        return 1
+
+    crashed = []
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(_run_group, str(folder), index, modules, group)
+                   for index, (modules, group) in enumerate(groups)]
+        for future in futures:
+            try:
+                future.result()
+            except Exception as error:
+                crashed.append(str(error))
+
+    failures, missing = collect(results, names)
+    for name, label, detail in failures:
+        print(f"FAIL {name}: {label}" + (f" ({detail})" if detail else ""))
+    for name in names:
+        path = results / f"{name}.json"
+        if path.is_file():
+            figures = json.loads(path.read_text()).get("figures", {})
+            shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                              for key, value in figures.items())
+            print(f"case {name}: {shown}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = time.process_time() - started
+    print(f"cases = {len(names)}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own:.1f}")
+    print(f"failures = {len(failures)}")
+    if crashed or missing:
+        for message in crashed:
+            print(f"simulator run failed: {message}", file=sys.stderr)
+        print(f"cases that did not finish: {', '.join(missing) or 'none'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+// ==============================================================================
+// divider.sv: serial unsigned divider for the calibration results
+// ==============================================================================
+
+module divider #(
+    parameter int Width        = 36,
+    parameter int DivisorWidth = 16
+) (
+    input  logic                    ref_clk,
+    input  logic                    reset_n,
+    input  logic                    start,
+    input  logic [Width-1:0]        dividend,
+    input  logic [DivisorWidth-1:0] divisor,
+    output logic                    busy,
+    output logic [Width-1:0]        quotient
+);
+
+    localparam int CountWidth = $clog2(Width + 1);
+
+    logic [DivisorWidth-1:0] remainder;
+    logic [DivisorWidth:0]   trial;
+    logic [CountWidth-1:0]   remaining;
+
+    assign trial = {remainder, quotient[Width-1]};
+
+    // One quotient bit a cycle, restoring
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            remainder <= '0;
+            quotient  <= '0;
+            remaining <= '0;
+            busy      <= 1'b0;
+        end else if (start) begin
+            remainder <= '0;
+            quotient  <= dividend;
+            remaining <= CountWidth'(Width);
+            busy      <= 1'b1;
+        end else if (busy) begin
+            if (trial >= {1'b0, divisor}) begin
+                remainder <= DivisorWidth'(trial - {1'b0, divisor});
+                quotient  <= {quotient[Width-2:0], 1'b1};
+            end else begin
+                remainder <= trial[DivisorWidth-1:0];
+                quotient  <= {quotient[Width-2:0], 1'b0};
+            end
+            remaining <= remaining - 1'b1;
+            busy      <= (remaining != 1);
+        end
+    end
+
+endmodule
