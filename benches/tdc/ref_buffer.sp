@@ -18,8 +18,10 @@ rsrc    srcb  in    50 noisy=0
 
 * ------------------------------------------------------------------ buffer and loads
 xbuf    in    ref   vddb 0 ref_buffer
-xlogic  ref   0     cparasitic c=10f
-xtdc    ref   0     q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc
+xwref   ref   0     cparasitic c=3f
+xdither ref   clk   0 0 0 vdd 0 dither
+xlogic  clk   0     cparasitic c=10f
+xtdc    clk   0     q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc
 
 .tran 1p 18n 0 1p
 

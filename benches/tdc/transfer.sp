@@ -1,31 +1,35 @@
-* tdc transfer: one reference cycle for each div delay, swept in 1 ps steps over 180 ps
+* tdc transfer: one reference cycle for each div delay, swept in 1 ps steps over 280 ps
 * ==============================================================================
 * transfer.sp: TDC transfer testbench at 125 MHz
 * ==============================================================================
 
 .param period = 8n
 .param shift  = 1p
-.param first  = -90p
-.param cycles = 181
+.param first  = -140p
+.param cycles = 281
 
 .options method=trap
 
 * ------------------------------------------------------------------ supplies
 vdd     vdd   0     {vdd}
 vbuf    vddb  0     {vdd}
+vdit    vddd  0     {vdd}
 
 * ------------------------------------------------------------------ reference
 vref    src   0     pulse(0 {vdd} 1n 200p 200p {period/2-200p} {period})
 rref    src   in    50
-xbuf    in    ref   vddb 0 ref_buffer
+xbuf    in    buf   vddb 0 ref_buffer
+xwbuf   buf   0     cparasitic c=3f
+xdither buf   ref   0 0 0 vddd 0 dither
 xlogic  ref   0     cparasitic c=10f
 
 * ------------------------------------------------------------------ divided clock
 * The div period is longer than the ref period by shift, so every cycle adds one
-* step of lag. The 1.188 ns start allows for the ref_buffer delay, so first is
-* close to the lag at the pins at tt. The source impedance stands for the
+* step of lag. The 1.322 ns start allows for the ref_buffer and dither delays,
+* which move the lag at the pins by -70 ps at slow and +50 ps at fast against
+* tt, so the 280 ps sweep reaches both flags at every corner. The source impedance stands for the
 * retiming flop of tspc_div8.
-vdiv    dsrc  0     pulse(0 {vdd} {1.188n+first} 40p 40p {period/2-40p} {period+shift})
+vdiv    dsrc  0     pulse(0 {vdd} {1.322n+first} 40p 40p {period/2-40p} {period+shift})
 rdiv    dsrc  div   1k
 xwdiv   div   0     cparasitic c=5f
 
@@ -46,16 +50,19 @@ xwl     late  0     cparasitic c=3f
 
 .control
 * The sample point is the falling ref edge, where the logic reads the outputs.
-let cycles = 181
+let cycles = 281
 let sample = 4n
 run
 let half = vecmax(v(vdd)) / 2
 meas tran itdc avg i(vdd) from=9n to=17n
 meas tran ibuf avg i(vbuf) from=9n to=17n
+meas tran idit avg i(vdit) from=9n to=17n
 let tdc_ma = -itdc * 1e3
 let buffer_ma = -ibuf * 1e3
+let dither_ma = -idit * 1e3
 echo "tdc_ma = $&tdc_ma"
 echo "ref_buffer_ma = $&buffer_ma"
+echo "dither_ma = $&dither_ma"
 let k = 1
 while k <= cycles
   meas tran tr when v(ref)=$&half rise=$&k

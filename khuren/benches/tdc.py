@@ -1,11 +1,12 @@
 # ==============================================================================
-# tdc.py: TDC transfer bench, step and DNL
+# tdc.py: TDC transfer and dither bench
 # ==============================================================================
 import argparse
 import os
 import re
 import resource
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -15,51 +16,106 @@ from khuren.measure import tdc as measure
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "tdc" / "transfer.sp"
+SWEEP_DECK = ROOT / "benches" / "tdc" / "sweep.sp"
 BUFFER_DECK = ROOT / "benches" / "tdc" / "ref_buffer.sp"
+NOISE_DECK = ROOT / "benches" / "tdc" / "dither_noise.sp"
+
+FIRST_EDGE = 0.4e-9
+EDGE = 40e-12
+CODE_EDGE = 50e-12
+CODE_CHANGE = 0.75e-9
+DITHER_CODES = 8
+
 
 # ------------------------------------------------------------------ sweep plan
-# The reference period is compressed to 2 ns so that the coarse sweep and the
-# bisection fit the CPU budget. Every arbiter settles within 1 ns at the slow corner.
-PERIOD = 2e-9
-SAMPLE = PERIOD - 30e-12
-SPAN = 72e-12
-COARSE = 4e-12
-ROUNDS = 3
-EDGE = 40e-12
-START = 1.188e-9
+@dataclass(frozen=True)
+class Plan:
+    period: float        # compressed reference period of the sweep runs
+    high: float          # high phase of ref and div in the sweep runs
+    step_limit: float    # largest time step of the sweep runs
+    spacing: float       # coarse grid of lags
+    span: float          # coarse grid runs from -span to +span, widened until both flags show
+    resolution: float    # bracket of every code threshold at the end
+    flag_resolution: float
+    rounds: int          # limit on bisection rounds
+    dither_period: float
+    dither_high: float
+    dither_step_limit: float
 
 
-def div_source(delays, vdd):
-    """PWL div clock with one rising edge per reference cycle at the given lag."""
+# The low phase stays at 1 ns, because a 0.5 ns low phase moved the step by 7%
+# and the early flag by 7 ps. A 0.7 ns high phase gives the step of a 1 ns one
+# within 0.05 ps at tt and slow. The dither runs hold div far ahead of ref,
+# where no arbiter races, so their period is set by the code lines.
+FAST = Plan(period=1.7e-9, high=0.7e-9, step_limit=8e-12, spacing=6e-12, span=66e-12, resolution=0.9e-12,
+            flag_resolution=4e-12, rounds=10, dither_period=1.5e-9, dither_high=0.8e-9, dither_step_limit=5e-12)
+
+# The earlier sweep, kept to check the fast plan against: 4 ps grid, three
+# rounds of bisection and a 5 ps time step.
+REFERENCE = replace(FAST, period=2e-9, high=1e-9, step_limit=5e-12, spacing=4e-12, span=72e-12, resolution=0.6e-12,
+                    flag_resolution=2.5e-12, dither_period=2e-9, dither_high=1e-9, dither_step_limit=2e-12)
+
+
+# ------------------------------------------------------------------ deck
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def div_source(delays, period, high, vdd):
+    """One rising div edge per reference cycle, each at its own delay after the source edge."""
     points = [(0.0, 0.0)]
     for n, delay in enumerate(delays):
-        rise = START + n * PERIOD + delay
-        fall = rise + PERIOD / 2
+        rise = FIRST_EDGE + n * period + delay
+        fall = rise + high
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"vdiv    dsrc  0     pwl({body})"
+    return f"vdiv    dsrc  0     pwl({pwl(points)})"
 
 
-def deck(header, netlist, delays, vdd):
-    text = DECK.read_text()
-    title, body = text.split("\n", 1)
+def code_sources(codes, period, vdd):
+    """Dither code lines, each code driven from 0.75 ns after the edge before its own."""
+    lines = []
+    for bit in range(3):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for n in range(1, len(levels)):
+            change = FIRST_EDGE + (n - 1) * period + CODE_CHANGE
+            points += [(change, levels[n - 1]), (change + CODE_EDGE, levels[n])]
+        lines.append(f"vd{bit}     d{bit}    0     pwl({pwl(points)})")
+    return lines
+
+
+def sweep_deck(header, netlist, delays, codes, period, high, step_limit, vdd):
+    title, body = SWEEP_DECK.read_text().split("\n", 1)
     cycles = len(delays)
-    body = re.sub(r"(?m)^vdiv .*$", div_source(delays, vdd), body)
-    body = re.sub(r"(?m)^\.param period = .*$", f".param period = {PERIOD:g}", body)
+    body = re.sub(r"(?m)^vdiv .*$", div_source(delays, period, high, vdd), body)
+    for bit, line in enumerate(code_sources(codes, period, vdd)):
+        body = re.sub(rf"(?m)^vd{bit} .*$", line, body)
+    body = re.sub(r"(?m)^\.param period = .*$", f".param period = {period:g}", body)
+    body = re.sub(r"(?m)^\.param high   = .*$", f".param high   = {high:g}", body)
     body = re.sub(r"(?m)^\.param cycles = .*$", f".param cycles = {cycles}", body)
+    body = re.sub(r"(?m)^\.tran .*$", f".tran 1p {{0.4n+(cycles+1)*period}} 0 {step_limit:g}", body)
     body = re.sub(r"(?m)^let cycles = .*$", f"let cycles = {cycles}", body)
-    body = re.sub(r"(?m)^let sample = .*$", f"let sample = {SAMPLE:g}", body)
+    body = re.sub(r"(?m)^let sample = .*$", f"let sample = {period - 30e-12:g}", body)
+    body = re.sub(r"(?m)^let period = .*$", f"let period = {period:g}", body)
     return f"{title}\n{header}{netlist}{body}"
 
 
 def cycles(log):
-    """Measured lag (ps) and output bits of every cycle printed by the deck."""
-    rows = re.findall(r"(?m)^cycle\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log)
+    """Measured lag (ps) and output bits of every cycle printed by a deck."""
+    rows = re.findall(r"(?m)^cycle\s+(\d+)\s+(\S+)\s+(\S+)", log)
     if not rows:
         raise RuntimeError("the deck printed no cycles")
     lag = np.array([float(r[1]) for r in rows])
     bits = np.array([int(float(r[2])) for r in rows])
     return lag, bits
+
+
+def timing(log):
+    """Per cycle: centroid of the ref_clk rise, ref_clk crossing, div crossing (ps) and settled fraction."""
+    rows = re.findall(r"(?m)^cycle\s+\d+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log)
+    if not rows:
+        raise RuntimeError("the deck printed no edge times")
+    return np.array(rows, dtype=float)
 
 
 def decode(bits):
@@ -75,40 +131,111 @@ def decode(bits):
     return ones, early, late
 
 
-def simulate(header, netlist, requested, vdd, folder, name):
-    """One transient, one cycle for each requested lag after a settling cycle."""
-    delays = np.concatenate([[0.0], requested])
-    log = spice.run(deck(header, netlist, delays, vdd), folder, name)
-    lag, bits = cycles(log)
-    if len(lag) != len(delays):
-        raise RuntimeError(f"{name}: {len(lag)} cycles printed for {len(delays)} edges")
-    return lag[1:], bits[1:]
+# ------------------------------------------------------------------ runs
+class Session:
+    """The runs of one transfer measurement, all in one folder."""
+
+    def __init__(self, header, netlist, vdd, folder, plan):
+        self.header, self.netlist, self.vdd = header, netlist, vdd
+        self.folder, self.plan = Path(folder), plan
+        self.runs = []
+
+    def simulate(self, name, delays, codes, period, high, step_limit):
+        """One transient after a settling cycle, returning the printed rows of the requested cycles."""
+        delays = np.concatenate([[delays[0]], delays])
+        codes = [codes[0], *codes]
+        deck = sweep_deck(self.header, self.netlist, delays, codes, period, high, step_limit, self.vdd)
+        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        log = spice.run(deck, self.folder, name)
+        self.runs.append((name, len(delays), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start))
+        lag, bits = cycles(log)
+        edges = timing(log)
+        if len(lag) != len(delays) or len(edges) != len(delays):
+            raise RuntimeError(f"{name}: {len(lag)} cycles printed for {len(delays)} edges")
+        return lag[1:], bits[1:], edges[1:]
+
+    def dither(self):
+        """ref_clk delay at each dither code, and the source delay that puts div on ref_clk."""
+        plan = self.plan
+        # With the two source edges together, div reaches the TDC over 150 ps
+        # ahead of ref_clk, so every arbiter decides the same way at every code.
+        codes = list(range(DITHER_CODES))
+        _, bits, edges = self.simulate("dither", np.zeros(DITHER_CODES), codes, plan.dither_period,
+                                       plan.dither_high, plan.dither_step_limit)
+        if np.any(edges[:, 3] < 0.95):
+            raise RuntimeError("ref_clk has not completed its rise inside the timing window")
+        _, early, _ = decode(bits)
+        if not early.all():
+            raise RuntimeError("the early flag is not asserted with the source edges together")
+        centres = edges[:, 0] * 1e-12
+        ref_delay = edges[0, 1] * 1e-12
+        div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, DITHER_CODES + 1) * plan.dither_period)
+        return centres, ref_delay - float(np.mean(div_delay))
+
+    def sweep(self, offset):
+        """Coarse grid, widened until both flags show, then bisection of every code and flag edge."""
+        plan = self.plan
+        grid = np.arange(-plan.span, plan.span + plan.spacing / 2, plan.spacing)
+        requested = grid + offset
+        lag, bits, _ = self.simulate("coarse", requested, [0] * len(grid), plan.period, plan.high, plan.step_limit)
+        samples = [requested, lag * 1e-12, *decode(bits)]
+
+        for round_ in range(1, plan.rounds + 1):
+            requested, lag, ones, early, late = samples
+            wanted = list(measure.midpoints(lag, ones, early, late, plan.resolution, plan.flag_resolution))
+            shortest, longest = lag.min(), lag.max()
+            reach = plan.spacing * np.array([2, 4, 8, 16])
+            if not early[np.argmin(lag)]:
+                wanted += list(shortest - reach)
+            if not late[np.argmax(lag)]:
+                wanted += list(longest + reach)
+            if not wanted:
+                return samples[1:]
+
+            # The lag at the pins misses the requested source delay by up to 1 ps,
+            # by an amount that changes along the sweep, so each request is
+            # corrected by the error of the samples around it.
+            wanted = np.unique(np.round(np.array(wanted) * 1e15) / 1e15)
+            order = np.argsort(lag)
+            error = np.interp(wanted, lag[order], (requested - lag)[order])
+            new_requested = wanted + error
+            new_lag, new_bits, _ = self.simulate(f"bisect{round_}", new_requested, [0] * len(wanted),
+                                                 plan.period, plan.high, plan.step_limit)
+            new = [new_requested, new_lag * 1e-12, *decode(new_bits)]
+            samples = [np.concatenate([old, add]) for old, add in zip(samples, new)]
+        raise RuntimeError(f"the thresholds are not resolved after {plan.rounds} rounds of bisection")
 
 
-def sweep(header, netlist, vdd, folder):
-    """Coarse sweep, then bisection of every threshold of codes 1 to 8."""
-    # The ref_buffer delay moves with the corner, so one cycle first measures the
-    # lag that a zero source delay gives at the pins.
-    offset = simulate(header, netlist, np.zeros(1), vdd, folder, "offset")[0][0]
-    grid = np.arange(-SPAN, SPAN + COARSE / 2, COARSE) * 1e12
-    lag, bits = simulate(header, netlist, (grid - offset) * 1e-12, vdd, folder, "coarse")
-    ones, early, late = decode(bits)
-    if not (early[0] and late[-1]):
-        raise RuntimeError("the coarse sweep does not reach both flags")
+def transfer_run(header, netlist, vdd, folder, plan=FAST):
+    """TDC quantizer and dither step at one corner, from this bench's own runs in folder.
 
-    for round_ in range(1, ROUNDS + 1):
-        order = np.argsort(lag)
-        middles = []
-        for level in range(1, 9):
-            above = np.nonzero(ones[order] >= level)[0][0]
-            middles.append(0.5 * (lag[order][above - 1] + lag[order][above]))
-        middles = np.unique(np.round(middles, 3))
-        new_lag, new_bits = simulate(header, netlist, (middles - offset) * 1e-12, vdd, folder, f"bisect{round_}")
-        new_ones, _, _ = decode(new_bits)
-        lag, ones = np.concatenate([lag, new_lag]), np.concatenate([ones, new_ones])
-    return lag, ones
+    edges_s are the lags (div minus ref at the TDC pins) where the count first
+    reaches 1 to 8, dnl holds codes 1 to 7, and the dither figures come from the
+    ref_clk delay at codes 0 to 7.
+    """
+    session = Session(header, netlist, vdd, folder, plan)
+    delays, offset = session.dither()
+    lag, ones, early, late = session.sweep(offset)
+
+    result = measure.transfer(lag, ones)
+    dither = measure.dither(delays, result["step"])
+    return {
+        "edges_s": result["edges"],
+        "step_s": result["step"],
+        "dnl": result["dnl"],
+        "centre_s": result["centre"],
+        "early_edge_s": measure.flag_edge(lag, early, asserted_below=True),
+        "late_edge_s": measure.flag_edge(lag, late, asserted_below=False),
+        "dither_step_s": dither["lsb"],
+        "dither_delays_s": delays - delays[0],
+        "dither_span_steps": dither["span_steps"],
+        "dither_dnl_lsb": dither["dnl"],
+        "cycles": len(lag) + DITHER_CODES,
+        "runs": session.runs,
+    }
 
 
+# ------------------------------------------------------------------ 125 MHz deck and ref_buffer
 def linear(header, netlist, folder):
     """The 125 MHz deck as written: one cycle per 1 ps of lag, sampled at the falling ref edge."""
     title, body = DECK.read_text().split("\n", 1)
@@ -116,8 +243,9 @@ def linear(header, netlist, folder):
     lag, bits = cycles(log)
     ones, _, _ = decode(bits)
     figures = spice.values(log)
-    print(f"TDC {figures['tdc_ma']:.3f} mA, ref_buffer {figures['ref_buffer_ma']:.3f} mA at 125 MHz")
-    return lag, ones
+    print(f"TDC {figures['tdc_ma']:.3f} mA, ref_buffer {figures['ref_buffer_ma']:.3f} mA, "
+          f"dither {figures['dither_ma']:.3f} mA at 125 MHz")
+    return lag * 1e-12, ones
 
 
 def spectrum(path):
@@ -145,12 +273,33 @@ def buffer_jitter(header, netlist, folder):
           f"total {np.hypot(stage1, stage2) * 1e12:.3f} ps rms")
 
 
+def dither_jitter(header, netlist, folder):
+    """Added jitter of the dither at code 7, an estimate: each stage's own noise at its trip point over its slew."""
+    title, body = NOISE_DECK.read_text().split("\n", 1)
+    log = spice.run(f"{title}\n{header}{netlist}{body}", folder, "dither_noise")
+    figures = spice.values(log)
+    freq, first = spectrum(folder / "dither_noise_x.txt")
+    jitter = {"x": measure.stage_jitter(freq, first, figures["slew_x"])}
+    for stage, previous in (("y", "x"), ("z", "y"), ("out", "z")):
+        _, total = spectrum(folder / f"dither_noise_{stage}.txt")
+        _, before = spectrum(folder / f"dither_noise_{stage}_{previous}.txt")
+        _, gain = spectrum(folder / f"dither_gain_{stage}.txt")
+        jitter[stage] = measure.stage_jitter(freq, total, figures[f"slew_{stage}"], before, gain)
+    parts = ", ".join(f"{stage} {value * 1e12:.3f}" for stage, value in jitter.items())
+    total = np.sqrt(sum(value**2 for value in jitter.values()))
+    print(f"dither added jitter at code 7 (estimate): {parts}, total {total * 1e12:.3f} ps rms")
+
+
+# ------------------------------------------------------------------ main
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="TDC step and DNL")
+    parser = argparse.ArgumentParser(description="TDC step and DNL, dither span and DNL")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--reference", action="store_true", help="the earlier 4 ps grid and 5 ps time step")
+    parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="a crossing of the locked corners")
     parser.add_argument("--deck", action="store_true", help="run benches/tdc/transfer.sp at 125 MHz instead")
     parser.add_argument("--ref-buffer", action="store_true", help="current, edges and jitter estimate of ref_buffer")
+    parser.add_argument("--dither-jitter", action="store_true", help="jitter estimate of the dither at code 7")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -158,29 +307,48 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_CORNER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        name = corner + (f"_seed{seed}" if seed else "")
-        name += "_deck" if args.deck else "_buffer" if args.ref_buffer else ""
+        name = f"crossing_{args.crossing}" if args.crossing else corner + (f"_seed{seed}" if seed else "")
+        name += ("_deck" if args.deck else "_buffer" if args.ref_buffer else "_jitter" if args.dither_jitter
+                 else "_reference" if args.reference else "")
         folder = ROOT / "build" / "run" / "tdc" / "bench" / name
-    header = spice.header(corner, seed)
-    netlist = spice.netlist()
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-
-    if args.ref_buffer:
-        buffer_jitter(header, netlist, folder)
-        return 0
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        lag, ones = linear(header, netlist, folder) if args.deck else sweep(header, netlist, vdd, folder)
-        step, dnl = measure.step_and_dnl(lag, ones)
-        centre = measure.transfer(lag, ones)["centre"]
-    except (RuntimeError, ValueError, spice.SimulationError) as error:
+        if args.crossing:
+            corner = args.crossing
+        header = spice.header(corner, seed)
+        vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+        netlist = spice.netlist()
+        if args.ref_buffer:
+            buffer_jitter(header, netlist, folder)
+            return 0
+        if args.dither_jitter:
+            dither_jitter(header, netlist, folder)
+            return 0
+        if args.deck:
+            lag, ones = linear(header, netlist, folder)
+            result = measure.transfer(lag, ones)
+            result = {"step_s": result["step"], "dnl": result["dnl"], "centre_s": result["centre"]}
+        else:
+            result = transfer_run(header, netlist, vdd, folder, REFERENCE if args.reference else FAST)
+    except (RuntimeError, ValueError, OSError, spice.SimulationError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    print(f"step_ps = {step:.3f}")
-    print(f"dnl_lsb = {dnl:.3f}")
-    print(f"code 4 centre at {centre:+.2f} ps, {len(lag)} cycles, {cpu:.0f} s CPU")
+
+    print(f"step_ps = {result['step_s'] * 1e12:.3f}")
+    print(f"dnl_lsb = {np.max(np.abs(result['dnl'])):.3f}")
+    if "dither_span_steps" in result:
+        print(f"dither_span_steps = {result['dither_span_steps']:.3f}")
+        print(f"dither_dnl_lsb = {result['dither_dnl_lsb']:.3f}")
+        delays = " ".join(f"{delay * 1e12:.2f}" for delay in result["dither_delays_s"])
+        edges = " ".join(f"{edge * 1e12:+.2f}" for edge in result["edges_s"])
+        print(f"code edges {edges} ps, early below {result['early_edge_s'] * 1e12:+.2f} ps, "
+              f"late above {result['late_edge_s'] * 1e12:+.2f} ps")
+        print(f"dither delays {delays} ps")
+        print("runs " + ", ".join(f"{name} {count} cycles {cpu:.1f} s" for name, count, cpu in result["runs"]))
+    print(f"code 4 centre at {result['centre_s'] * 1e12:+.2f} ps")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
