@@ -38,11 +38,28 @@ def corners():
     return found
 
 
+# Crossings of the locked corners, run by hand outside sign-off. Passives and
+# HBT take the kit's wcs and bcs sections.
+CROSSINGS = {
+    "slow_cold":    dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14, temp=-40,
+                         params={"vin": 3.135, "vreg": 2.45}),
+    "fast_hot_low": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.14, temp=125,
+                         params={"vin": 3.135, "vreg": 2.45}),
+    "ss_bcs":       dict(process="ss", res="bcs", cap="bcs", hbt="wcs", vdd=1.14, temp=125,
+                         params={"vin": 3.135, "vreg": 2.45}),
+    "ff_wcs":       dict(process="ff", res="wcs", cap="wcs", hbt="bcs", vdd=1.26, temp=-40,
+                         params={"vin": 3.465, "vreg": 2.55}),
+}
+
+
 def corner(name):
+    """A locked corner, or one of the crossings run outside sign-off."""
     table = corners()
-    if name not in table:
-        raise SimulationError(f"no corner named {name!r}")
-    return table[name]
+    if name in table:
+        return table[name]
+    if name in CROSSINGS:
+        return {key: (dict(value) if isinstance(value, dict) else value) for key, value in CROSSINGS[name].items()}
+    raise SimulationError(f"no corner named {name!r}")
 
 
 def header(name, seed=None):

@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import sys
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -18,12 +19,14 @@ from khuren.measure.waves import read_wrdata
 
 BENCH = spice.ROOT / "benches" / "dco"
 
-# Runs start near steady state from the .ic of tank.sp, so 2.5 ns settles the
-# frequency to about 0.1 MHz. The step matches the closed-loop deck, because
-# trap at 50 steps a cycle reads about 0.1% slow.
+# Runs start near steady state from the .ic of tank.sp. Eight cycles after a
+# 1.5 ns settle resolve the frequency to about 20 kHz, and every figure at tt,
+# slow and fast lies within 0.07 of its margin of a 2.5 ns settle with 16
+# cycles. The step matches the closed-loop deck, because trap at 50 steps a
+# cycle reads about 0.1% slow.
 STEP = "5p"
-STOP = "6.5n"
-SETTLE = 2.5e-9
+STOP = "3.5n"
+SETTLE = 1.5e-9
 TARGET = 4.0e9
 FINE_ENDS = (0, 127)
 FINE_NEAR = range(60, 69)                     # crosses the 63 to 64 edge of the fine MSB
@@ -32,39 +35,55 @@ TANK = ["v(tank_p)", "v(tank_n)", "v(xdco.tail)"]
 SWITCHES = [f"v(xbank.{node}{bit})" for bit in range(6) for node in ("gate", "sw_p", "sw_n")]
 
 
+# ------------------------------------------------------------------ corners
+
+def corner_header(corner, temp=None):
+    """Header of a locked corner or a crossing, with the temperature replaced when temp is given."""
+    text = spice.header(corner)
+    if temp is None:
+        return text
+    text, count = re.subn(r"(?im)^\s*\.temp\s+\S+\s*$", f".temp {float(temp):g}", text)
+    if count != 1:
+        raise spice.SimulationError(f"the {corner} header holds {count} .temp lines, not one")
+    return text
+
+
 # ------------------------------------------------------------------ decks
 
-def testbench(corner):
+def testbench(header):
     """Models, circuits and the testbench body, with the fine stand-in while the array is missing."""
     netlist = spice.netlist()
-    parts = [spice.header(corner), netlist]
+    parts = [header, netlist]
     if not re.search(r"(?im)^\s*\.subckt\s+fine_array\b", netlist):
         parts.append((BENCH / "fine_standin.sp").read_text())
     parts.append((BENCH / "tank.sp").read_text())
     return "\n".join(parts)
 
 
-def sweep_deck(corner, runs):
+def sweep_deck(header, runs, stress=True):
     """One ngspice session that steps the codes with alterparam and writes one table a run."""
-    lines = ["set wr_singlescale", "set wr_vecnames", "op",
-             'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"', "destroy all"]
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    if stress:
+        lines += ["op", 'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"', "destroy all"]
     for coarse, fine in runs:
-        vectors = TANK + (SWITCHES if fine == FINE_ENDS[1] and coarse in STRESS_CODES else [])
+        vectors = TANK if stress else TANK[:2]
+        if stress and fine == FINE_ENDS[1] and coarse in STRESS_CODES:
+            vectors = vectors + SWITCHES
         lines += [f"alterparam coarse={coarse}", f"alterparam fine={fine}", "reset",
                   f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {table_name(coarse, fine)} {' '.join(vectors)}",
                   "destroy all"]
     control = "\n".join(lines)
-    return f"* dco code sweep\n{testbench(corner)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
+    return f"* dco code sweep\n{testbench(header)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
 
 
 def table_name(coarse, fine):
     return f"code_{coarse:02d}_{fine:03d}.txt"
 
 
-def run_deck(name, corner, folder):
+def run_deck(name, header, folder):
     """A deck of benches/dco at one corner, with the testbench placed under its title line."""
     title, _, rest = (BENCH / f"{name}.sp").read_text().partition("\n")
-    log = spice.run(f"{title}\n{testbench(corner)}\n{rest}", folder, name)
+    log = spice.run(f"{title}\n{testbench(header)}\n{rest}", folder, name)
     measured = spice.values(log)
     for key in re.findall(r"(?im)^\.meas\s+tran\s+(\w+)", rest):
         print(f"{key} = {measured[key.lower()]:.6g}")
@@ -125,18 +144,38 @@ def fine_figures(middle_code, near, low, high, middle, codes):
     return lsb, span
 
 
+# ------------------------------------------------------------------ band table
+
+def band_table(corner, folder, coarse_codes, fine_codes, temp=None):
+    """Frequency of every pair of the listed codes in one ngspice session, by (coarse, fine)."""
+    coarse_codes, fine_codes = list(coarse_codes), list(fine_codes)
+    if not coarse_codes or not fine_codes:
+        raise MeasurementError("a band table needs at least one coarse and one fine code")
+    for code, top in [(code, 63) for code in coarse_codes] + [(code, 127) for code in fine_codes]:
+        if not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
+            raise MeasurementError(f"code {code!r} lies outside 0 to {top}")
+    runs = list(dict.fromkeys(product(coarse_codes, fine_codes)))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    spice.run(sweep_deck(corner_header(corner, temp), runs, stress=False), folder, "band_table")
+    table = {}
+    for coarse, fine in runs:
+        waves = read_wrdata(Path(folder, table_name(coarse, fine)), TANK[:2])
+        table[int(coarse), int(fine)] = frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], SETTLE)
+    return table
+
+
 # ------------------------------------------------------------------ bench
 
-def bench(corner, folder):
+def bench(header, folder):
     runs = [(coarse, fine) for coarse in range(64) for fine in FINE_ENDS]
-    log = spice.run(sweep_deck(corner, runs), folder, "sweep")
+    log = spice.run(sweep_deck(header, runs), folder, "sweep")
     tank_dc, tail_dc = (float(x) for x in re.search(r"vce_op_p = (\S+) (\S+)", log).groups())
     table = {run: measure(folder, *run) for run in runs}
     codes, low, high, middle = bands(table)
     middle_code = int(codes[np.argmin(np.abs(middle - TARGET))])
 
     near_runs = [(middle_code, fine) for fine in FINE_NEAR]
-    spice.run(sweep_deck(corner, near_runs), folder, "fine")
+    spice.run(sweep_deck(header, near_runs), folder, "fine")
     near = {fine: measure(folder, middle_code, fine)["f"] for _, fine in near_runs}
     lsb, span = fine_figures(middle_code, near, low, high, middle, codes)
 
@@ -188,21 +227,23 @@ def plot(path):
 def main():
     parser = argparse.ArgumentParser(description="DCO tuning range, fine step and swing bench")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="run at a crossing of the locked corners")
     parser.add_argument("--deck", help="run one deck of benches/dco instead of the sweep")
     parser.add_argument("--plot", help="draw the tuning curves of the tt, slow and fast runs to this file")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot)
         return 0
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    corner = args.crossing or os.environ.get("SIGNOFF_CORNER") or args.corner
     folder = os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}")
     Path(folder).mkdir(parents=True, exist_ok=True)
 
     try:
+        header = corner_header(corner)
         if args.deck:
-            run_deck(args.deck, corner, folder)
+            run_deck(args.deck, header, folder)
             return 0
-        figures = bench(corner, folder)
+        figures = bench(header, folder)
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
