@@ -1,0 +1,756 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py: block runs at one corner feeding the loop model
+# ==============================================================================
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from khuren import spice
+from khuren.benches import dco
+from khuren.measure import noise
+from khuren.measure.edges import MeasurementError, crossings
+from khuren.measure.waves import read_wrdata
+
+DECKS = spice.ROOT / "benches" / "model"
+TARGET = 4.0e9
+OFFSET = 1e6
+STEP = 5e-12                                  # the loop deck's own step
+
+# Band runs: a fit over single-bit codes, checked on codes left out of it.
+FINE_MAX = 127
+FINE_MID = 64
+CHECK_FINE = (32, 96)
+FAR_OFFSET = 32                               # coarse distance of the far held-out code, modulo 64
+TEMPERATURES = (-40.0, 125.0)
+
+# Kicks: 10 fC is under 1% of the tank charge swing, and 12 cycles apart the
+# amplitude has relaxed to a few per cent before the next kick.
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 12
+KICKS = 24
+KICK_SETTLE = 6
+KICK_AVERAGE = 3
+START = 4e-9
+LINEAR_PHASES = (0.0, 0.25)
+PUSH = 100e-6
+PUSH_STOP = 8e-9
+PUSH_SETTLE = 3e-9
+
+BIAS_POINTS = 16
+TAIL_BAND = (1e4, 1e8)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def bits(code, width):
+    return np.array([(code >> bit) & 1 for bit in range(width)], dtype=float)
+
+
+def _capacitance(terms, coarse, fine):
+    return bits(coarse, 6) @ terms[2:8] + bits(fine, 7) @ terms[8:15]
+
+
+def fit_frequency(terms, coarse, fine):
+    """Frequency (Hz) of the fit at one code."""
+    total = _capacitance(terms, coarse, fine)
+    return TARGET / np.sqrt(terms[0] + total + terms[1] * total**2)
+
+
+def fit_bands(measured, binary_fine=False):
+    """Fit 1/f^2 = a + S + kappa S^2, S = sum b_k c_k + sum w_m f_m, to {(coarse, fine): Hz}.
+
+    Binary banks add capacitance linearly. The square term takes up the bend of the
+    tank, which at tt puts code 63 about 9 MHz off a fit that is linear in S.
+    With binary_fine the fine bits share one span term in binary ratio.
+    """
+    codes = sorted(measured)
+    frequency = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise BenchError("a band run gave no positive frequency")
+    share = 2.0 ** np.arange(7) / FINE_MAX
+
+    def fine_columns(fine):
+        return [bits(fine, 7) @ share] if binary_fine else list(bits(fine, 7))
+
+    rows = np.array([[1.0, *bits(coarse, 6), *fine_columns(fine)] for coarse, fine in codes])
+    if len(codes) < rows.shape[1] + 2:
+        raise BenchError(f"{len(codes)} codes are too few for the {rows.shape[1] + 1} terms of the band fit")
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise BenchError("the band codes do not set every bit on its own")
+    linear = np.linalg.lstsq(rows, TARGET**2 / frequency**2, rcond=None)[0]
+
+    def expand(reduced):
+        fine = reduced[8] * share if binary_fine else reduced[8:15]
+        return np.concatenate([reduced[:8], fine])
+
+    def misfit(reduced):
+        terms = expand(reduced)
+        return np.array([fit_frequency(terms, *code) for code in codes]) / frequency - 1
+
+    solved = least_squares(misfit, np.concatenate([linear[:1], [0.0], linear[1:]]), x_scale="jac")
+    if not solved.success:
+        raise BenchError(f"the band fit did not converge: {solved.message}")
+    return expand(solved.x)
+
+
+def fit_error(terms, measured):
+    """Worst |fit - run| (Hz) over the codes given, and the code where it falls."""
+    errors = {code: abs(fit_frequency(terms, *code) - hertz) for code, hertz in measured.items()}
+    if not errors:
+        raise BenchError("no codes to check the band fit against")
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst
+
+
+def band_arrays(terms):
+    low = np.array([fit_frequency(terms, coarse, 0) for coarse in range(64)])
+    high = np.array([fit_frequency(terms, coarse, FINE_MAX) for coarse in range(64)])
+    return low, high
+
+
+def target_band(terms):
+    middle = np.array([fit_frequency(terms, coarse, FINE_MID) for coarse in range(64)])
+    coarse = int(np.argmin(np.abs(middle - TARGET)))
+    if not 1 <= coarse <= 62:
+        raise BenchError(f"the band nearest {TARGET / 1e9:g} GHz is coarse {coarse}, at the edge of the bank")
+    step = float(np.mean(np.abs(middle[coarse] - middle[[coarse - 1, coarse + 1]])))
+    return coarse, step
+
+
+def band_table(corner, folder, temp=None, tag=""):
+    """Band fit at one temperature: single-bit coarse codes, the target band, and codes held out.
+
+    Every run goes through the DCO bench's own band table at its 5 ps step.
+    """
+    folder = Path(folder)
+    singles = [0, *(1 << bit for bit in range(6)), 63]
+    measured = dco.band_table(corner, folder / f"bands{tag}_coarse", singles, [0, FINE_MAX], temp)
+    coarse, _ = target_band(fit_bands(measured, binary_fine=True))
+
+    fine_bits = [0, *(1 << bit for bit in range(7)), FINE_MAX]
+    measured |= dco.band_table(corner, folder / f"bands{tag}_fine", [coarse], fine_bits, temp)
+    terms = fit_bands(measured)
+
+    held = dco.band_table(corner, folder / f"bands{tag}_check", [coarse - 1, coarse + 1], CHECK_FINE, temp)
+    held |= dco.band_table(corner, folder / f"bands{tag}_far", [(coarse + FAR_OFFSET) % 64], [FINE_MAX], temp)
+    worst, code = fit_error(terms, held)
+    coarse, step = target_band(terms)
+    return {"terms": terms, "measured": measured | held, "worst_hz": worst, "worst_code": code,
+            "coarse": coarse, "band_step_hz": step, "runs": len(measured) + len(held)}
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity and pushing
+# ------------------------------------------------------------------------------
+
+def kick_plan(period):
+    """Kick times and charges: phases spread by the golden ratio, then two pairs of one and two charges."""
+    times, charges = [], []
+    for index in range(KICKS):
+        times.append(START + index * KICK_SPACING * period + ((index * 0.6180339887) % 1) * period)
+        charges.append(KICK_CHARGE)
+    for phase in LINEAR_PHASES:
+        for size in (1, 2):
+            index = len(times)
+            times.append(START + index * KICK_SPACING * period + phase * period)
+            charges.append(size * KICK_CHARGE)
+    return np.array(times), np.array(charges)
+
+
+def kick_source(times, charges):
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {{kick*{peak:.6e}}}",
+                   f"{time + KICK_WIDTH / 2:.6e} 0"]
+    return f"ikick   0       tank_p      pwl({' '.join(points)})"
+
+
+TANK = ["v(tank_p)", "v(tank_n)", "v(xdco.base_p)", "v(xdco.base_n)", "v(xdco.tail)"]
+
+
+def isf_deck(header, codes, times, charges, stop):
+    title, body = (DECKS / "isf.sp").read_text().split("\n", 1)
+    body, count = re.subn(r"(?m)^ikick .*$", kick_source(times, charges), body)
+    if count != 1:
+        raise BenchError("isf.sp holds no ikick line")
+    coarse, fine = codes
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"alterparam coarse={coarse}", f"alterparam fine={fine}", "reset",
+               f"tran {STEP:g} {stop:.6e} 0 {STEP:g}", f"wrdata reference.txt {' '.join(TANK)}", "destroy all",
+               "alterparam kick=1", "reset",
+               f"tran {STEP:g} {stop:.6e} 0 {STEP:g}", f"wrdata kicked.txt {' '.join(TANK[:2])}", "destroy all",
+               "alterparam kick=0"]
+    for name, push in (("push_up", PUSH), ("push_down", -PUSH)):
+        control += [f"alterparam push={push:g}", "reset", f"tran {STEP:g} {PUSH_STOP:g} 0 {STEP:g}",
+                    f"wrdata {name}.txt {' '.join(TANK[:2])}", "destroy all"]
+    return f"{title}\n{dco.testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def differential(path, names=TANK[:2]):
+    wave = read_wrdata(path, names)
+    return wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"], wave
+
+
+def isf_run(corner, folder, codes, frequency):
+    """Sensitivity of the phase to charge into tank_p over the cycle, and the tail pushing."""
+    period = 1 / frequency
+    times, charges = kick_plan(period)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    session = Path(folder, "isf")
+    spice.run(isf_deck(spice.header(corner), codes, times, charges, stop), session, "isf")
+
+    ref_time, ref_diff, reference = differential(session / "reference.txt", TANK)
+    kick_time, kick_diff, _ = differential(session / "kicked.txt")
+    phases, steps = noise.kick_response((ref_time, ref_diff), (kick_time, kick_diff), times,
+                                        KICK_SETTLE, KICK_AVERAGE)
+    values = noise.sensitivity(steps, charges)
+
+    # linearity: the double kick of each pair against the single one before it
+    pairs = [(KICKS + 2 * index, KICKS + 2 * index + 1) for index in range(len(LINEAR_PHASES))]
+    single, double = max(pairs, key=lambda pair: abs(steps[pair[0]]))
+    ratio = steps[double] / steps[single]
+    if not 1.9 <= ratio <= 2.1:
+        raise BenchError(f"a kick of twice the charge moved the phase {ratio:.3f} times as far")
+
+    isf = noise.Isf(phases[charges == KICK_CHARGE], values[charges == KICK_CHARGE])
+
+    # pushing by the tail current, from the last cycles of both runs
+    pushed = {}
+    for name in ("push_up", "push_down"):
+        time, diff, _ = differential(session / f"{name}.txt")
+        edges = crossings(time, diff, 0.0)
+        edges = edges[edges >= PUSH_SETTLE]
+        if edges.size < 8:
+            raise BenchError(f"{name}: {edges.size} cycles after the settling time")
+        pushed[name] = (edges.size - 1) / (edges[-1] - edges[0])
+    # current into the tail node lowers the pair current
+    gain = -(pushed["push_up"] - pushed["push_down"]) / (2 * PUSH)
+
+    # bias points: one settled cycle of the reference run before the first kick
+    edges = crossings(ref_time, ref_diff, 0.0)
+    before = edges[edges < times[0] - period]
+    if before.size < 2:
+        raise BenchError("no whole cycle before the first kick")
+    start, cycle = before[-2], before[-1] - before[-2]
+    instants = start + cycle * np.arange(BIAS_POINTS) / BIAS_POINTS
+    window = (ref_time >= start) & (ref_time <= start + cycle)
+    points = {name: np.interp(instants, ref_time, reference[name]) for name in TANK}
+    means = {name: float(np.mean(reference[name][window])) for name in TANK}
+    return {"isf": isf, "phases": 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS, "points": points,
+            "means": means, "gain_hz_per_a": gain, "ratio": ratio, "kicks": len(times),
+            "frequency": 1 / cycle}
+
+
+# ------------------------------------------------------------------------------
+# Noise at the bias points
+# ------------------------------------------------------------------------------
+
+HOLDERS = (("vhp", "v(tank_p)"), ("vhn", "v(tank_n)"), ("vbp", "v(xdco.base_p)"), ("vbn", "v(xdco.base_n)"),
+           ("vtl", "v(xdco.tail)"))
+
+
+def noise_deck(header, codes, points, means, frequency):
+    title, body = (DECKS / "noise.sp").read_text().split("\n", 1)
+    coarse, fine = codes
+    control = [f"alterparam coarse={coarse}", f"alterparam fine={fine}", "reset"]
+    for index in range(BIAS_POINTS):
+        control += [f"alter {source} dc = {points[node][index]:.9g}" for source, node in HOLDERS]
+        for output in ("wp", "wn", "ws"):
+            control += [f"noise v({output}) vnin lin 1 {frequency:.9g} {frequency:.9g}",
+                        "let density = onoise_spectrum", f'echo "{output}_{index} = $&density"']
+    control += [f"alter {source} dc = {means[node]:.9g}" for source, node in HOLDERS]
+    control += [f"alter vts dc = {means['v(xdco.tail)']:.9g}", "alter rts = 1e-3",
+                f"noise v(wt) vnin dec 10 {TAIL_BAND[0]:g} {TAIL_BAND[1]:g}",
+                "setplot previous", "set wr_singlescale", "wrdata tail.txt onoise_spectrum",
+                "op", 'echo "port_v = $&v(ibias)"',
+                f"ac lin 1 {OFFSET:g} {OFFSET:g}", "let mirror = mag(i(vts))", 'echo "mirror_gain = $&mirror"']
+    return f"{title}\n{dco.testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def dco_noise(corner, folder, codes, isf_result):
+    frequency = isf_result["frequency"]
+    session = Path(folder, "noise")
+    log = spice.run(noise_deck(spice.header(corner), codes, isf_result["points"], isf_result["means"], frequency),
+                    session, "noise")
+    found = spice.values(log)
+    try:
+        density = {output: np.array([found[f"{output}_{index}"] for index in range(BIAS_POINTS)]) ** 2
+                   for output in ("wp", "wn", "ws")}
+    except KeyError as missing:
+        raise BenchError(f"the noise run printed no {missing}") from None
+
+    isf, phases = isf_result["isf"], isf_result["phases"]
+    weighted = noise.weighted_density(isf(phases), isf(phases + np.pi), density["wp"], density["wn"], density["ws"])
+    white = float(noise.cyclostationary_dbc(weighted, OFFSET))
+
+    try:
+        port, mirror = found["port_v"], found["mirror_gain"]
+    except KeyError as missing:
+        raise BenchError(f"the noise run printed no {missing}") from None
+    table = np.loadtxt(session / "tail.txt", skiprows=1, ndmin=2)
+    tail_at_offset = at_offset(table[:, 0], table[:, 1] ** 2)
+    bias = bias_noise(corner, folder, port)
+    tail_at_offset += mirror**2 * bias
+    flicker = float(noise.fm_dbc(isf_result["gain_hz_per_a"], tail_at_offset, OFFSET))
+    return {"white_dbc": white, "flicker_dbc": flicker, "total_dbc": noise.sum_dbc(white, flicker),
+            "corner_hz": noise.flicker_corner(white, flicker, OFFSET), "tail_density": tail_at_offset,
+            "bias_share": mirror**2 * bias / tail_at_offset, "mirror_gain": mirror}
+
+
+def at_offset(freq, density):
+    return float(np.exp(np.interp(np.log(OFFSET), np.log(freq), np.log(density))))
+
+
+def bias_noise(corner, folder, port):
+    """Current noise density (A^2/Hz) of ibias_dco at the offset, with the port held at its DCO voltage."""
+    from khuren.benches.loop import nodesets
+
+    title, body = (DECKS / "bias_noise.sp").read_text().split("\n", 1)
+    body = re.sub(r"(?m)^\.param vport=.*$", f".param vport={port:.9g}", body)
+    session = Path(folder, "bias_noise")
+    deck = f"{title}\n{spice.header(corner)}{spice.netlist()}{body}\n"
+    ramp = [".control", "tran 0.5n 1u 0 0.5n uic", "write ramp.raw", ".endc", ".end", ""]
+    spice.run(deck + "\n".join(ramp), session, "ramp")
+    seeds = nodesets(session / "ramp.raw", point=-1, within="xbias.")
+    control = [*seeds, ".control", "op", 'echo "bias_current = $&i(vsense)"',
+               f"noise v(wb) vnin dec 10 {TAIL_BAND[0]:g} {TAIL_BAND[1]:g}", "setplot previous",
+               "set wr_singlescale", "wrdata bias.txt onoise_spectrum", ".endc", ".end", ""]
+    log = spice.run(deck + "\n".join(control), session, "bias_noise")
+    current = spice.values(log).get("bias_current")
+    if current is None or not 50e-6 < abs(current) < 200e-6:
+        raise BenchError(f"the bias block gives {current} A at the DCO port, not about 100 uA")
+    table = np.loadtxt(session / "bias.txt", skiprows=1, ndmin=2)
+    return at_offset(table[:, 0], table[:, 1] ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Edge noise of ref_buffer, the TDC lines and the divider chain
+# ------------------------------------------------------------------------------
+
+JITTER_BAND = (1e4, 1e11)
+
+
+class Stage:
+    """One stage of a chain: the holder of its input, the node it drives and that node's edge."""
+
+    def __init__(self, name, holder, probe, rising, count=1.0, sweep=(0.0, 1.2), resistor=True, fixed=None,
+                 referred=None):
+        self.name, self.holder, self.probe, self.rising = name, holder, probe, rising
+        self.count, self.sweep, self.resistor, self.fixed = count, sweep, resistor, fixed or {}
+        self.referred = referred
+
+
+def cml_slave(name, cell, output):
+    # cn high makes the slave transparent, and the balanced master outputs put its output at the crossing
+    fixed = {f"{cell}cp": (f"{cell}cp", -0.15), f"{cell}cn": (f"{cell}cp", 0.15),
+             f"{cell}mp": (f"{cell}mp", 0.0), f"{cell}mn": (f"{cell}mp", 0.0)}
+    return Stage(name, None, output, True, fixed=fixed)
+
+
+# The ref line reaches arbiter 4 through nine inverters and the div line through
+# ten, so each line counts its measured pair that many half times.
+TDC_STAGES = (
+    Stage("buffer_in", "vtrip", "xbuf.mid", False, sweep=(0.2, 1.0), resistor=False),
+    Stage("buffer_out", "mid", "ref", True),
+    Stage("ref_rise", "n3", "xtdc.p4", True, 4.5),
+    Stage("ref_fall", "p4", "xtdc.n4", False, 4.5),
+    Stage("div_fall", "a3", "xtdc.b3", False, 5.0),
+    Stage("div_rise", "b3", "xtdc.a4", True, 5.0),
+)
+CML_STAGES = (
+    cml_slave("div1", "1", ("div1_p", "div1_n")),
+    cml_slave("div2", "2", ("div2_p", "div2_n")),
+)
+# clk_1g falls to clock the output latch of tspc_div8, so amp falls and mid rises.
+# The first stage of cml2cmos has a far higher gain at DC than across an edge, so
+# its output noise is referred to its input through the DC gain and taken over
+# the slew of the divider outputs. Its output pole still bounds the band.
+CMOS_STAGES = (
+    Stage("c2c_in", "vhcp", "xc2c.amp", False, sweep="common", resistor=False, referred=("div2_p", "div2_n")),
+    Stage("c2c_mid", "amp", "xc2c.mid", True),
+    Stage("c2c_out", "mid", "clk_1g", False),
+    Stage("div8_out", "q5", "div_clk", True),
+)
+MEANS = {"1cp": "xdiv1.cp", "1mp": "xdiv1.mp", "2cp": "xdiv2.cp", "2mp": "xdiv2.mp", "cmc": "div2_p"}
+MEAN_WINDOW = (4e-9, 8e-9)
+COMMON_SPAN = 0.1
+
+
+def probe_vector(probe):
+    return f"v({probe[0]},{probe[1]})" if isinstance(probe, tuple) else f"v({probe})"
+
+
+def probe_nodes(stages):
+    names = []
+    for stage in stages:
+        names += [f"v({node})" for node in (stage.probe if isinstance(stage.probe, tuple) else (stage.probe,))]
+    return list(dict.fromkeys(names))
+
+
+def stage_control(stage, half, levels):
+    """Hold, trip search, noise run and release of one stage."""
+    lines = [f"alter vh{holder} dc = {levels[key] + shift:.9g}" for holder, (key, shift) in stage.fixed.items()]
+    hold = [f"rh{stage.holder}"] if stage.resistor and not stage.fixed else []
+    lines += [f"alter {resistor} = 1e-3" for resistor in hold]
+    if not stage.fixed:
+        source = f"vh{stage.holder}" if stage.resistor else stage.holder
+        if stage.sweep == "common":
+            # cml2cmos: one input at the common mode, the other swept across it
+            common = levels["cmc"]
+            lines.append(f"alter vhcn dc = {common:.9g}")
+            low, high, increment = common - COMMON_SPAN, common + COMMON_SPAN, 1e-3
+        else:
+            (low, high), increment = stage.sweep, 5e-3
+        lines += [f"dc {source} {low:.9g} {high:.9g} {increment:g}",
+                  f"meas dc trip_{stage.name} when {probe_vector(stage.probe)}={half:.9g}",
+                  f'echo "trip_{stage.name} = $&trip_{stage.name}"',
+                  f"alter {source} dc = $&trip_{stage.name}"]
+    source, spectra = (stage.holder, "onoise_spectrum inoise_spectrum") if stage.referred else ("vnin", "onoise_spectrum")
+    lines += [f"noise {probe_vector(stage.probe)} {source} dec 10 1k 100g", "setplot previous",
+              f"wrdata noise_{stage.name}.txt {spectra}"]
+    lines += [f"alter {resistor} = 1e12" for resistor in hold]
+    if not stage.resistor and stage.holder == "vtrip":
+        lines.append("alter vtrip dc = 0")
+    return lines
+
+
+def edge_deck(header, name, stages, half, stop=None, vectors=(), levels=None):
+    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    if stop is not None:
+        control += [f"tran 1p {stop:g} 0 1p", f"wrdata edges.txt {' '.join(vectors)}"]
+    if levels == "measure":
+        for key, node in MEANS.items():
+            control += [f"meas tran mean_{key} avg v({node}) from={MEAN_WINDOW[0]:g} to={MEAN_WINDOW[1]:g}",
+                        f'echo "mean_{key} = $&mean_{key}"']
+        levels = None
+    for stage in stages:
+        control += stage_control(stage, half, levels)
+    return f"{title}\n{header}{spice.netlist()}{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def stage_jitter(session, stages, waves, half, found):
+    """rms jitter (s) of each stage's output edge, an estimate: noise at the switching point over the slew."""
+    jitter = {}
+    for stage in stages:
+        if not stage.fixed and f"trip_{stage.name}" not in found:
+            raise BenchError(f"no trip point for {stage.name}")
+        edge = stage.referred or stage.probe
+        if isinstance(edge, tuple):
+            wave, level = waves[f"v({edge[0]})"] - waves[f"v({edge[1]})"], 0.0
+        else:
+            wave, level = waves[f"v({edge})"], half
+        rising = True if stage.referred else stage.rising
+        rate = noise.slew(waves["time"], wave, level, rising, which=-1)
+        table = np.loadtxt(session / f"noise_{stage.name}.txt", skiprows=1, ndmin=2)
+        if stage.referred:
+            # gain at the lowest frequency, from output over input-referred noise
+            rate *= table[0, 1] / table[0, 2]
+        jitter[stage.name] = (noise.edge_jitter(table[:, 0], table[:, 1], rate, *JITTER_BAND), stage.count)
+    return jitter
+
+
+def tdc_noise(corner, folder):
+    half = float(spice.corner(corner)["vdd"]) / 2
+    session = Path(folder, "tdc_noise")
+    vectors = probe_nodes(TDC_STAGES)
+    log = spice.run(edge_deck(spice.header(corner), "tdc_noise", TDC_STAGES, half, 3e-9, vectors),
+                    session, "tdc_noise")
+    waves = read_wrdata(session / "edges.txt", vectors)
+    return stage_jitter(session, TDC_STAGES, waves, half, spice.values(log))
+
+
+def divider_noise(corner, folder):
+    half = float(spice.corner(corner)["vdd"]) / 2
+    chain = Path(folder, "divider_noise")
+    vectors = probe_nodes(CML_STAGES + CMOS_STAGES)
+    log = spice.run(edge_deck(spice.header(corner), "divider_noise", (), half, 12e-9, vectors, "measure"),
+                    chain, "divider_noise")
+    found = spice.values(log)
+    try:
+        levels = {key: found[f"mean_{key}"] for key in MEANS}
+    except KeyError as missing:
+        raise BenchError(f"the divider run printed no {missing}") from None
+    waves = read_wrdata(chain / "edges.txt", vectors)
+
+    jitter = {}
+    for name, stages in (("cml_noise", CML_STAGES), ("cmos_noise", CMOS_STAGES)):
+        session = Path(folder, name)
+        log = spice.run(edge_deck(spice.header(corner), name, stages, half, levels=levels), session, name)
+        jitter |= stage_jitter(session, stages, waves, half, spice.values(log))
+    return jitter
+
+
+def combined(jitter, names):
+    return float(np.sqrt(sum(jitter[name][1] * jitter[name][0] ** 2 for name in names)))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+class Clock:
+    """CPU seconds of this process and its ngspice children, part by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def mark(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        self.last = now
+
+
+class Report:
+    """Figures and notes, printed as they are made so that a later failure keeps them."""
+
+    def __init__(self):
+        self.figures = {}
+
+    def figure(self, name, value, source):
+        self.figures[name] = float(value)
+        print(f"{name} = {value:.6g}")
+        print(f"{name}: {source}", flush=True)
+
+    @staticmethod
+    def note(text):
+        print(text, flush=True)
+
+
+def temperature_coefficient(corner, folder):
+    """Frequency drift (Hz/K) of every band at mid fine code, from band fits at the two ends of the range."""
+    middles = []
+    for temp in TEMPERATURES:
+        fitted = band_table(corner, folder, temp, tag=f"_{temp:+.0f}")
+        if fitted["worst_hz"] > fitted["band_step_hz"] / 4:
+            raise BenchError(f"the band fit at {temp:g} C misses code {fitted['worst_code']} by "
+                             f"{fitted['worst_hz'] / 1e6:.2f} MHz")
+        middles.append(np.array([fit_frequency(fitted["terms"], code, FINE_MID) for code in range(64)]))
+    return (middles[1] - middles[0]) / (TEMPERATURES[1] - TEMPERATURES[0])
+
+
+def parameters(corner, bands, dco_figures, tdc, edges, coefficient, run):
+    from khuren.model.parameters import Parameters
+
+    low, high = band_arrays(bands["terms"])
+    weights = -bands["terms"][8:15]
+    if np.any(weights <= 0):
+        raise BenchError("a fine bit lowers the frequency in the band fit")
+    schematic = "schematic, " + run
+    sources = {
+        "band_low": schematic.format("dco band"), "band_high": schematic.format("dco band"),
+        "fine_weights": schematic.format("dco band"),
+        "tdc_edges": schematic.format("tdc transfer"), "early_edge": schematic.format("tdc transfer"),
+        "late_edge": schematic.format("tdc transfer"), "dither_step": schematic.format("tdc and dither transfer"),
+        "dco_noise": "estimate, " + schematic.format("dco ISF and .noise"),
+        "tdc_noise_s": "estimate, " + schematic.format("tdc .noise"),
+        "divider_noise_s": "estimate, " + schematic.format("divider .noise"),
+        "ref_buffer_noise_s": "estimate, " + schematic.format("ref_buffer .noise"),
+    }
+    if coefficient is not None:
+        sources["temp_coefficient"] = schematic.format(f"dco band ({TEMPERATURES[0]:g} and {TEMPERATURES[1]:g} C)")
+    return Parameters(
+        corner=corner, band_low=low, band_high=high, fine_weights=weights,
+        tdc_edges=np.asarray(tdc["edges_s"], dtype=float), early_edge=float(tdc["early_edge_s"]),
+        late_edge=float(tdc["late_edge_s"]), dither_step=float(tdc["dither_step_s"]),
+        dco_noise={"white_fm_dbc": dco_figures["white_dbc"], "flicker_corner_hz": dco_figures["corner_hz"],
+                   "offset_hz": OFFSET},
+        tdc_noise_s=edges["tdc"], divider_noise_s=edges["divider"], ref_buffer_noise_s=edges["ref_buffer"],
+        temp_coefficient=coefficient, temperature=float(os.environ.get("SIGNOFF_TEMP") or spice.corner(corner)["temp"]), sources=sources)
+
+
+def bench(corner, folder):
+    clock = Clock()
+    report = Report()
+    run = f"{{}} simulations of this run at {corner}"
+    try:
+        blocks(corner, folder, clock, report, run)
+    finally:
+        for part, seconds in clock.parts.items():
+            report.note(f"cpu in {part}: {seconds:.1f} s")
+        print(f"cpu_s = {sum(clock.parts.values()):.1f}", flush=True)
+    return report
+
+
+def blocks(corner, folder, clock, report, run):
+
+    # bands
+    bands = band_table(corner, folder)
+    clock.mark("bands")
+    coarse, band_step = bands["coarse"], bands["band_step_hz"]
+    report.figure("band_fit_error_mhz", bands["worst_hz"] / 1e6, "schematic, " + run.format("dco band"))
+    report.note(f"target band coarse {coarse}, band step {band_step / 1e6:.3f} MHz, {bands['runs']} band runs, "
+                 f"worst held-out code {bands['worst_code']}")
+    if bands["worst_hz"] > band_step / 4:
+        raise BenchError(f"the band fit misses code {bands['worst_code']} by {bands['worst_hz'] / 1e6:.2f} MHz, "
+                         f"more than a quarter band ({band_step / 4e6:.2f} MHz)")
+
+    # DCO phase noise
+    codes = (coarse, FINE_MID)
+    result = isf_run(corner, folder, codes, fit_frequency(bands["terms"], *codes))
+    clock.mark("isf")
+    phase = dco_noise(corner, folder, codes, result)
+    clock.mark("dco_noise")
+    report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, schematic, " + run.format("dco ISF and .noise"))
+    report.note(f"ISF of tank_p from {result['kicks']} kicks: rms {result['isf'].rms * 1e-12:.4f} rad/pC, "
+                 f"dc {result['isf'].dc * 1e-12:+.4f} rad/pC, fit residual {result['isf'].residual * 1e-12:.4f} "
+                 f"rad/pC, a double kick moves the phase {result['ratio']:.3f} times as far")
+    report.note(f"DCO at 1 MHz (estimate): 1/f^2 part {phase['white_dbc']:.1f} dBc/Hz, tail up-conversion "
+                 f"{phase['flicker_dbc']:.1f} dBc/Hz (pushing {result['gain_hz_per_a'] * 1e-6:.1f} kHz/mA, tail "
+                 f"noise {np.sqrt(phase['tail_density']) * 1e12:.2f} pA/rtHz, {100 * phase['bias_share']:.0f}% of it "
+                 f"from the bias block through a mirror gain of {phase['mirror_gain']:.1f}), "
+                 f"corner {phase['corner_hz'] / 1e3:.0f} kHz")
+
+    # edge noise
+    tdc_jitter = tdc_noise(corner, folder)
+    divider_jitter = divider_noise(corner, folder)
+    clock.mark("edge_noise")
+    edges = {"ref_buffer": combined(tdc_jitter, ("buffer_in", "buffer_out")),
+             "tdc": combined(tdc_jitter, ("ref_rise", "ref_fall", "div_fall", "div_rise")),
+             "divider": combined(divider_jitter, [stage.name for stage in CML_STAGES + CMOS_STAGES])}
+    for name, value in edges.items():
+        report.figure(f"{name}_noise_ps", value * 1e12, "estimate, schematic, " + run.format(f"{name} .noise"))
+    stages = {**tdc_jitter, **divider_jitter}
+    report.note("edge jitter per stage (estimate, fs): " +
+                 ", ".join(f"{name} {value * 1e15:.0f}" for name, (value, _) in stages.items()))
+
+    # TDC transfer
+    from khuren.benches import tdc as tdc_bench
+
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+    tdc = tdc_bench.transfer_run(spice.header(corner), spice.netlist(), vdd, Path(folder, "tdc"))
+    clock.mark("tdc_transfer")
+    report.note(f"TDC step {tdc['step_s'] * 1e12:.2f} ps, dither step {tdc['dither_step_s'] * 1e12:.2f} ps, "
+                 f"early below {tdc['early_edge_s'] * 1e12:.1f} ps, late above {tdc['late_edge_s'] * 1e12:.1f} ps")
+
+    # temperature coefficient, at tt only
+    coefficient = None
+    if corner == "tt":
+        coefficient = temperature_coefficient(corner, folder)
+        clock.mark("temperature")
+        report.note(f"band drift at coarse {coarse}: {coefficient[coarse] / 1e3:.1f} kHz/K")
+
+    params = parameters(corner, bands, phase, tdc, edges, coefficient, run)
+    params.to_json(Path(folder, "parameters.json"))
+    clock.mark("parameters")
+    try:
+        loop_figures(params, corner, folder, run, report)
+    finally:
+        clock.mark("model")
+
+
+SEEDS = (1, 2, 3)
+JITTER_SEED = 1
+RAMP_SEED = 1
+RAMP_CYCLES = 25000
+
+
+BANDWIDTH_LIMITS = (0.7, 1.4)
+
+
+def margin(value, low, high):
+    return min(value - low, high - value)
+
+
+def worst_starts(starts):
+    """The slowest lock, the bandwidth nearest a limit and the largest peaking over (start, gains) pairs."""
+    if not starts:
+        raise BenchError("no cold starts to judge")
+    slowest = max(starts, key=lambda pair: pair[0]["lock_time_us"])[0]
+    bandwidth = min(starts, key=lambda pair: margin(pair[1]["bandwidth_mhz"], *BANDWIDTH_LIMITS))[1]
+    peaking = max(starts, key=lambda pair: pair[1]["peaking_db"])[1]
+    return slowest, bandwidth, peaking
+
+
+def loop_figures(params, corner, folder, run, report):
+    """Cold starts of the logic around the model, then bandwidth, peaking and jitter with the gains NORM left."""
+    from khuren import cosim
+    from khuren.model import jitter, linear
+
+    model_run = f"model, parameters from the tdc and dco simulations of this run at {corner}"
+    starts, unlocked = [], []
+    for seed in SEEDS:
+        start = cosim.cold_start(params, seed, folder=Path(folder, f"cold_start_{seed}"))
+        if start["lock_time_us"] is None or start["cal_fail"]:
+            report.note(f"cold start seed {seed}: no lock within {cosim.LOCK_LIMIT} cycles "
+                        f"(state {start['final_state']}, cal_fail {int(start['cal_fail'])})")
+            unlocked.append(seed)
+            continue
+        gains = linear.register_gains(params, int(round(start["alpha"] * 65536)), int(round(start["rho"] * 65536)),
+                                      int(round(start["scale"] * 256)))
+        report.note(f"cold start seed {seed}: lock {start['lock_time_us']:.2f} us at coarse {start['coarse']}, "
+                    f"fine {start['fine']}, scale {start['scale']:.3f} (plant {gains['scale_true']:.3f}), band step "
+                    f"{start['band_step']:.3f}, {gains['bandwidth_mhz']:.3f} MHz, {gains['peaking_db']:.2f} dB")
+        starts.append((start, gains))
+
+    seeds = ", ".join(map(str, SEEDS))
+    if unlocked:
+        # A start that never locks takes longer than the cycle limit, so the
+        # limit plus one cycle is printed as a lower bound of its lock time.
+        report.figure("lock_time_us", (cosim.LOCK_LIMIT + 1) / params.f_ref * 1e6,
+                      f"{model_run}, lower bound, seeds {', '.join(map(str, unlocked))} of {seeds} did not lock "
+                      f"within {cosim.LOCK_LIMIT} cycles (RTL in Icarus)")
+    if not starts:
+        report.note("no cold start locked, so there are no NORM gains for bandwidth, peaking and jitter")
+        return
+    slowest, gains, gains_peaking = worst_starts(starts)
+    if not unlocked:
+        report.figure("lock_time_us", slowest["lock_time_us"],
+                      f"{model_run}, worst of cold starts with seeds {seeds} (RTL in Icarus)")
+    report.figure("bandwidth_mhz", gains["bandwidth_mhz"], f"{model_run}, linearised loop with the NORM scale")
+    report.figure("peaking_db", gains_peaking["peaking_db"], f"{model_run}, linearised loop with the NORM scale")
+
+    result = jitter.integrated(params, gains["kp"], gains["ki"], JITTER_SEED)
+    report.note("jitter by source (estimate, ps): " +
+                ", ".join(f"{name} {value:.3f}" for name, value in result["by_source"].items()))
+    report.figure("jitter_ps", result["total_ps"],
+                  f"estimate, {model_run}, time-domain runs 10 kHz to 62.5 MHz, seed {JITTER_SEED}")
+
+    if params.temp_coefficient is not None:
+        ramp = cosim.temperature_ramp(params, RAMP_SEED, cycles=RAMP_CYCLES, folder=Path(folder, "ramp"))
+        report.note(f"temperature ramp -40 to 125 C over {RAMP_CYCLES} cycles: lost_lock seen "
+                    f"{int(ramp['lost_lock_seen'])}, cal_fail {int(ramp['cal_fail'])}")
+        report.figure("ramp_held_lock", int(ramp["held_lock"]), f"{model_run} and -40 and 125 C, RTL in Icarus")
+        report.figure("ramp_hops", ramp["hops"], f"{model_run} and -40 and 125 C, RTL in Icarus")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block runs at one corner feeding the loop model")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "modelsim" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        bench(corner, folder)
+    except (BenchError, MeasurementError, spice.SimulationError, OSError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
