@@ -13,6 +13,7 @@ from khuren.measure.settling import (cycle_admittance, cycle_mean, decay_time, f
 
 HERE = Path(__file__).resolve().parent
 RUNS = spice.ROOT / "build" / "run" / "fine"
+CROSSING_RUNS = spice.ROOT / "build" / "run" / "crossings" / "fine"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ---------------------------------------------------------------- tank figures
@@ -20,7 +21,7 @@ DRIVE_HZ = 4.0e9
 TANK_SIDE_F = 2.64e-12          # tank capacitance per side at 4.0 GHz
 TANK_SIDE_OHM = 166.0           # 332 ohm differential
 BAND_HZ = 10.2e6                # coarse band at tt, follows the MIM corner
-MIM_SCALE = {"tt": 1.0, "slow": 1.1, "fast": 0.9}
+MIM_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}  # by the corner's cap section
 
 # ---------------------------------------------------------------- transient plan
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 63, 64, 63, 0, 127, 0]
@@ -56,7 +57,7 @@ def code_sweep(corner, folder=RUNS):
     cap, cond, freq = table[:, 1], table[:, 2], table[:, 3]
     lsb = (cap[0] - cap[127]) / 127
     steps = -np.diff(cap) / lsb
-    band = BAND_HZ * MIM_SCALE[corner]
+    band = BAND_HZ * MIM_SCALE[spice.corner(corner)["cap"]]
     hertz = (freq[127] - freq[0]) / 127 * (DRIVE_HZ / freq[64]) ** 3
     return {
         "c0_ff": cap[0] * 1e15,
@@ -106,7 +107,8 @@ def code_edges(corner, step=STEP, swing=SWING, common=COMMON, folder=RUNS):
     channels = columns[:, 4:11].T
     stamps, cap, _ = cycle_admittance(times, (volt_p - volt_n) / 2, -(current_p - current_n) / 2, DRIVE_HZ)
 
-    found = {"cpu_s_per_ns": cpu / (stop * 1e9), "vb_min": columns[:, 11].min(), "vb_max": columns[:, 11].max(),
+    found = {"cpu_s": cpu, "cpu_s_per_ns": cpu / (stop * 1e9),
+             "vb_min": columns[:, 11].min(), "vb_max": columns[:, 11].max(),
              "oxide_max_v": spice.values(log)["oxide_max"]}
     _, bias = cycle_mean(times, columns[:, 11], DRIVE_HZ)
     _, gate_lsb = cycle_mean(times, columns[:, 12], DRIVE_HZ)
@@ -145,18 +147,25 @@ def code_edges(corner, step=STEP, swing=SWING, common=COMMON, folder=RUNS):
 def main():
     parser = argparse.ArgumentParser(description="Fine array testbench")
     parser.add_argument("--corner", action="append", choices=["tt", "slow", "fast"])
+    parser.add_argument("--crossing", action="append", default=[], choices=sorted(spice.CROSSINGS),
+                        help="crossing of the corner ranges, run outside sign-off")
     parser.add_argument("--skip", action="append", default=[], choices=["ac", "tran"])
     parser.add_argument("--step", type=float, default=STEP, help="largest transient step in seconds")
     parser.add_argument("--swing", type=float, default=SWING, help="tank peak per side in volts")
     parser.add_argument("--common", type=float, default=COMMON, help="2f0 common-mode peak in volts")
-    parser.add_argument("--folder", type=Path, default=RUNS, help="run folder")
+    parser.add_argument("--folder", type=Path, help="run folder")
     args = parser.parse_args()
-    for corner in args.corner or ["tt", "slow", "fast"]:
+
+    # Crossings get their own run folder, so they never mix with the locked corners.
+    locked = args.corner or ([] if args.crossing else ["tt", "slow", "fast"])
+    plan = [(corner, args.folder or RUNS) for corner in locked]
+    plan += [(name, args.folder or CROSSING_RUNS) for name in args.crossing]
+    for corner, folder in plan:
         figures = {}
         if "ac" not in args.skip:
-            figures.update(code_sweep(corner, args.folder))
+            figures.update(code_sweep(corner, folder))
         if "tran" not in args.skip:
-            figures.update(code_edges(corner, args.step, args.swing, args.common, args.folder))
+            figures.update(code_edges(corner, args.step, args.swing, args.common, folder))
         for key, value in figures.items():
             print(f"{corner}_{key} = {value:.6g}")
 
