@@ -34,6 +34,7 @@ reset:
 
 plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png
+	$(PYTHON) -m khuren.plots build/run/loop/tt_nodither doc/plots/lock_transient_nodither.png
 	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
 
 signoff: cosim

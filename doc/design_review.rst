@@ -12,8 +12,10 @@ The plan was read by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and with
 small behavioural loop models, recomputed its budgets, and reported only faults that
 they could show with a failing case. A second reading of the plan and the
-specification added the cases of section 3, which were likewise found by reading and
-arithmetic. No limit of the specification was changed by either.
+specification added the cases of section 3, and a third reading of the revised logic,
+model and budgets added those of section 4. Both were likewise found by reading and
+arithmetic with small loop models at the reference rate. No limit of the
+specification was changed by any of them.
 
 The status column says what covers each case now. "Open" means the part that carries
 the fix is not built yet, and the case stands in ``signoff/pending``.
@@ -38,14 +40,18 @@ The findings of the first review are listed in the following table.
      - High
      - Count DCO/4 edges (Gray count plus the Johnson state) over 256 cycles, take the
        nearer of the two final bands, preset the fine code from the remaining count.
-     - Open: band search and the model lock-time row are not built.
+     - Logic bench: cold starts on the band tables of tt, slow and fast and two
+       cases with the target on a band edge lock in 41 to 51 µs. Model bench:
+       ``lock_time`` at tt, slow and fast (44 to 49 µs, model).
    * - 2
      - ACQUIRE ends after 8 flagged cycles during a normal pull-in, and a stuck fine
        code loops BAND and ACQUIRE for ever with neither ``locked`` nor ``cal_fail``.
      - High
      - Loss-of-lock monitor armed in TRACK only, 4096-cycle limits on ACQUIRE and NORM,
        retry from the neighbouring band, ``cal_fail`` after three attempts.
-     - Open: the sequencer and its calibration-failure case are not built.
+     - Logic bench: a target above or below every band sets ``cal_fail`` after
+       3250 cycles (limit 4096), and a stuck fine MSB after three attempts and
+       16,722 cycles (limit 45,000).
    * - 3
      - With 15.8 fF coarse units the fine span falls to 1.23 bands at the slow corner.
      - High
@@ -59,13 +65,17 @@ The findings of the first review are listed in the following table.
        re-search.
      - High
      - Band hop in TRACK when the fine code leaves 64 ± 46.
-     - Open: band hopping and the temperature ramp of the model are not built.
+     - Logic bench: a −40 to 125 °C ramp in TRACK with −120 kHz/K holds lock
+       through two hops. Model bench at tt: the ramp on the schematic's own
+       coefficient holds lock, but that coefficient is 0.6 kHz/K, so no hop occurs.
    * - 5
      - NORM impulses clip at the fine rails, so the gain scale reads high and the
        bandwidth lands at 1.63 MHz.
      - Medium to high
      - Correlate with the step actually applied, impulses aimed away from the rail.
-     - Open: NORM is not built (see also case 2 of section 3).
+     - NORM now holds offsets away from the nearer rail (case 2 of section 3).
+       Logic bench: lock codes 20 to 108 give a gain scale within 3.3% of the
+       plant. Model bench: ``bandwidth`` 0.97 to 1.01 MHz at every corner (model).
    * - 6
      - The loop bench repeating the model bench's measurements runs 40 minutes a
        corner, and presets taken at another time step start 40 fine LSB off.
@@ -83,8 +93,9 @@ The findings of the first review are listed in the following table.
      - Skew between fine bits of 0.47 ns gives a reference spur near -40 dBc.
      - Medium
      - Each driver sized to its bit's load, skew at most 0.15 ns at slow.
-     - Fine-array bench: skew 43 to 87 ps at tt, slow and fast. The spur bench is
-       open.
+     - Fine-array bench: skew 43 to 87 ps at tt, slow and fast. Spur bench
+       ``ref_spur``: −56.4, −60.5 and −53.0 dBc at tt, slow and fast, with fine-bit
+       skew 59 to 90 ps (schematic).
    * - 9
      - The transistor loop deck starts with the divider in an arbitrary state, outside
        the TDC range.
@@ -97,7 +108,8 @@ The findings of the first review are listed in the following table.
      - ACQUIRE needs 22 to 41 µs for a 6 to 7.5 MHz residual against 15 µs allowed.
      - Medium
      - Residual cut to about 2 MHz by finding 1, ACQUIRE budgeted at 25 µs.
-     - Open: the model lock-time row is not built.
+     - Model bench ``lock_time``: worst of three cold starts 44 to 49 µs at every
+       corner (model, RTL in Icarus).
 
 3 Cases of the second reading
 -----------------------------
@@ -123,7 +135,10 @@ in ``signoff/pending``.
      - High
      - A known sub-LSB dither ahead of the TDC, subtracted in the logic, and jitter
        figures from time-domain model runs that include the real quantizer.
-     - Open: the model and the jitter rows are not built.
+     - Dither cell of one TDC step ahead of the TDC (span 1.005 to 1.033 steps at
+       tt, slow and fast, TDC bench). Model bench ``jitter`` at slow 0.60 ps, an
+       estimate, against 3.46 ps for the quantizer without dither (a deterministic
+       pattern). Lock transients at tt with and without dither in ``doc/plots/``.
    * - 2
      - A one-cycle NORM impulse of 16 LSB moves the phase by 4.2 ps, less than one TDC
        step, so the measured gain is zero or about three times high and still meets
@@ -131,21 +146,24 @@ in ``signoff/pending``.
      - High
      - Hold a fine-code offset in both directions with the PI loop frozen until the
        phase crosses about six codes, and take the gain from the crossing times.
-     - Open: NORM is not built.
+     - Logic bench: every cold start checks the NORM gain scale against the
+       plant's own 1/g within 10%.
    * - 3
      - The Johnson state and the Gray count are synchronised apart, so a sample at the
        wrap reads a count 8 low and BAND can pick a band 1.5 bands off.
      - High
      - Gray counters on both ``div_clk`` edges, the sampled Johnson state selecting the
        one that is not changing, and real divider delays in the logic bench.
-     - Open: the frequency counter is not built.
+     - Logic bench case ``johnson_wrap``: no count error with ``div_clk`` 0.4 to
+       1.5 ns after the Johnson transition. The fault ``logic_gray_rising`` (both
+       counters on one edge) reads 8 counts off and is caught.
    * - 4
      - The band step taken from 1.95 MHz counts can be 12 LSB off, so a band hop in
        TRACK leaves a phase excursion of about 56 ps, beyond the TDC range.
      - Medium
-     - Trial hop during NORM, with its fine-code offset corrected from the TDC drift
-       and stored for later hops.
-     - Open: band hopping is not built.
+     - The band step is measured in fine LSB by HOPCAL (section 4, case B1).
+     - Logic bench: every cold start checks the HOPCAL band step against the plant
+       within 4 LSB, and the temperature ramp holds lock through its hops.
    * - 5
      - After ``en`` drops without ``rst_n``, the TSPC flops leak into an illegal
        Johnson state, and a plain four-flop counter circulates there for ever.
@@ -153,12 +171,68 @@ in ``signoff/pending``.
      - ``tspc_div8`` gates its feedback so every illegal state returns to the legal
        cycle; the sequencer is to hold the divider in reset until the DCO has settled.
      - Divider bench: every illegal state reaches the legal cycle within 5 clocks at
-       tt, slow and fast. The sequencer part is open.
+       tt, slow, fast and the four crossings. Logic bench case ``restart_illegal``:
+       en dropped and raised with the divider left at 0100 relocks.
    * - 6
      - ``step_mismatch_pct`` as the rms difference over 48 cycles divided by the full
        40 ps reads about 13% for a factor of 2 in loop gain, and passes.
      - High
      - Divide the rms difference by the rms of the model's own phase-error response
        over the same cycles, which reads about 55% for that case.
-     - Open: the model is not built, so the loop bench prints no
-       ``step_mismatch_pct`` yet.
+     - ``tests/test_model_agreement.py``: a half-gain response reads 56%. The loop
+       bench prints ``step_mismatch_pct`` at tt, slow and fast (``model_agreement``).
+
+4 Findings of the third reading
+-------------------------------
+
+The findings of the third reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With a band step of 87 LSB no lock code from 40 to 87 has the same frequency
+       in the neighbouring band, so a closed-loop trial hop cannot finish and a good
+       part ends in ``cal_fail``.
+     - High
+     - HOPCAL measures the band step open loop with the integrator frozen, from the
+       phase drift after a coarse step and a counted fine move. The hop window is
+       64 ± (B/2 + 8).
+     - Logic bench: lock codes 20, 40, 64, 90 and 108 with a band step of 89 LSB all
+       lock, with the measured step within 1.4 LSB.
+   * - B2
+     - Delaying ``ref_clk`` by d/8 lowers q by d/8, so e = q − 4 − d/8 doubles the
+       dither instead of removing it.
+     - High
+     - e = q − 4 + d/8, with the sign as ``DitherSign`` in ``rtl/khuren_pkg.sv``,
+       which the model reads.
+     - Logic bench case ``dither_mean``: the divided edge held at four lags, mean e
+       within 0.020 step of the lag. The model reads 2.7 ps of jitter at slow with
+       the sign reversed.
+   * - B3
+     - ACQUIRE ends while still slewing, so NORM starts with up to 14 LSB of
+       frequency error and times out.
+     - High
+     - ACQUIRE ends after 256 cycles with \|e\| ≤ 1 and freezes the integrator at
+       its mean; NORM uses offsets away from the nearer rail.
+     - Logic bench near-rail cases and model bench ``lock_time`` at every corner.
+   * - B4
+     - Two identical quantized loops started within one TDC step differ by a median
+       of 8%, so the agreement figure fails with a perfect model.
+     - Medium
+     - The model starts from the deck's first divided-edge offset, preset codes,
+       integrator and LFSR state, and edge times are compared.
+     - Loop bench ``step_mismatch_pct`` at tt, slow and fast.
+   * - B5
+     - The CPU budget added to 181 CPU-minutes, the fast deck needed operating-point
+       retries, and sign-off started the loop last.
+     - Medium
+     - Operating point at the first attempt, shorter loop deck, faster tdc and dco
+       benches, ``minutes`` from measured times, the loop first in the locked rows.
+     - CPU seconds of every bench and CI's wall time in the README.

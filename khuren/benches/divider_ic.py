@@ -185,9 +185,9 @@ def chain_deck(corner, frequency, stop, start=0.0, phase=0.0, ic=(), swing=0.95)
     return "\n".join(lines) + "\n"
 
 
-def run_chain(corner, frequency, stop, start=0.0, phase=0.0, ic=(), case=None, swing=0.95):
+def run_chain(corner, frequency, stop, start=0.0, phase=0.0, ic=(), case=None, swing=0.95, runs=RUNS):
     """Run the chain and return the raw vectors and the CPU seconds ngspice took."""
-    folder = RUNS / (case or f"chain_{corner}_{frequency / 1e9:g}")
+    folder = Path(runs) / (case or f"chain_{corner}_{frequency / 1e9:g}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(chain_deck(corner, frequency, stop, start, phase, ic, swing), folder, "chain")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -274,7 +274,8 @@ def state_nodes(raw):
     return inside + [n for n in NETS if n in names]
 
 
-def chain_ic(corner="tt", frequency=4e9, names=BLOCKS, nets=None, settle=60e-9, lead=1e-9, swing=0.95, case=None):
+def chain_ic(corner="tt", frequency=4e9, names=BLOCKS, nets=None, settle=60e-9, lead=1e-9, swing=0.95, case=None,
+             runs=RUNS):
     """.ic lines of the chain at an upward tank crossing, and the time from it to the next div_clk rise.
 
     names replaces x_div1, x_div2, x_c2c and x_div8 (for example "xtop.x_div1"), and nets maps the
@@ -286,7 +287,8 @@ def chain_ic(corner="tt", frequency=4e9, names=BLOCKS, nets=None, settle=60e-9, 
     rename = dict(zip(BLOCKS, names))
     nets = {net: net for net in NETS} | dict(nets or {})
     stop = settle + 3 * RATIO / frequency
-    raw, _ = run_chain(corner, frequency, stop, case=case or f"ic_{corner}_{frequency / 1e9:g}", swing=swing)
+    raw, _ = run_chain(corner, frequency, stop, case=case or f"ic_{corner}_{frequency / 1e9:g}", swing=swing,
+                       runs=runs)
     time = raw["time"]
     vdd = spice.corner(corner)["vdd"]
     tank = voltage(raw, "tank_p") - voltage(raw, "tank_n")
@@ -416,8 +418,13 @@ CASES = [("tt", 4e9), ("slow", 4e9), ("fast", 4e9), ("tt", 3e9), ("tt", 5e9)]
 
 
 def main(argv=None):
+    global RUNS
     parser = argparse.ArgumentParser(description="divider chain bench")
     parser.add_argument("--case", action="append", help="corner:GHz, for example tt:4")
+    parser.add_argument("--crossing", action="append", default=[], choices=sorted(spice.CROSSINGS),
+                        help="crossing of the corner ranges at 3, 4 and 5 GHz, run outside sign-off")
+    parser.add_argument("--recovery", action="store_true",
+                        help="also start tspc_div8 from every illegal state at each corner")
     parser.add_argument("--settle", type=float, default=40e-9)
     parser.add_argument("--periods", type=int, default=4, help="div_clk periods measured")
     parser.add_argument("--swing", type=float, default=0.95, help="peak differential tank swing, V")
@@ -436,14 +443,32 @@ def main(argv=None):
                                                f"* first div_clk rise {delay * 1e12:.1f} ps later", *lines]) + "\n")
         print(f"first div_clk rise {delay * 1e12:.1f} ps after the instant")
         return
-    cases = [(c.split(":")[0], float(c.split(":")[1]) * 1e9) for c in args.case] if args.case else CASES
+
+    # Crossings get their own run folder, so they never mix with the locked corners.
+    if args.crossing:
+        if args.case or args.ic:
+            parser.error("--crossing cannot be combined with --case or --ic")
+        RUNS = ROOT / "build" / "run" / "crossings" / "divider"
+        cases = [(name, giga * 1e9) for name in args.crossing for giga in (3, 4, 5)]
+    elif args.case:
+        cases = [(c.split(":")[0], float(c.split(":")[1]) * 1e9) for c in args.case]
+    else:
+        cases = CASES
+
+    failed = False
     for corner, frequency in cases:
         stop = args.settle + (args.periods + 1.2) * RATIO / frequency
         case = f"chain_{corner}_{frequency / 1e9:g}" + ("" if args.swing == 0.95 else f"_{args.swing:g}V")
-        raw, cpu = run_chain(corner, frequency, stop, case=case, swing=args.swing)
-        figures = chain_figures(raw, corner, frequency, args.settle)
-        figures["cpu_s_per_ns"] = cpu / (stop * 1e9)
         print(f"{corner} {frequency / 1e9:g} GHz, {args.swing:g} V peak")
+        try:
+            raw, cpu = run_chain(corner, frequency, stop, case=case, swing=args.swing, runs=RUNS)
+            figures = chain_figures(raw, corner, frequency, args.settle)
+        except (spice.SimulationError, ValueError, KeyError) as error:
+            print(f"  failed: {error}")
+            failed = True
+            continue
+        figures["cpu_s"] = cpu
+        figures["cpu_s_per_ns"] = cpu / (stop * 1e9)
         for key, value in figures.items():
             print(f"  {key:18s} = {value:.4g}" if isinstance(value, float) else f"  {key:18s} = {value}")
         if args.ic:
@@ -451,6 +476,23 @@ def main(argv=None):
                 print(f"  ic_{key:15s} = {value:.4g}")
         sys.stdout.flush()
 
+    for corner in dict.fromkeys(corner for corner, _ in cases) if args.recovery else ():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            found = recovery(corner)
+        except (spice.SimulationError, ValueError, KeyError) as error:
+            print(f"{corner} recovery failed: {error}")
+            failed = True
+            continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"{corner} recovery from every illegal state")
+        for state, clocks in found.items():
+            print(f"  clocks_{state}         = {clocks}")
+        print(f"  recovery_clocks_max = {max(found.values())}")
+        print(f"  cpu_s               = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.4g}")
+        sys.stdout.flush()
+    return 1 if failed else 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -24,14 +24,32 @@ STEP = 5e-12
 REF_STEP = 40e-12
 BANDWIDTH = 5e6
 DAMPING = 1.0
-CYCLES_BEFORE = 16
-CYCLES_SETTLE = 16
-CYCLES_JUDGED = 32
 REF_EDGE = 200e-12
-COSIM = spice.ROOT / "build" / "cosim" / "pi_cosim.so"
-SHUNTS = (1e10, 1e9, 1e11, 1e12)
-OPERATING_POINT_LOST = re.compile(r"Transient op failed|initial timepoint")
-BEHAVIOURAL_TDC = spice.ROOT / "benches" / "behavioural" / "tdc.sp"
+
+# The reference steps after CYCLES_BEFORE cycles and the deck runs CYCLES_AFTER
+# more. A 5 MHz loop settles within 8 cycles, so lock_error_ps is judged over
+# the last CYCLES_JUDGED cycles of the run.
+CYCLES_BEFORE = 8
+CYCLES_AFTER = 24
+CYCLES_JUDGED = 16
+
+# pi_cosim loads the preset on the third falling ref_clk edge, so the filter
+# first uses the error of cycle 3 and the LFSR steps first after it.
+PRESET_CYCLES = 3
+
+COSIM = {True: spice.ROOT / "build" / "cosim" / "pi_cosim.so",
+         False: spice.ROOT / "build" / "cosim" / "pi_cosim_nodither.so"}
+OPTIONS = ".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5"
+STEPPED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
+
+# Newton finds the operating point of npn13G2 directly up to about 105 C, so
+# below that a deck that needs stepping has a fault. The TDC latches alone
+# always need it.
+NEWTON_LIMIT_C = 105
+STEPPING_ALLOWED = ("logic_side",)
+
+# defaults of the model where this bench measures nothing
+BAND_STEP = 10.2e6          # architecture, section 3
 
 
 class BenchError(RuntimeError):
@@ -42,11 +60,18 @@ class BenchError(RuntimeError):
 # Run context
 # ------------------------------------------------------------------------------
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 class Context:
     """Corner, folder and the header and netlist files that every deck includes."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, dither=True):
         self.corner = corner
+        self.dither = dither
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = spice.corner(corner)
@@ -60,29 +85,47 @@ class Context:
             self.netlist = self.folder / "cells.spice"
             self.header.write_text(spice.header(corner))
             self.netlist.write_text(spice.netlist())
-        self.cpu = 0.0
-        self.tdc_cell = "tdc"
+        self.cosim = COSIM[dither]
+        if not self.cosim.is_file():
+            raise BenchError(f"no d_cosim library {self.cosim}; run make cosim")
         self.bias_seeds = []
+        self.chain_lines = []
+        self.cpu = {}
+        self.stepped = []
+        self.swing = None
+
+    def part(self, name):
+        return Part(self, name)
 
     def simulate(self, name, body, reltol=1e-3):
-        extra = [f".include {BEHAVIOURAL_TDC}"] if self.tdc_cell != "tdc" else []
-        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        # rshunt puts a large resistor from every node to ground (at most 2.5 nA at
-        # vdda). Newton loses the bias block's operating point at the slow and fast
-        # corners without it, and which value lets it converge varies from deck to
-        # deck, so a failed operating point is retried with the next one.
-        for shunt in SHUNTS:
-            options = f".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5 rshunt={shunt:g}"
-            deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}", *extra,
-                              options, body, ".end", ""])
-            try:
-                log = spice.run(deck, self.folder, name)
-                break
-            except spice.SimulationError as error:
-                if not OPERATING_POINT_LOST.search(str(error)) or shunt == SHUNTS[-1]:
-                    raise BenchError(str(error)) from None
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+        deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}",
+                          OPTIONS.format(reltol=reltol), body, ".end", ""])
+        try:
+            log = spice.run(deck, self.folder, name)
+        except spice.SimulationError as error:
+            raise BenchError(str(error)) from None
+
+        stepped = STEPPED.findall(log)
+        if stepped:
+            self.stepped.append(f"{name} ({', '.join(stepped)})")
+            if float(self.values["temp"]) <= NEWTON_LIMIT_C and name not in STEPPING_ALLOWED:
+                raise BenchError(f"{name}: the operating point needed {stepped[-1]} stepping at {self.corner}")
         return log
+
+
+class Part:
+    """CPU seconds of one part of the bench, ngspice and Python together."""
+
+    def __init__(self, ctx, name):
+        self.ctx, self.name = ctx, name
+
+    def __enter__(self):
+        self.start = cpu_seconds()
+        return self
+
+    def __exit__(self, *_):
+        self.ctx.cpu[self.name] = self.ctx.cpu.get(self.name, 0.0) + cpu_seconds() - self.start
+        return False
 
 
 # ------------------------------------------------------------------------------
@@ -136,8 +179,16 @@ def tank_start(ctx):
     return ".ic v(tank_p)={vreg-0.05} v(tank_n)={vreg+0.05}"
 
 
+def reference_path(source, buffered, out, codes):
+    """ref_buffer and dither cell from a 50 ohm source to the TDC input."""
+    return [f"rref_{out} {source} {buffered}_in 50",
+            f"xrefbuf_{out} {buffered}_in {buffered} vdd 0 ref_buffer",
+            f"xdither_{out} {buffered} {out} {' '.join(codes)} vdd 0 dither",
+            f"xwire_{buffered} {buffered} 0 cparasitic c={{3f/cap_cpara}}"]
+
+
 def reference(ctx, first_edge, step_after, stop):
-    """Reference PWL behind 50 ohm with 200 ps edges, delayed by REF_STEP from edge step_after."""
+    """Reference PWL with 200 ps edges, delayed by REF_STEP from edge step_after."""
     points, level = ["0 0"], ctx.vdd
     for cycle in range(int((stop - first_edge) / T_REF) + 2):
         start = first_edge + cycle * T_REF + (REF_STEP if cycle >= step_after else 0.0) - REF_EDGE / 2
@@ -145,12 +196,12 @@ def reference(ctx, first_edge, step_after, stop):
             raise BenchError("the first reference edge falls before time zero")
         points += [f"{start:.6e} 0", f"{start + REF_EDGE:.6e} {level}",
                    f"{start + T_REF / 2:.6e} {level}", f"{start + T_REF / 2 + REF_EDGE:.6e} 0"]
-    return [f"vref ref_source 0 pwl({' '.join(points)})", "rref ref_source ref_in 50",
-            "xrefbuf ref_in ref_clk vdd 0 ref_buffer"]
+    return [f"vref ref_source 0 pwl({' '.join(points)})",
+            *reference_path("ref_source", "ref_buf", "ref_clk", ["d0", "d1", "d2"])]
 
 
-def logic(preset, kp_field, ki_field):
-    """PI filter through d_cosim, its codes entering the fine array's own driver cells."""
+def logic(ctx, preset, kp_field, ki_field):
+    """PI filter and dither LFSR through d_cosim, driving the fine array and the dither cell."""
     fields = [(preset, 7), (kp_field, 7), (ki_field, 6)]
     constant = []
     for value, width in fields:
@@ -158,19 +209,24 @@ def logic(preset, kp_field, ki_field):
             raise BenchError(f"{value} does not fit {width} bits of the logic's inputs")
         constant += ["d_one" if (value >> bit) & 1 else "d_zero" for bit in reversed(range(width))]
     inputs = "d_ref d_one d_early d_late " + " ".join(f"d_q{bit}" for bit in reversed(range(8)))
+
+    # outputs: fine[6:0], d[2:0], error[6:0], integrator[6:0]
+    outputs = [*(f"d_f{bit}" for bit in reversed(range(7))), *(f"d_d{bit}" for bit in reversed(range(3))),
+               *(f"d_e{bit}" for bit in reversed(range(7))), *(f"d_i{bit}" for bit in reversed(range(7)))]
+    codes = [*(f"d_f{bit}" for bit in reversed(range(7))), *(f"d_d{bit}" for bit in reversed(range(3)))]
+    pins = [*(f"f{bit}" for bit in reversed(range(7))), *(f"d{bit}" for bit in reversed(range(3)))]
     return [
         "abridge [ref_clk early late q7 q6 q5 q4 q3 q2 q1 q0] "
         "[d_ref d_early d_late d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in",
         "aone d_one logic_one",
         "azero d_zero logic_zero",
-        f"alogic [{inputs} {' '.join(constant)}] "
-        "[d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_e3 d_e2 d_e1 d_e0 d_i6 d_i5 d_i4 d_i3 d_i2 d_i1 d_i0] pi_logic",
-        "adac [d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] [f6 f5 f4 f3 f2 f1 f0] logic_out",
+        f"alogic [{inputs} {' '.join(constant)}] [{' '.join(outputs)}] pi_logic",
+        f"adac [{' '.join(codes)}] [{' '.join(pins)}] logic_out",
         ".model logic_in adc_bridge in_low={vdd/2-0.05} in_high={vdd/2+0.05} rise_delay=1p fall_delay=1p",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p",
         ".model logic_one d_pullup",
         ".model logic_zero d_pulldown",
-        f'.model pi_logic d_cosim simulation="{COSIM}" delay=10p',
+        f'.model pi_logic d_cosim simulation="{ctx.cosim}" delay=10p',
     ]
 
 
@@ -196,14 +252,14 @@ def nodesets(raw, point=0, within=""):
 
 
 # ------------------------------------------------------------------------------
-# Bias operating point
+# Start-up state
 # ------------------------------------------------------------------------------
 
 def bias_start(ctx, stop=1.0e-6):
     """Node voltages of the bias block after a supply ramp, to seed every later deck.
 
-    The self-biased reference has a dead state and its operating point is hard for
-    Newton from a cold guess, so it is found the way the chip finds it.
+    The self-biased reference has a dead state, so it is found the way the
+    chip finds it.
     """
     raw = ctx.folder / "bias.raw"
     sinks = [f"xsink_{name} ibias_{name} 0 0 rppd w=1u l=30u" for name in ("dco", "div1", "div2", "c2c", "out")]
@@ -214,6 +270,46 @@ def bias_start(ctx, stop=1.0e-6):
     return nodesets(raw, point=-1, within="xbias.")
 
 
+def divider_start(ctx, swing=0.95, frequency=F_TARGET):
+    """.ic lines of every divider and retiming node at an upward tank crossing, from the divider bench.
+
+    Every deck carries them. Left free, the CML latches and the floating
+    TSPC nodes have no unique DC state, and Newton did not find one at -40 C.
+    """
+    from khuren.benches import divider_ic
+
+    nets = {"div1_p": "d2g_p", "div1_n": "d2g_n", "div2_p": "d1g_p", "div2_n": "d1g_n"}
+    try:
+        lines, _, _ = divider_ic.chain_ic(ctx.corner, frequency, names=("xdiv1", "xdiv2", "xc2c", "xdiv8"),
+                                          nets=nets, settle=30e-9, swing=swing, runs=ctx.folder,
+                                          case=f"divider_{swing:.3f}V")
+    except (ValueError, spice.SimulationError) as error:
+        raise BenchError(f"divider start-up state: {error}") from None
+    return lines
+
+
+def logic_side_start(ctx):
+    """Node voltages of the reference path, dither cell and TDC at time zero of the loop deck.
+
+    The TDC arbiters are latches, so Newton finds their state far more easily
+    alone than inside the whole deck. div_clk is held at its start level.
+    """
+    raw = ctx.folder / "logic_side.raw"
+    level = next((line.split("=")[1] for line in ctx.chain_lines if line.startswith(".ic v(div_clk)=")), None)
+    if level is None:
+        raise BenchError("the divider start-up state holds no div_clk level")
+    body = ["vvdd vdd 0 {vdd}", "vref ref_source 0 0",
+            *reference_path("ref_source", "ref_buf", "ref_clk", ["d0", "d1", "d2"]),
+            *(tie(f"d{bit}", 0, f"d{bit}") for bit in range(3)),
+            f"vdivlevel div_clk 0 {level}",
+            "xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc",
+            *(f"xwire_{name} {name} 0 cparasitic c={{3f/cap_cpara}}"
+              for name in (*(f"q{bit}" for bit in range(8)), "early", "late")),
+            ".control", "op", f"write {raw}", ".endc"]
+    ctx.simulate("logic_side", "\n".join(body))
+    return [line for line in nodesets(raw) if not line.startswith((".nodeset v(div_clk)", ".nodeset v(vdd)"))]
+
+
 # ------------------------------------------------------------------------------
 # Oscillator codes at the deck's own step
 # ------------------------------------------------------------------------------
@@ -221,7 +317,8 @@ def bias_start(ctx, stop=1.0e-6):
 def oscillator_frequency(ctx, coarse, fine, stop=14e-9, settle=4e-9):
     name = f"dco_c{coarse}_f{fine}"
     table = ctx.folder / f"{name}.txt"
-    body = supplies(ctx) + tank(ctx, coarse) + chain() + code_ties("f", fine, 7) + [tank_start(ctx)]
+    body = supplies(ctx) + tank(ctx, coarse) + chain() + code_ties("f", fine, 7)
+    body += [tank_start(ctx), *ctx.chain_lines]
     body += transient(stop, ["v(tank_p)", "v(tank_n)"], table)
     ctx.simulate(name, "\n".join(body))
     wave = read_wrdata(table, ["v(tank_p)", "v(tank_n)"])
@@ -229,17 +326,20 @@ def oscillator_frequency(ctx, coarse, fine, stop=14e-9, settle=4e-9):
     edges = crossings(wave["time"][keep], (wave["v(tank_p)"] - wave["v(tank_n)"])[keep], 0.0)
     if edges.size < 10:
         raise BenchError(f"the oscillator gave {edges.size} edges at coarse {coarse}, fine {fine}")
+    swing = wave["v(tank_p)"][keep] - wave["v(tank_n)"][keep]
+    ctx.swing = 0.5 * float(swing.max() - swing.min())
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def find_codes(ctx):
+def find_codes(ctx, measured):
     """Coarse code nearest the target at mid fine code, then the fine step and the preset."""
     low, high = 0, 63
-    measured = {}
+    measured = dict(measured)
     # more capacitance at a higher coarse code, so frequency falls with the code
     while high - low > 1:
         middle = (low + high) // 2
-        measured[middle] = oscillator_frequency(ctx, middle, 64)
+        if middle not in measured:
+            measured[middle] = oscillator_frequency(ctx, middle, 64)
         if measured[middle] > F_TARGET:
             low = middle
         else:
@@ -248,209 +348,414 @@ def find_codes(ctx):
         if code not in measured:
             measured[code] = oscillator_frequency(ctx, code, 64)
     coarse = min((low, high), key=lambda code: abs(measured[code] - F_TARGET))
-    upper = oscillator_frequency(ctx, coarse, 80)
-    lower = oscillator_frequency(ctx, coarse, 48)
-    hertz_per_code = (upper - lower) / 32
-    if hertz_per_code <= 0:
+    fine = {64: measured[coarse], 80: oscillator_frequency(ctx, coarse, 80), 48: oscillator_frequency(ctx, coarse, 48)}
+    if fine[80] <= fine[48]:
         raise BenchError("the fine code does not raise the frequency")
-    preset = int(round(64 + (F_TARGET - measured[coarse]) / hertz_per_code))
+    preset = int(round(64 + (F_TARGET - fine[64]) / ((fine[80] - fine[48]) / 32)))
     if not 16 <= preset <= 112:
         raise BenchError(f"the fine preset {preset} lies too near a rail at coarse {coarse}")
-    return coarse, preset, hertz_per_code, measured[coarse]
+
+    # The varactors are not linear over the span, so the step is taken at the
+    # preset from a quadratic through every fine code run.
+    if preset not in fine:
+        fine[preset] = oscillator_frequency(ctx, coarse, preset)
+    codes = np.array(sorted(fine))
+    curve = np.polyfit(codes, [fine[code] for code in codes], 2)
+    hertz_per_code = float(np.polyval(np.polyder(curve), preset))
+    if hertz_per_code <= 0:
+        raise BenchError(f"the fine step at code {preset} is not positive")
+    return coarse, preset, hertz_per_code, fine[preset]
 
 
 # ------------------------------------------------------------------------------
-# TDC step
+# TDC transfer
 # ------------------------------------------------------------------------------
 
-def clock_pwl(edges, period, level):
-    points = ["0 0"]
-    for rise in edges:
-        points += [f"{rise - REF_EDGE / 2:.6e} 0", f"{rise + REF_EDGE / 2:.6e} {level}",
-                   f"{rise + period / 2 - REF_EDGE / 2:.6e} {level}", f"{rise + period / 2 + REF_EDGE / 2:.6e} 0"]
-    return " ".join(points)
+def tdc_transfer(ctx):
+    """TDC edges, step, flag edges and dither step at the TDC pins, from the tdc bench's sweep."""
+    from khuren.benches import tdc
 
-
-def tdc_step_at(ctx, span=56e-12, increment=4e-12, period=4e-9):
-    """Mean TDC step from a sweep of the divided-edge lag, one lag a cycle.
-
-    Both edges come through a ref_buffer from 50 ohm sources with 200 ps edges, so
-    lag 0 is close to zero phase error at the TDC inputs.
-    """
-    from khuren.measure.tdc import transfer
-
-    lags = np.arange(-span, span + increment / 2, increment)
-    first = 2e-9
-    edges = first + np.arange(lags.size) * period
-    stop = edges[-1] + 0.75 * period
-    table = ctx.folder / "tdc_step.txt"
-    body = ["vvdd vdd 0 {vdd}",
-            f"vref ref_source 0 pwl({clock_pwl(edges, period, ctx.vdd)})", "rref ref_source ref_in 50",
-            "xrefbuf ref_in ref_clk vdd 0 ref_buffer",
-            f"vdiv div_source 0 pwl({clock_pwl(edges + lags, period, ctx.vdd)})", "rdiv div_source div_in 50",
-            "xdivbuf div_in div_clk vdd 0 ref_buffer",
-            "xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc",
-            *(f"xwire_q{bit} q{bit} 0 cparasitic c={{5f/cap_cpara}}" for bit in range(8))]
-    vectors = ["v(ref_clk)", *(f"v(q{bit})" for bit in range(8))]
-    body += transient(stop, vectors, table)
-    ctx.simulate("tdc_step", "\n".join(body))
-    wave = read_wrdata(table, vectors)
-    falling = crossings(wave["time"], wave["v(ref_clk)"], ctx.vdd / 2, rising=False)
-    if falling.size < lags.size:
-        raise BenchError(f"{falling.size} reference cycles in the TDC run, {lags.size} lags swept")
-    ones = sum((np.interp(falling[:lags.size], wave["time"], wave[f"v(q{bit})"]) > ctx.vdd / 2).astype(int)
-               for bit in range(8))
     try:
-        return transfer(lags, ones)["step"]
-    except ValueError as error:
-        raise BenchError(f"the TDC sweep gave no step: {error}; codes {ones.tolist()}") from None
+        found = tdc.transfer_run(ctx.header.read_text(), ctx.netlist.read_text(), ctx.vdd, ctx.folder / "tdc")
+    except (RuntimeError, ValueError, spice.SimulationError) as error:
+        raise BenchError(f"TDC sweep: {error}") from None
+    return {"edges": np.asarray(found["edges_s"], dtype=float), "step": float(found["step_s"]),
+            "early": float(found["early_edge_s"]), "late": float(found["late_edge_s"]),
+            "dither_step": float(found["dither_step_s"])}
+
+
+# ------------------------------------------------------------------------------
+# Edge measures
+# ------------------------------------------------------------------------------
+
+def pair_offsets(reference, divided, window=T_REF / 4):
+    """Divided edge minus reference edge for every reference edge, from the divided edge nearest it."""
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.size < 1 or divided.size < 1:
+        raise MeasurementError("too few edges to pair")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(divided) <= 0):
+        raise MeasurementError("edge times must rise strictly")
+    index = np.searchsorted(divided, reference)
+    left = divided[np.clip(index - 1, 0, divided.size - 1)]
+    right = divided[np.clip(index, 0, divided.size - 1)]
+    nearest = np.where(np.abs(left - reference) <= np.abs(right - reference), left, right)
+    offsets = nearest - reference
+    far = np.flatnonzero(np.abs(offsets) > window)
+    if far.size:
+        raise MeasurementError(f"reference edge {far[0]} has no divided edge within {window * 1e12:.0f} ps")
+    return offsets
+
+
+def crossing_error(time, wave, level, edges):
+    """Largest change of the crossing times when the linear interpolation is made cubic.
+
+    Each edge is solved again on the cubic through the two samples either
+    side of it, which bounds the interpolation error of the linear reading.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    worst = 0.0
+    for edge in np.asarray(edges, dtype=float):
+        index = np.searchsorted(time, edge)
+        if index < 2 or index + 2 > time.size:
+            raise MeasurementError("an edge lies too near the end of the waveform")
+        span = slice(index - 2, index + 2)
+        centre = time[index - 1]
+        scale = time[index] - time[index - 1]
+        polynomial = np.polyfit((time[span] - centre) / scale, wave[span] - level, 3)
+        roots = np.roots(polynomial)
+        real = roots[np.abs(roots.imag) < 1e-9].real
+        real = real[(real >= -0.5) & (real <= 1.5)]
+        if not real.size:
+            raise MeasurementError("no cubic crossing beside a linear one")
+        cubic = centre + scale * real[np.argmin(np.abs(centre + scale * real - edge))]
+        worst = max(worst, abs(cubic - edge))
+    return worst
+
+
+def dither_delays(delays, codes):
+    """Delay at code 0 and the step per code, a straight-line fit of the dither cell's delay."""
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if delays.shape != codes.shape or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("each delay needs one code")
+    if np.unique(codes).size < 2:
+        raise MeasurementError("the dither code never changed")
+    step, zero = np.polyfit(codes, delays, 1)
+    return float(zero), float(step)
+
+
+def decoded_ones(codes, dither, kp, ki, preset, first=PRESET_CYCLES):
+    """TDC count behind every fine code from cycle first on, by replaying the logic's filter.
+
+    Each count moves the code by Kp, so exactly one count (or flag) gives
+    the code the deck shows. A flag reads as -1 (early) or 9 (late). At a
+    rail of the fine code several counts fit, and the replay stops there.
+    """
+    from khuren.model.loop import PiFilter
+
+    codes = np.asarray(codes, dtype=int)
+    dither = np.asarray(dither, dtype=int)
+    if codes.shape != dither.shape or codes.size <= first:
+        raise MeasurementError("each fine code needs one dither code")
+    pi = PiFilter(kp, ki, integral=preset - 64, fine=preset)
+    read = []
+    for code, applied in zip(codes[first:], dither[first:]):
+        found = []
+        for ones, early, late in [(count, False, False) for count in range(9)] + [(0, True, False), (8, False, True)]:
+            trial = PiFilter(kp, ki, fine=pi.fine, fields=(pi.kp_field, pi.ki_field))
+            trial.integral = pi.integral
+            if trial.update(ones, early, late, applied) == code:
+                found.append(-1 if early else 9 if late else ones)
+        if not found:
+            raise MeasurementError(f"fine code {code} after cycle {first + len(read)} fits no count")
+        if len(found) > 1:
+            break
+        count = found[0]
+        pi.update(min(max(count, 0), 8), count < 0, count > 8, applied)
+        read.append(count)
+    return np.array(read)
+
+
+def quantizer_shift(lags, ones, edges, span=24e-12, resolution=0.05e-12):
+    """Shift of the TDC edges that best explains the counts read in the loop, and the cycles it misses.
+
+    Flagged cycles are left out. The shift is the middle of the run of
+    shifts with the fewest misses.
+    """
+    lags = np.asarray(lags, dtype=float)
+    ones = np.asarray(ones, dtype=int)
+    edges = np.asarray(edges, dtype=float)
+    if lags.shape != ones.shape or edges.shape != (8,) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("each lag needs one count, and the edges must be eight rising values")
+    keep = (ones >= 0) & (ones <= 8)
+    if np.count_nonzero(keep) < 4 or not np.all(np.isfinite(lags)):
+        raise MeasurementError("too few unflagged cycles to place the TDC edges")
+    shifts = np.arange(-span, span + resolution / 2, resolution)
+    misses = np.array([np.count_nonzero(np.searchsorted(edges + shift, lags[keep], side="right") != ones[keep])
+                       for shift in shifts])
+    best = np.flatnonzero(misses == misses.min())
+    runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
+    widest = max(runs, key=len)
+    return float(shifts[widest].mean()), int(misses.min())
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def divider_start(ctx, frequency):
-    """.ic lines of every divider and retiming node at an upward tank crossing, from the divider bench."""
-    from khuren.benches import divider_ic
-
-    nets = {"div1_p": "d2g_p", "div1_n": "d2g_n", "div2_p": "d1g_p", "div2_n": "d1g_n"}
-    lines, _, _ = divider_ic.chain_ic(ctx.corner, frequency, names=("xdiv1", "xdiv2", "xc2c", "xdiv8"), nets=nets)
-    return lines
-
-
-VECTORS = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(late)",
-           *(f"v(f{bit})" for bit in range(7)), "i(vvdda)", "i(vvdd)"]
+VECTORS = ["v(tank_p)", "v(tank_n)", "v(ref_buf)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(late)",
+           *(f"v(f{bit})" for bit in range(7)), *(f"v(d{bit})" for bit in range(3)), "i(vvdda)", "i(vvdd)"]
 
 
 def loop_deck(ctx, codes, fields, start_lines, first_edge, stop, table, raw=None):
     coarse, preset = codes
     body = supplies(ctx) + tank(ctx, coarse) + chain()
     body += reference(ctx, first_edge, CYCLES_BEFORE, stop)
-    body += [f"xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 {ctx.tdc_cell}"]
-    body += [f"xwire_{name} {name} 0 cparasitic c={{3f/cap_cpara}}" for name in (*(f"q{bit}" for bit in range(8)), "early", "late")]
-    body += logic(preset, *fields)
-    body += [tank_start(ctx), *start_lines]
+    body += ["xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc"]
+    body += [f"xwire_{name} {name} 0 cparasitic c={{3f/cap_cpara}}"
+             for name in (*(f"q{bit}" for bit in range(8)), "early", "late")]
+    body += logic(ctx, preset, *fields)
+    body += [tank_start(ctx), *ctx.chain_lines, *start_lines]
     body += transient(stop, VECTORS, table, raw)
     return "\n".join(body)
 
 
-def alignment(ctx, codes, fields, start_lines):
-    """First divided edge and the reference buffer's delay, from a short run of the whole deck."""
+def alignment(ctx, codes, fields, seeds):
+    """First divided edge and the reference path's delay, from a short run of the whole deck."""
     table = ctx.folder / "align.txt"
     probe = 3e-9
     raw = ctx.folder / "align.raw"
-    ctx.simulate("align", loop_deck(ctx, codes, fields, start_lines, probe, probe + 9e-9, table, raw))
+    ctx.simulate("align", loop_deck(ctx, codes, fields, seeds, probe, probe + 9e-9, table, raw))
     wave = read_wrdata(table, VECTORS)
     threshold = ctx.vdd / 2
     divided = crossings(wave["time"], wave["v(div_clk)"], threshold)
     referenced = crossings(wave["time"], wave["v(ref_clk)"], threshold)
     if divided.size == 0 or referenced.size == 0:
         raise BenchError("no divided or reference edge in the alignment run")
-    buffer_delay = referenced[0] - probe
+    path_delay = referenced[0] - probe
     edge = divided[0]
-    while edge - buffer_delay < 1e-9:
+    while edge - path_delay < 1e-9:
         edge += T_REF
-    return edge - buffer_delay, buffer_delay, divided[0], nodesets(raw)
+    return edge - path_delay, nodesets(raw)
 
 
 def judge(ctx, table, hertz_per_code):
     wave = read_wrdata(table, VECTORS)
     time, threshold = wave["time"], ctx.vdd / 2
+    buffered = crossings(time, wave["v(ref_buf)"], threshold)
     referenced = crossings(time, wave["v(ref_clk)"], threshold)
     divided = crossings(time, wave["v(div_clk)"], threshold)
     oscillator = crossings(time, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0)
-    if referenced.size < CYCLES_BEFORE + CYCLES_SETTLE + CYCLES_JUDGED:
-        raise BenchError(f"only {referenced.size} reference edges in the run")
+    cycles = CYCLES_BEFORE + CYCLES_AFTER
+    if buffered.size < cycles or referenced.size < cycles:
+        raise BenchError(f"only {min(buffered.size, referenced.size)} reference edges in the run, {cycles} wanted")
+    buffered, referenced = buffered[:cycles], referenced[:cycles]
 
     # flags before the step
     falling = crossings(time, wave["v(ref_clk)"], threshold, rising=False)
-    before = falling[(falling > referenced[1]) & (falling < referenced[CYCLES_BEFORE])]
+    before = falling[(falling > referenced[0]) & (falling < referenced[CYCLES_BEFORE])]
     flagged = [name for name in ("early", "late") if np.any(np.interp(before, time, wave[f"v({name})"]) > threshold)]
     if flagged:
         raise BenchError(f"the TDC raised {' and '.join(flagged)} before the reference step")
 
-    offsets = figures.edge_offsets(referenced, divided[divided > referenced[0] - T_REF / 2])
+    # dither code applied to each reference edge, and the delay it adds
+    dither = figures.sample_code(time, [wave[f"v(d{bit})"] for bit in range(3)], buffered - 0.5e-9, threshold)
+    delays = referenced - buffered
+    if ctx.dither:
+        zero, dither_step = dither_delays(delays, dither)
+        moved = np.flatnonzero(dither)
+        if not moved.size or moved[0] != PRESET_CYCLES + 1:
+            raise BenchError(f"the dither code first moved at cycle {moved[0] if moved.size else None}, "
+                             f"not {PRESET_CYCLES + 1}")
+    else:
+        if np.any(dither):
+            raise BenchError("the dither code moved in a run without dither")
+        zero, dither_step = float(np.mean(delays)), None
+
+    # edges against the buffered reference, and against the undelayed, unstepped one for the model
+    offsets = pair_offsets(buffered + zero, divided)
+    if offsets.size < cycles:
+        raise BenchError(f"{offsets.size} divided edges paired with {cycles} reference edges")
+    stepped = np.where(np.arange(cycles) >= CYCLES_BEFORE, REF_STEP, 0.0)
+    unstepped = offsets + stepped
+    accuracy = crossing_error(time, wave["v(div_clk)"], threshold, buffered + zero + offsets) \
+        + crossing_error(time, wave["v(ref_buf)"], threshold, buffered)
+    if accuracy > 0.5e-12:
+        raise BenchError(f"edge offsets read to {accuracy * 1e12:.2f} ps, not 0.5 ps")
+
     bits = [wave[f"v(f{bit})"] for bit in range(7)]
-    codes = figures.sample_code(time, bits, referenced[1:], threshold)
-    move = figures.code_move(codes, CYCLES_BEFORE, before=8)
-    window = time >= referenced[1]
+    codes = figures.sample_code(time, bits, referenced + T_REF / 2 + 1e-9, threshold)
+    move = figures.code_move(codes, CYCLES_BEFORE, before=CYCLES_BEFORE - PRESET_CYCLES - 1)
+    window = time >= referenced[0]
     volts_at_input = float(ctx.params["vin"])
     power = figures.mean_power(time[window], [-wave["i(vvdda)"][window], -wave["i(vvdd)"][window]],
                                [volts_at_input, ctx.vdd])
-    return {
+    result = {
         "lock_error_ps": figures.lock_error(offsets, CYCLES_JUDGED) * 1e12,
         "count_error": figures.count_error(oscillator, divided, RATIO),
         "correction_sign": figures.correction_sign(move, hertz_per_code, -1.0),
         "power_mw": power * 1e3,
-        "settled_offset_ps": float(np.median(offsets[-CYCLES_JUDGED:]) - np.median(offsets[CYCLES_BEFORE - 8:CYCLES_BEFORE])) * 1e12,
+        "settled_offset_ps": float(np.median(unstepped[-CYCLES_JUDGED:])
+                                   - np.median(unstepped[PRESET_CYCLES:CYCLES_BEFORE])) * 1e12,
         "first_move_codes": move,
-    }, offsets, codes
+        "offset_read_ps": accuracy * 1e12,
+        "dither_zero_ps": zero * 1e12,
+    }
+    trace = {"offsets": offsets, "unstepped": unstepped, "codes": codes, "dither": dither,
+             "dither_step": dither_step, "pin_lags": pair_offsets(referenced, divided)}
+    return result, trace
+
+
+# ------------------------------------------------------------------------------
+# Model from the deck's own state
+# ------------------------------------------------------------------------------
+
+def model_parameters(ctx, codes, preset_frequency, hertz_per_code, tdc, shift=0.0):
+    """Model parameters from this bench's measurements, with stated defaults elsewhere."""
+    from khuren.model.parameters import Parameters
+
+    # The measured band is a straight line through the run at the preset with
+    # the step there, and every other band is that one moved by the nominal
+    # band step.
+    coarse, preset = codes
+    low = preset_frequency - preset * hertz_per_code
+    band_low = low + (coarse - np.arange(64)) * BAND_STEP
+    band_high = band_low + 127 * hertz_per_code
+    run = f"schematic, loop bench at {ctx.corner}"
+    return Parameters(
+        corner=ctx.corner, band_low=band_low, band_high=band_high, tdc_edges=tdc["edges"] + shift,
+        early_edge=tdc["early"] + shift, late_edge=tdc["late"] + shift, dither_step=tdc["dither_step"],
+        sources={
+            "band_low": f"{run}, oscillator runs at coarse {coarse} (other bands: default {BAND_STEP / 1e6:g} MHz step)",
+            "band_high": f"{run}, oscillator runs at fine codes 48, 64, 80 and {preset}",
+            "tdc_edges": f"{run}, TDC sweep of the tdc bench moved by {shift * 1e12:.2f} ps, "
+                         "the shift that explains the counts the TDC read in the deck",
+            "early_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
+            "late_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
+            "dither_step": f"{run}, dither codes 0 to 7 in the tdc bench's deck",
+            "loop_delay": "default, half a reference cycle",
+            "noise": "none, the deck is noiseless",
+        })
+
+
+def model_step(ctx, params, kp, ki, codes, first_offset):
+    """Divided-edge offsets of the model started from the deck's state at its first filtered edge."""
+    from khuren.model import constants
+    from khuren.model.loop import step_run
+
+    coarse, preset = codes
+    seed = constants.package().lfsr_seed
+    offsets = step_run(params, kp, ki, first_offset, coarse, preset, preset - 64, seed,
+                       step_s=REF_STEP, before=CYCLES_BEFORE - PRESET_CYCLES, after=CYCLES_AFTER,
+                       dither=ctx.dither, dither_applied=0)
+    return np.asarray(offsets, dtype=float), seed
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def fields(kp, ki):
-    """Logic input fields: Kp unsigned 4.3, Ki unsigned 0.6."""
-    kp_field, ki_field = int(round(kp * 8)), int(round(ki * 64))
-    if not 0 < kp_field < 128 or not 0 < ki_field < 64:
-        raise BenchError(f"gains Kp {kp:.3f} and Ki {ki:.3f} do not fit the logic's fields")
-    return kp_field, ki_field
-
-
-def run(corner, folder, behavioural_tdc=None):
+def run(corner, folder, dither=True):
     from khuren import loop_gain
+    from khuren.model.agreement import step_mismatch_pct
 
-    ctx = Context(corner, folder)
     started = clock.time()
-    ctx.bias_seeds = bias_start(ctx)
-    coarse, preset, hertz_per_code, frequency = find_codes(ctx)
-    if behavioural_tdc:
-        ctx.tdc_cell, tdc_step = f"tdc_behavioural step={behavioural_tdc}", behavioural_tdc
-    else:
-        tdc_step = tdc_step_at(ctx)
-    kp, ki = loop_gain.gains(BANDWIDTH, DAMPING, hertz_per_code, tdc_step, F_TARGET)
-    kp_field, ki_field = fields(kp, ki)
-    start_lines = divider_start(ctx, frequency)
+    ctx = Context(corner, folder, dither)
+    with ctx.part("bias"):
+        ctx.bias_seeds = bias_start(ctx)
+    with ctx.part("divider"):
+        ctx.chain_lines = divider_start(ctx)
+    with ctx.part("codes"):
+        first = {31: oscillator_frequency(ctx, 31, 64)}
+
+    # The divider state is taken again at the tank swing of the first run. A
+    # divider started at the wrong swing makes a large start transient, and
+    # npn13G2 above about 107 C can then stop the transient.
+    with ctx.part("divider"):
+        ctx.chain_lines = divider_start(ctx, swing=ctx.swing)
+    with ctx.part("codes"):
+        coarse, preset, hertz_per_code, frequency = find_codes(ctx, first)
+    with ctx.part("tdc"):
+        tdc = tdc_transfer(ctx)
+    try:
+        kp, ki = loop_gain.gains(BANDWIDTH, DAMPING, hertz_per_code, tdc["step"], F_TARGET)
+        kp_field, ki_field, kp, ki = loop_gain.cosim_fields(kp, ki)
+    except loop_gain.LoopError as error:
+        raise BenchError(str(error)) from None
     codes = (coarse, preset)
 
-    # The main run uses a tighter reltol, at which trap survives the whole run but the
-    # self-biased reference no longer finds its operating point unaided, so every node
-    # is seeded from the alignment run.
-    first_edge, buffer_delay, _, seeds = alignment(ctx, codes, (kp_field, ki_field), start_lines)
-    stop = first_edge + (CYCLES_BEFORE + CYCLES_SETTLE + CYCLES_JUDGED + 0.5) * T_REF
+    # The main run uses a tighter reltol, so every node is seeded from the
+    # operating point of the alignment run, which is the same deck.
+    with ctx.part("alignment"):
+        first_edge, seeds = alignment(ctx, codes, (kp_field, ki_field), logic_side_start(ctx))
+    stop = first_edge + (CYCLES_BEFORE + CYCLES_AFTER + 0.5) * T_REF
     table = ctx.folder / "loop.txt"
-    deck_cpu = ctx.cpu
-    ctx.simulate("loop", loop_deck(ctx, codes, (kp_field, ki_field), start_lines + seeds, first_edge, stop, table),
-                 reltol=5e-4)
-    deck_cpu = ctx.cpu - deck_cpu
-    result, offsets, code_trace = judge(ctx, table, hertz_per_code)
-    np.savetxt(ctx.folder / "offsets.csv", offsets * 1e12, header="divided-edge offset (ps), one per cycle", fmt="%.4f")
-    np.savetxt(ctx.folder / "codes.csv", code_trace, header="fine code at each rising ref_clk edge", fmt="%d")
+    with ctx.part("deck"):
+        ctx.simulate("loop", loop_deck(ctx, codes, (kp_field, ki_field), seeds, first_edge, stop, table),
+                     reltol=5e-4)
+        result, trace = judge(ctx, table, hertz_per_code)
+
+    # The TDC in the loop decides at other lags than in the sweep, because
+    # div_clk comes from tspc_div8 rather than a buffer, so the model takes
+    # the edges where the deck's own decisions put them.
+    with ctx.part("model"):
+        ones = decoded_ones(trace["codes"], trace["dither"], kp, ki, preset)
+        lags = trace["pin_lags"][PRESET_CYCLES:PRESET_CYCLES + ones.size]
+        shift, missed = quantizer_shift(lags, ones, tdc["edges"])
+        params = model_parameters(ctx, codes, frequency, hertz_per_code, tdc, shift)
+        first_offset = float(trace["unstepped"][PRESET_CYCLES])
+        model, seed = model_step(ctx, params, kp, ki, codes, first_offset)
+        deck = trace["unstepped"][PRESET_CYCLES:]
+        mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - PRESET_CYCLES, after=CYCLES_AFTER,
+                                     step_s=REF_STEP)
+
+    np.savetxt(ctx.folder / "offsets.csv", np.column_stack([trace["offsets"] * 1e12, trace["codes"], trace["dither"]]),
+               header=f"schematic, loop bench, {corner}, dither {'on' if dither else 'off'}\n"
+                      "divided-edge offset (ps) against the buffered reference, fine code, dither code; one a cycle",
+               fmt=["%.4f", "%d", "%d"])
+    np.savetxt(ctx.folder / "model.csv", np.column_stack([deck * 1e12, model * 1e12]),
+               header=f"divided-edge offset (ps) against the unstepped reference from cycle {PRESET_CYCLES}: "
+                      f"schematic (loop bench, {corner}), model started from its state", fmt="%.4f")
+    params.to_json(ctx.folder / "parameters.json")
+
     result |= {
+        "step_mismatch_pct": mismatch,
         "coarse_code": coarse, "fine_preset": preset, "fine_step_khz": hertz_per_code / 1e3,
-        "preset_frequency_ghz": frequency / 1e9, "tdc_step_ps": tdc_step * 1e12,
-        "kp": kp_field / 8, "ki": ki_field / 64, "deck_cpu_s": deck_cpu, "bench_cpu_s": ctx.cpu,
-        "wall_s": clock.time() - started,
+        "preset_frequency_ghz": frequency / 1e9, "tdc_step_ps": tdc["step"] * 1e12,
+        "dither_step_ps": params.dither_step * 1e12, "first_offset_ps": first_offset * 1e12,
+        "tdc_loop_shift_ps": shift * 1e12, "tdc_loop_missed": missed,
+        "lfsr_seed": seed, "kp": kp, "ki": ki,
+        "tank_swing_v": ctx.swing, "op_stepped_decks": len(ctx.stepped),
     }
-    return result
+    if trace["dither_step"] is not None:
+        result["deck_dither_step_ps"] = trace["dither_step"] * 1e12
+    result |= {f"cpu_{name}_s": seconds for name, seconds in ctx.cpu.items()}
+    result["cpu_s"] = sum(ctx.cpu.values())
+    result["wall_s"] = clock.time() - started
+    return result, ctx
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop transistor bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--behavioural-tdc", type=float, metavar="STEP",
-                        help="close the loop on the behavioural TDC of this step (s), for trials only")
+    parser.add_argument("--no-dither", action="store_true", help="close the loop on the logic built without dither")
     args = parser.parse_args(argv)
-    folder = args.folder or spice.ROOT / "build" / "run" / "loop" / args.corner
+    name = args.corner + ("_nodither" if args.no_dither else "")
+    folder = args.folder or spice.ROOT / "build" / "run" / "loop" / name
     try:
-        result = run(args.corner, folder, args.behavioural_tdc)
-    except (BenchError, MeasurementError, spice.SimulationError) as error:
+        result, ctx = run(args.corner, folder, not args.no_dither)
+    except (BenchError, MeasurementError, spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"# schematic, loop bench at {args.corner}, dither {'off' if args.no_dither else 'on'}, run in {folder}")
+    print(f"# lock_error_ps over the last {CYCLES_JUDGED} of {CYCLES_AFTER} cycles after the step "
+          f"(cycles {CYCLES_BEFORE + CYCLES_AFTER - CYCLES_JUDGED} to {CYCLES_BEFORE + CYCLES_AFTER - 1})")
+    print(f"# step_mismatch_pct: loop: transistor deck at {args.corner} against the model started from the deck's state")
+    if ctx.stepped:
+        print(f"# operating point by gmin stepping in: {' '.join(ctx.stepped)}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,0 +1,155 @@
+# ==============================================================================
+# test_loop_bench.py: edge measures of the loop bench
+# ==============================================================================
+import numpy as np
+import pytest
+
+from khuren.benches.loop import crossing_error, dither_delays, pair_offsets
+from khuren.measure.edges import MeasurementError, crossings
+
+PERIOD = 8e-9
+
+
+# ------------------------------------------------------------------ pairing
+
+def test_pair_offsets_keep_the_sign_of_a_late_edge():
+    reference = np.arange(10) * PERIOD + 1e-9
+    assert np.allclose(pair_offsets(reference, reference + 30e-12), 30e-12)
+    assert np.allclose(pair_offsets(reference, reference - 30e-12), -30e-12)
+
+
+def test_pair_offsets_take_the_nearest_of_unequal_neighbours():
+    reference = np.arange(4) * PERIOD + 1e-9
+    divided = np.sort(np.concatenate([reference + 20e-12, reference[1:2] + 1.5e-9]))
+    assert np.allclose(pair_offsets(reference, divided), 20e-12)
+    divided = np.sort(np.concatenate([reference - 20e-12, reference[1:2] - 1.5e-9]))
+    assert np.allclose(pair_offsets(reference, divided), -20e-12)
+
+
+def test_pair_offsets_reject_a_missing_or_garbled_edge():
+    reference = np.arange(6) * PERIOD + 1e-9
+    with pytest.raises(MeasurementError):
+        pair_offsets(reference, np.delete(reference, 3) + 10e-12)
+    with pytest.raises(MeasurementError):
+        pair_offsets(reference[::-1], reference)
+    with pytest.raises(MeasurementError):
+        pair_offsets(reference, [])
+
+
+# ------------------------------------------------------------------ crossing accuracy
+
+def edge(step, level, width=20e-12, centre=101.3e-12):
+    time = np.arange(0, 200e-12, step)
+    wave = np.tanh((time - centre) / width)
+    exact = centre + width * np.arctanh(level)
+    return time, wave, exact
+
+
+def test_crossing_error_bounds_the_linear_reading():
+    time, wave, exact = edge(5e-12, 0.6)
+    linear = crossings(time, wave, 0.6)
+    truth = abs(linear[0] - exact)
+    assert truth > 0.02e-12
+    assert crossing_error(time, wave, 0.6, linear) == pytest.approx(truth, rel=0.3)
+
+
+def test_crossing_error_falls_with_the_step():
+    coarse = crossing_error(*edge(10e-12, 0.6)[:2], 0.6, crossings(*edge(10e-12, 0.6)[:2], 0.6))
+    fine = crossing_error(*edge(2.5e-12, 0.6)[:2], 0.6, crossings(*edge(2.5e-12, 0.6)[:2], 0.6))
+    assert fine < coarse / 4
+
+
+def test_crossing_error_of_a_straight_edge_is_zero():
+    time = np.arange(0, 100e-12, 5e-12)
+    wave = (time - 42e-12) * 1e10
+    assert crossing_error(time, wave, 0.0, crossings(time, wave, 0.0)) < 1e-18
+
+
+def test_crossing_error_rejects_an_edge_at_the_end():
+    time, wave, _ = edge(5e-12, 0.6)
+    with pytest.raises(MeasurementError):
+        crossing_error(time, wave, 0.6, [time[1]])
+
+
+# ------------------------------------------------------------------ dither delay
+
+def test_dither_delays_fit_both_signs():
+    codes = np.array([0, 2, 5, 7, 1, 3, 6, 4])
+    zero, step = dither_delays(50e-12 + 1.5e-12 * codes, codes)
+    assert zero == pytest.approx(50e-12) and step == pytest.approx(1.5e-12)
+    zero, step = dither_delays(50e-12 - 1.5e-12 * codes, codes)
+    assert step == pytest.approx(-1.5e-12)
+
+
+def test_dither_delays_need_a_moving_code():
+    with pytest.raises(MeasurementError):
+        dither_delays(np.full(5, 50e-12), np.zeros(5))
+    with pytest.raises(MeasurementError):
+        dither_delays(np.full(5, 50e-12), np.arange(4))
+    with pytest.raises(MeasurementError):
+        dither_delays([50e-12, np.nan], [0, 1])
+
+
+# ------------------------------------------------------------------ plot input
+
+def test_plot_refuses_a_missing_or_garbled_run(tmp_path):
+    from khuren.plots import read_run
+    with pytest.raises(ValueError):
+        read_run(tmp_path)
+    (tmp_path / "offsets.csv").write_text("# schematic, loop bench, tt, dither on\n1.0 64\n")
+    (tmp_path / "model.csv").write_text("# header\n1.0 2.0\n")
+    with pytest.raises(ValueError):
+        read_run(tmp_path)
+
+
+def test_plot_reads_its_source_line(tmp_path):
+    from khuren.plots import read_run
+    (tmp_path / "offsets.csv").write_text("# schematic, loop bench, slow, dither off\n# columns\n1.0 64 0\n2.0 65 0\n")
+    (tmp_path / "model.csv").write_text("# header\n1.0 2.0\n3.0 4.0\n")
+    source, deck, model = read_run(tmp_path)
+    assert source == "schematic, loop bench, slow, dither off"
+    assert deck.shape == (2, 3) and model.shape == (2, 2)
+
+
+# ------------------------------------------------------------------ in-loop TDC counts
+
+EDGES = np.array([-39.0, -27.6, -14.8, -3.1, 8.3, 20.3, 31.5, 45.7]) * 1e-12
+
+
+def test_decoded_ones_replay_the_filter():
+    from khuren.benches.loop import decoded_ones
+    from khuren.model.loop import PiFilter
+    counts = [4, 3, 5, 1, 2, 4, 6, 4, 4, 3]
+    dither = [0, 0, 0, 2, 4, 0, 1, 3, 6, 0, 0, 0, 0]
+    pi = PiFilter(8.75, 0.359375, integral=101 - 64, fine=101)
+    codes = [101, 101, 101] + [pi.update(count, False, False, d) for count, d in zip(counts, dither[3:])]
+    assert list(decoded_ones(codes, dither, 8.75, 0.359375, 101)) == counts
+    assert list(decoded_ones(codes, dither, 8.75, 0.359375, 101))[::-1] != counts
+
+
+def test_decoded_ones_reject_a_code_no_count_gives():
+    from khuren.benches.loop import decoded_ones
+    with pytest.raises(MeasurementError):
+        decoded_ones([101, 101, 101, 104], [0, 0, 0, 0], 8.75, 0.359375, 101)
+    with pytest.raises(MeasurementError):
+        decoded_ones([101, 101], [0, 0, 0], 8.75, 0.359375, 101)
+
+
+def test_quantizer_shift_finds_either_sign():
+    from khuren.benches.loop import quantizer_shift
+    lags = np.linspace(-30e-12, 40e-12, 29)
+    for shift in (-4.1e-12, 6.0e-12):
+        ones = np.searchsorted(EDGES + shift, lags, side="right")
+        found, missed = quantizer_shift(lags, ones, EDGES)
+        assert missed == 0
+        assert found == pytest.approx(shift, abs=0.6e-12)
+
+
+def test_quantizer_shift_rejects_garbled_input():
+    from khuren.benches.loop import quantizer_shift
+    with pytest.raises(MeasurementError):
+        quantizer_shift(np.zeros(5), np.full(6, 4), EDGES)
+    with pytest.raises(MeasurementError):
+        quantizer_shift(np.zeros(6), np.full(6, 4), EDGES[::-1])
+    with pytest.raises(MeasurementError):
+        quantizer_shift(np.zeros(6), np.full(6, -1), EDGES)
