@@ -4,10 +4,9 @@
 import numpy as np
 import pytest
 
-from khuren.benches import fit_behavioural as fit
 try:
     from khuren.benches.loop import BenchError
-    from khuren.benches import fit_behavioural  # noqa: F401
+    from khuren.benches import fit_behavioural as fit
 except ImportError as error:
     # Listed miss: the behavioural fit still calls loop-bench functions that the
     # shorter loop deck removed (signoff/pending, behavioural_fit).
