@@ -36,13 +36,13 @@ The figures of the loop bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, last 16 cycles (ps) | 10.93 | 9.30 | @LE_FAST@ | at most 20 |
-| Divide count error (cycles) | 0 | 0 | @CE_FAST@ | 0 |
-| Correction sign after the step | 1 | 1 | @CS_FAST@ | 1 |
-| Step mismatch against the model (%) | 13.54 | 4.72 | @SM_FAST@ | at most 20 |
-| Power, both supplies (mW) | 47.61 | @PW_SLOW@ | @PW_FAST@ | at most 60 |
-| Fine step in the loop (kHz) | @FS_TT@ | @FS_SLOW@ | @FS_FAST@ | |
-| TDC step in the loop (ps) | @TS_TT@ | @TS_SLOW@ | @TS_FAST@ | |
+| Lock error, last 16 cycles (ps) | 10.93 | 9.30 | 17.71 | at most 20 |
+| Divide count error (cycles) | 0 | 0 | 0 | 0 |
+| Correction sign after the step | 1 | 1 | 1 | 1 |
+| Step mismatch against the model (%) | 13.54 | 4.72 | 18.44 | at most 20 |
+| Power, both supplies (mW) | 47.61 | 41.52 | 52.08 | at most 60 |
+| Fine step in the loop (kHz) | 114.6 | 127.0 | 101.8 | |
+| TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
 
 The lock error is judged over the last 16 cycles of the deck, where the row names 32,
 because the deck was shortened to meet its CPU budget. That case stands in
@@ -118,7 +118,7 @@ from the schematic as sign-off runs each bench.
 | Bank switch oxide, worst (V) | 1.091 | 1.028 | 1.158 | at most 1.32 | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
-| TDC DNL over 20 mismatch samples (LSB) | @DNL_MC@ | | | at most 0.5 | tdc, seeds 1 to 20 |
+| TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
 | Reference spur, worst of 62.5 to 250 MHz (dBc) | -56.4 | -60.5 | -53.0 | at most -40 | spur |
 | Logic bench failures, 19 cases | 0 | | | 0 | logic (RTL in Icarus) |
@@ -145,9 +145,20 @@ with an empty HOME on 8 cores.
 
 | Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
 |---|---|---|---|---|
-@CPU_ROWS@
+| loop | 1034 | 1101 | 1268 | 900 |
+| model | 503 | 334 | 356 | 720, and 1200 for the dco runs of the ramp at tt |
+| dco | 241 | 234 | 269 | 480 |
+| tdc | 93 | 87 | 92 | 120 a run |
+| tdc, 20 mismatch samples at tt | 1900 in all | | | 2400 |
+| spur | 148 | 131 | 148 | 300 |
+| logic (no corner) | 58 | | | |
+| reset (no corner) | 0.6 | | | |
 
-@CI_WALL@
+The whole of `.ci/run` took 1680 s (28 minutes) of wall time, with the sign-off run
+ending in SIGNOFF OPEN after 1310 s for the rows and 332 s for the three faults. Layout
+work ran on the same machine during part of that run. The loop bench is over its budget
+at every corner (`loop_cpu` in `signoff/pending`), mostly from the oscillator runs that
+find the preset codes and from the deck itself (679, 616 and 869 CPU-s).
 
 ## 2 Use
 
