@@ -6,13 +6,20 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim tables test loop logic reset plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset plots signoff pending clean
 
 all: cosim
 
 # ------------------------------------------------------------------ build
 cosim:
 	bash scripts/build_cosim.sh
+
+layout:
+	$(PYTHON) layout/coarse_bank.py
+	$(PYTHON) layout/fine_array.py
+	signoff extract layout/extract.toml --to build/extracted
+	$(PYTHON) -m khuren.reduce build/extracted/coarse_bank.spice build/extracted/reduced/coarse_bank.spice
+	$(PYTHON) -m khuren.reduce build/extracted/fine_array.spice build/extracted/reduced/fine_array.spice
 
 tables:
 	$(PYTHON) -m khuren.sizing
@@ -37,7 +44,7 @@ plots:
 	$(PYTHON) -m khuren.plots build/run/loop/tt_nodither doc/plots/lock_transient_nodither.png
 	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
 
-signoff: cosim
+signoff: cosim layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \

@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------ switching pair
 * Self-heating is off (selft=0) because ngspice's VBIC temperature limiter
 * can receive NaN at a 5 ps step and stop the transient.
-Xq1     tank_p  base_p  tail    vss     npn13G2 Nx=4 selft=0                ; 4.5 mA peak, under the 3 mA per Nx limit
+Xq1     tank_p  base_p  tail    vss     npn13G2 Nx=4 selft=0                ; 5.0 mA peak, under the 3 mA per Nx limit
 Xq2     tank_n  base_n  tail    vss     npn13G2 Nx=4 selft=0
 
 * ------------------------------------------------------------------ base coupling and bias
@@ -27,7 +27,7 @@ Xrbot   vbase   vss     vss     rhigh       w=1u l=11.2u
 
 * ------------------------------------------------------------------ tail
 Xref    ibias   ibias   vss     vss     sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u      ; ibias port near 0.9 V
-Xtail   tail    ibias   src     vss     sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u m=49 ; 4.5 mA, ratio raised for the en switch drop
+Xtail   tail    ibias   src     vss     sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u m=54 ; 5.0 mA for 0.7 V peak on the extracted banks at slow
 Xctail  tail    vss             cap_cmim    w=25.8u l=25.8u                 ; 1 pF, 20 ohm at 2f0
 Xen     src     en      vss     vss     sg13_lv_nmos w=200u l=0.13u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u  ; 3 ohm, 14 mV drop
 

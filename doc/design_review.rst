@@ -58,8 +58,8 @@ The findings of the first review are listed in the following table.
      - Coarse unit of 13.5 fF, giving about 1.6 bands at tt and 1.46 at slow. The
        built bank has 12.3 fF units, because the oscillating tank reads a larger step
        than small-signal analysis, and the fine array was enlarged until the span held.
-     - DCO bench at tt, slow and fast: fine span 1.42 to 1.54 bands, overlap 0.40 to
-       0.42 band (schematic).
+     - DCO bench at tt, slow and fast on the extracted banks: fine span 1.49 to 1.71
+       bands, overlap 0.35 to 0.63 band.
    * - 4
      - Temperature drift after lock walks the fine code into a rail and forces a full
        re-search.
@@ -89,15 +89,17 @@ The findings of the first review are listed in the following table.
    * - 7
      - A 3.0 mA tail gives 0.63 V peak differential, not 0.8 to 1.2 V.
      - Medium
-     - 4.5 mA tail, at least 0.7 V peak at every corner.
-     - DCO bench row ``dco_swing``: 0.76 to 1.08 V peak at tt, slow and fast.
+     - 4.5 mA tail, at least 0.7 V peak at every corner. Raised to 5.0 mA for the
+       extracted banks.
+     - DCO bench row ``dco_swing``: 0.74 to 1.01 V peak at tt, slow and fast on the
+       extracted banks.
    * - 8
      - Skew between fine bits of 0.47 ns gives a reference spur near -40 dBc.
      - Medium
      - Each driver sized to its bit's load, skew at most 0.15 ns at slow.
      - Fine-array bench: skew 43 to 87 ps at tt, slow and fast. Spur bench
-       ``ref_spur``: −56.4, −60.5 and −53.0 dBc at tt, slow and fast, with fine-bit
-       skew 59 to 90 ps (schematic).
+       ``ref_spur``: −61.5, −60.2 and −59.8 dBc at tt, slow and fast, with fine-bit
+       skew 64 to 127 ps (banks extracted).
    * - 9
      - The transistor loop deck starts with the divider in an arbitrary state, outside
        the TDC range.

@@ -22,7 +22,7 @@ def read_run(folder):
         model = np.loadtxt(folder / "model.csv", ndmin=2)
     except (OSError, IndexError, ValueError) as error:
         raise ValueError(f"{folder} holds no complete loop bench run: {error}") from None
-    if deck.shape[1] != 3 or model.shape[1] != 2 or not source.startswith("schematic, loop bench"):
+    if deck.shape[1] != 3 or model.shape[1] != 2 or "loop bench" not in source:
         raise ValueError(f"{folder} holds tables of an unknown layout")
     return source, deck, model
 
@@ -40,7 +40,7 @@ def lock_transient(folder, path):
     model_offsets = model[:, 1] - np.where(model_cycles >= STEP_CYCLE, REF_STEP_PS, 0.0)
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=90)
-    upper.plot(cycles, deck[:, 0], marker=".", lw=1, label="schematic")
+    upper.plot(cycles, deck[:, 0], marker=".", lw=1, label=source.split(", loop bench")[0])
     upper.plot(model_cycles, model_offsets, ls="--", lw=1, label="model, started from the deck's state")
     upper.axvline(STEP_CYCLE, color="0.6", ls=":", lw=1)
     upper.set_ylabel("div_clk - ref (ps)")

@@ -88,16 +88,36 @@ def spice_includes():
     return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("include", [])
 
 
-def netlist():
-    """Every circuit of the project, for runs outside sign-off."""
+def extracted_views():
+    """Extracted netlists that the sign-off configuration names, by cell."""
+    if not CONFIG.exists():
+        return {}
+    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
+    return {cell["name"]: ROOT / cell["extracted"] for cell in cells if "extracted" in cell}
+
+
+def netlist(extracted=True):
+    """Every circuit of the project for runs outside sign-off, drawn banks extracted."""
     env = os.environ.get("SIGNOFF_NETLIST")
     if env:
         return Path(env).read_text()
     skip = {ROOT / path for path in spice_includes()}
+    views = extracted_views() if extracted else {}
+    for cell, path in views.items():
+        if not path.exists():
+            raise SimulationError(f"no extracted netlist {path} of {cell}: run make layout first")
     stdcells = f"{pdk_root()}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     parts = [f".include {stdcells}"]
-    parts += [path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp")) if path not in skip]
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        if path not in skip:
+            parts.append((views.get(path.stem) or path).read_text())
     return "\n".join(parts) + "\n"
+
+
+def source(text=None):
+    """Source label of a netlist: the schematic, with the drawn banks extracted where they are."""
+    text = netlist() if text is None else text
+    return "schematic, banks extracted" if re.search(r"extracted by (Magic|the project)", text) else "schematic"
 
 
 def write_init(folder):

@@ -153,3 +153,27 @@ def test_quantizer_shift_rejects_garbled_input():
         quantizer_shift(np.zeros(6), np.full(6, 4), EDGES[::-1])
     with pytest.raises(MeasurementError):
         quantizer_shift(np.zeros(6), np.full(6, -1), EDGES)
+
+
+# ------------------------------------------------------------------ fine bit weights
+
+def test_fine_weights_take_the_carry_from_the_runs():
+    from khuren.benches.loop import fine_weights
+    step = 120e3
+    light = 0.5 * step
+    runs = {48: 4.0e9, 64: 4.0e9 + 16 * step - light}
+    weights = fine_weights(runs, step)
+    assert weights[:6] == pytest.approx(step * 2.0 ** np.arange(6))
+    assert weights[6] == pytest.approx(64 * step - light)
+
+
+def test_fine_weights_need_both_runs():
+    from khuren.benches.loop import BenchError, fine_weights
+    with pytest.raises(BenchError, match="fine code 48"):
+        fine_weights({64: 4.0e9}, 120e3)
+
+
+def test_fine_weights_refuse_a_falling_carry():
+    from khuren.benches.loop import BenchError, fine_weights
+    with pytest.raises(BenchError, match="does not raise"):
+        fine_weights({48: 4.0e9, 64: 4.0e9 - 20e6}, 120e3)

@@ -8,10 +8,10 @@ import pytest
 
 from khuren.benches import model
 
-# Terms in the bench's own form: a, kappa, six coarse weights, seven fine weights.
+# Terms in the bench's own form: a, kappa, six coarse weights, seven fine weights, lambda.
 TERMS = np.array([0.8600, -0.11,
                   0.0051, 0.0102, 0.0203, 0.0405, 0.0810, 0.1615,
-                  -1.2e-4, -1.7e-4, -2.9e-4, -5.2e-4, -9.8e-4, -1.9e-3, -3.7e-3])
+                  -1.2e-4, -1.7e-4, -2.9e-4, -5.2e-4, -9.8e-4, -1.9e-3, -3.7e-3, -0.4])
 
 
 def table(terms, codes):
@@ -38,6 +38,25 @@ def test_fit_recovers_the_bend():
     measured = table(TERMS, plan(27))
     flat = model.fit_bands(measured)
     assert flat[1] == pytest.approx(TERMS[1], rel=1e-3)
+
+
+def test_fine_span_falling_with_the_coarse_code_keeps_binary_weights():
+    binary = TERMS.copy()
+    binary[8:15] = -6.0e-5 * 2.0 ** np.arange(7)
+    binary[15] = -1.24
+    terms = model.fit_bands(table(binary, plan(27)))
+    assert terms[15] == pytest.approx(-1.24, rel=1e-3)
+    assert terms[8:15] / terms[14] == pytest.approx(2.0 ** np.arange(7) / 64, rel=1e-3)
+
+
+def test_fine_part_scales_with_the_coarse_part():
+    span_low = model.fit_frequency(TERMS, 0, 127) - model.fit_frequency(TERMS, 0, 0)
+    flat = TERMS.copy()
+    flat[15] = 0.0
+    assert span_low == pytest.approx(model.fit_frequency(flat, 0, 127) - model.fit_frequency(flat, 0, 0))
+    shrunk = model.fit_frequency(TERMS, 63, 127) - model.fit_frequency(TERMS, 63, 0)
+    kept = model.fit_frequency(flat, 63, 127) - model.fit_frequency(flat, 63, 0)
+    assert shrunk < 0.9 * kept
 
 
 def test_wrong_bit_weight_shows():
@@ -166,3 +185,26 @@ def test_worst_start_in_either_order(order):
 def test_no_starts_raise():
     with pytest.raises(model.BenchError):
         model.worst_starts([])
+
+
+# ------------------------------------------------------------------ fine weights in the target band
+
+def test_fine_weights_are_the_single_bit_steps():
+    steps = 118e3 * 2.0 ** np.arange(7)
+    steps[6] -= 60e3
+    measured = {(28, 0): 3.99e9, (27, 0): 4.0e9}
+    measured |= {(28, 1 << bit): 3.99e9 + steps[bit] for bit in range(7)}
+    assert model.fine_weights(measured, 28) == pytest.approx(steps)
+
+
+def test_fine_weights_need_every_single_bit():
+    measured = {(28, 0): 3.99e9} | {(28, 1 << bit): 3.99e9 + 1e5 * 2**bit for bit in range(6)}
+    with pytest.raises(model.BenchError, match="fine 64"):
+        model.fine_weights(measured, 28)
+
+
+def test_fine_weights_refuse_a_falling_bit():
+    measured = {(28, 0): 3.99e9} | {(28, 1 << bit): 3.99e9 + 1e5 * 2**bit for bit in range(7)}
+    measured[28, 4] = 3.98e9
+    with pytest.raises(model.BenchError, match="does not raise"):
+        model.fine_weights(measured, 28)

@@ -219,7 +219,7 @@ def plot(path):
     axes.set_xlim(0, 63)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("DCO bands over the fine span (5 ps trap step)", fontsize=9)
+    axes.set_title("DCO bands over the fine span, banks extracted (5 ps trap step)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

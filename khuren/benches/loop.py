@@ -85,6 +85,7 @@ class Context:
             self.netlist = self.folder / "cells.spice"
             self.header.write_text(spice.header(corner))
             self.netlist.write_text(spice.netlist())
+        self.source = spice.source(self.netlist.read_text())
         self.cosim = COSIM[dither]
         if not self.cosim.is_file():
             raise BenchError(f"no d_cosim library {self.cosim}; run make cosim")
@@ -364,7 +365,24 @@ def find_codes(ctx, measured):
     hertz_per_code = float(np.polyval(np.polyder(curve), preset))
     if hertz_per_code <= 0:
         raise BenchError(f"the fine step at code {preset} is not positive")
-    return coarse, preset, hertz_per_code, fine[preset]
+    return coarse, preset, hertz_per_code, fine
+
+
+def fine_weights(runs, hertz_per_code):
+    """Weight of each fine bit (Hz): binary at the step at the preset, with the carry into bit 6 from the runs.
+
+    Code 64 against code 48 is bit 6 against bits 4 and 5, so the carry into bit 6,
+    the largest step error of the drawn array, comes from the oscillator runs at
+    fine codes 48 and 64.
+    """
+    missing = [code for code in (48, 64) if code not in runs]
+    if missing:
+        raise BenchError(f"no oscillator run at fine code {missing[0]}")
+    weights = hertz_per_code * 2.0 ** np.arange(7)
+    weights[6] = runs[64] - runs[48] + weights[4] + weights[5]
+    if np.any(weights <= 0):
+        raise BenchError("a fine bit does not raise the frequency in the oscillator runs")
+    return weights
 
 
 # ------------------------------------------------------------------------------
@@ -612,24 +630,26 @@ def judge(ctx, table, hertz_per_code):
 # Model from the deck's own state
 # ------------------------------------------------------------------------------
 
-def model_parameters(ctx, codes, preset_frequency, hertz_per_code, tdc, shift=0.0):
+def model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift=0.0):
     """Model parameters from this bench's measurements, with stated defaults elsewhere."""
     from khuren.model.parameters import Parameters
 
-    # The measured band is a straight line through the run at the preset with
-    # the step there, and every other band is that one moved by the nominal
-    # band step.
+    # The measured band passes through the run at the preset with the bit
+    # weights of the fine runs, and every other band is that one moved by the
+    # nominal band step.
     coarse, preset = codes
-    low = preset_frequency - preset * hertz_per_code
+    weights = fine_weights(runs, hertz_per_code)
+    low = runs[preset] - ((preset >> np.arange(7)) & 1) @ weights
     band_low = low + (coarse - np.arange(64)) * BAND_STEP
-    band_high = band_low + 127 * hertz_per_code
-    run = f"schematic, loop bench at {ctx.corner}"
+    band_high = band_low + weights.sum()
+    run = f"{ctx.source}, loop bench at {ctx.corner}"
     return Parameters(
-        corner=ctx.corner, band_low=band_low, band_high=band_high, tdc_edges=tdc["edges"] + shift,
+        corner=ctx.corner, band_low=band_low, band_high=band_high, fine_weights=weights, tdc_edges=tdc["edges"] + shift,
         early_edge=tdc["early"] + shift, late_edge=tdc["late"] + shift, dither_step=tdc["dither_step"],
         sources={
             "band_low": f"{run}, oscillator runs at coarse {coarse} (other bands: default {BAND_STEP / 1e6:g} MHz step)",
             "band_high": f"{run}, oscillator runs at fine codes 48, 64, 80 and {preset}",
+            "fine_weights": f"{run}, binary at the fine step at the preset, the carry into bit 6 from codes 48 and 64",
             "tdc_edges": f"{run}, TDC sweep of the tdc bench moved by {shift * 1e12:.2f} ps, "
                          "the shift that explains the counts the TDC read in the deck",
             "early_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
@@ -676,7 +696,8 @@ def run(corner, folder, dither=True):
     with ctx.part("divider"):
         ctx.chain_lines = divider_start(ctx, swing=ctx.swing)
     with ctx.part("codes"):
-        coarse, preset, hertz_per_code, frequency = find_codes(ctx, first)
+        coarse, preset, hertz_per_code, runs = find_codes(ctx, first)
+        frequency = runs[preset]
     with ctx.part("tdc"):
         tdc = tdc_transfer(ctx)
     try:
@@ -704,7 +725,7 @@ def run(corner, folder, dither=True):
         ones = decoded_ones(trace["codes"], trace["dither"], kp, ki, preset)
         lags = trace["pin_lags"][PRESET_CYCLES:PRESET_CYCLES + ones.size]
         shift, missed = quantizer_shift(lags, ones, tdc["edges"])
-        params = model_parameters(ctx, codes, frequency, hertz_per_code, tdc, shift)
+        params = model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift)
         first_offset = float(trace["unstepped"][PRESET_CYCLES])
         model, seed = model_step(ctx, params, kp, ki, codes, first_offset)
         deck = trace["unstepped"][PRESET_CYCLES:]
@@ -712,12 +733,12 @@ def run(corner, folder, dither=True):
                                      step_s=REF_STEP)
 
     np.savetxt(ctx.folder / "offsets.csv", np.column_stack([trace["offsets"] * 1e12, trace["codes"], trace["dither"]]),
-               header=f"schematic, loop bench, {corner}, dither {'on' if dither else 'off'}\n"
+               header=f"{ctx.source}, loop bench, {corner}, dither {'on' if dither else 'off'}\n"
                       "divided-edge offset (ps) against the buffered reference, fine code, dither code; one a cycle",
                fmt=["%.4f", "%d", "%d"])
     np.savetxt(ctx.folder / "model.csv", np.column_stack([deck * 1e12, model * 1e12]),
                header=f"divided-edge offset (ps) against the unstepped reference from cycle {PRESET_CYCLES}: "
-                      f"schematic (loop bench, {corner}), model started from its state", fmt="%.4f")
+                      f"{ctx.source} (loop bench, {corner}), model started from its state", fmt="%.4f")
     params.to_json(ctx.folder / "parameters.json")
 
     result |= {
@@ -750,7 +771,7 @@ def main(argv=None):
     except (BenchError, MeasurementError, spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"# schematic, loop bench at {args.corner}, dither {'off' if args.no_dither else 'on'}, run in {folder}")
+    print(f"# {ctx.source}, loop bench at {args.corner}, dither {'off' if args.no_dither else 'on'}, run in {folder}")
     print(f"# lock_error_ps over the last {CYCLES_JUDGED} of {CYCLES_AFTER} cycles after the step "
           f"(cycles {CYCLES_BEFORE + CYCLES_AFTER - CYCLES_JUDGED} to {CYCLES_BEFORE + CYCLES_AFTER - 1})")
     print(f"# step_mismatch_pct: loop: transistor deck at {args.corner} against the model started from the deck's state")

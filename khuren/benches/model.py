@@ -61,7 +61,8 @@ def bits(code, width):
 
 
 def _capacitance(terms, coarse, fine):
-    return bits(coarse, 6) @ terms[2:8] + bits(fine, 7) @ terms[8:15]
+    coarse_part = bits(coarse, 6) @ terms[2:8]
+    return coarse_part + (1.0 + terms[15] * coarse_part) * (bits(fine, 7) @ terms[8:15])
 
 
 def fit_frequency(terms, coarse, fine):
@@ -71,11 +72,15 @@ def fit_frequency(terms, coarse, fine):
 
 
 def fit_bands(measured, binary_fine=False):
-    """Fit 1/f^2 = a + S + kappa S^2, S = sum b_k c_k + sum w_m f_m, to {(coarse, fine): Hz}.
+    """Fit 1/f^2 = a + S + kappa S^2, S = C + (1 + lambda C) F, to {(coarse, fine): Hz}.
 
-    Binary banks add capacitance linearly. The square term takes up the bend of the
-    tank, which at tt puts code 63 about 9 MHz off a fit that is linear in S.
-    With binary_fine the fine bits share one span term in binary ratio.
+    C = sum b_k c_k and F = sum w_m f_m. Binary banks add capacitance linearly. The
+    square term takes up the bend of the tank, which at tt puts code 63 about 9 MHz
+    off a fit that is linear in S. The varactors' large-signal capacitance follows
+    the tank swing, which changes along the coarse codes, so lambda scales the fine
+    part with C. Without it the extracted fine array at fast gave every fine weight
+    the same 420 kHz too much. With binary_fine the fine bits share one span term in
+    binary ratio. Terms: a, kappa, six coarse weights, seven fine weights, lambda.
     """
     codes = sorted(measured)
     frequency = np.array([measured[code] for code in codes], dtype=float)
@@ -87,21 +92,21 @@ def fit_bands(measured, binary_fine=False):
         return [bits(fine, 7) @ share] if binary_fine else list(bits(fine, 7))
 
     rows = np.array([[1.0, *bits(coarse, 6), *fine_columns(fine)] for coarse, fine in codes])
-    if len(codes) < rows.shape[1] + 2:
-        raise BenchError(f"{len(codes)} codes are too few for the {rows.shape[1] + 1} terms of the band fit")
+    if len(codes) < rows.shape[1] + 3:
+        raise BenchError(f"{len(codes)} codes are too few for the {rows.shape[1] + 2} terms of the band fit")
     if np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise BenchError("the band codes do not set every bit on its own")
     linear = np.linalg.lstsq(rows, TARGET**2 / frequency**2, rcond=None)[0]
 
     def expand(reduced):
-        fine = reduced[8] * share if binary_fine else reduced[8:15]
-        return np.concatenate([reduced[:8], fine])
+        fine = reduced[8:9] * share if binary_fine else reduced[8:15]
+        return np.concatenate([reduced[:8], fine, reduced[-1:]])
 
     def misfit(reduced):
         terms = expand(reduced)
         return np.array([fit_frequency(terms, *code) for code in codes]) / frequency - 1
 
-    solved = least_squares(misfit, np.concatenate([linear[:1], [0.0], linear[1:]]), x_scale="jac")
+    solved = least_squares(misfit, np.concatenate([linear[:1], [0.0], linear[1:], [0.0]]), x_scale="jac")
     if not solved.success:
         raise BenchError(f"the band fit did not converge: {solved.message}")
     return expand(solved.x)
@@ -114,6 +119,21 @@ def fit_error(terms, measured):
         raise BenchError("no codes to check the band fit against")
     worst = max(errors, key=errors.get)
     return errors[worst], worst
+
+
+def fine_weights(measured, coarse):
+    """Frequency step (Hz) of each fine bit alone at one coarse code, from the band runs.
+
+    The loop works in this band, so its fine steps come from the runs themselves
+    rather than from the fit over the whole bank.
+    """
+    missing = [fine for fine in (0, *(1 << bit for bit in range(7))) if (coarse, fine) not in measured]
+    if missing:
+        raise BenchError(f"no band run at coarse {coarse}, fine {missing[0]}")
+    weights = np.array([measured[coarse, 1 << bit] - measured[coarse, 0] for bit in range(7)])
+    if not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise BenchError(f"a fine bit alone does not raise the frequency at coarse {coarse}")
+    return weights
 
 
 def band_arrays(terms):
@@ -144,12 +164,13 @@ def band_table(corner, folder, temp=None, tag=""):
     fine_bits = [0, *(1 << bit for bit in range(7)), FINE_MAX]
     measured |= dco.band_table(corner, folder / f"bands{tag}_fine", [coarse], fine_bits, temp)
     terms = fit_bands(measured)
+    weights = fine_weights(measured, coarse)
 
     held = dco.band_table(corner, folder / f"bands{tag}_check", [coarse - 1, coarse + 1], CHECK_FINE, temp)
     held |= dco.band_table(corner, folder / f"bands{tag}_far", [(coarse + FAR_OFFSET) % 64], [FINE_MAX], temp)
     worst, code = fit_error(terms, held)
     coarse, step = target_band(terms)
-    return {"terms": terms, "measured": measured | held, "worst_hz": worst, "worst_code": code,
+    return {"terms": terms, "fine_weights": weights, "measured": measured | held, "worst_hz": worst, "worst_code": code,
             "coarse": coarse, "band_step_hz": step, "runs": len(measured) + len(held)}
 
 
@@ -555,13 +576,11 @@ def parameters(corner, bands, dco_figures, tdc, edges, coefficient, run):
     from khuren.model.parameters import Parameters
 
     low, high = band_arrays(bands["terms"])
-    weights = -bands["terms"][8:15]
-    if np.any(weights <= 0):
-        raise BenchError("a fine bit lowers the frequency in the band fit")
-    schematic = "schematic, " + run
+    weights = bands["fine_weights"]
+    schematic = spice.source() + ", " + run
     sources = {
         "band_low": schematic.format("dco band"), "band_high": schematic.format("dco band"),
-        "fine_weights": schematic.format("dco band"),
+        "fine_weights": schematic.format("dco band") + ", single-bit runs in the target band",
         "tdc_edges": schematic.format("tdc transfer"), "early_edge": schematic.format("tdc transfer"),
         "late_edge": schematic.format("tdc transfer"), "dither_step": schematic.format("tdc and dither transfer"),
         "dco_noise": "estimate, " + schematic.format("dco ISF and .noise"),
@@ -600,7 +619,7 @@ def blocks(corner, folder, clock, report, run):
     bands = band_table(corner, folder)
     clock.mark("bands")
     coarse, band_step = bands["coarse"], bands["band_step_hz"]
-    report.figure("band_fit_error_mhz", bands["worst_hz"] / 1e6, "schematic, " + run.format("dco band"))
+    report.figure("band_fit_error_mhz", bands["worst_hz"] / 1e6, spice.source() + ", " + run.format("dco band"))
     report.note(f"target band coarse {coarse}, band step {band_step / 1e6:.3f} MHz, {bands['runs']} band runs, "
                  f"worst held-out code {bands['worst_code']}")
     if bands["worst_hz"] > band_step / 4:
@@ -613,7 +632,7 @@ def blocks(corner, folder, clock, report, run):
     clock.mark("isf")
     phase = dco_noise(corner, folder, codes, result)
     clock.mark("dco_noise")
-    report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, schematic, " + run.format("dco ISF and .noise"))
+    report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, " + spice.source() + ", " + run.format("dco ISF and .noise"))
     report.note(f"ISF of tank_p from {result['kicks']} kicks: rms {result['isf'].rms * 1e-12:.4f} rad/pC, "
                  f"dc {result['isf'].dc * 1e-12:+.4f} rad/pC, fit residual {result['isf'].residual * 1e-12:.4f} "
                  f"rad/pC, a double kick moves the phase {result['ratio']:.3f} times as far")
@@ -631,7 +650,7 @@ def blocks(corner, folder, clock, report, run):
              "tdc": combined(tdc_jitter, ("ref_rise", "ref_fall", "div_fall", "div_rise")),
              "divider": combined(divider_jitter, [stage.name for stage in CML_STAGES + CMOS_STAGES])}
     for name, value in edges.items():
-        report.figure(f"{name}_noise_ps", value * 1e12, "estimate, schematic, " + run.format(f"{name} .noise"))
+        report.figure(f"{name}_noise_ps", value * 1e12, "estimate, " + spice.source() + ", " + run.format(f"{name} .noise"))
     stages = {**tdc_jitter, **divider_jitter}
     report.note("edge jitter per stage (estimate, fs): " +
                  ", ".join(f"{name} {value * 1e15:.0f}" for name, (value, _) in stages.items()))

@@ -22,8 +22,9 @@ kit's devices, and the logic is SystemVerilog.
 
 ### 1.1 Transistor loop
 
-Every figure in this section comes from a schematic simulation with every block as
-transistors on the kit's models, as the loop bench (`python3 -m khuren.benches.loop`)
+Every figure in this section comes from a simulation with every block as transistors on
+the kit's models, the coarse bank and the fine array extracted from their layout and
+the other blocks from their schematics, as the loop bench (`python3 -m khuren.benches.loop`)
 runs under sign-off in `make ci`. At each corner the bench measures its own fine step
 and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes
 found by oscillator runs at the deck's own 5 ps step, runs 8 reference cycles, steps the
@@ -36,12 +37,12 @@ The figures of the loop bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, last 16 cycles (ps) | 10.93 | 9.30 | 17.71 | at most 20 |
+| Lock error, last 16 cycles (ps) | @LE@ | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model (%) | 13.54 | 4.72 | 18.44 | at most 20 |
-| Power, both supplies (mW) | 47.61 | 41.52 | 52.08 | at most 60 |
-| Fine step in the loop (kHz) | 114.6 | 127.0 | 101.8 | |
+| Step mismatch against the model (%) | @SM@ | at most 20 |
+| Power, both supplies (mW) | @PW@ | at most 60 |
+| Fine step in the loop (kHz) | @FS@ | |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
 
 The lock error is judged over the last 16 cycles of the deck, where the row names 32,
@@ -49,8 +50,11 @@ because the deck was shortened to meet its CPU budget. That case stands in
 `signoff/pending` as `lock_window`. The step mismatch is the rms difference of the
 divided-edge responses of the deck and of the model over the 24 cycles after the step,
 as a share of the rms of the model's own response there, with the model started from the
-deck's own first edge offset, codes, integrator and LFSR state. For a loop with half the
-model's gain this figure reads about 56% (test `tests/test_model_agreement.py`).
+deck's own first edge offset, codes, integrator and LFSR state. The model takes the
+fine bits binary at the step at the preset, and the carry into bit 6 from the
+oscillator runs at fine codes 48 and 64, because the drawn array steps up to half an
+LSB light there. For a loop with half the model's gain this figure reads about 56%
+(test `tests/test_model_agreement.py`).
 
 The power figure counts vdda at the 3.3 V input and leaves out the logic, which runs as
 Verilog in the loop (2.4 mW in the power budget), and the regulator, which is not built
@@ -59,10 +63,11 @@ Verilog in the loop (2.4 mW in the power budget), and the regulator, which is no
 The lock transient at tt is shown below, with the dither on (`doc/plots/lock_transient.png`)
 and with the logic built without dither (`doc/plots/lock_transient_nodither.png`). Both
 are drawn by `make plots` from the runs in `build/signoff/khuren/spec/loop/tt` and
-`build/run/loop/tt_nodither`. In this short noiseless deck the two lock errors are
-almost equal (10.93 ps with dither, 10.87 ps without), because the figure is set by the
-step response, not by the wander inside one TDC step. The dither shows in the model's
-jitter runs, which carry the noise sources (section 1.2).
+`build/run/loop/tt_nodither`. In this short noiseless deck the lock error reads @LE_TT@ ps
+with dither and 10.94 ps without. Over 16 cycles it is set by the step response and
+by which codes the dither adds, not by the wander inside one TDC step that the dither
+removes. That shows in the model's jitter runs, which carry the noise sources
+(section 1.2).
 
 ![Lock transient at tt with dither](doc/plots/lock_transient.png)
 
@@ -71,7 +76,7 @@ jitter runs, which carry the noise sources (section 1.2).
 ### 1.2 Loop model
 
 The model bench (`python3 -m khuren.benches.model`) simulates the blocks at each corner
-on the schematics and feeds the phase-domain model in `khuren/model/` with the band
+(banks extracted, other blocks from their schematics) and feeds the phase-domain model in `khuren/model/` with the band
 table, fine step, TDC transfer and DNL, dither step and the noise of each block.
 Bandwidth and peaking come from the linearised transfer after normalisation, jitter from
 time-domain runs of the model with the real quantizer, dither and noise sources, and
@@ -83,11 +88,11 @@ The figures of the model bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Bandwidth (MHz) | 0.965 | 0.970 | 1.009 | 0.7 to 1.4 | model, fed by the schematic |
-| Peaking (dB) | 0.98 | 0.97 | 0.94 | at most 1.5 | model, fed by the schematic |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.54 | 0.60 | 0.63 | at most 2 | model, fed by the schematic |
-| Lock time from enable (µs) | 48.5 | 44.2 | 48.7 | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -122.6 | -119.8 | -123.3 | | schematic, ISF and .noise |
+| Bandwidth (MHz) | @BW@ | 0.7 to 1.4 | model, fed by the block runs |
+| Peaking (dB) | @PK@ | at most 1.5 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | @JT@ | at most 2 | model, fed by the block runs |
+| Lock time from enable (µs) | @LT@ | at most 100 | RTL in Icarus around the model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | @PN@ | | banks extracted, ISF and .noise |
 
 At slow the quantizer without dither would give 3.46 ps (a deterministic limit cycle
 in the model, not random jitter), so the dither carries the jitter row there. The phase
@@ -95,38 +100,42 @@ noise by source at slow is shown below (`doc/plots/phase_noise_slow.png`, an est
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
+The band fit of the model scales the fine part with the coarse part, because the
+extracted fine array spans twice as much at coarse code 0 as at code 63 at fast, and the
+fine weights come from single-bit runs in the target band.
+
 The bench also ramps the temperature from -40 to 125 °C in TRACK at tt with band tables
-from two dco runs at those temperatures. The schematic drifts by only 0.6 kHz/K,
+from two dco runs at those temperatures. The DCO drifts by only about 0.6 kHz/K,
 because the coil's pi model has no temperature coefficient, so the ramp holds lock
 with no band hop. Band hops through such a ramp are shown by the logic bench at an
 assumed -120 kHz/K. The supply jitter row waits for the regulator.
 
 ### 1.3 Blocks
 
-The figures of the block benches are listed in the following table. Every figure comes
-from the schematic as sign-off runs each bench.
+The figures of the block benches are listed in the following table, as sign-off runs
+each bench. The DCO and spur figures come from the extracted banks with the other blocks
+from their schematics, and the TDC figures from the schematic.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 3.679 | 3.516 | 3.876 | at most 3.90 | dco |
-| Highest frequency (GHz) | 4.311 | 4.124 | 4.524 | at least 4.10 | dco |
-| Band overlap (band) | 0.416 | 0.415 | 0.399 | at least 0.25 | dco |
-| Fine step near 4.0 GHz (kHz) | 123.3 | 129.9 | 120.3 | at most 150 | dco |
-| Fine span (band) | 1.459 | 1.425 | 1.533 | at least 1.25 | dco |
-| DCO swing, peak differential (V) | 0.916 | 0.763 | 1.061 | at least 0.7 | dco |
-| Pair DC Vce, worst (V) | 1.382 | 1.366 | 1.414 | at most 1.6 | dco |
-| Bank switch oxide, worst (V) | 1.091 | 1.028 | 1.158 | at most 1.32 | dco |
+| Lowest frequency (GHz) | @FL@ | at most 3.90 | dco |
+| Highest frequency (GHz) | @FH@ | at least 4.10 | dco |
+| Band overlap (band) | @OV@ | at least 0.25 | dco |
+| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | @LSB@ | at most 150 | dco |
+| Fine span (band) | @SP@ | at least 1.25 | dco |
+| DCO swing, peak differential (V) | @SW@ | at least 0.7 | dco |
+| Pair DC Vce, worst (V) | @VCE@ | at most 1.6 | dco |
+| Bank switch oxide, worst (V) | @OX@ | at most 1.32 | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -56.4 | -60.5 | -53.0 | at most -40 | spur |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | @SPUR@ | at most -40 | spur |
 | Logic bench failures, 19 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
 
-The DCO figures come from the schematic, not from an extracted bank, because the layout
-is not built yet. The block benches were also run at four crossings of the corners,
-outside CI. Their figures are in `doc/crossings-dco.md`, `doc/crossings-tdc.md` and
+The block benches were also run at four crossings of the corners, outside CI, with the
+schematic banks before the layout. Their figures are in `doc/crossings-dco.md`, `doc/crossings-tdc.md` and
 `doc/crossings-blocks.md`, and their misses stand in `signoff/pending`.
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
@@ -134,10 +143,54 @@ rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to t
 opposite collectors through MIMs, after the 10 GHz LC VCO paper (sections 2.3 and 2.4).
 The series MIM blocks the DC and low-frequency path from the code lines and wells to the
 tank, which is what lets the fine array be switched from the 1.2 V logic supply. The
-base coupling lets the tank swing 0.76 to 1.06 V peak with the pair's DC Vce at or below
-1.41 V.
+base coupling lets the tank swing @SWR@ V peak with the pair's DC Vce at or below
+@VCEMAX@ V.
 
-### 1.4 Run time
+### 1.4 Drawn banks
+
+The coarse bank and the fine array are drawn by `layout/coarse_bank.py` and
+`layout/fine_array.py`, gdstk scripts that place the kit's own PCells (cmim, nmos,
+rhigh, ptap1, made by KLayout through `layout/pcells.py`) and standard cells, with the
+wiring drawn by hand. Each cell has its tank_p and tank_n bus as a matched pair of
+TopMetal2 tracks along one edge, so the fine array can sit mirrored on the other side of
+the bus from the coarse bank, and the p and n halves of each bank are mirror images. The
+coil stays a pi model outside both cells. `make layout` writes the GDS into `build/gds`,
+extracts both cells with `signoff extract` (capacitance only) and merges their parallel
+devices with `khuren/reduce.py`. The merged netlists are the extracted views that
+sign-off and every bench simulate, because the unmerged fine array has 254 varactors and
+508 MIMs as separate devices and ran the DCO about a hundred times slower.
+
+The figures of the drawn banks are listed in the following table. They come from
+`signoff run signoff/banks.toml`, whose `coarse` and `fine` benches
+(`python3 -m khuren.benches.bank`) measure each bank alone across tank_p and tank_n at
+4.0 GHz over all its codes on the extracted netlist.
+
+| Figure | coarse_bank | fine_array | Limit |
+|---|---|---|---|
+| Area (µm²) | 26,638 | 15,166 | |
+| Wiring capacitance, merged netlist (fF) | 735 | 834 | |
+| Worst differential Q at 4.0 GHz, tt / slow / fast | 131.8 / 87.0 / 177.6 | | at least 40 |
+| Worst parallel resistance at 4.0 GHz, tt / slow / fast (kΩ) | | 4.91 / 4.62 / 4.60 | at least 3.0 |
+| DRC errors, LVS | 0, match | 0, match | |
+
+The wire resistance is not extracted, so the Q figures leave out the straps and
+bands. The varactors use the rfmode=0 card, which has no channel loss, so the fine
+array's parallel resistance is optimistic (`varactor_loss` in `signoff/pending`). The
+extracted drain-to-source strap coupling of the coarse switches (about 0.45 fF a
+finger) took about 17% of each bit's step, so every bit MIM was enlarged by 1.068 in
+side, the fixed MIM was trimmed and split into two halves of opposite orientation, and
+the tail current was raised from 4.5 to 5.0 mA to keep 0.7 V of swing at the slow
+corner (`doc/failures/`). The fine array's tank MIMs were enlarged to 1.15 by 1.30 µm,
+its tank bus was moved away from the first row, and bit 1 was shortened to 0.45 µm, so
+the steps near code 64 stay under 150 kHz.
+
+The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_array.png`).
+
+![Coarse bank](doc/plots/coarse_bank.png)
+
+![Fine array](doc/plots/fine_array.png)
+
+### 1.5 Run time
 
 The CPU time of each bench, on one thread, and the wall time of the whole of `.ci/run`
 are listed in the following table, from the sign-off run of `.ci/run` on a clean clone
@@ -145,20 +198,9 @@ with an empty HOME on 8 cores.
 
 | Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
 |---|---|---|---|---|
-| loop | 1034 | 1101 | 1268 | 900 |
-| model | 503 | 334 | 356 | 720, and 1200 for the dco runs of the ramp at tt |
-| dco | 241 | 234 | 269 | 480 |
-| tdc | 93 | 87 | 92 | 120 a run |
-| tdc, 20 mismatch samples at tt | 1900 in all | | | 2400 |
-| spur | 148 | 131 | 148 | 300 |
-| logic (no corner) | 58 | | | |
-| reset (no corner) | 0.6 | | | |
+@CPU_ROWS@
 
-The whole of `.ci/run` took 1680 s (28 minutes) of wall time, with the sign-off run
-ending in SIGNOFF OPEN after 1310 s for the rows and 332 s for the three faults. Layout
-work ran on the same machine during part of that run. The loop bench is over its budget
-at every corner (`loop_cpu` in `signoff/pending`), mostly from the oscillator runs that
-find the preset codes and from the deck itself (679, 616 and 869 CPU-s).
+@CI_WALL@
 
 ## 2 Use
 
@@ -169,6 +211,7 @@ second runs the closed transistor loop at the typical corner and prints its figu
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | Installs the Python packages, then runs `make ci` (build, tests, sign-off) |
+| `make layout` | Draws both banks into `build/gds`, extracts them and merges their parallel devices |
 | `make loop` | Runs the loop bench at tt alone, in `build/run/loop/tt` |
 | `make ci` | Builds the logic library, runs the Python tests, runs `signoff run` on every configuration and prints the open rows |
 | `make test` | Runs the Python tests alone |
@@ -183,6 +226,7 @@ The repository holds the following folders.
 | `circuits/` | One SPICE subcircuit a block, with the reason for each size beside the device |
 | `benches/` | ngspice decks of each block, the behavioural blocks and the behavioural loop |
 | `rtl/` | SystemVerilog of the logic and its co-simulation shell |
+| `layout/` | gdstk scripts of the drawn banks, and the configuration that extracts them |
 | `khuren/` | Python: sizing sweeps, measurements, bench scripts and the loop gain |
 | `tables/` | Sizing tables generated from the kit models by `khuren/sizing` |
 | `tests/` | Tests of every Python measurement (`tests/cases/` holds inputs the project writes) |
