@@ -25,7 +25,7 @@ tables:
 	$(PYTHON) -m khuren.sizing
 
 # ------------------------------------------------------------------ checks
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 loop: cosim

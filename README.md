@@ -214,7 +214,7 @@ second runs the closed transistor loop at the typical corner and prints its figu
 | `make layout` | Draws both banks into `build/gds`, extracts them and merges their parallel devices |
 | `make loop` | Runs the loop bench at tt alone, in `build/run/loop/tt` |
 | `make ci` | Builds the logic library, runs the Python tests, runs `signoff run` on every configuration and prints the open rows |
-| `make test` | Runs the Python tests alone |
+| `make test` | Draws and extracts the banks, then runs the Python tests |
 | `make tables` | Regenerates the gm/ID, delay, varactor and passive tables in `tables/` |
 
 ## 3 Layout of the repository
