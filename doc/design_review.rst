@@ -84,7 +84,7 @@ The findings of the first review are listed in the following table.
        DCO run at the deck's own step, ``minutes`` is set on each bench.
      - Loop bench at every corner: presets from oscillator runs at 5 ps, fine and
        TDC steps measured in the bench, 8 cycles before the step and 24 after.
-       The bench takes 1034, 1101 and 1268 CPU-s at tt, slow and fast against a
+       The bench takes 1258, 1411 and 1563 CPU-s at tt, slow and fast against a
        budget of 900 (open, ``loop_cpu``).
    * - 7
      - A 3.0 mA tail gives 0.63 V peak differential, not 0.8 to 1.2 V.

@@ -37,12 +37,12 @@ The figures of the loop bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, last 16 cycles (ps) | @LE@ | at most 20 |
+| Lock error, last 16 cycles (ps) | 12.88 | 9.49 | 14.30 | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model (%) | @SM@ | at most 20 |
-| Power, both supplies (mW) | @PW@ | at most 60 |
-| Fine step in the loop (kHz) | @FS@ | |
+| Step mismatch against the model (%) | 11.65 | 4.07 | 15.96 | at most 20 |
+| Power, both supplies (mW) | 48.98 | 42.71 | 53.49 | at most 60 |
+| Fine step in the loop (kHz) | 132.0 | 132.3 | 126.3 | |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
 
 The lock error is judged over the last 16 cycles of the deck, where the row names 32,
@@ -63,7 +63,7 @@ Verilog in the loop (2.4 mW in the power budget), and the regulator, which is no
 The lock transient at tt is shown below, with the dither on (`doc/plots/lock_transient.png`)
 and with the logic built without dither (`doc/plots/lock_transient_nodither.png`). Both
 are drawn by `make plots` from the runs in `build/signoff/khuren/spec/loop/tt` and
-`build/run/loop/tt_nodither`. In this short noiseless deck the lock error reads @LE_TT@ ps
+`build/run/loop/tt_nodither`. In this short noiseless deck the lock error reads 12.88 ps
 with dither and 10.94 ps without. Over 16 cycles it is set by the step response and
 by which codes the dither adds, not by the wander inside one TDC step that the dither
 removes. That shows in the model's jitter runs, which carry the noise sources
@@ -88,11 +88,11 @@ The figures of the model bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Bandwidth (MHz) | @BW@ | 0.7 to 1.4 | model, fed by the block runs |
-| Peaking (dB) | @PK@ | at most 1.5 | model, fed by the block runs |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | @JT@ | at most 2 | model, fed by the block runs |
-| Lock time from enable (µs) | @LT@ | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | @PN@ | | banks extracted, ISF and .noise |
+| Bandwidth (MHz) | 0.964 | 0.981 | 0.972 | 0.7 to 1.4 | model, fed by the block runs |
+| Peaking (dB) | 0.98 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.64 | 0.69 | 0.42 | at most 2 | model, fed by the block runs |
+| Lock time from enable (µs) | 51.8 | 49.1 | 49.7 | at most 100 | RTL in Icarus around the model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -119.2 | -117.0 | -121.8 | | banks extracted, ISF and .noise |
 
 At slow the quantizer without dither would give 3.46 ps (a deterministic limit cycle
 in the model, not random jitter), so the dither carries the jitter row there. The phase
@@ -118,19 +118,19 @@ from their schematics, and the TDC figures from the schematic.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | @FL@ | at most 3.90 | dco |
-| Highest frequency (GHz) | @FH@ | at least 4.10 | dco |
-| Band overlap (band) | @OV@ | at least 0.25 | dco |
-| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | @LSB@ | at most 150 | dco |
-| Fine span (band) | @SP@ | at least 1.25 | dco |
-| DCO swing, peak differential (V) | @SW@ | at least 0.7 | dco |
-| Pair DC Vce, worst (V) | @VCE@ | at most 1.6 | dco |
-| Bank switch oxide, worst (V) | @OX@ | at most 1.32 | dco |
+| Lowest frequency (GHz) | 3.677 | 3.514 | 3.872 | at most 3.90 | dco |
+| Highest frequency (GHz) | 4.321 | 4.153 | 4.507 | at least 4.10 | dco |
+| Band overlap (band) | 0.426 | 0.346 | 0.628 | at least 0.25 | dco |
+| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 136.7 | 136.5 | 139.3 | at most 150 | dco |
+| Fine span (band) | 1.613 | 1.487 | 1.710 | at least 1.25 | dco |
+| DCO swing, peak differential (V) | 0.875 | 0.736 | 1.006 | at least 0.7 | dco |
+| Pair DC Vce, worst (V) | 1.389 | 1.381 | 1.418 | at most 1.6 | dco |
+| Bank switch oxide, worst (V) | 1.090 | 1.029 | 1.153 | at most 1.32 | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | @SPUR@ | at most -40 | spur |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.5 | -60.2 | -59.8 | at most -40 | spur |
 | Logic bench failures, 19 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
 
@@ -143,8 +143,8 @@ rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to t
 opposite collectors through MIMs, after the 10 GHz LC VCO paper (sections 2.3 and 2.4).
 The series MIM blocks the DC and low-frequency path from the code lines and wells to the
 tank, which is what lets the fine array be switched from the 1.2 V logic supply. The
-base coupling lets the tank swing @SWR@ V peak with the pair's DC Vce at or below
-@VCEMAX@ V.
+base coupling lets the tank swing 0.74 to 1.01 V peak with the pair's DC Vce at or below
+1.42 V.
 
 ### 1.4 Drawn banks
 
@@ -184,6 +184,12 @@ corner (`doc/failures/`). The fine array's tank MIMs were enlarged to 1.15 by 1.
 its tank bus was moved away from the first row, and bit 1 was shortened to 0.45 µm, so
 the steps near code 64 stay under 150 kHz.
 
+Two planted faults guard the drawing. In `layout_coarse_switch_row` bit 5 of the coarse
+bank is drawn with seven rows of switch fingers instead of eight, which LVS of
+`signoff/banks.toml` catches. In `fine_code_swap` the code lines of fine bits 5 and 6
+are swapped in the schematic and the layout alike, so LVS still matches, and the dco
+bench's fine step row catches it at 7.6 to 8.3 MHz.
+
 The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_array.png`).
 
 ![Coarse bank](doc/plots/coarse_bank.png)
@@ -198,9 +204,24 @@ with an empty HOME on 8 cores.
 
 | Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
 |---|---|---|---|---|
-@CPU_ROWS@
+| loop | 1258 | 1411 | 1563 | 900 |
+| model | 653 | 439 | 471 | 720, and 1200 for the dco runs of the ramp at tt |
+| dco | 374 | 382 | 426 | 480 |
+| tdc | 99 | 96 | 104 | 120 a run |
+| tdc, 20 mismatch samples at tt | 1827 in all | | | 2400 |
+| spur | 233 | 197 | 263 | 300 |
+| logic (no corner) | 65 | | | |
+| reset (no corner) | 0.7 | | | |
+| bank, coarse | 1.0 | 1.0 | 0.9 | |
+| bank, fine | 1.1 | 0.9 | 1.1 | |
 
-@CI_WALL@
+The whole of `.ci/run` took 2546 s (42 minutes) of wall time on 8 cores. Sign-off of
+the drawn banks passed in under a minute, and the main configuration ended in SIGNOFF
+OPEN after 1573 s for the rows and 917 s for the three faults, of which the fault
+`fine_code_swap` redraws, re-extracts and reruns the dco bench at every corner. The loop
+bench is over its budget at every corner (`loop_cpu` in `signoff/pending`), from the
+oscillator runs that find the preset codes and from the deck itself (822, 821 and
+1085 CPU-s).
 
 ## 2 Use
 
