@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim layout tables test loop logic reset plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset flow regulator plots signoff pending clean
 
 all: cosim
 
@@ -38,6 +38,13 @@ logic:
 
 reset:
 	$(PYTHON) -m khuren.cosim.reset
+
+# The routed flow takes over 50 CPU-minutes, so it runs outside sign-off.
+flow:
+	$(PYTHON) -m khuren.benches.flow
+
+regulator:
+	$(PYTHON) -m khuren.benches.regulator --corner tt
 
 plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png

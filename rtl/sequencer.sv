@@ -134,10 +134,13 @@ module sequencer
     logic [12:0]        count_high_after, count_low_after;
     logic               have_high_after, have_low_after;
     logic [5:0]         band_chosen;
-    logic signed [13:0] count_error;
-    logic signed [17:0] fine_target;
+    logic [6:0]         target_low;
     logic               target_outside;
     logic [6:0]         fine_preset_clamped;
+
+    logic [12:0]        excess_new, shortfall_new;
+    logic               nearer_high;
+    logic [5:0]         sar_code_next;
 
     assign window_count     = count - count_start;
     assign sar_trial        = sar_code | (6'd1 << sar_bit);
@@ -149,25 +152,53 @@ module sequencer
     assign have_low_after   = have_low | !sar_accept;
 
     // Nearer of the two bands around the target. A higher code is slower, so
-    // the search ends on the slowest band still at or above the target.
+    // the search ends on the slowest band still at or above the target. The
+    // distances of the new count are taken from count directly, and both
+    // outcomes of the trial are formed beside each other, so the window count
+    // does not pass through the count multiplexers on its way to the band.
+    assign excess_new    = count - (count_start + 13'(TargetCount));
+    assign shortfall_new = (count_start + 13'(TargetCount)) - count;
+    assign nearer_high   = sar_accept ? (excess_new <= 13'(13'(TargetCount) - count_low))
+                                      : (13'(count_high - 13'(TargetCount)) <= shortfall_new);
+    assign sar_code_next = sar_accept ? sar_trial + 6'd1 : sar_code + 6'd1;
+
     always_comb begin
         if (!have_high_after)      band_chosen = 6'd0;
         else if (!have_low_after)  band_chosen = sar_code_after;
-        else if ((count_high_after - 13'(TargetCount)) <= (13'(TargetCount) - count_low_after))
-                                   band_chosen = sar_code_after;
-        else                       band_chosen = sar_code_after + 6'd1;
+        else if (nearer_high)      band_chosen = sar_code_after;
+        else                       band_chosen = sar_code_next;
     end
 
-    // The final window is 512 cycles, so the count error is in half counts.
-    assign count_error    = $signed({1'b0, window_count}) - 14'(2 * TargetCount);
-    assign fine_target    = 18'sd64 - ((18'(count_error) * 18'(FineLsbPerCount) + 18'sd1) >>> 1);
-    assign target_outside = ((band == 6'd0) && (fine_target > 18'sd127))
-                         || ((band == 6'd63) && (fine_target < 18'sd0));
+    // The final window is 512 cycles, so the count error is in half counts,
+    // and the fine target is 64 - (15 (window - 2 TargetCount) + 1) / 2,
+    // rounded down. The sums stay within 18 bits, so whole-integer arithmetic
+    // gives the same target at elaboration.
+    function automatic int first_window(input int level, input logic at_most);
+        int first, target;
+        first = 8192;
+        for (int window = 8191; window >= 0; window--) begin
+            target = int'(MidFine) - ((FineLsbPerCount * (window - 2 * TargetCount) + 1) >>> 1);
+            if (at_most ? (target <= level) : (target < level)) first = window;
+        end
+        return first;
+    endfunction
+
+    localparam int BelowLow   = first_window(int'(PresetLow), 1'b0);
+    localparam int AtMostHigh = first_window(int'(PresetHigh), 1'b1);
+    localparam int AtMostTop  = first_window(127, 1'b1);
+    localparam int BelowZero  = first_window(0, 1'b0);
+
+    logic [6:0] target_half;
+
+    assign target_half    = 7'((8'(FineLsbPerCount) * window_count[7:0] + 8'd1) >> 1);
+    assign target_low     = MidFine - target_half;
+    assign target_outside = ((band == 6'd0) && (32'(window_count) < AtMostTop))
+                         || ((band == 6'd63) && (32'(window_count) >= BelowZero));
 
     always_comb begin
-        if (fine_target < 18'($signed({1'b0, PresetLow})))       fine_preset_clamped = PresetLow;
-        else if (fine_target > 18'($signed({1'b0, PresetHigh}))) fine_preset_clamped = PresetHigh;
-        else                                                     fine_preset_clamped = fine_target[6:0];
+        if (32'(window_count) >= BelowLow)        fine_preset_clamped = PresetLow;
+        else if (32'(window_count) < AtMostHigh)  fine_preset_clamped = PresetHigh;
+        else                                      fine_preset_clamped = target_low;
     end
 
     // --------------------------------------------------------------------------
@@ -210,7 +241,7 @@ module sequencer
     logic        divide_start;
     logic        reverse_valid;
     logic [39:0] dividend;
-    logic [19:0] divisor;
+    logic [19:0] divisor, divisor_next;
     logic        divide_busy;
     logic [39:0] quotient;
     logic        divide_done;
@@ -226,17 +257,26 @@ module sequencer
 
     always_comb begin
         if ((state == StateNorm) && reverse_valid) begin
-            dividend = {2'd0, 26'(cycles_large) * 26'(cycles_reverse), 12'd0};
-            divisor  = 20'((20'(cycles_large) * 20'(ReverseCrossings)
-                          + 20'(cycles_reverse) * 20'(LargeOffsetCrossings)) * 20'd3);
+            dividend     = {2'd0, 26'(cycles_large) * 26'(cycles_reverse), 12'd0};
+            divisor_next = 20'((20'(cycles_large) * 20'(ReverseCrossings)
+                              + 20'(cycles_reverse) * 20'(LargeOffsetCrossings)) * 20'd3);
         end else if (state == StateNorm) begin
-            dividend = {4'd0, 26'(cycles_small) * 26'(cycles_large), 10'd0};
-            divisor  = 20'((20'(cycles_small) * 20'(LargeOffsetCrossings)
-                          - 20'(cycles_large) * 20'(SmallOffsetCrossings)) * 20'd3);
+            dividend     = {4'd0, 26'(cycles_small) * 26'(cycles_large), 10'd0};
+            divisor_next = 20'((20'(cycles_small) * 20'(LargeOffsetCrossings)
+                              - 20'(cycles_large) * 20'(SmallOffsetCrossings)) * 20'd3);
         end else begin
-            dividend = 40'(scale) * 40'(6 * HopCrossings);
-            divisor  = 20'(cycles_small);
+            dividend     = 40'(scale) * 40'(6 * HopCrossings);
+            divisor_next = 20'(cycles_small);
         end
+    end
+
+    // The divider reads its divisor only in the cycles after a start, and the
+    // counts it is formed from hold still from the start cycle until the
+    // result is taken, so a copy registered every cycle serves in place of the
+    // product and takes the multiplications off the divider's loop.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) divisor <= '0;
+        else          divisor <= divisor_next;
     end
 
     divider #(.Width(40), .DivisorWidth(20)) gain_divider (

@@ -74,3 +74,45 @@ def test_band_table_rejects_codes_out_of_range():
         dco.band_table("tt", "/nonexistent", [3], [128])
     with pytest.raises(MeasurementError):
         dco.band_table("tt", "/nonexistent", [], [0])
+
+
+# ------------------------------------------------------------------ pushing
+
+def test_pushing_slope_known_answer():
+    assert dco.supply_slope([2.45, 2.5, 2.55], [3.999e9, 4.0e9, 4.001e9]) == pytest.approx(20e6)
+
+
+def test_pushing_slope_sign_follows_the_data():
+    assert dco.supply_slope([2.45, 2.5, 2.55], [4.001e9, 4.0e9, 3.999e9]) == pytest.approx(-20e6)
+    assert dco.supply_slope([2.55, 2.5, 2.45], [4.001e9, 4.0e9, 3.999e9]) == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("values, frequencies", [
+    ([2.5], [4e9]),
+    ([2.45, 2.5], [4e9]),
+    ([2.5, 2.5, 2.5], [3.9e9, 4e9, 4.1e9]),
+    ([2.45, 2.5, 2.55], [4e9, float("nan"), 4e9]),
+])
+def test_pushing_slope_rejects_bad_points(values, frequencies):
+    with pytest.raises(MeasurementError):
+        dco.supply_slope(values, frequencies)
+
+
+def test_header_parameter_reads_one_value():
+    header = ".temp 27\n.param vdd=1.2\n.param vin=3.135\n.param vreg=2.45\n"
+    assert dco.header_parameter(header, "vin") == pytest.approx(3.135)
+    assert dco.header_parameter(header, "vreg") == pytest.approx(2.45)
+
+
+@pytest.mark.parametrize("header", ["", ".param vin=3.3\n.param vin=3.4\n", ".param vin=abc\n"])
+def test_header_parameter_fails_unless_set_once(header):
+    with pytest.raises(MeasurementError):
+        dco.header_parameter(header, "vin")
+
+
+def test_with_parameter_replaces_one_value():
+    header = ".temp 27\n.param vin=3.3\n.param vreg=2.5\n"
+    assert dco.header_parameter(dco.with_parameter(header, "vin", 3.35), "vin") == pytest.approx(3.35)
+    assert dco.header_parameter(dco.with_parameter(header, "vin", 3.35), "vreg") == pytest.approx(2.5)
+    with pytest.raises(MeasurementError):
+        dco.with_parameter(header, "vdd", 1.2)

@@ -208,3 +208,14 @@ def test_fine_weights_refuse_a_falling_bit():
     measured[28, 4] = 3.98e9
     with pytest.raises(model.BenchError, match="does not raise"):
         model.fine_weights(measured, 28)
+
+
+def test_figure_of_merit_known_answer():
+    assert model.figure_of_merit(-119.2, 4e9, 1e6, 12.5e-3) == pytest.approx(-180.272, abs=0.002)
+    assert model.figure_of_merit(-119.2, 4e9, 1e6, 25e-3) == pytest.approx(-177.262, abs=0.002)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 4e9, 1e6, 1e-2), (-120.0, 4e9, 1e6, 0.0), (-120.0, 0.0, 1e6, 1e-2)])
+def test_figure_of_merit_refuses_bad_input(args):
+    with pytest.raises(model.BenchError):
+        model.figure_of_merit(*args)

@@ -14,7 +14,7 @@ vdda  vdda 0 pwl(0 0  0.5u {vreg})
 ven   en_source 0 pwl(0 0  0.5u {vdd}  1.6u {vdd}  1.601u 0  2.1u 0  2.101u {vdd})
 xren  en_source en 0 rppd w=4u l=0.8u
 
-xbias en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias
+xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias
 
 * ------------------------------------------------------------------------------
 * Receiving sinks
@@ -57,7 +57,7 @@ meas tran v_div1 avg v(ibias_div1) from=1.3u to=1.6u
 meas tran v_div2 avg v(ibias_div2) from=1.3u to=1.6u
 meas tran v_c2c  avg v(ibias_c2c)  from=1.3u to=1.6u
 meas tran v_out  avg v(ibias_out)  from=1.3u to=1.6u
-meas tran v_ref  avg v(xbias.vb)   from=1.3u to=1.6u
+meas tran v_ref  avg v(vref)       from=1.3u to=1.6u
 
 * ------------------------------------------------------------------------------
 * Start-up, off state and restart

@@ -12,8 +12,13 @@
 .param fb4={floor(fine/16)-2*floor(fine/32)}     fb5={floor(fine/32)-2*floor(fine/64)}
 .param fb6={floor(fine/64)-2*floor(fine/128)}
 
+* ------------------------------------------------------------------ regulated supply
+Vin     vin     0       {vin}
+Xreg    vin vdda vdda en vref 0 regulator
+Xbias   0 vref vdda vdda vdda vdda vdda vdda 0 bias
+* ------------------------------------------------------------------ end of regulated supply
+
 * ------------------------------------------------------------------ supplies and bias
-Vdda    vdda    0       {vreg}
 Vdd     vdd     0       {vdd}
 Ibias   vdda    ibias   100u
 Ven     en_src  0       {vdd}

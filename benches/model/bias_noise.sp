@@ -14,7 +14,7 @@ ven     en_source 0         dc {vdd} pwl(0 0 0.5u {vdd})
 xren    en_source en        0 rppd w=4u l=0.8u
 
 * ------------------------------------------------------------------ bias and sinks
-xbias   en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias
+xbias   en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias
 vsense  ibias_dco hold      0
 vhold   hold      0         dc {vport}
 xsink1  ibias_div1 0 0      rppd w=1u l=30u

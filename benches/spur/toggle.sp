@@ -13,8 +13,13 @@
 * logic drives it after each falling ref_clk edge. All seven bits switch.
 .param t_ref=8n t_first=2n t_edge=50p r_code=1k
 
+* ------------------------------------------------------------------ regulated supply
+Vin     vin     0       {vin}
+Xreg    vin vdda vdda en vref 0 regulator
+Xbias   0 vref vdda vdda vdda vdda vdda vdda 0 bias
+* ------------------------------------------------------------------ end of regulated supply
+
 * ------------------------------------------------------------------ supplies and bias
-Vdda    vdda    0       {vreg}
 Vdd     vdd     0       {vdd}
 Ibias   vdda    ibias   100u
 Ven     en_src  0       {vdd}

@@ -50,21 +50,26 @@ def corner_header(corner, temp=None):
 
 # ------------------------------------------------------------------ decks
 
-def testbench(header):
-    """Models, circuits and the testbench body, with the fine stand-in while the array is missing."""
+def testbench(header, regulated=True, hold=True):
+    """Models, circuits and the testbench body, vdda from the regulator or, with regulated False, from vreg."""
+    from khuren import regulated as supply
+
     netlist = spice.netlist()
+    seeds = supply.bench_seeds(header, hold) if regulated else []
+    if regulated:
+        # The tank and tail start values follow vreg, so vreg is set to the
+        # level the regulator settles at rather than the corner's nominal.
+        header = with_parameter(header, "vreg", supply.vdda_level(seeds))
     parts = [header, netlist]
     if not re.search(r"(?im)^\s*\.subckt\s+fine_array\b", netlist):
         parts.append((BENCH / "fine_standin.sp").read_text())
-    parts.append((BENCH / "tank.sp").read_text())
-    return "\n".join(parts)
+    parts.append(supply.body((BENCH / "tank.sp").read_text(), regulated))
+    return "\n".join(parts + seeds)
 
 
 def sweep_deck(header, runs, stress=True):
     """One ngspice session that steps the codes with alterparam and writes one table a run."""
     lines = ["set wr_singlescale", "set wr_vecnames"]
-    if stress:
-        lines += ["op", 'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"', "destroy all"]
     for coarse, fine in runs:
         vectors = TANK if stress else TANK[:2]
         if stress and fine == FINE_ENDS[1] and coarse in STRESS_CODES:
@@ -74,6 +79,20 @@ def sweep_deck(header, runs, stress=True):
                   "destroy all"]
     control = "\n".join(lines)
     return f"* dco code sweep\n{testbench(header)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
+
+
+def operating_deck(header):
+    """The DC point of the testbench, vdda from a source at the regulator's own start-up level.
+
+    A plain op of the regulated testbench lands in the reference's dead
+    state or needs the transient op, which failed at slow.
+    """
+    from khuren import regulated as supply
+
+    level = supply.vdda_level(supply.bench_seeds(header, hold=False))
+    text = testbench(with_parameter(header, "vreg", level), regulated=False)
+    control = ["op", 'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"']
+    return f"* dco operating point\n{text}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def table_name(coarse, fine):
@@ -164,12 +183,91 @@ def band_table(corner, folder, coarse_codes, fine_codes, temp=None):
     return table
 
 
+# ------------------------------------------------------------------ pushing
+
+PUSH_STEP = 0.05                    # V either side of the corner's own supply
+CORE_LINES = (r"(?m)^(Xcoil\s+tank_p\s+tank_n\s+)vdda(\s+coil\s*)$",
+              r"(?m)^(Xdco\s+tank_p\s+tank_n\s+ibias\s+en\s+)vdda(\s+0\s+dco_core\s*)$")
+
+
+def core_testbench(header, regulated=True):
+    """The testbench with the coil and the DCO core fed through their own 0 V source, vcore."""
+    text = testbench(header, regulated)
+    for pattern in CORE_LINES:
+        text, count = re.subn(pattern, r"\1vcore\2", text)
+        if count != 1:
+            raise MeasurementError(f"the DCO testbench holds {count} lines matching {pattern}")
+    return text + "\nVcore   vdda    vcore   0\n"
+
+
+def with_parameter(header, name, value):
+    text, count = re.subn(rf"(?im)^(\s*\.param\s+{name}\s*=\s*)[-+0-9.eE]+\s*$", rf"\g<1>{value:.6g}", header)
+    if count != 1:
+        raise MeasurementError(f"the header sets {name} {count} times, not once")
+    return text
+
+
+def pushing_deck(header, coarse, fine, regulated=True):
+    """One run at one code, writing the tank, vdda and the core's current.
+
+    Each supply value gets its own deck and header, so the regulator's held
+    start-up state is the one of that supply.
+    """
+    lines = ["set wr_singlescale", "set wr_vecnames", f"alterparam coarse={coarse}", f"alterparam fine={fine}",
+             "reset", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata push.txt {' '.join(TANK[:2])} v(vdda) i(vcore)"]
+    return (f"* dco pushing\n{core_testbench(header, regulated)}\n.options method=trap\n.control\n"
+            + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+def supply_slope(values, frequencies):
+    """Least-squares slope (Hz/V) of frequency against supply, from two or more points."""
+    values = np.asarray(values, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if values.shape != frequencies.shape or values.size < 2:
+        raise MeasurementError("pushing needs matching supply values and frequencies, two or more")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(frequencies))):
+        raise MeasurementError("a pushing point is not finite")
+    if np.ptp(values) <= 0:
+        raise MeasurementError("pushing needs at least two different supply values")
+    return float(np.polyfit(values, frequencies, 1)[0])
+
+
+def header_parameter(header, name):
+    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", header)
+    if len(found) != 1:
+        raise MeasurementError(f"the header sets {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def pushing(header, folder, coarse, fine, parameter, nominal, regulated=True):
+    """Frequency slope against one supply parameter at a code, and the core's power at the nominal supply.
+
+    The slope is taken against the parameter itself, so stepping vin through
+    the regulator gives the pushing seen at the input.
+    """
+    values = [nominal - PUSH_STEP, nominal, nominal + PUSH_STEP]
+    found = []
+    for index, value in enumerate(values):
+        run = Path(folder, f"{parameter}_{index}")
+        spice.run(pushing_deck(with_parameter(header, parameter, value), coarse, fine, regulated), run, "pushing")
+        waves = read_wrdata(run / "push.txt", [*TANK[:2], "v(vdda)", "i(vcore)"])
+        found.append(frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], SETTLE))
+        if index == 1:
+            late = waves["time"] >= SETTLE
+            power = float(np.mean(waves["v(vdda)"][late] * waves["i(vcore)"][late]))
+            if not power > 0:
+                raise MeasurementError(f"the DCO core draws {power:.3g} W from vdda")
+            supply = float(np.mean(waves["v(vdda)"][late]))
+    return {"hz_per_v": supply_slope(values, found), "f_hz": found[1], "core_w": power, "vdda_v": supply}
+
+
 # ------------------------------------------------------------------ bench
 
 def bench(header, folder):
     runs = [(coarse, fine) for coarse in range(64) for fine in FINE_ENDS]
-    log = spice.run(sweep_deck(header, runs), folder, "sweep")
+    log = spice.run(operating_deck(header), folder, "operating_point")
     tank_dc, tail_dc = (float(x) for x in re.search(r"vce_op_p = (\S+) (\S+)", log).groups())
+    spice.run(sweep_deck(header, runs), folder, "sweep")
     table = {run: measure(folder, *run) for run in runs}
     codes, low, high, middle = bands(table)
     middle_code = int(codes[np.argmin(np.abs(middle - TARGET))])
@@ -178,6 +276,11 @@ def bench(header, folder):
     spice.run(sweep_deck(header, near_runs), folder, "fine")
     near = {fine: measure(folder, middle_code, fine)["f"] for _, fine in near_runs}
     lsb, span = fine_figures(middle_code, near, low, high, middle, codes)
+
+    # pushing at the 4.0 GHz code, from vdda alone and from vin through the regulator
+    direct = pushing(header, Path(folder, "pushing_vdda"), middle_code, 64, "vreg",
+                     header_parameter(header, "vreg"), regulated=False)
+    through = pushing(header, Path(folder, "pushing_vin"), middle_code, 64, "vin", header_parameter(header, "vin"))
 
     with open(Path(folder, "bands.csv"), "w") as handle:
         handle.write("coarse,f_fine0_ghz,f_fine127_ghz\n")
@@ -197,6 +300,10 @@ def bench(header, folder):
         "tox_max_v": max(run["tox"] for run in every if "tox" in run),
         "coarse_4g": middle_code,
         "f_4g_ghz": float(middle[codes == middle_code][0]) / 1e9,
+        "pushing_vdda_mhz_per_v": direct["hz_per_v"] / 1e6,
+        "pushing_vin_mhz_per_v": through["hz_per_v"] / 1e6,
+        "vdda_v": through["vdda_v"],
+        "core_mw": through["core_w"] * 1e3,
         "band_step_mhz": float(np.mean(np.abs(np.diff(middle))[max(middle_code - 1, 0):middle_code + 1])) / 1e6,
     }
 

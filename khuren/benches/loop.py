@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khuren import spice
+from khuren import regulated, spice
 from khuren.measure import loop as figures
 from khuren.measure.edges import MeasurementError, crossings
 from khuren.measure.waves import read_wrdata
@@ -94,6 +94,9 @@ class Context:
         self.cpu = {}
         self.stepped = []
         self.swing = None
+        self.load_ohm = None
+        self.vdda_level = None
+        self.overhead = 0.0
 
     def part(self, name):
         return Part(self, name)
@@ -143,14 +146,14 @@ def code_ties(prefix, code, width):
 
 
 def supplies(ctx):
-    return ["vvdda vdda 0 {vreg}", "vvdd vdd 0 {vdd}", tie("en", 1, "en")]
+    return ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", tie("en", 1, "en"), "xreg vin vdda vdda en vref 0 regulator"]
 
 
 def tank(ctx, coarse):
     """Oscillator with every load that hangs on the tank in the loop."""
     lines = [
         "xcoil tank_p tank_n vdda coil",
-        "xbias en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias",
+        "xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias",
         "xdco tank_p tank_n ibias_dco en vdda 0 dco_core",
         "xcoarse tank_p tank_n c0 c1 c2 c3 c4 c5 vdd 0 coarse_bank",
         "xfine tank_p tank_n f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_array",
@@ -176,8 +179,11 @@ def chain():
 
 def tank_start(ctx):
     # Small differential .ic: the forced operating point then carries the coil's
-    # steady peak current, so the tank starts at an upward zero crossing.
-    return ".ic v(tank_p)={vreg-0.05} v(tank_n)={vreg+0.05}"
+    # steady peak current, so the tank starts at an upward zero crossing. The
+    # common level is vdda as the regulator's start-up run left it, because a
+    # tank held above vdda drives tens of mA through the coil at the start.
+    level = ctx.vdda_level
+    return f".ic v(tank_p)={level - 0.05:.6f} v(tank_n)={level + 0.05:.6f}"
 
 
 def reference_path(source, buffered, out, codes):
@@ -256,19 +262,38 @@ def nodesets(raw, point=0, within=""):
 # Start-up state
 # ------------------------------------------------------------------------------
 
-def bias_start(ctx, stop=1.0e-6):
-    """Node voltages of the bias block after a supply ramp, to seed every later deck.
+def bias_start(ctx, load_ohm=200.0, stop=8e-6):
+    """Node voltages of the regulator and the bias block after start-up from en, to seed every later deck.
 
-    The self-biased reference has a dead state, so it is found the way the
-    chip finds it.
+    The self-biased reference and the regulator each have a dead state, so
+    they are found the way the chip finds them. The regulator's nodes and
+    vdda are held as .ic, because the whole deck's Newton did not find them
+    from .nodeset, and the load resistor stands in for the vdda blocks so that
+    the held pass-device gate carries their current.
     """
     raw = ctx.folder / "bias.raw"
     sinks = [f"xsink_{name} ibias_{name} 0 0 rppd w=1u l=30u" for name in ("dco", "div1", "div2", "c2c", "out")]
-    body = ["vvdda vdda 0 pwl(0 0 0.5u {vreg})", "vvdd vdd 0 {vdd}", tie("en", 1, "en"),
-            "xbias en ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
-            ".control", f"tran 0.5n {stop:.3e} 0 0.5n uic", f"write {raw}", ".endc"]
+    body = ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_source 0 pwl(0 0 0.2u 0 0.2001u {vdd})",
+            "ren en_source en 1k", "xreg vin vdda vdda en vref 0 regulator",
+            "xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
+            f"rload vdda 0 {load_ohm:.6g}",
+            ".control", f"tran 2n {stop:.3e} 0 2n uic", f"write {raw}", ".endc"]
     ctx.simulate("bias", "\n".join(body))
-    return nodesets(raw, point=-1, within="xbias.")
+    from khuren.benches.divider_ic import read_raw
+
+    waves = read_raw(raw)
+    try:
+        current = waves["i(vvin)"] if "i(vvin)" in waves else waves["vvin#branch"]
+        supplied, level = -float(current[-1]), float(waves["v(vdda)"][-1])
+    except KeyError as missing:
+        raise BenchError(f"the start-up run wrote no {missing}") from None
+    # vin current that does not reach the load: the regulator's own and the bias block's
+    ctx.overhead = supplied - level / load_ohm
+    held = [line.replace(".nodeset", ".ic", 1) for line in nodesets(raw, point=-1)
+            if line.startswith((".nodeset v(xreg.", ".nodeset v(vdda)", ".nodeset v(vref)"))
+            and regulated.held(line)]
+    ctx.vdda_level = next(float(line.split("=", 1)[1]) for line in held if line.startswith(".ic v(vdda)="))
+    return nodesets(raw, point=-1, within="xbias.") + held
 
 
 def divider_start(ctx, swing=0.95, frequency=F_TARGET):
@@ -320,10 +345,11 @@ def oscillator_frequency(ctx, coarse, fine, stop=14e-9, settle=4e-9):
     table = ctx.folder / f"{name}.txt"
     body = supplies(ctx) + tank(ctx, coarse) + chain() + code_ties("f", fine, 7)
     body += [tank_start(ctx), *ctx.chain_lines]
-    body += transient(stop, ["v(tank_p)", "v(tank_n)"], table)
+    body += transient(stop, ["v(tank_p)", "v(tank_n)", "v(vdda)", "i(vvin)"], table)
     ctx.simulate(name, "\n".join(body))
-    wave = read_wrdata(table, ["v(tank_p)", "v(tank_n)"])
+    wave = read_wrdata(table, ["v(tank_p)", "v(tank_n)", "v(vdda)", "i(vvin)"])
     keep = wave["time"] >= settle
+    ctx.load_ohm = float(np.mean(wave["v(vdda)"][keep]) / (np.mean(-wave["i(vvin)"][keep]) - ctx.overhead))
     edges = crossings(wave["time"][keep], (wave["v(tank_p)"] - wave["v(tank_n)"])[keep], 0.0)
     if edges.size < 10:
         raise BenchError(f"the oscillator gave {edges.size} edges at coarse {coarse}, fine {fine}")
@@ -524,7 +550,7 @@ def quantizer_shift(lags, ones, edges, span=24e-12, resolution=0.05e-12):
 # ------------------------------------------------------------------------------
 
 VECTORS = ["v(tank_p)", "v(tank_n)", "v(ref_buf)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(late)",
-           *(f"v(f{bit})" for bit in range(7)), *(f"v(d{bit})" for bit in range(3)), "i(vvdda)", "i(vvdd)"]
+           *(f"v(f{bit})" for bit in range(7)), *(f"v(d{bit})" for bit in range(3)), "i(vvin)", "i(vvdd)"]
 
 
 def loop_deck(ctx, codes, fields, start_lines, first_edge, stop, table, raw=None):
@@ -608,13 +634,15 @@ def judge(ctx, table, hertz_per_code):
     move = figures.code_move(codes, CYCLES_BEFORE, before=CYCLES_BEFORE - PRESET_CYCLES - 1)
     window = time >= referenced[0]
     volts_at_input = float(ctx.params["vin"])
-    power = figures.mean_power(time[window], [-wave["i(vvdda)"][window], -wave["i(vvdd)"][window]],
+    power = figures.mean_power(time[window], [-wave["i(vvin)"][window], -wave["i(vvdd)"][window]],
                                [volts_at_input, ctx.vdd])
     result = {
         "lock_error_ps": figures.lock_error(offsets, CYCLES_JUDGED) * 1e12,
         "count_error": figures.count_error(oscillator, divided, RATIO),
         "correction_sign": figures.correction_sign(move, hertz_per_code, -1.0),
         "power_mw": power * 1e3,
+        "power_vin_mw": figures.mean_power(time[window], [-wave["i(vvin)"][window]], [volts_at_input]) * 1e3,
+        "power_vdd_mw": figures.mean_power(time[window], [-wave["i(vvdd)"][window]], [ctx.vdd]) * 1e3,
         "settled_offset_ps": float(np.median(unstepped[-CYCLES_JUDGED:])
                                    - np.median(unstepped[PRESET_CYCLES:CYCLES_BEFORE])) * 1e12,
         "first_move_codes": move,
@@ -692,12 +720,19 @@ def run(corner, folder, dither=True):
 
     # The divider state is taken again at the tank swing of the first run. A
     # divider started at the wrong swing makes a large start transient, and
-    # npn13G2 above about 107 C can then stop the transient.
+    # npn13G2 above about 107 C can then stop the transient. The regulator is
+    # started again with the load that run drew from vin.
     with ctx.part("divider"):
         ctx.chain_lines = divider_start(ctx, swing=ctx.swing)
+    with ctx.part("bias"):
+        ctx.bias_seeds = bias_start(ctx, load_ohm=ctx.load_ohm)
     with ctx.part("codes"):
         coarse, preset, hertz_per_code, runs = find_codes(ctx, first)
         frequency = runs[preset]
+
+    # The last oscillator run holds the preset codes, so its load seeds the deck.
+    with ctx.part("bias"):
+        ctx.bias_seeds = bias_start(ctx, load_ohm=ctx.load_ohm)
     with ctx.part("tdc"):
         tdc = tdc_transfer(ctx)
     try:

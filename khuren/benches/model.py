@@ -642,6 +642,22 @@ def blocks(corner, folder, clock, report, run):
                  f"from the bias block through a mirror gain of {phase['mirror_gain']:.1f}), "
                  f"corner {phase['corner_hz'] / 1e3:.0f} kHz")
 
+    # supply: pushing without the regulator, the regulator's PSRR, and the DCO figure of merit
+    supply_data = supply_run(corner, folder, codes, result["gain_hz_per_a"], phase["mirror_gain"])
+    clock.mark("supply")
+    report.note(f"pushing by vdda at coarse {coarse}, fine {FINE_MID}: DCO {supply_data['dco_pushing_hz_per_v'] / 1e6:.3f} "
+                f"MHz/V, bias block {supply_data['bias_pushing_hz_per_v'] / 1e6:.3f} MHz/V "
+                f"({supply_data['bias_a_per_v'] * 1e6:.2f} uA/V at {supply_data['bias_a'] * 1e6:.1f} uA), "
+                f"core {supply_data['core_w'] * 1e3:.2f} mW")
+    report.figure("pushing_mhz_per_v", supply_data["pushing_hz_per_v"] / 1e6,
+                  spice.source() + ", " + run.format("dco and bias runs at vdda +-50 mV"))
+    report.figure("psrr_low_db", supply_data["psrr_low_db"],
+                  "schematic, " + run.format("regulator AC at 13.3 mA") + ", 100 kHz to 2 MHz")
+    report.figure("psrr_high_db", supply_data["psrr_high_db"],
+                  "schematic, " + run.format("regulator AC at 13.3 mA") + ", 2 to 20 MHz")
+    fom = figure_of_merit(phase["total_dbc"], supply_data["f_hz"], OFFSET, supply_data["core_w"])
+    report.figure("dco_fom_dbc", fom, "estimate, " + spice.source() + ", " + run.format("dco ISF, .noise and pushing"))
+
     # edge noise
     tdc_jitter = tdc_noise(corner, folder)
     divider_jitter = divider_noise(corner, folder)
@@ -675,7 +691,7 @@ def blocks(corner, folder, clock, report, run):
     params.to_json(Path(folder, "parameters.json"))
     clock.mark("parameters")
     try:
-        loop_figures(params, corner, folder, run, report)
+        loop_figures(params, corner, folder, run, report, supply_data)
     finally:
         clock.mark("model")
 
@@ -703,7 +719,78 @@ def worst_starts(starts):
     return slowest, bandwidth, peaking
 
 
-def loop_figures(params, corner, folder, run, report):
+SUPPLY_STEP = 0.05          # V either side of vreg
+BIAS_RAMP = 2e-6
+
+
+def bias_supply_deck(header, vdda):
+    """The bias block ramped up from zero to one vdda, its DCO output into the tail mirror's diode."""
+    lines = [f"vvdda vdda 0 pwl(0 0 0.5u {vdda:.6g})", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             "xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias",
+             "vmeasure ibias_dco ibias 0",
+             "xdiode ibias ibias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u",
+             *(f"xsink_{name} ibias_{name} 0 0 rppd w=1u l=30u" for name in ("div1", "div2", "c2c", "out")),
+             ".control", f"tran 2n {BIAS_RAMP:.3e} 0 2n uic", "let last = length(time) - 1",
+             "let final = i(vmeasure)[last]", 'echo "ibias = $&final"',
+             ".endc"]
+    return f"* bias block against vdda\n{header}\n{spice.netlist()}\n" + "\n".join(lines) + "\n.end\n"
+
+
+def bias_slope(corner, folder):
+    """dI/dV (A/V) of the DCO bias output against vdda, from three ramps."""
+    header = spice.header(corner)
+    nominal = dco.header_parameter(header, "vreg")
+    values = [nominal - SUPPLY_STEP, nominal, nominal + SUPPLY_STEP]
+    currents = []
+    for index, vdda in enumerate(values):
+        log = spice.run(bias_supply_deck(header, vdda), Path(folder, f"bias_{index}"), "bias")
+        found = spice.values(log)
+        if "ibias" not in found:
+            raise BenchError(f"the bias run at vdda {vdda:.3f} V printed no current")
+        currents.append(found["ibias"])
+    return dco.supply_slope(values, currents), currents[1]
+
+
+def supply_run(corner, folder, codes, tail_gain, mirror_gain):
+    """DCO pushing by vdda at the target code, bias block included, and the regulator's PSRR at 13.3 mA.
+
+    The DCO testbench feeds the tail from an ideal 100 uA, so the bias
+    block's own change with vdda is added through the tail pushing of the
+    ISF run and the mirror's gain.
+    """
+    from khuren.benches import regulator
+    from khuren.measure import regulator as regulator_measure
+    from khuren.model import supply
+
+    header = spice.header(corner)
+    pushed = dco.pushing(header, Path(folder, "pushing"), *codes, "vreg", dco.header_parameter(header, "vreg"),
+                         regulated=False)
+    slope, current = bias_slope(corner, Path(folder, "pushing"))
+    bias_pushing = tail_gain * mirror_gain * slope
+
+    run = Path(folder, "regulator")
+    spice.run(regulator.startup_deck(header, regulator.NOMINAL / regulator.FULL_LOAD), run / "startup", "startup")
+    seeds = regulator.seeds(run / "startup" / "startup.raw")
+    spice.run(regulator.ac_deck(header, seeds, regulator.TYPICAL_LOAD), run / "ac", "ac")
+    frequency, transfer = regulator_measure.response(run / "ac" / "psrr.txt", "psrr")
+    regulator_measure.write_curve(run / "psrr.csv", frequency, transfer)
+    psrr_frequency, psrr_db = supply.read_psrr(run / "psrr.csv")
+    return {"pushing_hz_per_v": pushed["hz_per_v"] + bias_pushing, "dco_pushing_hz_per_v": pushed["hz_per_v"],
+            "bias_pushing_hz_per_v": bias_pushing, "bias_a_per_v": slope, "bias_a": current,
+            "core_w": pushed["core_w"], "f_hz": pushed["f_hz"], "psrr_frequency": psrr_frequency,
+            "psrr_db": psrr_db,
+            "psrr_low_db": regulator_measure.worst_db(frequency, transfer, *supply.LOW_BAND),
+            "psrr_high_db": regulator_measure.worst_db(frequency, transfer, *supply.HIGH_BAND)}
+
+
+def figure_of_merit(phase_noise_dbc, f0, offset, power_w):
+    """L(df) - 20 lg(f0 / df) + 10 lg(P / 1 mW), in dBc/Hz."""
+    if not (np.isfinite(phase_noise_dbc) and f0 > 0 and offset > 0 and power_w > 0):
+        raise BenchError("the figure of merit needs a finite phase noise and a positive f0, offset and power")
+    return float(phase_noise_dbc - 20 * np.log10(f0 / offset) + 10 * np.log10(power_w / 1e-3))
+
+
+def loop_figures(params, corner, folder, run, report, supply_data=None):
     """Cold starts of the logic around the model, then bandwidth, peaking and jitter with the gains NORM left."""
     from khuren import cosim
     from khuren.model import jitter, linear
@@ -746,6 +833,18 @@ def loop_figures(params, corner, folder, run, report):
                 ", ".join(f"{name} {value:.3f}" for name, value in result["by_source"].items()))
     report.figure("jitter_ps", result["total_ps"],
                   f"estimate, {model_run}, time-domain runs 10 kHz to 62.5 MHz, seed {JITTER_SEED}")
+
+    if supply_data is not None:
+        from khuren.model import supply
+
+        worst, at, _ = supply.supply_jitter(supply_data["psrr_frequency"], supply_data["psrr_db"],
+                                            supply_data["pushing_hz_per_v"], params.ratio * params.f_ref,
+                                            gains["kp"], gains["ki"], gains["plant_gain"], params.f_ref)
+        report.note(f"supply jitter worst at {at / 1e6:.3f} MHz of a 30 mV pp sine on vin")
+        report.figure("supply_jitter_ps", worst * 1e12,
+                      f"{model_run}, linearised loop with the NORM scale, regulator PSRR at 13.3 mA and DCO pushing "
+                      f"by vdda (schematic, banks extracted), worst of 100 kHz to 20 MHz at {at / 1e6:.3f} MHz")
+        report.figure("supply_jitter_worst_mhz", at / 1e6, f"{model_run}, frequency of the worst supply jitter")
 
     if params.temp_coefficient is not None:
         ramp = cosim.temperature_ramp(params, RAMP_SEED, cycles=RAMP_CYCLES, folder=Path(folder, "ramp"))

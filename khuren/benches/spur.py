@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khuren import spice
+from khuren import regulated, spice
 from khuren.benches import dco
 from khuren.measure.edges import MeasurementError
 from khuren.measure.spectrum import edge_skew, phase_deviation, phasors, spur_dbc, worst_over_phase
@@ -75,7 +75,9 @@ def toggle_deck(header, coarse, f_dco):
                   f"alterparam t_first={FIRST + edge_phase / f_dco:.9e}", "reset",
                   f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {table_name(index)} {' '.join(TANK + CHANNELS)}",
                   "destroy all"]
-    body = (BENCH / "toggle.sp").read_text()
+    seeds = regulated.bench_seeds(header)
+    header = dco.with_parameter(header, "vreg", regulated.vdda_level(seeds))
+    body = "\n".join([regulated.body((BENCH / "toggle.sp").read_text()), *seeds])
     control = "\n".join(lines)
     return (f"* spur toggle\n{header}\n{spice.netlist()}\n{body}\n"
             f".options method=trap\n.control\n{control}\n.endc\n.end\n")

@@ -1,0 +1,58 @@
+# ==============================================================================
+# config.mk: OpenROAD flow settings of the PLL logic
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME        = khuren_logic
+export DESIGN_NICKNAME    = khuren_logic
+export PLATFORM           = ihp-sg13g2
+
+# pi_cosim.sv is the filter's co-simulation shell and stays out of the block.
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, khuren_pkg.sv khuren_logic.sv reset_sync.sv \
+                              registers.sv lfsr.sv freq_counter.sv pi_filter.sv divider.sv \
+                              sequencer.sv lock_detect.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/khuren_logic.sdc
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Synthesis maps against the slow library, where the setup paths bind, and
+# for area: the speed script gave 28% more cells and took 2.4 times the CPU.
+export LIB_FILES          = $(SLOW_LIB_FILES)
+export ABC_AREA           = 1
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+export CORE_UTILIZATION   = 55
+export PLACE_DENSITY      = 0.65
+export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
+
+# ------------------------------------------------------------------------------
+# Clock tree and repair
+# ------------------------------------------------------------------------------
+# Liberty limits every fanout to 8, the tree's leaves included.
+export CTS_CLUSTER_SIZE   = 8
+export CTS_BUF_DISTANCE   = 100
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.0
+export TNS_END_PERCENT    = 100
+
+# ------------------------------------------------------------------------------
+# Routing and finish
+# ------------------------------------------------------------------------------
+export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
+
+# The fill goes in after detailed routing, so it holds filler cells only.
+export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

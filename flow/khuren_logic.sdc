@@ -1,0 +1,59 @@
+# ==============================================================================
+# khuren_logic.sdc: timing constraints of the PLL logic
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
+create_clock -name div_clk -period 8.0 [get_ports div_clk]
+
+# div_clk is DCO/32 and has no phase relation to ref_clk until lock. Its
+# counters cross into ref_clk as Gray code through two-flop synchronisers.
+set_clock_groups -asynchronous -group ref_clk -group div_clk
+
+# ------------------------------------------------------------------------------
+# Derates
+# ------------------------------------------------------------------------------
+set_timing_derate -late  1.05
+set_timing_derate -early 0.95
+
+# ------------------------------------------------------------------------------
+# Drivers and loads
+# ------------------------------------------------------------------------------
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# ------------------------------------------------------------------------------
+# TDC inputs
+# ------------------------------------------------------------------------------
+# The TDC launches on the rising edge and the logic samples on the falling one.
+set_input_delay -clock ref_clk 1.2 [get_ports {q[*] early late}]
+
+# ------------------------------------------------------------------------------
+# Register bus and enable
+# ------------------------------------------------------------------------------
+# The bus master runs on the rising edge and is allowed 1 ns on each side, so
+# writes have half a cycle less 1 ns and reads from the falling-edge registers
+# the same.
+set_input_delay -clock ref_clk 1.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we en}]
+set_output_delay -clock ref_clk -max 1.0 [get_ports {reg_rdata[*]}]
+set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
+
+# ------------------------------------------------------------------------------
+# Codes and enables
+# ------------------------------------------------------------------------------
+# Every output launched on the falling edge must be valid 1.5 ns after it.
+set code_outputs [get_ports {coarse[*] fine[*] dither[*] regulator_en bias_en dco_en \
+                             div_rst_n locked lost_lock cal_fail}]
+set_output_delay -clock ref_clk -clock_fall -max 6.5 $code_outputs
+set_output_delay -clock ref_clk -clock_fall -min 0.0 $code_outputs
+
+# ------------------------------------------------------------------------------
+# Asynchronous inputs
+# ------------------------------------------------------------------------------
+# The Johnson state of tspc_div8 enters through two-flop synchronisers.
+set_false_path -from [get_ports {j[*]}]
+
+# rst_n only clears the reset synchroniser, whose output is timed.
+set_false_path -from [get_ports rst_n]

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# regulator.py: regulator accuracy, start-up, stability and PSRR
+# ==============================================================================
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+from khuren import spice
+from khuren.benches.divider_ic import read_raw
+from khuren.measure import regulator as measure
+from khuren.measure.edges import MeasurementError
+
+BENCH = spice.ROOT / "benches" / "regulator"
+
+NOMINAL = 2.5
+FULL_LOAD = 20e-3
+TYPICAL_LOAD = 13.3e-3
+LOADS = {"none": 0.0, "typical": TYPICAL_LOAD, "full": FULL_LOAD}
+T_ENABLE = 0.2e-6
+SETTLE_BAND = 0.01                  # of the final value
+LOW_BAND = (100e3, 2e6)
+HIGH_BAND = (2e6, 20e6)
+
+
+# ------------------------------------------------------------------ decks
+
+def startup_deck(header, load_ohm):
+    body = (BENCH / "startup.sp").read_text().replace(".param rload=1e9", f".param rload={load_ohm:.6g}")
+    return f"* regulator start-up\n{header}\n{spice.netlist()}\n{body}"
+
+
+def ac_deck(header, seeds, current):
+    body = (BENCH / "ac.sp").read_text().replace(".param iload=0", f".param iload={current:.6g}")
+    return f"* regulator loop gain and PSRR\n{header}\n{spice.netlist()}\n" + "\n".join(seeds) + f"\n{body}"
+
+
+def seeds(raw):
+    """.nodeset of every regulator and bias node at the end of a start-up run.
+
+    The reference and the regulator each have a dead state, so the AC decks
+    start from the state the full-load start-up run reaches. The no-load run
+    ends on a slow approach at slow, and its state did not converge there.
+    """
+    lines = []
+    for name, wave in read_raw(raw).items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or name.startswith("i(") or not node.startswith(("xreg.", "xbias.", "vdda", "vref", "sense")):
+            continue
+        lines.append(f".nodeset v({node})={wave[-1]:.9g}")
+        if node == "vdda":
+            lines.append(f".nodeset v(reg_out)={wave[-1]:.9g}")
+    if not lines:
+        raise MeasurementError(f"{raw} holds no regulator node voltages")
+    return lines
+
+
+# ------------------------------------------------------------------ bench
+
+def bench(corner, folder):
+    folder = Path(folder)
+    header = spice.header(corner)
+    figures = {}
+
+    # Start-up with no load and with the full load as a resistor
+    peaks, settles, raws = [], [], {}
+    for name, ohm in (("none", 1e9), ("full", NOMINAL / FULL_LOAD)):
+        run = folder / f"startup_{name}"
+        spice.run(startup_deck(header, ohm), run, "startup")
+        time, vdda = measure.read_table(run / "startup.txt", ["time", "v(vdda)"])
+        peaks.append(measure.peak(time, vdda, T_ENABLE))
+        settles.append(measure.settle_time(time, vdda, T_ENABLE, SETTLE_BAND))
+        raws[name] = run / "startup.raw"
+
+    # DC, loop gain and PSRR at each load
+    levels, margins, low, high = [], [], [], []
+    for name, current in LOADS.items():
+        run = folder / f"ac_{name}"
+        log = spice.run(ac_deck(header, seeds(raws["full"]), current), run, "ac")
+        values = spice.values(log)
+        missing = [key for key in ("vdda_dc", "iin_dc", "ibias_dc") if key not in values]
+        if missing:
+            raise MeasurementError(f"{run}: the operating point printed no {', '.join(missing)}")
+        frequency, loop = measure.response(run / "loop.txt", "loop")
+        crossing, margin = measure.phase_margin(frequency, loop)
+        frequency, psrr = measure.response(run / "psrr.txt", "psrr")
+        low.append(measure.worst_db(frequency, psrr, *LOW_BAND))
+        high.append(measure.worst_db(frequency, psrr, *HIGH_BAND))
+        if name == "none":
+            quiescent = values["iin_dc"] - values["ibias_dc"]
+        if name in ("none", "full"):
+            levels.append(values["vdda_dc"])
+            margins.append(margin)
+            figures[f"vdda_{name}_v"] = values["vdda_dc"]
+            figures[f"unity_{name}_mhz"] = crossing / 1e6
+        if name == "typical":
+            measure.write_curve(folder / "psrr.csv", frequency, psrr)
+            figures["ground_typical_ma"] = (values["iin_dc"] - values["ibias_dc"] - current) * 1e3
+
+    figures = {
+        "vdda_error_pct": measure.error_pct(levels, NOMINAL),
+        "psrr_low_db": max(low),
+        "psrr_high_db": max(high),
+        "phase_margin_deg": min(margins),
+        "quiescent_ma": quiescent * 1e3,
+        "startup_peak_v": max(peaks),
+        "startup_settle_us": max(settles) * 1e6,
+        **figures,
+    }
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="regulator accuracy, start-up, stability and PSRR")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="run at a crossing of the locked corners")
+    parser.add_argument("--out", help="run folder (default build/run/regulator/<corner>)")
+    args = parser.parse_args()
+    corner = args.crossing or os.environ.get("SIGNOFF_CORNER") or args.corner
+    folder = os.environ.get("SIGNOFF_DIR") or args.out or str(spice.ROOT / "build" / "run" / "regulator" / corner)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+
+    try:
+        figures = bench(corner, folder)
+    except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+# ==============================================================================
+# test_model_supply.py: jitter from a sine on the regulator input
+# ==============================================================================
+import numpy as np
+import pytest
+
+from khuren import loop_gain
+from khuren.model import supply
+
+FLAT = (np.array([1e4, 1e8]), np.array([-40.0, -40.0]))
+
+
+def test_open_loop_known_answer():
+    # with almost no loop gain the output keeps the free-running swing
+    worst, at, _ = supply.supply_jitter(*FLAT, 20e6, 4e9, 1e-3, 0.0, 1e-6)
+    expected = 2 * 15e-3 * 0.01 * 20e6 / (2 * np.pi * 100e3 * 4e9)
+    assert worst == pytest.approx(expected, rel=1e-3)
+    assert at == pytest.approx(100e3)
+
+
+def test_loop_suppresses_low_frequencies():
+    kp, ki = loop_gain.gains(1e6, 1.2, 130e3, 12e-12, 4e9)
+    gain = loop_gain.plant_gain(130e3, 12e-12, 4e9)
+    worst, at, (frequency, curve) = supply.supply_jitter(*FLAT, 20e6, 4e9, kp, ki, gain)
+    open_worst, _, _ = supply.supply_jitter(*FLAT, 20e6, 4e9, 1e-3, 0.0, 1e-6)
+    assert worst < open_worst / 3
+    assert 200e3 < at < 3e6
+    assert curve[0] < 0.8 * worst
+
+
+def test_worst_frequency_follows_the_psrr_both_ways():
+    frequency = np.array([1e4, 1e7, 2e7])
+    low_bad = supply.supply_jitter(frequency, np.array([0.0, -80.0, -80.0]), 20e6, 4e9, 1e-3, 0.0, 1e-6)
+    high_bad = supply.supply_jitter(frequency, np.array([-80.0, -80.0, 0.0]), 20e6, 4e9, 1e-3, 0.0, 1e-6)
+    assert low_bad[1] == pytest.approx(100e3) and high_bad[1] == pytest.approx(20e6)
+    assert low_bad[0] != pytest.approx(high_bad[0], rel=0.1)
+
+
+def test_pushing_sign_does_not_matter_and_scales():
+    up = supply.supply_jitter(*FLAT, 20e6, 4e9, 1e-3, 0.0, 1e-6)[0]
+    down = supply.supply_jitter(*FLAT, -20e6, 4e9, 1e-3, 0.0, 1e-6)[0]
+    double = supply.supply_jitter(*FLAT, 40e6, 4e9, 1e-3, 0.0, 1e-6)[0]
+    assert up == pytest.approx(down)
+    assert double == pytest.approx(2 * up)
+
+
+def test_psrr_file(tmp_path):
+    good = tmp_path / "psrr.csv"
+    good.write_text("frequency_hz,magnitude_db,phase_deg\n1e4,-50,0\n1e6,-40,-10\n1e8,-20,-80\n")
+    frequency, gain_db = supply.read_psrr(good)
+    assert list(gain_db) == [-50.0, -40.0, -20.0]
+    assert supply.vdda_amplitude(1e6, frequency, gain_db) == pytest.approx(15e-3 * 0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency,gain\n1e4,-50\n1e8,-20\n",
+    "frequency_hz,magnitude_db,phase_deg\n1e4,-50,0\n1e8,abc,0\n",
+    "frequency_hz,magnitude_db,phase_deg\n1e4,-50,0\n",
+    "frequency_hz,magnitude_db,phase_deg\n1e8,-50,0\n1e4,-20,0\n",
+    "frequency_hz,magnitude_db,phase_deg\n1e6,-50,0\n1e8,-20,0\n",
+    "frequency_hz,magnitude_db,phase_deg\n1e4,nan,0\n1e8,-20,0\n",
+])
+def test_garbled_psrr_fails(tmp_path, text):
+    path = tmp_path / "psrr.csv"
+    path.write_text(text)
+    with pytest.raises(supply.SupplyError):
+        supply.read_psrr(path)
+
+
+def test_missing_psrr_fails(tmp_path):
+    with pytest.raises(supply.SupplyError):
+        supply.read_psrr(tmp_path / "none.csv")
+
+
+def test_zero_pushing_fails():
+    with pytest.raises(supply.SupplyError):
+        supply.supply_jitter(*FLAT, 0.0, 4e9, 1e-3, 0.0, 1e-6)
