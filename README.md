@@ -7,7 +7,7 @@ coarse bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages,
 CML-to-CMOS converter and a TSPC divide-by-8 return the divided clock, an 8-stage
 vernier TDC compares it with the buffered reference, and a PI filter at the reference
 rate closes the loop. Every analog block is a hand-written ngspice subcircuit on the
-kit's devices, and the logic is SystemVerilog.
+kit's devices, and the logic is SystemVerilog. The datasheet is `doc/datasheet.md`.
 
 ```
  ref_in ─► ref_buffer ─► ref_clk ──────────────► tdc ─► q[7:0] early late ─► logic ─► coarse[5:0]
@@ -30,19 +30,20 @@ and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from 
 found by oscillator runs at the deck's own 5 ps step, runs 8 reference cycles, steps the
 reference by 40 ps and runs 24 cycles more. The logic of TRACK, with its dither LFSR,
 runs in d_cosim under Verilator, and its fine and dither codes reach the fine array and
-the dither cell through kit standard cells. After `make ci` every figure of the run is
-in `build/signoff/khuren/report.json`.
+the dither cell through kit standard cells. vdda comes from the regulator, started from
+en in a run of its own and held at that state when each deck starts. After `make ci`
+every figure of the run is in `build/signoff/khuren/report.json`.
 
 The figures of the loop bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, last 16 cycles (ps) | 12.88 | 9.49 | 14.30 | at most 20 |
+| Lock error, last 16 cycles (ps) | 10.72 | 9.80 | 12.37 | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model (%) | 11.65 | 4.07 | 15.96 | at most 20 |
-| Power, both supplies (mW) | 48.98 | 42.71 | 53.49 | at most 60 |
-| Fine step in the loop (kHz) | 132.0 | 132.3 | 126.3 | |
+| Step mismatch against the model (%) | 11.78 | 9.67 | 19.33 | at most 20 |
+| Power, vin and vdd (mW) | 51.39 | 45.13 | 55.39 | at most 60 |
+| Fine step in the loop (kHz) | 130.2 | 132.3 | 125.5 | |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
 
 The lock error is judged over the last 16 cycles of the deck, where the row names 32,
@@ -56,15 +57,16 @@ oscillator runs at fine codes 48 and 64, because the drawn array steps up to hal
 LSB light there. For a loop with half the model's gain this figure reads about 56%
 (test `tests/test_model_agreement.py`).
 
-The power figure counts vdda at the 3.3 V input and leaves out the logic, which runs as
-Verilog in the loop (2.4 mW in the power budget), and the regulator, which is not built
-(1.0 mW of quiescent power in the budget).
+The power figure counts the current from vin at its corner voltage, which carries every
+vdda block and the regulator's own current, and the current from vdd. It leaves out the
+logic, which runs as Verilog in the loop (2.4 mW in the power budget).
 
 The lock transient at tt is shown below, with the dither on (`doc/plots/lock_transient.png`)
 and with the logic built without dither (`doc/plots/lock_transient_nodither.png`). Both
 are drawn by `make plots` from the runs in `build/signoff/khuren/spec/loop/tt` and
-`build/run/loop/tt_nodither`. In this short noiseless deck the lock error reads 12.88 ps
-with dither and 10.94 ps without. Over 16 cycles it is set by the step response and
+`build/run/loop/tt_nodither`. The run without dither was made before the regulator, with
+vdda from a source. In this short noiseless deck the lock error read 12.88 ps with
+dither and 10.94 ps without in that earlier pair of runs. Over 16 cycles it is set by the step response and
 by which codes the dither adds, not by the wander inside one TDC step that the dither
 removes. That shows in the model's jitter runs, which carry the noise sources
 (section 1.2).
@@ -88,11 +90,20 @@ The figures of the model bench are listed in the following table.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Bandwidth (MHz) | 0.964 | 0.981 | 0.972 | 0.7 to 1.4 | model, fed by the block runs |
-| Peaking (dB) | 0.98 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.64 | 0.69 | 0.42 | at most 2 | model, fed by the block runs |
-| Lock time from enable (µs) | 51.8 | 49.1 | 49.7 | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -119.2 | -117.0 | -121.8 | | banks extracted, ISF and .noise |
+| Bandwidth (MHz) | 0.945 | 0.984 | 0.976 | 0.7 to 1.4 | model, fed by the block runs |
+| Peaking (dB) | 1.00 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.49 | 0.50 | 0.44 | at most 2 | model, fed by the block runs |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.080 | 0.168 | 0.046 | at most 2 | model, regulator AC and DCO pushing |
+| Frequency of the worst supply jitter (MHz) | 0.45 | 0.43 | 0.49 | | model |
+| Lock time from enable (µs) | 49.4 | 48.3 | 49.8 | at most 100 | RTL in Icarus around the model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -119.1 | -116.8 | -114.1 | | banks extracted, ISF and .noise |
+| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -180.1 | -178.1 | -174.8 | | banks extracted, ISF, .noise and core power |
+| DCO pushing by vdda, bias block included (MHz/V) | 1.98 | 2.55 | 1.72 | | banks extracted, DCO and bias runs |
+
+At fast the phase noise estimate reads -114.1 dBc/Hz, 7.7 dB above the run before the
+regulator fed vdda in the .noise runs, while tt and slow moved by under 0.3 dB. The
+cause is not yet found (`dco_noise_fast` in `signoff/pending`), and the jitter row at
+fast still reads 0.44 ps.
 
 At slow the quantizer without dither would give 3.46 ps (a deterministic limit cycle
 in the model, not random jitter), so the dither carries the jitter row there. The phase
@@ -104,39 +115,97 @@ The band fit of the model scales the fine part with the coarse part, because the
 extracted fine array spans twice as much at coarse code 0 as at code 63 at fast, and the
 fine weights come from single-bit runs in the target band.
 
+The supply-induced jitter takes the regulator's vin-to-vdda transfer at 13.3 mA from an
+AC run at the corner, the DCO's pushing by vdda from three oscillator runs 50 mV apart
+with the bias block's own change with vdda added through the tail pushing, and the
+linearised loop with the normalisation result. It is the worst peak-to-peak output
+jitter for a 30 mV peak-to-peak sine on vin from 100 kHz to 20 MHz. The delay pushing of
+the dividers and the output buffer is not included. The DCO figure of merit is
+L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at 1 MHz, with P the power that the core and coil draw
+from vdda in the pushing run.
+
 The bench also ramps the temperature from -40 to 125 °C in TRACK at tt with band tables
-from two dco runs at those temperatures. The DCO drifts by only about 0.6 kHz/K,
-because the coil's pi model has no temperature coefficient, so the ramp holds lock
-with no band hop. Band hops through such a ramp are shown by the logic bench at an
-assumed -120 kHz/K. The supply jitter row waits for the regulator.
+from two dco runs at those temperatures. With vdda from the regulator the DCO drifts by
+-27.6 kHz/K, which moves it about 4.6 MHz over the ramp, inside the fine span,
+so the ramp holds lock with no band hop. The coil's pi model has no temperature
+coefficient. Band hops through such a ramp are shown by the logic bench at an assumed
+-120 kHz/K.
 
 ### 1.3 Blocks
 
 The figures of the block benches are listed in the following table, as sign-off runs
 each bench. The DCO and spur figures come from the extracted banks with the other blocks
-from their schematics, and the TDC figures from the schematic.
+from their schematics and vdda from the regulator, the TDC and regulator figures from the
+schematic.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency (GHz) | 3.677 | 3.514 | 3.872 | at most 3.90 | dco |
-| Highest frequency (GHz) | 4.321 | 4.153 | 4.507 | at least 4.10 | dco |
+| Highest frequency (GHz) | 4.321 | 4.153 | 4.506 | at least 4.10 | dco |
 | Band overlap (band) | 0.426 | 0.346 | 0.628 | at least 0.25 | dco |
-| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 136.7 | 136.5 | 139.3 | at most 150 | dco |
-| Fine span (band) | 1.613 | 1.487 | 1.710 | at least 1.25 | dco |
-| DCO swing, peak differential (V) | 0.875 | 0.736 | 1.006 | at least 0.7 | dco |
-| Pair DC Vce, worst (V) | 1.389 | 1.381 | 1.418 | at most 1.6 | dco |
-| Bank switch oxide, worst (V) | 1.090 | 1.029 | 1.153 | at most 1.32 | dco |
+| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 137.8 | 136.7 | 139.4 | at most 150 | dco |
+| Fine span (band) | 1.612 | 1.486 | 1.708 | at least 1.25 | dco |
+| DCO swing, peak differential (V) | 0.880 | 0.740 | 0.996 | at least 0.7 | dco |
+| Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 | at most 1.6 | dco |
+| Bank switch oxide, worst (V) | 1.089 | 1.028 | 1.152 | at most 1.32 | dco |
+| DCO pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 | | dco |
+| DCO pushing by vin through the regulator (MHz/V) | 0.002 | 0.010 | 0.003 | | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.5 | -60.2 | -59.8 | at most -40 | spur |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.8 | -60.5 | -59.7 | at most -40 | spur |
 | Logic bench failures, 19 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
 
 The block benches were also run at four crossings of the corners, outside CI, with the
-schematic banks before the layout. Their figures are in `doc/crossings-dco.md`, `doc/crossings-tdc.md` and
-`doc/crossings-blocks.md`, and their misses stand in `signoff/pending`.
+schematic banks before the layout and vdda from a source. Their figures are in
+`doc/crossings-dco.md`, `doc/crossings-tdc.md` and `doc/crossings-blocks.md`, those of the
+regulator in `doc/crossings-regulator.md`, and their misses stand in `signoff/pending`.
+
+### 1.4 Regulator
+
+The regulator (`circuits/regulator.sp`) makes vdda from vin with a 6000/0.7 µm
+sg13_hv_pmos pass device. Its error amplifier runs from vin, takes its reference from the
+Brokaw base of the bias block, and drives the pass gate through a cascoded driver into a
+diode mirror on vin, so that the gate rides on vin. The 1 nF output capacitor (0.67 mm²
+of MIM) sets the dominant pole, and a lead-lag network on the first stage keeps the gain
+high at DC and low at the crossover. An npn13G2 VBE multiplier in the feedback network
+corrects the temperature coefficient of the reference, and a start-up current lifts the
+driver until vdda passes about 2 V. The figures of the regulator bench
+(`python3 -m khuren.benches.regulator`, schematic) are listed in the following table.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| vdda error at 0 and 20 mA (%) | 1.47 | 0.45 | 1.48 | at most 2 |
+| PSRR, 100 kHz to 2 MHz, worst load (dB) | -28.1 | -22.7 | -31.9 | at most -36 |
+| PSRR, 2 to 20 MHz, worst load (dB) | -24.5 | -22.2 | -23.7 | at most -30 |
+| Phase margin, worst of 0 and 20 mA (deg) | 60.8 | 60.8 | 54.5 | at least 45 |
+| Quiescent current (mA) | 0.209 | 0.160 | 0.242 | at most 0.3 |
+| Start-up peak of vdda (V) | 2.537 | 2.496 | 2.472 | at most 2.65 |
+| Start-up settling to 1% (µs) | 4.71 | 5.82 | 3.51 | at most 5 |
+
+The supply rejection misses both of its limits after three recorded design attempts
+(`doc/failures/regulator-psrr.md`). With the gate on vin, the pass device's output
+conductance against the impedance of the output capacitor sets a floor, and the loop's
+3 to 6 MHz crossover cannot lower it much further. Settling at slow is over the 5 µs of
+the sequencer's REG state. These rows stand in `signoff/pending`. The specification's own
+row, the supply-induced jitter of section 1.2, is met with a wide margin, because the
+DCO's pushing by vdda is only 1.7 to 2.6 MHz/V.
+
+### 1.5 Logic flow
+
+`make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`,
+`flow/config.mk`, `flow/khuren_logic.sdc`) with the slow and fast Liberty, a 5% derate and
+one corner loaded at a time in the final reports. The flow has not yet routed the logic:
+with the retimed PI filter the logic synthesises to about 32,000 cells, and the flow
+spent about 47 CPU-minutes before detailed routing, which was stopped in its first pass.
+At global route the worst setup slack at slow is -2.27 ns, from the dither code into the
+PI filter, and the worst hold slack at fast is +0.09 ns. The flow is therefore not part
+of sign-off, and logic_setup, logic_hold and logic_route stand in `signoff/pending`. The
+retimed PI filter (`rtl/pi_filter.sv`) forms the fine code and integrator for each of the
+eleven error cases from registers and lets q select among them. It matches the earlier
+filter exactly over 200,000 random cycles (`tests/test_pi_filter_equivalence.py`).
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
 rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the
@@ -146,7 +215,7 @@ tank, which is what lets the fine array be switched from the 1.2 V logic supply.
 base coupling lets the tank swing 0.74 to 1.01 V peak with the pair's DC Vce at or below
 1.42 V.
 
-### 1.4 Drawn banks
+### 1.6 Drawn banks
 
 The coarse bank and the fine array are drawn by `layout/coarse_bank.py` and
 `layout/fine_array.py`, gdstk scripts that place the kit's own PCells (cmim, nmos,
@@ -196,7 +265,7 @@ The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_ar
 
 ![Fine array](doc/plots/fine_array.png)
 
-### 1.5 Run time
+### 1.7 Run time
 
 The CPU time of each bench, on one thread, and the wall time of the whole of `.ci/run`
 are listed in the following table, from the sign-off run of `.ci/run` on a clean clone
@@ -204,24 +273,26 @@ with an empty HOME on 8 cores.
 
 | Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
 |---|---|---|---|---|
-| loop | 1258 | 1411 | 1563 | 900 |
-| model | 653 | 439 | 471 | 720, and 1200 for the dco runs of the ramp at tt |
-| dco | 374 | 382 | 426 | 480 |
-| tdc | 99 | 96 | 104 | 120 a run |
-| tdc, 20 mismatch samples at tt | 1827 in all | | | 2400 |
-| spur | 233 | 197 | 263 | 300 |
-| logic (no corner) | 65 | | | |
-| reset (no corner) | 0.7 | | | |
-| bank, coarse | 1.0 | 1.0 | 0.9 | |
-| bank, fine | 1.1 | 0.9 | 1.1 | |
+| loop | 1136 | 1310 | 1358 | 900 |
+| model | 931 | 626 | 953 | 720, and 1200 for the dco runs of the ramp at tt |
+| dco | 587 | 562 | 585 | 480 |
+| tdc | 95 | 86 | 87 | 120 a run |
+| tdc, 20 mismatch samples at tt | 1637 in all | | | 2400 |
+| spur | 293 | 249 | 289 | 300 |
+| regulator | 5 | 14 | 6 | |
+| logic (no corner) | 184 | | | |
+| reset (no corner) | 2.6 | | | |
+| bank, coarse | 1.0 | 0.9 | 1.2 | |
+| bank, fine | 1.0 | 0.9 | 0.9 | |
 
-The whole of `.ci/run` took 2546 s (42 minutes) of wall time on 8 cores. Sign-off of
+The whole of `.ci/run` took 2770 s (46 minutes) of wall time on 8 cores. Sign-off of
 the drawn banks passed in under a minute, and the main configuration ended in SIGNOFF
-OPEN after 1573 s for the rows and 917 s for the three faults, of which the fault
+OPEN after 1481 s for the rows and 1159 s for the three faults, of which the fault
 `fine_code_swap` redraws, re-extracts and reruns the dco bench at every corner. The loop
 bench is over its budget at every corner (`loop_cpu` in `signoff/pending`), from the
-oscillator runs that find the preset codes and from the deck itself (822, 821 and
-1085 CPU-s).
+oscillator runs that find the preset codes and from the deck itself (752 to 918 CPU-s).
+The dco bench is over its budget too, from the start-up runs of the regulator and the
+pushing runs. The logic's flow is not part of sign-off (section 1.5).
 
 ## 2 Use
 
@@ -237,6 +308,8 @@ second runs the closed transistor loop at the typical corner and prints its figu
 | `make ci` | Builds the logic library, runs the Python tests, runs `signoff run` on every configuration and prints the open rows |
 | `make test` | Draws and extracts the banks, then runs the Python tests |
 | `make tables` | Regenerates the gm/ID, delay, varactor and passive tables in `tables/` |
+| `make regulator` | Runs the regulator bench at tt, in `build/run/regulator/tt` |
+| `make flow` | Runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and violations (outside sign-off) |
 
 ## 3 Layout of the repository
 
@@ -248,11 +321,12 @@ The repository holds the following folders.
 | `benches/` | ngspice decks of each block, the behavioural blocks and the behavioural loop |
 | `rtl/` | SystemVerilog of the logic and its co-simulation shell |
 | `layout/` | gdstk scripts of the drawn banks, and the configuration that extracts them |
+| `flow/` | Configuration, constraints and script of the logic's OpenROAD flow |
 | `khuren/` | Python: sizing sweeps, measurements, bench scripts and the loop gain |
 | `tables/` | Sizing tables generated from the kit models by `khuren/sizing` |
 | `tests/` | Tests of every Python measurement (`tests/cases/` holds inputs the project writes) |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open rows |
-| `doc/` | Design review, datasheet notes, plots and design failures (`doc/failures/`) |
+| `doc/` | Datasheet, design review, crossings, plots and design failures (`doc/failures/`) |
 
 ## 4 Sign-off
 

@@ -1,0 +1,255 @@
+# Khuren 4.0 GHz all-digital PLL
+
+## 1 Description
+
+Khuren is an integer-N all-digital PLL that multiplies a 125 MHz reference by 32 to
+4.0 GHz, the fabric clock of a network-switch die on IHP SG13G2. It carries its own
+low-dropout regulator, which makes the 2.5 V analog rail from the 3.3 V input. A
+differential LC DCO with a cross-coupled npn13G2 pair is tuned by a six-bit MIM coarse
+bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages, a CML-to-CMOS
+converter and a TSPC divide-by-8 return the divided clock, and an 8-stage vernier TDC
+compares it with the buffered reference. The logic closes the loop with a PI filter at
+the reference rate, calibrates the band, the loop gain and the band step at start-up,
+and follows temperature by hopping bands.
+
+Every fine varactor meets the tank through its own small MIM and is biased through
+rhigh, the tail mirror is bypassed by a MIM, and the bases are coupled to the opposite
+collectors through MIMs, after the 10 GHz LC VCO paper (sections 2.3 and 2.4). The
+fine code lines and wells are therefore kept off the tank at low frequency, and the
+DCO's pushing by vdda stays between 1.7 and 2.6 MHz/V.
+
+Every figure in this datasheet names its source (model, schematic, or schematic with
+the banks extracted from their layout) and the run that made it. Unless stated
+otherwise the runs are those of `signoff run signoff/khuren.toml` in `.ci/run` on a
+clean clone, whose bench folders are `build/signoff/khuren/spec/BENCH/CORNER`. Phase
+noise and random jitter are estimates from simulated sensitivities and device noise,
+because ngspice's devices are silent in a transient.
+
+## 2 Pins
+
+The IP has the pins listed in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | supply | 3.3 V regulator input |
+| vdd | supply | 1.2 V supply of the TDC, dividers' CMOS stages, drivers and logic |
+| vss | supply | Ground |
+| ref_in | input | 125 MHz reference from a 50 Ω source with 200 ps edges |
+| clk_out_p, clk_out_n | output | 4.0 GHz CML clock into 150 fF of spine per side |
+| en | input | Enable; the sequencer starts the regulator, bias, DCO and calibrations |
+| rst_n | input | Asynchronous reset with synchronous release |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | input | Register port, synchronous to the reference |
+| reg_rdata[15:0] | output | Register read data |
+| locked, lost_lock, cal_fail | output | Status |
+
+## 3 Operating conditions
+
+The corners at which every figure is given are listed in the following table.
+
+| Corner | MOS | Resistors, MIM and HBT | vdd (V) | vin (V) | Temperature (°C) |
+|---|---|---|---|---|---|
+| tt | typical | typical | 1.20 | 3.300 | 27 |
+| slow | ss | wcs | 1.14 | 3.135 | 125 |
+| fast | ff | bcs | 1.26 | 3.465 | -40 |
+
+## 4 Characteristics
+
+The rows of the specification are listed in the following table, with the figure at
+each corner where the row names it.
+
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Output range, low end (GHz) | at most 3.90 | 3.677 | 3.514 | 3.872 | schematic, banks extracted | dco |
+| Output range, high end (GHz) | at least 4.10 | 4.321 | 4.153 | 4.506 | schematic, banks extracted | dco |
+| Band overlap (band) | at least 0.25 | 0.426 | 0.346 | 0.628 | schematic, banks extracted | dco |
+| Fine LSB near 4.0 GHz (kHz) | at most 150 | 137.8 | 136.7 | 139.4 | schematic, banks extracted | dco |
+| Fine span (band) | at least 1.25 | 1.612 | 1.486 | 1.708 | schematic, banks extracted | dco |
+| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.49 | 0.50 | 0.44 | model | model |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.080 | 0.168 | 0.046 | model, regulator and DCO schematic | model |
+| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.945 | 0.984 | 0.976 | model | model |
+| Peaking (dB) | at most 1.5 | 1.00 | 0.96 | 0.97 | model | model |
+| Lock time from enable (µs) | at most 100 | 49.4 | 48.3 | 49.8 | RTL around the model | model |
+| TDC step (ps) | 7 to 19 | 12.11 | 12.31 | 12.54 | schematic | tdc |
+| TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.387 | | | schematic | tdc |
+| Reference spur, fine code toggling (dBc) | at most -40 | -61.8 | -60.5 | -59.7 | schematic, banks extracted | spur |
+| Power, both supplies (mW) | at most 60 at tt | 51.39 | 45.13 | 55.39 | schematic, banks extracted | loop |
+| Lock error, last 16 cycles (ps) | at most 20 | 10.72 | 9.80 | 12.37 | schematic, banks extracted | loop |
+| Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
+| Correction sign after a 40 ps step | 1 | 1 | 1 | 1 | schematic, banks extracted | loop |
+| Model against transistor loop, 40 ps step (%) | at most 20 | 11.78 | 9.67 | 19.33 | model and schematic | loop |
+| Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
+| Setup slack of the routed logic, slow (ns) | at least 0 | not routed | | | flow | open |
+| Hold slack of the routed logic, fast (ns) | at least 0 | not routed | | | flow | open |
+| Routing and DRC violations of the logic | 0 | not routed | | | flow | open |
+
+The stretch row of integrated jitter (at most 1.6 ps rms) is met at every corner, and the
+stretch row of supply-induced jitter (at most 1.0 ps peak-to-peak) is met at every corner.
+
+## 5 Loop
+
+### 5.1 Transistor loop
+
+The loop bench runs every block as transistors, with the logic of TRACK in d_cosim
+under Verilator and vdda from the regulator. At each corner it measures its own fine
+step and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from
+codes found by oscillator runs, runs 8 reference cycles, steps the reference by 40 ps
+and runs 24 cycles more. Its figures are listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lock error, last 16 cycles (ps) | 10.72 | 9.80 | 12.37 |
+| Step mismatch against the model (%) | 11.78 | 9.67 | 19.33 |
+| Power from vin (mW) | 50.83 | 44.62 | 54.75 |
+| Power from vdd (mW) | 0.56 | 0.51 | 0.64 |
+| Fine step in the loop (kHz) | 130.2 | 132.3 | 125.5 |
+| TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 |
+| PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 7.750, 0.3125 | 7.750, 0.3125 | 8.250, 0.3438 |
+
+The lock error is judged over the last 16 cycles of the deck, not the 32 that the row
+names (open item `lock_window`). The power counts the current from vin at 3.3 V and
+from vdd, and leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
+power budget).
+
+![Lock transient at tt](plots/lock_transient.png)
+
+### 5.2 Loop model
+
+The model bench measures the blocks at each corner and runs the phase-domain model of
+`khuren/model/` with the real quantizer, dither, band and fine tables, loop delay and
+noise sources. The cold start runs the RTL in Icarus around the model. Its figures are
+listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth (MHz) | 0.945 | 0.984 | 0.976 |
+| Peaking (dB) | 1.00 | 0.96 | 0.97 |
+| Integrated jitter (ps rms, estimate) | 0.49 | 0.50 | 0.44 |
+| Supply-induced jitter (ps pp) | 0.080 | 0.168 | 0.046 |
+| Worst ripple frequency (MHz) | 0.45 | 0.43 | 0.49 |
+| Lock time, worst of three seeds (µs) | 49.4 | 48.3 | 49.8 |
+| TDC, divider and reference buffer noise (ps rms, estimate) | 0.26, 0.23, 0.10 | 0.42, 0.35, 0.14 | 0.17, 0.16, 0.08 |
+
+Supply-induced jitter is the peak-to-peak output jitter for a 30 mV peak-to-peak sine on
+vin, from the regulator's vin-to-vdda transfer at 13.3 mA, the DCO's pushing by vdda
+(the bias block's own change with vdda included) and the linearised loop with the
+normalisation result, taken at its worst frequency from 100 kHz to 20 MHz. It leaves
+out the delay pushing of the dividers and the output buffer.
+
+![Phase noise by source at slow (estimate)](plots/phase_noise_slow.png)
+
+## 6 DCO
+
+The DCO bench sweeps every coarse code at both fine ends on the extracted banks with
+vdda from the regulator, and steps the fine code across the carry into bit 6 near
+4.0 GHz. Its figures are listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lowest and highest frequency (GHz) | 3.677, 4.321 | 3.514, 4.153 | 3.872, 4.506 |
+| Coarse code nearest 4.0 GHz, band step (MHz) | 28, 10.08 | 12, 11.40 | 49, 8.98 |
+| Band overlap (band) | 0.426 | 0.346 | 0.628 |
+| Fine LSB, largest of codes 60 to 68 (kHz) | 137.8 | 136.7 | 139.4 |
+| Fine span (band) | 1.612 | 1.486 | 1.708 |
+| Swing, peak differential (V) | 0.880 | 0.740 | 0.996 |
+| Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 |
+| Pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 |
+| Pushing by vin through the regulator (MHz/V) | 0.002 | 0.010 | 0.003 |
+| Core and coil power from vdda (mW) | 12.83 | 11.88 | 12.79 |
+
+The figure of merit is L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at Δf = 1 MHz, with the phase
+noise estimate of the model bench and the power the DCO core and coil draw from vdda in
+the same bench. It is an estimate, and is listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -119.1 | -116.8 | -114.1 |
+| Figure of merit at 1 MHz (dBc/Hz, estimate) | -180.1 | -178.1 | -174.8 |
+
+At fast the phase noise estimate is 7.7 dB above the run before the regulator fed vdda in the .noise runs, and the cause is not yet found (open item `dco_noise_fast`).
+
+![DCO tuning curves](plots/dco_tuning.png)
+
+## 7 Regulator
+
+The regulator is an sg13_hv_pmos pass device driven by an error amplifier on vin and
+referenced to the Brokaw base of the bias block. The gate of the 6000/0.7 µm pass device rides on vin through a cascoded driver and a diode mirror, the 1 nF output capacitor sets the dominant pole, and an npn13G2 VBE multiplier in the feedback network corrects the temperature coefficient of the reference. Its figures, from the
+regulator bench on the schematic, are listed in the following table.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| vdda error at 0 and 20 mA (%) | at most 2 | 1.47 | 0.45 | 1.48 |
+| PSRR, 100 kHz to 2 MHz (dB) | at most -36 | -28.1 | -22.7 | -31.9 |
+| PSRR, 2 to 20 MHz (dB) | at most -30 | -24.5 | -22.2 | -23.7 |
+| Phase margin, worst load (deg) | at least 45 | 60.8 | 60.8 | 54.5 |
+| Quiescent current (mA) | at most 0.3 | 0.209 | 0.160 | 0.242 |
+| Ground current at 13.3 mA (mA) | | 0.82 | 0.80 | 0.84 |
+| Start-up peak of vdda (V) | at most 2.65 | 2.537 | 2.496 | 2.472 |
+| Start-up settling to 1% (µs) | at most 5 | 4.71 | 5.82 | 3.51 |
+
+The supply rejection and the settling at slow miss their limits after three design attempts, recorded in `doc/failures/regulator-psrr.md`. At the crossings of the corners the regulator misses the 2% level and, at two of them, has little phase margin (`doc/crossings-regulator.md`).
+
+## 8 TDC, dither and spur
+
+The figures of the TDC and spur benches are listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| TDC step (ps) | 12.11 | 12.31 | 12.54 |
+| DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 |
+| Dither span (TDC step) | 1.033 | 1.017 | 1.005 |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.8 | -60.5 | -59.7 |
+
+## 9 Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`. Its self-checking bench closes its
+loops around the model plant in Icarus (19 cases, 0 failures), and its reset test finds
+no unknown output. The register block is listed in the following table.
+
+| Address | Name | Content |
+|---|---|---|
+| 0 | CTRL | enable, manual codes, normalisation bypass |
+| 1 | ALPHA | proportional gain α, unsigned 0.16 |
+| 2 | RHO | integral gain ρ, unsigned 0.16 |
+| 3 | LOCK | lock window and error threshold |
+| 4 | CODES | manual coarse and fine codes, read back of the live codes |
+| 5 | SCALE | normalisation result s |
+| 6 | STATUS | state, locked, lost_lock, cal_fail, attempts |
+| 7 | DITHER | dither enable and LFSR seed |
+| 8 | BANDSTEP | band step in fine LSB from HOPCAL |
+
+The logic's OpenROAD flow (`make flow`) has not routed yet. It synthesises to about 32,000 cells (364,000 µm² of cells on a 668,000 µm² die at global route), and the worst setup slack at slow is -2.27 ns at global route, so no area, slack or violation count of the routed logic is given. No LVS of the logic is claimed.
+
+## 10 Power
+
+The power at tt is listed by supply and block in the following table.
+
+| Item | Power (mW) | Source |
+|---|---|---|
+| vin, every vdda block and the regulator | 50.83 | loop, schematic, banks extracted |
+| of which the DCO core and coil | 12.83 | dco, pushing run at vdda from the regulator |
+| of which the regulator's quiescent and ground current | 2.70 | regulator bench, 0.82 mA at 13.3 mA |
+| vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.56 | loop, schematic |
+| logic | not simulated (2.4 in the budget) | |
+| Total simulated | 51.39 | loop |
+
+## 11 Area
+
+The area of each drawn block is listed in the following table. The other analog blocks
+are not drawn yet.
+
+| Block | Area (µm²) | Source |
+|---|---|---|
+| coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
+| fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
+| regulator output capacitor | about 670,000 | MIM area of the schematic (740 cells of 30 by 30 µm) |
+| logic | not routed | |
+
+![Coarse bank](plots/coarse_bank.png)
+
+![Fine array](plots/fine_array.png)
+
+## 12 Open items
+
+Every row not yet met and every part not yet built is listed in `signoff/pending`, with
+its reason. The open rows are the regulator's supply rejection and settling at slow, the logic's routed slack and violations, and the cases listed there. Every other row of the specification is met at every corner it names.
