@@ -285,6 +285,19 @@ HOLDERS = (("vhp", "v(tank_p)"), ("vhn", "v(tank_n)"), ("vbp", "v(xdco.base_p)")
            ("vtl", "v(xdco.tail)"))
 
 
+def held_testbench(header):
+    """DCO testbench with vdda from a source at the regulator's own level.
+
+    At some bias points the holders drive the tank above vdda, and a
+    regulator can't sink that current, so it would leave regulation there.
+    The regulator's noise enters through pushing instead (supply_run).
+    """
+    from khuren import regulated as supply
+
+    level = supply.vdda_level(supply.bench_seeds(header, True))
+    return dco.testbench(dco.with_parameter(header, "vreg", level), regulated=False)
+
+
 def noise_deck(header, codes, points, means, frequency):
     title, body = (DECKS / "noise.sp").read_text().split("\n", 1)
     coarse, fine = codes
@@ -300,7 +313,7 @@ def noise_deck(header, codes, points, means, frequency):
                 "setplot previous", "set wr_singlescale", "wrdata tail.txt onoise_spectrum",
                 "op", 'echo "port_v = $&v(ibias)"',
                 f"ac lin 1 {OFFSET:g} {OFFSET:g}", "let mirror = mag(i(vts))", 'echo "mirror_gain = $&mirror"']
-    return f"{title}\n{dco.testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return f"{title}\n{held_testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def dco_noise(corner, folder, codes, isf_result):
@@ -632,19 +645,27 @@ def blocks(corner, folder, clock, report, run):
     clock.mark("isf")
     phase = dco_noise(corner, folder, codes, result)
     clock.mark("dco_noise")
+
+    # supply: pushing without the regulator, the regulator's PSRR and noise
+    supply_data = supply_run(corner, folder, codes, result["gain_hz_per_a"], phase["mirror_gain"])
+    clock.mark("supply")
+    regulator_dbc = noise.fm_dbc(supply_data["pushing_hz_per_v"], supply_data["vdda_noise_v2_hz"], OFFSET)
+    phase["white_dbc"] = noise.sum_dbc(phase["white_dbc"], regulator_dbc)
+    phase["total_dbc"] = noise.sum_dbc(phase["white_dbc"], phase["flicker_dbc"])
+    phase["corner_hz"] = noise.flicker_corner(phase["white_dbc"], phase["flicker_dbc"], OFFSET)
+
     report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, " + spice.source() + ", " + run.format("dco ISF and .noise"))
     report.note(f"ISF of tank_p from {result['kicks']} kicks: rms {result['isf'].rms * 1e-12:.4f} rad/pC, "
                  f"dc {result['isf'].dc * 1e-12:+.4f} rad/pC, fit residual {result['isf'].residual * 1e-12:.4f} "
                  f"rad/pC, a double kick moves the phase {result['ratio']:.3f} times as far")
+    report.note(f"regulator output noise {np.sqrt(supply_data['vdda_noise_v2_hz']) * 1e9:.1f} nV/rtHz at 1 MHz "
+                f"(13.3 mA), through pushing {regulator_dbc:.1f} dBc/Hz, taken into the 1/f^2 part (estimate)")
     report.note(f"DCO at 1 MHz (estimate): 1/f^2 part {phase['white_dbc']:.1f} dBc/Hz, tail up-conversion "
                  f"{phase['flicker_dbc']:.1f} dBc/Hz (pushing {result['gain_hz_per_a'] * 1e-6:.1f} kHz/mA, tail "
                  f"noise {np.sqrt(phase['tail_density']) * 1e12:.2f} pA/rtHz, {100 * phase['bias_share']:.0f}% of it "
                  f"from the bias block through a mirror gain of {phase['mirror_gain']:.1f}), "
                  f"corner {phase['corner_hz'] / 1e3:.0f} kHz")
 
-    # supply: pushing without the regulator, the regulator's PSRR, and the DCO figure of merit
-    supply_data = supply_run(corner, folder, codes, result["gain_hz_per_a"], phase["mirror_gain"])
-    clock.mark("supply")
     report.note(f"pushing by vdda at coarse {coarse}, fine {FINE_MID}: DCO {supply_data['dco_pushing_hz_per_v'] / 1e6:.3f} "
                 f"MHz/V, bias block {supply_data['bias_pushing_hz_per_v'] / 1e6:.3f} MHz/V "
                 f"({supply_data['bias_a_per_v'] * 1e6:.2f} uA/V at {supply_data['bias_a'] * 1e6:.1f} uA), "
@@ -774,13 +795,29 @@ def supply_run(corner, folder, codes, tail_gain, mirror_gain):
     spice.run(regulator.ac_deck(header, seeds, regulator.TYPICAL_LOAD), run / "ac", "ac")
     frequency, transfer = regulator_measure.response(run / "ac" / "psrr.txt", "psrr")
     regulator_measure.write_curve(run / "psrr.csv", frequency, transfer)
+    vdda_noise = regulator_noise(header, seeds, run / "noise")
     psrr_frequency, psrr_db = supply.read_psrr(run / "psrr.csv")
     return {"pushing_hz_per_v": pushed["hz_per_v"] + bias_pushing, "dco_pushing_hz_per_v": pushed["hz_per_v"],
             "bias_pushing_hz_per_v": bias_pushing, "bias_a_per_v": slope, "bias_a": current,
             "core_w": pushed["core_w"], "f_hz": pushed["f_hz"], "psrr_frequency": psrr_frequency,
-            "psrr_db": psrr_db,
+            "psrr_db": psrr_db, "vdda_noise_v2_hz": vdda_noise,
             "psrr_low_db": regulator_measure.worst_db(frequency, transfer, *supply.LOW_BAND),
             "psrr_high_db": regulator_measure.worst_db(frequency, transfer, *supply.HIGH_BAND)}
+
+
+def regulator_noise(header, seeds, session):
+    """Output noise density of the regulator (V^2/Hz) at the offset, at 13.3 mA."""
+    from khuren.benches import regulator
+
+    deck = regulator.ac_deck(header, seeds, regulator.TYPICAL_LOAD)
+    deck = deck[:deck.index("\n.control")]
+    control = [".control", "op", f"noise v(vdda) vvin lin 1 {OFFSET:g} {OFFSET:g}", "let density = onoise_spectrum",
+               'echo "vdda_noise = $&density"', ".endc", ".end", ""]
+    log = spice.run(deck + "\n" + "\n".join(control), session, "noise")
+    density = spice.values(log).get("vdda_noise")
+    if density is None or not 0 < density < 1e-5:
+        raise BenchError(f"the regulator noise run gives {density} V/rtHz at vdda, not a small positive density")
+    return density**2
 
 
 def figure_of_merit(phase_noise_dbc, f0, offset, power_w):
