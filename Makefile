@@ -39,7 +39,7 @@ logic:
 reset:
 	$(PYTHON) -m khuren.cosim.reset
 
-# The routed flow takes over 50 CPU-minutes, so it runs outside sign-off.
+# The routed flow alone, as sign-off runs it
 flow:
 	$(PYTHON) -m khuren.benches.flow
 

@@ -20,6 +20,9 @@ export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, khuren_pkg.sv khuren_logic.
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/khuren_logic.sdc
 
+# The flow unsets SDC_FILE after synthesis, and post_cts.tcl reads it again.
+export KHUREN_SDC         = $(FLOW_DIR)/khuren_logic.sdc
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -35,9 +38,14 @@ export ABC_AREA           = 1
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION   = 55
-export PLACE_DENSITY      = 0.65
+export CORE_UTILIZATION   = 45
+export PLACE_DENSITY      = 0.60
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+export GPL_TIMING_DRIVEN  = 0
 
 # ------------------------------------------------------------------------------
 # Clock tree and repair
@@ -45,9 +53,14 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 # Liberty limits every fanout to 8, the tree's leaves included.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
+export PRE_CTS_TCL        = $(FLOW_DIR)/serial.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/serial.tcl
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100
+export SKIP_LAST_GASP     = 1
 
 # ------------------------------------------------------------------------------
 # Routing and finish

@@ -25,10 +25,39 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # ------------------------------------------------------------------------------
+# Port budgets
+# ------------------------------------------------------------------------------
+# Every budget counts from the mean arrival of ref_clk at the registers, which
+# is 0 until the tree is built. Every register takes the falling edge, so the
+# arrival is added as a number. A session that holds both corners takes the
+# late arrival from the slow one and the early arrival from the fast one.
+source /opt/signoff/sdc.tcl
+
+proc port_latency {corner} {
+    if {[catch {mean_clock_arrival ref_clk} latency]} {
+        set latency [mean_clock_arrival ref_clk $corner]
+    }
+    return $latency
+}
+
+set ::late_latency  [port_latency slow]
+set ::early_latency [port_latency fast]
+
+proc port_input {delay ports} {
+    set_input_delay -clock ref_clk -max [expr {$delay + $::late_latency}] $ports
+    set_input_delay -clock ref_clk -min [expr {$delay + $::early_latency}] $ports
+}
+
+proc port_output {edge max min ports} {
+    set_output_delay -clock ref_clk {*}$edge -max [expr {$max - $::late_latency}] $ports
+    set_output_delay -clock ref_clk {*}$edge -min [expr {$min - $::early_latency}] $ports
+}
+
+# ------------------------------------------------------------------------------
 # TDC inputs
 # ------------------------------------------------------------------------------
 # The TDC launches on the rising edge and the logic samples on the falling one.
-set_input_delay -clock ref_clk 1.2 [get_ports {q[*] early late}]
+port_input 1.2 [get_ports {q[*] early late}]
 
 # ------------------------------------------------------------------------------
 # Register bus and enable
@@ -36,9 +65,8 @@ set_input_delay -clock ref_clk 1.2 [get_ports {q[*] early late}]
 # The bus master runs on the rising edge and is allowed 1 ns on each side, so
 # writes have half a cycle less 1 ns and reads from the falling-edge registers
 # the same.
-set_input_delay -clock ref_clk 1.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we en}]
-set_output_delay -clock ref_clk -max 1.0 [get_ports {reg_rdata[*]}]
-set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
+port_input 1.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we en}]
+port_output {} 1.0 0.0 [get_ports {reg_rdata[*]}]
 
 # ------------------------------------------------------------------------------
 # Codes and enables
@@ -46,8 +74,7 @@ set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
 # Every output launched on the falling edge must be valid 1.5 ns after it.
 set code_outputs [get_ports {coarse[*] fine[*] dither[*] regulator_en bias_en dco_en \
                              div_rst_n locked lost_lock cal_fail}]
-set_output_delay -clock ref_clk -clock_fall -max 6.5 $code_outputs
-set_output_delay -clock ref_clk -clock_fall -min 0.0 $code_outputs
+port_output -clock_fall 6.5 0.0 $code_outputs
 
 # ------------------------------------------------------------------------------
 # Asynchronous inputs

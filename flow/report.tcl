@@ -27,16 +27,19 @@ file delete -force $report
 # ------------------------------------------------------------------------------
 read_liberty $::env(FLOW_LIBERTY)
 read_db $results/6_final.odb
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
 
 # Without a SPEF the timing would fall back to wire-load estimates, so its
-# absence stops the report.
+# absence stops the report. The SDC measures the tree's arrival for its port
+# budgets, so the parasitics are read first.
 if {![file exists $results/6_final.spef]} {
     puts stderr "report.tcl: no $results/6_final.spef"
     exit 1
 }
 read_spef $results/6_final.spef
+
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
 
 line "corner $::env(FLOW_CORNER)"
 line "liberty $::env(FLOW_LIBERTY)"

@@ -12,16 +12,20 @@ module divider #(
     input  logic [Width-1:0]        dividend,
     input  logic [DivisorWidth-1:0] divisor,
     output logic                    busy,
-    output logic [Width-1:0]        quotient
+    output logic [Width-1:0]        quotient,
+    output logic [Width-1:0]        quotient_next   // after this cycle, start aside
 );
 
     localparam int CountWidth = $clog2(Width + 1);
 
     logic [DivisorWidth-1:0] remainder;
     logic [DivisorWidth:0]   trial;
+    logic                    fits;
     logic [CountWidth-1:0]   remaining;
 
-    assign trial = {remainder, quotient[Width-1]};
+    assign trial         = {remainder, quotient[Width-1]};
+    assign fits          = trial >= {1'b0, divisor};
+    assign quotient_next = busy ? {quotient[Width-2:0], fits} : quotient;
 
     // One quotient bit a cycle, restoring
     always_ff @(negedge ref_clk or negedge reset_n) begin
@@ -36,13 +40,9 @@ module divider #(
             remaining <= CountWidth'(Width);
             busy      <= 1'b1;
         end else if (busy) begin
-            if (trial >= {1'b0, divisor}) begin
-                remainder <= DivisorWidth'(trial - {1'b0, divisor});
-                quotient  <= {quotient[Width-2:0], 1'b1};
-            end else begin
-                remainder <= trial[DivisorWidth-1:0];
-                quotient  <= {quotient[Width-2:0], 1'b0};
-            end
+            if (fits) remainder <= DivisorWidth'(trial - {1'b0, divisor});
+            else      remainder <= trial[DivisorWidth-1:0];
+            quotient  <= quotient_next;
             remaining <= remaining - 1'b1;
             busy      <= (remaining != 1);
         end

@@ -141,6 +141,8 @@ module sequencer
     logic [12:0]        excess_new, shortfall_new;
     logic               nearer_high;
     logic [5:0]         sar_code_next;
+    logic [12:0]        start_plus_low, high_plus_start;
+    logic [12:0]        counted_span;
 
     assign window_count     = count - count_start;
     assign sar_trial        = sar_code | (6'd1 << sar_bit);
@@ -161,6 +163,21 @@ module sequencer
     assign nearer_high   = sar_accept ? (excess_new <= 13'(13'(TargetCount) - count_low))
                                       : (13'(count_high - 13'(TargetCount)) <= shortfall_new);
     assign sar_code_next = sar_accept ? sar_trial + 6'd1 : sar_code + 6'd1;
+
+    // Span between the counts of the two final bands. Both sums hold still
+    // for the whole window before the span is taken, so copies registered
+    // every cycle take an adder off the path from count.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_plus_low  <= '0;
+            high_plus_start <= '0;
+        end else begin
+            start_plus_low  <= count_start + count_low;
+            high_plus_start <= count_high + count_start;
+        end
+    end
+
+    assign counted_span = sar_accept ? count - start_plus_low : high_plus_start - count;
 
     always_comb begin
         if (!have_high_after)      band_chosen = 6'd0;
@@ -243,7 +260,7 @@ module sequencer
     logic [39:0] dividend;
     logic [19:0] divisor, divisor_next;
     logic        divide_busy;
-    logic [39:0] quotient;
+    logic [39:0] quotient, quotient_next;
     logic        divide_done;
 
     assign divide_start = (timer == 13'd0)
@@ -253,17 +270,31 @@ module sequencer
 
     localparam int ReverseCrossings = SmallOffsetCrossings + LargeOffsetCrossings - 1;
 
-    assign reverse_valid = (base_fine >= 7'(PrepositionOffset)) && (base_fine <= 7'(127 - PrepositionOffset));
+    // The gain scale's product cycles_large * other_count is kept as the
+    // running product of in_band and other_count, which grows by one factor
+    // whenever the other is counted up. The two are never counted in the same
+    // cycle, and both start from zero in NormStart. The three divisions are
+    // told apart by state, so one set of constant products serves them all.
+    logic [12:0] other_count;
+    logic [25:0] count_product;
+    logic [25:0] count_product_step;
+    logic [19:0] large_term;
+    logic [19:0] norm_divisor;
+
+    assign reverse_valid      = (base_fine >= 7'(PrepositionOffset)) && (base_fine <= 7'(127 - PrepositionOffset));
+    assign other_count        = reverse_valid ? cycles_reverse : cycles_small;
+    assign count_product_step = count_product + 26'((phase == NormPreset) ? in_band : other_count);
+    assign large_term    = reverse_valid ? 20'(20'(cycles_large) * 20'(ReverseCrossings * 3))
+                                         : 20'(-(20'(cycles_large) * 20'(SmallOffsetCrossings * 3)));
+    assign norm_divisor  = 20'(20'(other_count) * 20'(LargeOffsetCrossings * 3) + large_term);
 
     always_comb begin
         if ((state == StateNorm) && reverse_valid) begin
-            dividend     = {2'd0, 26'(cycles_large) * 26'(cycles_reverse), 12'd0};
-            divisor_next = 20'((20'(cycles_large) * 20'(ReverseCrossings)
-                              + 20'(cycles_reverse) * 20'(LargeOffsetCrossings)) * 20'd3);
+            dividend     = {2'd0, count_product, 12'd0};
+            divisor_next = norm_divisor;
         end else if (state == StateNorm) begin
-            dividend     = {4'd0, 26'(cycles_small) * 26'(cycles_large), 10'd0};
-            divisor_next = 20'((20'(cycles_small) * 20'(LargeOffsetCrossings)
-                              - 20'(cycles_large) * 20'(SmallOffsetCrossings)) * 20'd3);
+            dividend     = {4'd0, count_product, 10'd0};
+            divisor_next = norm_divisor;
         end else begin
             dividend     = 40'(scale) * 40'(6 * HopCrossings);
             divisor_next = 20'(cycles_small);
@@ -280,33 +311,60 @@ module sequencer
     end
 
     divider #(.Width(40), .DivisorWidth(20)) gain_divider (
-        .ref_clk  (ref_clk),
-        .reset_n  (reset_n),
-        .start    (divide_start),
-        .dividend (dividend),
-        .divisor  (divisor),
-        .busy     (divide_busy),
-        .quotient (quotient)
+        .ref_clk       (ref_clk),
+        .reset_n       (reset_n),
+        .start         (divide_start),
+        .dividend      (dividend),
+        .divisor       (divisor),
+        .busy          (divide_busy),
+        .quotient      (quotient),
+        .quotient_next (quotient_next)
     );
 
     logic [15:0]        scale_result;
-    logic signed [20:0] drift_term;
-    logic signed [20:0] bandstep_result;
-    logic               bandstep_plausible;
+    logic [15:0]        bandstep_result;
     logic [7:0]         move_magnitude;
     logic [9:0]         counted_product;
+    logic [6:0]         counted_limited;
     logic [7:0]         counted_lsb;
+    logic               scale_small;       // result below 1.0
+    logic               bandstep_plausible;
 
-    // Counted band step for the trial hop, nominal when the search gave none
-    assign counted_product    = 10'(counted_step) * 10'(FineLsbPerCount);
-    assign counted_lsb        = !counted_valid ? bandstep_nominal[15:8]
-                              : (counted_product > 10'd127) ? 8'd127 : counted_product[7:0];
-    assign scale_result       = (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
-    assign move_magnitude     = move[7] ? 8'(-move) : 8'(move);
-    assign drift_term         = (quotient > 40'hfffff) ? 21'sd1048575 : $signed({1'b0, quotient[19:0]});
-    assign bandstep_result    = (trial_faster != drift_up) ? $signed({5'd0, move_magnitude, 8'd0}) + drift_term
-                                                           : $signed({5'd0, move_magnitude, 8'd0}) - drift_term;
-    assign bandstep_plausible = (bandstep_result >= 21'sd4096) && (bandstep_result < 21'sd32768);
+    // Counted band step for the trial hop, nominal when the search gave none.
+    // The step is found in BAND and read in HOPCAL, so its product is
+    // registered.
+    assign counted_product = 10'(counted_step) * 10'(FineLsbPerCount);
+    assign counted_lsb     = counted_valid ? {1'b0, counted_limited} : bandstep_nominal[15:8];
+    assign move_magnitude  = move[7] ? 8'(-move) : 8'(move);
+    assign scale_result    = (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) counted_limited <= '0;
+        else          counted_limited <= (counted_product > 10'd127) ? 7'd127 : counted_product[6:0];
+    end
+
+    // B = M +- drift, the drift term saturated to 20 bits
+    function automatic logic signed [20:0] band_step(input logic [39:0] ratio, input logic [7:0] moved,
+                                                     input logic add);
+        logic signed [20:0] drift;
+        drift = (ratio > 40'hfffff) ? 21'sd1048575 : $signed({1'b0, ratio[19:0]});
+        return add ? $signed({5'd0, moved, 8'd0}) + drift : $signed({5'd0, moved, 8'd0}) - drift;
+    endfunction
+
+    // The band step is formed a cycle early from the divider's next quotient,
+    // so that its range check, which gates every register through the failure
+    // term, starts from a register. It is read only once the divider is idle,
+    // when quotient and the hop terms have held for a cycle.
+    logic signed [20:0] bandstep_early;
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) bandstep_early <= '0;
+        else          bandstep_early <= band_step(quotient_next, move_magnitude, trial_faster != drift_up);
+    end
+
+    assign bandstep_result    = bandstep_early[15:0];
+    assign bandstep_plausible = (bandstep_early >= 21'sd4096) && (bandstep_early < 21'sd32768);
+    assign scale_small        = quotient[39:8] == '0;
 
     // --------------------------------------------------------------------------
     // Band hops in TRACK
@@ -352,7 +410,7 @@ module sequencer
                 && (20'(in_band) * 20'(SmallOffsetCrossings) >= 20'(cycles_small) * 20'(LargeOffsetCrossings)))
             failure = 1'b1;
         if ((state == StateNorm) && (phase == NormRecentre) && divide_done
-                && (recentre_count >= 5'(RecentreCycles)) && (scale_result < 16'h0100))
+                && (recentre_count >= 5'(RecentreCycles)) && scale_small)
             failure = 1'b1;
         if ((state == StateHopcal) && (phase == HopMeasure) && (hop_position <= -RangeEnd)
                 && (crossing == 4'(HopCrossings - 1)) && (in_band == 13'd0))
@@ -411,6 +469,7 @@ module sequencer
             side_high         <= 1'b0;
             crossing          <= '0;
             in_band           <= '0;
+            count_product     <= '0;
             cycles_small      <= '0;
             cycles_large      <= '0;
             cycles_reverse    <= '0;
@@ -495,8 +554,7 @@ module sequencer
                                         band          <= band_chosen;
                                         band_final    <= 1'b1;
                                         counted_valid <= have_high_after && have_low_after;
-                                        counted_step  <= ((count_high_after - count_low_after) > 13'd31)
-                                                       ? 5'd31 : 5'(count_high_after - count_low_after);
+                                        counted_step  <= (counted_span > 13'd31) ? 5'd31 : 5'(counted_span);
                                     end else begin
                                         sar_bit <= sar_bit - 3'd1;
                                     end
@@ -550,20 +608,27 @@ module sequencer
                                 crossing       <= '0;
                                 in_band        <= '0;
                                 cycles_reverse <= '0;
+                                count_product  <= '0;
                                 enter(StateNorm, NormPreset);
                             end
                             NormPreset: begin
-                                if (norm_in_band && (crossing != '0) && (cycles_reverse != '1))
+                                if (norm_in_band && (crossing != '0) && (cycles_reverse != '1)) begin
                                     cycles_reverse <= cycles_reverse + 13'd1;
+                                    if (reverse_valid) count_product <= count_product_step;
+                                end
                                 if (norm_position >= RangeEnd) enter(StateNorm, NormMeasure);
                             end
                             NormMeasure: begin
-                                if (norm_in_band && (in_band != '1)) in_band <= in_band + 13'd1;
+                                if (norm_in_band && (in_band != '1)) begin
+                                    in_band       <= in_band + 13'd1;
+                                    count_product <= count_product_step;
+                                end
                                 if (norm_position <= -RangeEnd) begin
                                     crossing <= crossing + 4'd1;
                                     if (crossing == 4'(SmallOffsetCrossings - 1)) begin
-                                        cycles_small <= in_band;
-                                        in_band      <= '0;
+                                        cycles_small  <= in_band;
+                                        in_band       <= '0;
+                                        count_product <= '0;
                                     end
                                     if (crossing == 4'(SmallOffsetCrossings + LargeOffsetCrossings - 1)) begin
                                         cycles_large <= in_band;
@@ -616,7 +681,7 @@ module sequencer
                             end
                             default:
                                 if (divide_done && (recentre_count >= 5'(RecentreCycles))) begin
-                                    bandstep_measured <= bandstep_result[15:0];
+                                    bandstep_measured <= bandstep_result;
                                     hop_valid         <= 1'b1;
                                     enter(StateTrack, '0);
                                 end
@@ -637,15 +702,17 @@ module sequencer
         end
     end
 
-    // Fine code for the trial hop, L -+ B clamped to the preset range
+    // Move of the fine code for the trial hop, -+B with L - +B clamped to
+    // the preset range
     function automatic logic signed [7:0] hop_move(input logic [6:0] code, input logic faster,
                                                    input logic [7:0] step);
-        logic signed [9:0] target;
-        target = faster ? $signed({3'd0, code}) - $signed({2'd0, step})
-                        : $signed({3'd0, code}) + $signed({2'd0, step});
-        if (target < $signed({3'd0, PresetLow}))       target = $signed({3'd0, PresetLow});
-        else if (target > $signed({3'd0, PresetHigh})) target = $signed({3'd0, PresetHigh});
-        return 8'(target - $signed({3'd0, code}));
+        logic signed [9:0] wanted, lowest, highest;
+        wanted  = faster ? -$signed({2'd0, step}) : $signed({2'd0, step});
+        lowest  = $signed({3'd0, PresetLow}) - $signed({3'd0, code});
+        highest = $signed({3'd0, PresetHigh}) - $signed({3'd0, code});
+        if (wanted < lowest)       wanted = lowest;
+        else if (wanted > highest) wanted = highest;
+        return 8'(wanted);
     endfunction
 
     // --------------------------------------------------------------------------

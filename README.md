@@ -195,17 +195,20 @@ DCO's pushing by vdda is only 1.7 to 2.6 MHz/V.
 
 ### 1.5 Logic flow
 
-`make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`,
-`flow/config.mk`, `flow/khuren_logic.sdc`) with the slow and fast Liberty, a 5% derate and
-one corner loaded at a time in the final reports. The flow has not yet routed the logic:
-with the retimed PI filter the logic synthesises to about 32,000 cells, and the flow
-spent about 47 CPU-minutes before detailed routing, which was stopped in its first pass.
-At global route the worst setup slack at slow is -2.27 ns, from the dither code into the
-PI filter, and the worst hold slack at fast is +0.09 ns. The flow is therefore not part
-of sign-off, and logic_setup, logic_hold and logic_route stand in `signoff/pending`. The
-retimed PI filter (`rtl/pi_filter.sv`) forms the fine code and integrator for each of the
-eleven error cases from registers and lets q select among them. It matches the earlier
-filter exactly over 200,000 random cycles (`tests/test_pi_filter_equivalence.py`).
+The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's stock
+OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
+and fast Liberty, a 5% derate and one corner loaded at a time in the final reports. The
+logic synthesises to about 23,200 cells and routes with no routing, antenna, slew,
+capacitance or fanout violation. The worst hold slack at fast is +0.076 ns. The worst setup
+slack at slow is -2.50 ns, into the PI filter's fine code, so logic_setup stands in
+`signoff/pending`. The recorded run took 2,834 CPU-seconds on four threads, most of it in
+detailed routing.
+
+The PI filter (`rtl/pi_filter.sv`) forms the fine code and integrator for each of the
+eleven error cases from registers and lets q select among them. The sums shared by the
+cases are formed once in carry-save form, and the group carries of every adder are kept
+so that mapping can't fold them into ripple carries. The filter matches the direct form
+exactly over 200,000 random cycles (`tests/test_pi_filter_equivalence.py`).
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
 rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the

@@ -46,3 +46,24 @@ The spur bench (`python3 -m khuren.benches.spur --crossing NAME`) was run at the
 | CPU time (s) | | 150 | | 123 | 150 |
 
 At fast_hot_low the band search of the spur bench stops with "Timestep too small" on the DCO core, as described in the failure note.
+
+## 5 Extracted banks and the regulator
+
+The dco and spur benches were run again at the four crossings with the drawn banks extracted and vdda from the regulator, in build/run/crossx. The figures are listed in the following table. The tdc bench holds neither bank nor regulator, so its crossings stand as run.
+
+| Figure | Limit | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 3.90 | 3.511 | no result | 3.867 | 3.516 |
+| Highest frequency (GHz) | at least 4.10 | 4.162 | no result | 4.478 | 4.178 |
+| Band overlap (band) | at least 0.25 | 0.304 | no result | 0.454 | 0.383 |
+| Fine step near 4.0 GHz (kHz) | at most 150 | 142.7 | no result | 106.4 | **170.9** |
+| Fine span near 4.0 GHz (band) | at least 1.25 | 1.514 | no result | 1.692 | 1.615 |
+| Smallest swing (V) | at least 0.7 | 0.791 | no result | 0.817 | 0.915 |
+| DC Vce of the pair (V) | at most 1.6 | 1.502 | no result | 1.339 | 1.443 |
+| Bank switch oxide (V) | at most 1.32 | 1.032 | no result | 1.024 | 1.159 |
+| vdda from the regulator (V) | | 2.717 | no result | 2.426 | 2.683 |
+| Pushing by vdda (MHz/V) | | 2.15 | no result | 2.26 | 1.91 |
+| Spur, worst edge phase (dBc) | at most -40 | -55.7 | -63.4 | -63.5 | -59.0 |
+| CPU time of the dco run (s) | | 545 | | 592 | 525 |
+
+The band overlap at ff_wcs now holds with the extracted banks. The fine step at ff_wcs misses 150 kHz by 21 kHz, and vdda sits 7% high there, as it does at slow_cold, because the regulator follows the bias block's vref (regulator crossings). At fast_hot_low the dco run stops at 1.46 ns with "Timestep too small" in the regulator's npn13G2 VBE multiplier, the same Newton fault of the VBIC model above about 107 °C that the regulator bench meets at slow. The spur bench's band search passed there.

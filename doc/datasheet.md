@@ -79,9 +79,9 @@ each corner where the row names it.
 | Model against transistor loop, 40 ps step (%) | at most 20 | 11.78 | 9.67 | 19.33 | model and schematic | loop |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
-| Setup slack of the routed logic, slow (ns) | at least 0 | not routed | | | flow | open |
-| Hold slack of the routed logic, fast (ns) | at least 0 | not routed | | | flow | open |
-| Routing and DRC violations of the logic | 0 | not routed | | | flow | open |
+| Setup slack of the routed logic, slow (ns) | at least 0 | -2.50 | | | routed logic | flow, open |
+| Hold slack of the routed logic, fast (ns) | at least 0 | +0.076 | | | routed logic | flow |
+| Routing and DRC violations of the logic | 0 | 0 | | | routed logic | flow |
 
 The stretch row of integrated jitter (at most 1.6 ps rms) is met at every corner, and the
 stretch row of supply-induced jitter (at most 1.0 ps peak-to-peak) is met at every corner.
@@ -166,7 +166,7 @@ the same bench. It is an estimate, and is listed in the following table.
 | Phase noise at 1 MHz (dBc/Hz, estimate) | -119.1 | -116.8 | -114.1 |
 | Figure of merit at 1 MHz (dBc/Hz, estimate) | -180.1 | -178.1 | -174.8 |
 
-At fast the phase noise estimate is 7.7 dB above the run before the regulator fed vdda in the .noise runs, and the cause is not yet found (open item `dco_noise_fast`).
+The .noise runs hold the tank at the cycle's bias points with vdda from a source at the level the regulator settles at, because a regulator can't sink the current that the holders push back through the coil. The regulator's own output noise at 1 MHz, from a .noise run at 13.3 mA, enters through the pushing by vdda and is added to the 1/f² part as white FM.
 
 ![DCO tuning curves](plots/dco_tuning.png)
 
@@ -218,7 +218,7 @@ no unknown output. The register block is listed in the following table.
 | 7 | DITHER | dither enable and LFSR seed |
 | 8 | BANDSTEP | band step in fine LSB from HOPCAL |
 
-The logic's OpenROAD flow (`make flow`) has not routed yet. It synthesises to about 32,000 cells (364,000 µm² of cells on a 668,000 µm² die at global route), and the worst setup slack at slow is -2.27 ns at global route, so no area, slack or violation count of the routed logic is given. No LVS of the logic is claimed.
+The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make flow`). In the recorded run it held 24,497 cells with 257,882 µm² of cell area on a 554,094 µm² die, with no routing, antenna, slew, capacitance or fanout violation. Setup misses by 2.50 ns at slow, mostly into the PI filter's fine code, and hold is met by 0.076 ns at fast. No LVS of the logic is claimed, because the flow's LVS step fails as installed.
 
 ## 10 Power
 
@@ -243,7 +243,7 @@ are not drawn yet.
 | coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
 | fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
 | regulator output capacitor | about 670,000 | MIM area of the schematic (740 cells of 30 by 30 µm) |
-| logic | not routed | |
+| logic | 554,094 (die), 257,882 of cells | routed logic, flow bench |
 
 ![Coarse bank](plots/coarse_bank.png)
 
