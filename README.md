@@ -92,18 +92,18 @@ The figures of the model bench are listed in the following table.
 |---|---|---|---|---|---|
 | Bandwidth (MHz) | 0.945 | 0.984 | 0.976 | 0.7 to 1.4 | model, fed by the block runs |
 | Peaking (dB) | 1.00 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.49 | 0.50 | 0.44 | at most 2 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.50 | 0.51 | 0.41 | at most 2 | model, fed by the block runs |
 | Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.080 | 0.168 | 0.046 | at most 2 | model, regulator AC and DCO pushing |
 | Frequency of the worst supply jitter (MHz) | 0.45 | 0.43 | 0.49 | | model |
 | Lock time from enable (µs) | 49.4 | 48.3 | 49.8 | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -119.1 | -116.8 | -114.1 | | banks extracted, ISF and .noise |
-| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -180.1 | -178.1 | -174.8 | | banks extracted, ISF, .noise and core power |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.7 | -116.3 | -121.2 | | banks extracted, ISF and .noise |
+| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -179.7 | -177.7 | -181.9 | | banks extracted, ISF, .noise and core power |
 | DCO pushing by vdda, bias block included (MHz/V) | 1.98 | 2.55 | 1.72 | | banks extracted, DCO and bias runs |
 
-At fast the phase noise estimate reads -114.1 dBc/Hz, 7.7 dB above the run before the
-regulator fed vdda in the .noise runs, while tt and slow moved by under 0.3 dB. The
-cause is not yet found (`dco_noise_fast` in `signoff/pending`), and the jitter row at
-fast still reads 0.44 ps.
+The .noise runs hold the tank with vdda from a source at the regulator's settled level,
+because a regulator can't sink the current that the holders push back through the coil.
+The regulator's own output noise at 1 MHz (210 to 270 nV/rtHz at 13.3 mA) enters through
+the pushing by vdda as white FM, -126 to -132 dBc/Hz.
 
 At slow the quantizer without dither would give 3.46 ps (a deterministic limit cycle
 in the model, not random jitter), so the dither carries the jitter row there. The phase
@@ -201,8 +201,8 @@ and fast Liberty, a 5% derate and one corner loaded at a time in the final repor
 logic synthesises to about 23,200 cells and routes with no routing, antenna, slew,
 capacitance or fanout violation. The worst hold slack at fast is +0.076 ns. The worst setup
 slack at slow is -2.50 ns, into the PI filter's fine code, so logic_setup stands in
-`signoff/pending`. The recorded run took 2,834 CPU-seconds on four threads, most of it in
-detailed routing.
+`signoff/pending`. The sign-off run took 3,397 CPU-seconds and 1,886 s of wall time on four
+threads, about half of it in detailed routing.
 
 The PI filter (`rtl/pi_filter.sv`) forms the fine code and integrator for each of the
 eleven error cases from registers and lets q select among them. The sums shared by the

@@ -64,7 +64,7 @@ each corner where the row names it.
 | Band overlap (band) | at least 0.25 | 0.426 | 0.346 | 0.628 | schematic, banks extracted | dco |
 | Fine LSB near 4.0 GHz (kHz) | at most 150 | 137.8 | 136.7 | 139.4 | schematic, banks extracted | dco |
 | Fine span (band) | at least 1.25 | 1.612 | 1.486 | 1.708 | schematic, banks extracted | dco |
-| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.49 | 0.50 | 0.44 | model | model |
+| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.50 | 0.51 | 0.41 | model | model |
 | Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.080 | 0.168 | 0.046 | model, regulator and DCO schematic | model |
 | Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.945 | 0.984 | 0.976 | model | model |
 | Peaking (dB) | at most 1.5 | 1.00 | 0.96 | 0.97 | model | model |
@@ -124,7 +124,7 @@ listed in the following table.
 |---|---|---|---|
 | Bandwidth (MHz) | 0.945 | 0.984 | 0.976 |
 | Peaking (dB) | 1.00 | 0.96 | 0.97 |
-| Integrated jitter (ps rms, estimate) | 0.49 | 0.50 | 0.44 |
+| Integrated jitter (ps rms, estimate) | 0.50 | 0.51 | 0.41 |
 | Supply-induced jitter (ps pp) | 0.080 | 0.168 | 0.046 |
 | Worst ripple frequency (MHz) | 0.45 | 0.43 | 0.49 |
 | Lock time, worst of three seeds (µs) | 49.4 | 48.3 | 49.8 |
@@ -163,8 +163,8 @@ the same bench. It is an estimate, and is listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz (dBc/Hz, estimate) | -119.1 | -116.8 | -114.1 |
-| Figure of merit at 1 MHz (dBc/Hz, estimate) | -180.1 | -178.1 | -174.8 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.7 | -116.3 | -121.2 |
+| Figure of merit at 1 MHz (dBc/Hz, estimate) | -179.7 | -177.7 | -181.9 |
 
 The .noise runs hold the tank at the cycle's bias points with vdda from a source at the level the regulator settles at, because a regulator can't sink the current that the holders push back through the coil. The regulator's own output noise at 1 MHz, from a .noise run at 13.3 mA, enters through the pushing by vdda and is added to the 1/f² part as white FM.
 
@@ -218,7 +218,7 @@ no unknown output. The register block is listed in the following table.
 | 7 | DITHER | dither enable and LFSR seed |
 | 8 | BANDSTEP | band step in fine LSB from HOPCAL |
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make flow`). In the recorded run it held 24,497 cells with 257,882 µm² of cell area on a 554,094 µm² die, with no routing, antenna, slew, capacitance or fanout violation. Setup misses by 2.50 ns at slow, mostly into the PI filter's fine code, and hold is met by 0.076 ns at fast. No LVS of the logic is claimed, because the flow's LVS step fails as installed.
+The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make flow`). In the sign-off run of `.ci/run` it held 24,497 cells with 257,882 µm² of cell area on a 554,094 µm² die, with no routing, antenna, slew, capacitance or fanout violation. Setup misses by 2.50 ns at slow, mostly into the PI filter's fine code, and hold is met by 0.076 ns at fast. No LVS of the logic is claimed, because the flow's LVS step fails as installed.
 
 ## 10 Power
 
