@@ -81,16 +81,21 @@ def sweep_deck(header, runs, stress=True):
     return f"* dco code sweep\n{testbench(header)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
 
 
+def source_testbench(header):
+    """The testbench with vdda from a source at the level the regulator's start-up run settles at."""
+    from khuren import regulated as supply
+
+    level = supply.vdda_level(supply.bench_seeds(header, hold=False))
+    return testbench(with_parameter(header, "vreg", level), regulated=False)
+
+
 def operating_deck(header):
     """The DC point of the testbench, vdda from a source at the regulator's own start-up level.
 
     A plain op of the regulated testbench lands in the reference's dead
     state or needs the transient op, which failed at slow.
     """
-    from khuren import regulated as supply
-
-    level = supply.vdda_level(supply.bench_seeds(header, hold=False))
-    text = testbench(with_parameter(header, "vreg", level), regulated=False)
+    text = source_testbench(header)
     control = ["op", 'echo "vce_op_p = $&v(tank_p) $&v(xdco.tail)"']
     return f"* dco operating point\n{text}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 

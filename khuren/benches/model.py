@@ -285,19 +285,6 @@ HOLDERS = (("vhp", "v(tank_p)"), ("vhn", "v(tank_n)"), ("vbp", "v(xdco.base_p)")
            ("vtl", "v(xdco.tail)"))
 
 
-def held_testbench(header):
-    """DCO testbench with vdda from a source at the regulator's own level.
-
-    At some bias points the holders drive the tank above vdda, and a
-    regulator can't sink that current, so it would leave regulation there.
-    The regulator's noise enters through pushing instead (supply_run).
-    """
-    from khuren import regulated as supply
-
-    level = supply.vdda_level(supply.bench_seeds(header, True))
-    return dco.testbench(dco.with_parameter(header, "vreg", level), regulated=False)
-
-
 def noise_deck(header, codes, points, means, frequency):
     title, body = (DECKS / "noise.sp").read_text().split("\n", 1)
     coarse, fine = codes
@@ -313,7 +300,10 @@ def noise_deck(header, codes, points, means, frequency):
                 "setplot previous", "set wr_singlescale", "wrdata tail.txt onoise_spectrum",
                 "op", 'echo "port_v = $&v(ibias)"',
                 f"ac lin 1 {OFFSET:g} {OFFSET:g}", "let mirror = mag(i(vts))", 'echo "mirror_gain = $&mirror"']
-    return f"{title}\n{held_testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    # At some bias points the holders drive the tank above vdda, and a
+    # regulator can't sink that current, so vdda comes from a source here and
+    # the regulator's noise enters through pushing instead (supply_run).
+    return f"{title}\n{dco.source_testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def dco_noise(corner, folder, codes, isf_result):
@@ -654,7 +644,7 @@ def blocks(corner, folder, clock, report, run):
     phase["total_dbc"] = noise.sum_dbc(phase["white_dbc"], phase["flicker_dbc"])
     phase["corner_hz"] = noise.flicker_corner(phase["white_dbc"], phase["flicker_dbc"], OFFSET)
 
-    report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, " + spice.source() + ", " + run.format("dco ISF and .noise"))
+    report.figure("dco_pn_1mhz_dbc", phase["total_dbc"], "estimate, " + spice.source() + ", " + run.format("dco ISF, .noise and regulator .noise"))
     report.note(f"ISF of tank_p from {result['kicks']} kicks: rms {result['isf'].rms * 1e-12:.4f} rad/pC, "
                  f"dc {result['isf'].dc * 1e-12:+.4f} rad/pC, fit residual {result['isf'].residual * 1e-12:.4f} "
                  f"rad/pC, a double kick moves the phase {result['ratio']:.3f} times as far")
