@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim layout tables test loop logic reset flow regulator plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings bandgap-mismatch plots signoff pending clean
 
 all: cosim
 
@@ -45,6 +45,21 @@ flow:
 
 regulator:
 	$(PYTHON) -m khuren.benches.regulator --corner tt
+
+# The regulator bench at the four crossings of the corners, as sign-off runs it
+crossings:
+	$(PYTHON) -m khuren.benches.crossings
+
+# The dco bench at the four crossings, run by hand outside CI
+dco-crossings:
+	mkdir -p build/run/crossings/dco
+	for crossing in slow_cold fast_hot_low ss_bcs ff_wcs; do \
+	  SIGNOFF_DIR=build/run/crossings/dco/$$crossing $(PYTHON) -m khuren.benches.dco --crossing $$crossing \
+	    > build/run/crossings/dco/$$crossing.txt || exit 1; done
+
+# 20 mismatch samples at tt, run by hand outside CI
+bandgap-mismatch:
+	$(PYTHON) -m khuren.benches.bandgap --mismatch 20 --out build/run/bandgap/mismatch
 
 plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png

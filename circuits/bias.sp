@@ -63,8 +63,26 @@ xmpa  dis  vss  vdda vdda sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u p
 xmna  dis  en   vss  vss  sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; wins over xmpa at en = 1.14 V
 xmpb  on   vss  vdda vdda sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 1 uA pull-up
 xmnb  on   dis  vss  vss  sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; wins over xmpb
-xmpx  g    on   vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; holds every output off
-xmtn  g    on   x    vss  sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; gate switch, x sits near vdda - 1 V
-xmtp  g    dis  x    vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; gate switch
+xmtn  gs   on   x    vss  sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; gate switch, x sits near vdda - 1 V
+xmtp  gs   dis  x    vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; gate switch
+
+* ------------------------------------------------------------------------------
+* Soft enable
+* ------------------------------------------------------------------------------
+* The outputs feed about 13 mA of vdda tails, so g follows the gate switch
+* through xrg and ramps in over about 0.5 us instead of switching the whole
+* load onto the regulator at once. xmpx releases g more slowly still. xmby
+* shorts xrg once late has fallen, 0.8 to 2.5 us after en, because the
+* thermal noise of xrg alone about doubles the output noise below 1 MHz.
+* xmpl re-arms late as soon as en falls, so a quick restart is soft as well.
+* xrg is rppd because rhigh's temperature coefficient stretched the ramp to
+* the end of the BIAS state at -40 C.
+xrg   gs   g    vss       rppd  w=0.5u l=210u           ; 110 kohm, 1% settling about 1.4 us after en
+xcg   g    vdda           cap_cmim w=18u l=18u          ; 0.5 pF beside the five output gates
+xmpx  g    on   vdda vdda sg13_hv_pmos w=0.5u l=60u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 0.3 uA, 1.5 us turn-off
+xmby  g    late x    vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; matches xmtp
+xrd   dis  late vss       rhigh w=0.5u l=368u           ; 1 Mohm
+xcd   late vss            cap_cmim w=25.8u l=25.8u      ; 1 pF, xmby closes 0.8 to 2.5 us after en
+xmpl  late on   vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; resets late within 10 ns
 
 .ends bias

@@ -6,8 +6,8 @@
 * tail capacitor shunts the mirror noise near 2f0 to vss, after "A 10 GHz LC
 * Voltage-Controlled Oscillator in 0.25 um CMOS", sections 2.3 and 2.4.
 *
-* en switches the tail source. The tail mirror is hv NMOS because its drain
-* rises above 1.32 V when en is low.
+* en switches the tail source softly. The tail mirror is hv NMOS because
+* its drain rises above 1.32 V when en is low.
 
 .subckt dco_core tank_p tank_n ibias en vdda vss
 
@@ -29,6 +29,15 @@ Xrbot   vbase   vss     vss     rhigh       w=1u l=11.2u
 Xref    ibias   ibias   vss     vss     sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u      ; ibias port near 0.9 V
 Xtail   tail    ibias   src     vss     sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u m=54 ; 5.0 mA for 0.7 V peak on the extracted banks at slow
 Xctail  tail    vss             cap_cmim    w=25.8u l=25.8u                 ; 1 pF, 20 ohm at 2f0
-Xen     src     en      vss     vss     sg13_lv_nmos w=200u l=0.13u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u  ; 3 ohm, 14 mV drop
+Xen     src     gen     vss     vss     sg13_lv_nmos w=200u l=0.13u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u  ; 3 ohm, 14 mV drop
+
+* ------------------------------------------------------------------ soft enable
+* The tail is 5 mA of vdda load, so Xen turns on and off slowly. Xcm makes
+* Xen a Miller integrator: the gate rests near threshold while src slews
+* through the range in which Xtail takes up its current, so the current
+* ramps in over 0.2 to 0.5 us. Xrg is rppd because the temperature
+* coefficient of rhigh stretched the ramp past 1 us at -40 C.
+Xrg     en      gen     vss     rppd        w=0.5u l=290u                   ; 151 k, 1% settling within 0.9 us
+Xcm     gen     src             cap_cmim    w=25.8u l=25.8u                 ; 1 pF
 
 .ends dco_core

@@ -240,3 +240,67 @@ The findings of the third reading are listed in the following table.
      - Operating point at the first attempt, shorter loop deck, faster tdc and dco
        benches, ``minutes`` from measured times, the loop first in the locked rows.
      - CPU seconds of every bench and CI's wall time in the README.
+
+5 Findings of the review of the built IP
+----------------------------------------
+
+A review of the landed design, with runs outside the project, raised the cases in
+the following table. The status column names the test or run that covers each one.
+Cases whose parts are not built yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - vref came from the bias block's Brokaw node, set by the ratio of rhigh to
+       rppd, so vdda was 3.1 to 8.9% off at the crossings, and a start-up current
+       set from vin was never switched off and cost margin and rejection at
+       fast_hot_low and ss_bcs.
+     - High
+     - A bandgap of the regulator's own on vin (``circuits/bandgap.sp``), every
+       resistor rppd, a start-up that turns off once vb is up, and a soft-started
+       and filtered reference, so no start-up current flows once vdda is up.
+     - Rows ``regulator_level``, ``bandgap_level`` and ``bandgap_startup`` at tt, slow
+       and fast, and ``crossing_level``, ``crossing_margin``, ``crossing_psrr_low``,
+       ``crossing_psrr_high``, ``crossing_peak`` and ``crossing_bandgap_level`` from the
+       crossings bench over slow_cold, fast_hot_low, ss_bcs and ff_wcs.
+   * - C2
+     - The error amplifier was one stage with a lead-lag network, which capped the
+       rejection at about -22 dB at slow.
+     - High
+     - A two-stage amplifier biased from a constant-gm cell on vin, with its Miller
+       capacitor and rppd zero-nulling resistor between its stages, driving the
+       cascoded driver into the diode on vin.
+     - Rows ``regulator_psrr_low``, ``regulator_psrr_high`` and ``regulator_margin`` at
+       tt, slow and fast, and the crossing rows above. The fault
+       ``regulator_bypass_rail`` must move ``regulator_psrr_low``.
+   * - C5
+     - Switching 14 mA of vdda load with 1 µs edges took vdda to 2.27 V and, on
+       release, to 2.92 V.
+     - High
+     - Soft enables of the bias block's outputs (in over about 0.8 µs, out over about
+       1.5 µs) and of the DCO tail, and an over-voltage clamp at +2.5% that sinks up
+       to 2.5 mA.
+     - Rows ``regulator_load_low`` and ``regulator_load_high`` from the regulator
+       bench's load testbench at tt, slow and fast (the sequencer's BIAS and DCO
+       enables, a release, and en falling with the loads on).
+   * - C3
+     - The PI filter decides within half a cycle and misses setup at slow.
+     - High
+     - Open.
+     - ``khuren:spec:logic_setup`` in ``signoff/pending``.
+   * - C4, C6 to C12
+     - One band step for every hop, a model parameter fitted from the judged deck,
+       no figure for vdd ripple, REG as a blind timer, lock judged over 16 cycles,
+       CI over two cores' time, cal_fail on bands that do not overlap, and a loop
+       deck without dither.
+     - High to low
+     - Open.
+     - ``signoff/pending`` (``lock_window``, ``loop_cpu``,
+       ``khuren:spec:vdd_supply_jitter``, ``temperature_ramp_hops`` and the logic rows).

@@ -10,11 +10,9 @@ from khuren import spice
 from khuren.benches import regulator
 from khuren.measure.edges import MeasurementError
 
-# Benches that bring their own bias currents keep the bias block for its
-# reference alone, with every current output off and tied to vdda.
 SUPPLY = ["Vin     vin     0       {vin}",
-          "Xreg    vin vdda vdda en vref 0 regulator",
-          "Xbias   0 vref vdda vdda vdda vdda vdda vdda 0 bias"]
+          "Xbg     vin en vref 0 bandgap",
+          "Xreg    vin vdda vdda en vref pgood vdd 0 regulator"]
 DIRECT = ["Vdda    vdda    0       {vreg}"]
 
 BLOCK = re.compile(r"(?ms)^\* -+ regulated supply\n.*?^\* -+ end of regulated supply\n")
@@ -33,8 +31,8 @@ def body(text, regulated=True):
 def seeds(header, folder, load_ohm=190.0):
     """.nodeset lines of the regulator and its reference, from a start-up run from en.
 
-    The self-biased reference and the regulator each have a dead state at
-    zero current, so Newton alone can land there.
+    The bandgap and the regulator's bias cell each have a dead state at zero
+    current, so Newton alone can land there.
     """
     folder = Path(folder)
     spice.run(regulator.startup_deck(header, load_ohm), folder, "startup")

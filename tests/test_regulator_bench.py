@@ -147,3 +147,72 @@ def test_response_rejects_garbled_table(tmp_path, text):
 def test_response_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.response(tmp_path / "absent.txt", "psrr")
+
+
+# ------------------------------------------------------------------------------
+# Power good
+# ------------------------------------------------------------------------------
+
+def pgood_run(rise_at=None, extra_fall=False, high=1.2):
+    time = np.linspace(0, 10e-6, 10001)
+    start = 2e-6
+    vdda = np.where(time > start, 2.5 * (1 - np.exp(-(time - start) / 1e-6)), 0.0)
+    pgood = np.zeros_like(time)
+    if rise_at is not None:
+        pgood[vdda > rise_at] = high
+    if extra_fall:
+        pgood[(time > 8e-6) & (time < 8.2e-6)] = 0.0
+    return time, vdda, pgood, start
+
+
+@pytest.mark.parametrize("level", [0.98, 0.96])
+def test_pgood_level_of_known_threshold(level):
+    time, vdda, pgood, start = pgood_run(rise_at=2.5 * level)
+    # the final value sits just below 2.5 V, so the figure lies within 0.05 of the threshold
+    assert measure.pgood_level_pct(time, vdda, pgood, start, 1.2) == pytest.approx((level - 1) * 100, abs=0.05)
+
+
+def test_pgood_level_fails_when_pgood_never_rises():
+    time, vdda, pgood, start = pgood_run()
+    with pytest.raises(MeasurementError):
+        measure.pgood_level_pct(time, vdda, pgood, start, 1.2)
+
+
+def test_pgood_level_fails_on_a_second_edge():
+    time, vdda, pgood, start = pgood_run(rise_at=2.45, extra_fall=True)
+    with pytest.raises(MeasurementError):
+        measure.pgood_level_pct(time, vdda, pgood, start, 1.2)
+
+
+def test_pgood_level_fails_when_high_at_enable():
+    time, vdda, pgood, start = pgood_run(rise_at=2.45)
+    pgood[:] = 1.2
+    with pytest.raises(MeasurementError):
+        measure.pgood_level_pct(time, vdda, pgood, start, 1.2)
+
+
+def test_pgood_level_rejects_garbled_wave():
+    time, vdda, pgood, start = pgood_run(rise_at=2.45)
+    vdda[5000] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.pgood_level_pct(time, vdda, pgood, start, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Worst over crossings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [(45.2, 61.0, 52.3), (61.0, 52.3, 45.2)])
+def test_worst_picks_smallest_margin_in_either_order(values):
+    assert measure.worst(values, larger_is_worse=False) == pytest.approx(45.2)
+
+
+@pytest.mark.parametrize("values", [(-36.5, -31.2), (-31.2, -36.5)])
+def test_worst_picks_largest_transfer_in_either_order(values):
+    assert measure.worst(values, larger_is_worse=True) == pytest.approx(-31.2)
+
+
+@pytest.mark.parametrize("values", [(), (1.0, float("nan"))])
+def test_worst_rejects_missing_figures(values):
+    with pytest.raises(MeasurementError):
+        measure.worst(values, larger_is_worse=True)

@@ -9,9 +9,11 @@
 * Supplies and enable
 * ------------------------------------------------------------------------------
 * en rises with the supply, so the first 0.5 us is a cold start. It is
-* then pulsed low once to check the off state and a second start.
+* then pulsed low once to check the off state and a second start. The
+* outputs switch on within 1.5 us and off within 2 us, so every window opens
+* after that.
 vdda  vdda 0 pwl(0 0  0.5u {vreg})
-ven   en_source 0 pwl(0 0  0.5u {vdd}  1.6u {vdd}  1.601u 0  2.1u 0  2.101u {vdd})
+ven   en_source 0 pwl(0 0  0.5u {vdd}  2.8u {vdd}  2.801u 0  5.1u 0  5.101u {vdd})
 xren  en_source en 0 rppd w=4u l=0.8u
 
 xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias
@@ -37,7 +39,7 @@ xw3   ibias_div2 0 cparasitic c=20f
 xw4   ibias_c2c  0 cparasitic c=20f
 xw5   ibias_out  0 cparasitic c=20f
 
-.tran 5p 2.8u 0 5p
+.tran 5p 7.4u 0 20p
 
 .control
 run
@@ -45,27 +47,27 @@ run
 * ------------------------------------------------------------------------------
 * Settled currents and port voltages
 * ------------------------------------------------------------------------------
-meas tran i_dco  avg i(vm1) from=1.3u to=1.6u
-meas tran i_div1 avg i(vm2) from=1.3u to=1.6u
-meas tran i_div2 avg i(vm3) from=1.3u to=1.6u
-meas tran i_c2c  avg i(vm4) from=1.3u to=1.6u
-meas tran i_out  avg i(vm5) from=1.3u to=1.6u
-meas tran i_vdda avg i(vdda) from=1.3u to=1.6u
-meas tran i_ripple pp i(vm1) from=1.3u to=1.6u
-meas tran v_dco  avg v(ibias_dco)  from=1.3u to=1.6u
-meas tran v_div1 avg v(ibias_div1) from=1.3u to=1.6u
-meas tran v_div2 avg v(ibias_div2) from=1.3u to=1.6u
-meas tran v_c2c  avg v(ibias_c2c)  from=1.3u to=1.6u
-meas tran v_out  avg v(ibias_out)  from=1.3u to=1.6u
-meas tran v_ref  avg v(vref)       from=1.3u to=1.6u
+meas tran i_dco  avg i(vm1) from=2.3u to=2.8u
+meas tran i_div1 avg i(vm2) from=2.3u to=2.8u
+meas tran i_div2 avg i(vm3) from=2.3u to=2.8u
+meas tran i_c2c  avg i(vm4) from=2.3u to=2.8u
+meas tran i_out  avg i(vm5) from=2.3u to=2.8u
+meas tran i_vdda avg i(vdda) from=2.3u to=2.8u
+meas tran i_ripple pp i(vm1) from=2.3u to=2.8u
+meas tran v_dco  avg v(ibias_dco)  from=2.3u to=2.8u
+meas tran v_div1 avg v(ibias_div1) from=2.3u to=2.8u
+meas tran v_div2 avg v(ibias_div2) from=2.3u to=2.8u
+meas tran v_c2c  avg v(ibias_c2c)  from=2.3u to=2.8u
+meas tran v_out  avg v(ibias_out)  from=2.3u to=2.8u
+meas tran v_ref  avg v(vref)       from=2.3u to=2.8u
 
 * ------------------------------------------------------------------------------
 * Start-up, off state and restart
 * ------------------------------------------------------------------------------
 meas tran t_start when i(vm1)=90u rise=1
-meas tran i_off  max i(vm1) from=2u to=2.1u
-meas tran i_off_all avg i(vdda) from=2u to=2.1u
-meas tran i_again avg i(vm1) from=2.6u to=2.8u
+meas tran i_off  max i(vm1) from=4.9u to=5.1u
+meas tran i_off_all avg i(vdda) from=4.9u to=5.1u
+meas tran i_again avg i(vm1) from=6.9u to=7.4u
 
 * ------------------------------------------------------------------------------
 * HBT headroom
@@ -74,9 +76,9 @@ let vce_q1 = v(xbias.c1) - v(xbias.tail)
 let vce_q2 = v(xbias.c2) - v(xbias.e2)
 let vce_high = vce_q1 + (vce_q2 - vce_q1)*(vce_q2 gt vce_q1)
 let vce_low  = vce_q1 + (vce_q2 - vce_q1)*(vce_q2 lt vce_q1)
-meas tran vce_on  max vce_high from=1.3u to=1.6u
+meas tran vce_on  max vce_high from=2.3u to=2.8u
 meas tran vce_off max vce_high from=2u to=2.1u
-meas tran vce_min min vce_low from=1.3u to=1.6u
+meas tran vce_min min vce_low from=2.3u to=2.8u
 meas tran vce_peak max vce_high from=0 to=2.8u
 
 let ibias_dco_ua  = i_dco*1e6

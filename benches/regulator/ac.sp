@@ -7,34 +7,34 @@
 * Supplies and enable
 * ------------------------------------------------------------------------------
 vvin    vin     0       dc {vin} ac 0
+vvdd    vdd     0       {vdd}
 ven     en_src  0       {vdd}
 ren     en_src  en      1k
 
 * ------------------------------------------------------------------------------
-* Regulator, bias block and load
+* Bandgap, regulator and load
 * ------------------------------------------------------------------------------
 * The loop is broken at the regulator output, which every feedback path
-* passes, the feedback network and the bias block's vref alike. Near the
-* crossover the output capacitor on the regulator side is two decades below
-* the load side, so the voltage injection reads the loop gain directly.
-xreg    vin reg_out vdda en vref 0 regulator
+* passes. Near the crossover the output capacitor on the regulator side has
+* far lower impedance than the feedback network on the load side, so the
+* voltage injection reads the loop gain directly.
+xbg     vin en vref 0 bandgap
+xreg    vin reg_out vdda en vref pgood vdd 0 regulator
 vinj    reg_out vdda    dc 0 ac 0
-* vmb counts the bias block's own supply current, so the quiescent figure
-* holds the regulator alone.
-xbias   bias_en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda_bias 0 bias
-vmb     vdda    vdda_bias 0
-vbias   bias_en 0 0
+xpgl    pgood_b pgood vdd 0 sg13g2_inv_1
 iload   vdda    0       {iload}
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-print v(vdda) v(vref) i(vvin) v(xreg.o1) v(xreg.pg) v(xreg.fb)
+print v(vdda) v(vref) i(vvin) v(xreg.o1) v(xreg.o2) v(xreg.pg) v(xreg.fb) v(pgood)
 let vdda_dc = v(vdda)
+let vref_dc = v(vref)
+let pgood_dc = v(pgood)
+let vdd_dc = v(vdd)
 let iin_dc = -i(vvin)
-let ibias_dc = i(vmb)
-print vdda_dc iin_dc ibias_dc
+print vdda_dc vref_dc pgood_dc vdd_dc iin_dc
 
 * ------------------------------------------------------------------------------
 * Loop gain

@@ -15,8 +15,8 @@
 
 * ------------------------------------------------------------------ regulated supply
 Vin     vin     0       {vin}
-Xreg    vin vdda vdda en vref 0 regulator
-Xbias   0 vref vdda vdda vdda vdda vdda vdda 0 bias
+Xbg     vin en vref 0 bandgap
+Xreg    vin vdda vdda en vref pgood vdd 0 regulator
 * ------------------------------------------------------------------ end of regulated supply
 
 * ------------------------------------------------------------------ supplies and bias

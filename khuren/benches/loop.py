@@ -146,14 +146,15 @@ def code_ties(prefix, code, width):
 
 
 def supplies(ctx):
-    return ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", tie("en", 1, "en"), "xreg vin vdda vdda en vref 0 regulator"]
+    return ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", tie("en", 1, "en"), "xbg vin en vref 0 bandgap",
+            "xreg vin vdda vdda en vref pgood vdd 0 regulator"]
 
 
 def tank(ctx, coarse):
     """Oscillator with every load that hangs on the tank in the loop."""
     lines = [
         "xcoil tank_p tank_n vdda coil",
-        "xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias",
+        "xbias en bias_ref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias",
         "xdco tank_p tank_n ibias_dco en vdda 0 dco_core",
         "xcoarse tank_p tank_n c0 c1 c2 c3 c4 c5 vdd 0 coarse_bank",
         "xfine tank_p tank_n f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_array",
@@ -262,20 +263,22 @@ def nodesets(raw, point=0, within=""):
 # Start-up state
 # ------------------------------------------------------------------------------
 
-def bias_start(ctx, load_ohm=200.0, stop=8e-6):
-    """Node voltages of the regulator and the bias block after start-up from en, to seed every later deck.
+def bias_start(ctx, load_ohm=200.0, stop=14e-6):
+    """Node voltages of the regulator, its bandgap and the bias block after start-up from en, to seed every later deck.
 
-    The self-biased reference and the regulator each have a dead state, so
-    they are found the way the chip finds them. The regulator's nodes and
-    vdda are held as .ic, because the whole deck's Newton did not find them
-    from .nodeset, and the load resistor stands in for the vdda blocks so that
-    the held pass-device gate carries their current.
+    The bandgap, the regulator's bias cell and the bias block each have a
+    dead state, so they are found the way the chip finds them: vin ramps up
+    with en low, and en rises at 2 us. The regulator's and bandgap's nodes
+    and vdda are held as .ic, because the whole deck's Newton did not find
+    them from .nodeset, and the load resistor stands in for the vdda blocks so
+    that the held pass-device gate carries their current. The run ends after
+    the regulator has opened its reference filter.
     """
     raw = ctx.folder / "bias.raw"
     sinks = [f"xsink_{name} ibias_{name} 0 0 rppd w=1u l=30u" for name in ("dco", "div1", "div2", "c2c", "out")]
-    body = ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_source 0 pwl(0 0 0.2u 0 0.2001u {vdd})",
-            "ren en_source en 1k", "xreg vin vdda vdda en vref 0 regulator",
-            "xbias en vref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
+    body = ["vvin vin 0 pwl(0 0 1u {vin})", "vvdd vdd 0 {vdd}", "ven en_source 0 pwl(0 0 2u 0 2.0001u {vdd})",
+            "ren en_source en 1k", "xbg vin en vref 0 bandgap", "xreg vin vdda vdda en vref pgood vdd 0 regulator",
+            "xbias en bias_ref ibias_dco ibias_div1 ibias_div2 ibias_c2c ibias_out vdda 0 bias", *sinks,
             f"rload vdda 0 {load_ohm:.6g}",
             ".control", f"tran 2n {stop:.3e} 0 2n uic", f"write {raw}", ".endc"]
     ctx.simulate("bias", "\n".join(body))
@@ -287,10 +290,10 @@ def bias_start(ctx, load_ohm=200.0, stop=8e-6):
         supplied, level = -float(current[-1]), float(waves["v(vdda)"][-1])
     except KeyError as missing:
         raise BenchError(f"the start-up run wrote no {missing}") from None
-    # vin current that does not reach the load: the regulator's own and the bias block's
+    # vin current that does not reach the load: the regulator's, the bandgap's and the bias block's
     ctx.overhead = supplied - level / load_ohm
     held = [line.replace(".nodeset", ".ic", 1) for line in nodesets(raw, point=-1)
-            if line.startswith((".nodeset v(xreg.", ".nodeset v(vdda)", ".nodeset v(vref)"))
+            if line.startswith((".nodeset v(xreg.", ".nodeset v(xbg.", ".nodeset v(vdda)", ".nodeset v(vref)"))
             and regulated.held(line)]
     ctx.vdda_level = next(float(line.split("=", 1)[1]) for line in held if line.startswith(".ic v(vdda)="))
     return nodesets(raw, point=-1, within="xbias.") + held

@@ -4,12 +4,15 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
 from khuren import spice
+from khuren.benches import bandgap, regulator_load
 from khuren.benches.divider_ic import read_raw
+from khuren.measure import bandgap as bandgap_measure
 from khuren.measure import regulator as measure
 from khuren.measure.edges import MeasurementError
 
@@ -19,7 +22,7 @@ NOMINAL = 2.5
 FULL_LOAD = 20e-3
 TYPICAL_LOAD = 13.3e-3
 LOADS = {"none": 0.0, "typical": TYPICAL_LOAD, "full": FULL_LOAD}
-T_ENABLE = 0.2e-6
+T_ENABLE = 2e-6
 SETTLE_BAND = 0.01                  # of the final value
 LOW_BAND = (100e3, 2e6)
 HIGH_BAND = (2e6, 20e6)
@@ -29,25 +32,25 @@ HIGH_BAND = (2e6, 20e6)
 
 def startup_deck(header, load_ohm):
     body = (BENCH / "startup.sp").read_text().replace(".param rload=1e9", f".param rload={load_ohm:.6g}")
-    return f"* regulator start-up\n{header}\n{spice.netlist()}\n{body}"
+    return f"* regulator start-up\n{header}\n{spice.netlist(extracted=False)}\n{body}"
 
 
 def ac_deck(header, seeds, current):
     body = (BENCH / "ac.sp").read_text().replace(".param iload=0", f".param iload={current:.6g}")
-    return f"* regulator loop gain and PSRR\n{header}\n{spice.netlist()}\n" + "\n".join(seeds) + f"\n{body}"
+    return (f"* regulator loop gain and PSRR\n{header}\n{spice.netlist(extracted=False)}\n" + "\n".join(seeds)
+            + f"\n{body}")
 
 
 def seeds(raw):
-    """.nodeset of every regulator and bias node at the end of a start-up run.
+    """.nodeset of every regulator and bandgap node at the end of a start-up run.
 
-    The reference and the regulator each have a dead state, so the AC decks
-    start from the state the full-load start-up run reaches. The no-load run
-    ends on a slow approach at slow, and its state did not converge there.
+    The bandgap and the regulator's bias cell each have a dead state, so the
+    AC decks start from the state the full-load start-up run reaches.
     """
     lines = []
     for name, wave in read_raw(raw).items():
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or name.startswith("i(") or not node.startswith(("xreg.", "xbias.", "vdda", "vref", "sense")):
+        if "#" in node or name.startswith("i(") or not node.startswith(("xreg.", "xbg.", "vdda", "vref", "sense")):
             continue
         lines.append(f".nodeset v({node})={wave[-1]:.9g}")
         if node == "vdda":
@@ -59,56 +62,66 @@ def seeds(raw):
 
 # ------------------------------------------------------------------ bench
 
-def bench(corner, folder):
-    folder = Path(folder)
-    header = spice.header(corner)
-    figures = {}
-
-    # Start-up with no load and with the full load as a resistor
-    peaks, settles, raws = [], [], {}
+def startup(header, folder):
+    """Start-up from en with no load and with the full load as a resistor: peak, settling and pgood."""
+    peaks, settles, levels, raws = [], [], [], {}
+    high = float(re.search(r"(?m)^\.param vdd=(\S+)", header).group(1))
     for name, ohm in (("none", 1e9), ("full", NOMINAL / FULL_LOAD)):
         run = folder / f"startup_{name}"
         spice.run(startup_deck(header, ohm), run, "startup")
-        time, vdda = measure.read_table(run / "startup.txt", ["time", "v(vdda)"])
+        time, vdda, pgood = measure.read_table(run / "startup.txt", ["time", "v(vdda)", "v(pgood)"])
         peaks.append(measure.peak(time, vdda, T_ENABLE))
         settles.append(measure.settle_time(time, vdda, T_ENABLE, SETTLE_BAND))
+        levels.append(measure.pgood_level_pct(time, vdda, pgood, T_ENABLE, high))
         raws[name] = run / "startup.raw"
+    return {"startup_peak_v": max(peaks), "startup_settle_us": max(settles) * 1e6,
+            "pgood_low_pct": min(levels), "pgood_high_pct": max(levels)}, raws
 
-    # DC, loop gain and PSRR at each load
-    levels, margins, low, high = [], [], [], []
+
+def small_signal(header, folder, raw):
+    """DC level, loop gain and supply rejection at no load, 13.3 mA and 20 mA."""
+    figures, levels, margins, low, high = {}, [], [], [], []
     for name, current in LOADS.items():
         run = folder / f"ac_{name}"
-        log = spice.run(ac_deck(header, seeds(raws["full"]), current), run, "ac")
+        log = spice.run(ac_deck(header, seeds(raw), current), run, "ac")
+        bandgap_measure.first_attempt(log)
         values = spice.values(log)
-        missing = [key for key in ("vdda_dc", "iin_dc", "ibias_dc") if key not in values]
+        missing = [key for key in ("vdda_dc", "vref_dc", "pgood_dc", "iin_dc") if key not in values]
         if missing:
             raise MeasurementError(f"{run}: the operating point printed no {', '.join(missing)}")
+        if values["pgood_dc"] < 0.5 * values["vdd_dc"]:
+            raise MeasurementError(f"{run}: pgood is low at the operating point")
         frequency, loop = measure.response(run / "loop.txt", "loop")
         crossing, margin = measure.phase_margin(frequency, loop)
         frequency, psrr = measure.response(run / "psrr.txt", "psrr")
         low.append(measure.worst_db(frequency, psrr, *LOW_BAND))
         high.append(measure.worst_db(frequency, psrr, *HIGH_BAND))
+        margins.append(margin)
+        figures[f"unity_{name}_mhz"] = crossing / 1e6
         if name == "none":
-            quiescent = values["iin_dc"] - values["ibias_dc"]
+            figures["quiescent_ma"] = values["iin_dc"] * 1e3
         if name in ("none", "full"):
             levels.append(values["vdda_dc"])
-            margins.append(margin)
             figures[f"vdda_{name}_v"] = values["vdda_dc"]
-            figures[f"unity_{name}_mhz"] = crossing / 1e6
         if name == "typical":
             measure.write_curve(folder / "psrr.csv", frequency, psrr)
-            figures["ground_typical_ma"] = (values["iin_dc"] - values["ibias_dc"] - current) * 1e3
+            figures["ground_typical_ma"] = (values["iin_dc"] - current) * 1e3
+    figures.update({"vdda_error_pct": measure.error_pct(levels, NOMINAL), "psrr_low_db": max(low),
+                    "psrr_high_db": max(high), "phase_margin_deg": min(margins)})
+    return figures
 
-    figures = {
-        "vdda_error_pct": measure.error_pct(levels, NOMINAL),
-        "psrr_low_db": max(low),
-        "psrr_high_db": max(high),
-        "phase_margin_deg": min(margins),
-        "quiescent_ma": quiescent * 1e3,
-        "startup_peak_v": max(peaks),
-        "startup_settle_us": max(settles) * 1e6,
-        **figures,
-    }
+
+def bench(corner, folder):
+    folder = Path(folder)
+    header = spice.header(corner)
+    reference = bandgap.bench(corner, folder / "bandgap")
+    figures, raws = startup(header, folder)
+    figures.update(small_signal(header, folder, raws["full"]))
+    load = regulator_load.run(header, folder / "load")
+    figures.update({"load_min_v": load["load_min_v"], "load_max_v": load["load_max_v"],
+                    "load_ma": load["load_ma"]})
+    figures.update({"vref_error_pct": reference["vref_error_pct"], "vref_startup_us": reference["startup_us"],
+                    "bandgap_ua": reference["supply_ua"]})
     return figures
 
 

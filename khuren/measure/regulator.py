@@ -151,3 +151,103 @@ def write_curve(path, frequency, transfer):
         phase = np.degrees(np.unwrap(np.angle(transfer)))
         for f, value, angle in zip(frequency, transfer, phase):
             handle.write(f"{f:.6e},{20 * np.log10(abs(value)):.4f},{angle:.3f}\n")
+
+
+# ------------------------------------------------------------------------------
+# Load transient
+# ------------------------------------------------------------------------------
+
+def window(time, wave, start, stop):
+    """Samples of a wave from start to stop, both inside the run."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasurementError("a wave needs equal one-dimensional time and value vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("the wave holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise along the wave")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s does not lie inside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:g} to {stop:g} s")
+    return time[inside], wave[inside]
+
+
+def lowest(time, wave, start, stop):
+    """Lowest value of a wave from start to stop."""
+    return float(np.min(window(time, wave, start, stop)[1]))
+
+
+def highest(time, wave, start, stop):
+    """Highest value of a wave from start to stop."""
+    return float(np.max(window(time, wave, start, stop)[1]))
+
+
+def mean(time, wave, start, stop):
+    """Time average of a wave from start to stop."""
+    time, wave = window(time, wave, start, stop)
+    return float(np.trapezoid(wave, time) / (time[-1] - time[0]))
+
+
+def swing(time, wave, start, stop):
+    """Peak-to-peak of a wave from start to stop."""
+    wave = window(time, wave, start, stop)[1]
+    return float(np.max(wave) - np.min(wave))
+
+
+def entry_time(time, wave, start, stop, final, band):
+    """Time from start until the wave enters band (relative) of final for good, before stop.
+
+    A wave still outside the band at stop has not settled, which fails.
+    """
+    if not np.isfinite(final) or final == 0:
+        raise MeasurementError("the final value must be finite and not zero")
+    if band <= 0:
+        raise MeasurementError("the band must be positive")
+    time, wave = window(time, wave, start, stop)
+    outside = np.abs(wave - final) > band * abs(final)
+    if outside[-1]:
+        raise MeasurementError(f"the wave is still outside {band:.1%} of its final value at {stop:g} s")
+    late = np.nonzero(outside)[0]
+    if late.size == 0:
+        return 0.0
+    return float(time[late[-1] + 1] - start)
+
+
+# ------------------------------------------------------------------------------
+# Power good and crossings
+# ------------------------------------------------------------------------------
+
+def pgood_level_pct(time, vdda, pgood, start, high):
+    """vdda where pgood rises after start, in percent from vdda's final value.
+
+    pgood must start low and end high, and rise exactly once, at half of
+    its high level.
+    """
+    time, vdda = window(time, vdda, start, float(np.asarray(time, dtype=float)[-1]))
+    pgood = np.asarray(pgood, dtype=float)[-time.size:]
+    if high <= 0:
+        raise MeasurementError("the pgood high level must be positive")
+    above = pgood > high / 2
+    if above[0]:
+        raise MeasurementError("pgood is already high when en rises")
+    if not above[-1]:
+        raise MeasurementError("pgood never rises")
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if rises.size != 1 or falls.size:
+        raise MeasurementError(f"pgood rises {rises.size} and falls {falls.size} times after en")
+    index = rises[0]
+    fraction = (high / 2 - pgood[index]) / (pgood[index + 1] - pgood[index])
+    level = vdda[index] + fraction * (vdda[index + 1] - vdda[index])
+    return float((level / vdda[-1] - 1) * 100)
+
+
+def worst(values, larger_is_worse):
+    """Worst of the figures of several runs: the largest, or with larger_is_worse False the smallest."""
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite figure to pick the worst of")
+    return float(np.max(values) if larger_is_worse else np.min(values))

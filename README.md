@@ -165,33 +165,38 @@ regulator in `doc/crossings-regulator.md`, and their misses stand in `signoff/pe
 
 ### 1.4 Regulator
 
-The regulator (`circuits/regulator.sp`) makes vdda from vin with a 6000/0.7 µm
-sg13_hv_pmos pass device. Its error amplifier runs from vin, takes its reference from the
-Brokaw base of the bias block, and drives the pass gate through a cascoded driver into a
-diode mirror on vin, so that the gate rides on vin. The 1 nF output capacitor (0.67 mm²
-of MIM) sets the dominant pole, and a lead-lag network on the first stage keeps the gain
-high at DC and low at the crossover. An npn13G2 VBE multiplier in the feedback network
-corrects the temperature coefficient of the reference, and a start-up current lifts the
-driver until vdda passes about 2 V. The figures of the regulator bench
-(`python3 -m khuren.benches.regulator`, schematic) are listed in the following table.
+The regulator (`circuits/regulator.sp`) makes vdda from vin with a 9200/1.15 µm
+sg13_hv_pmos pass device whose gate rides on vin through a cascoded driver and a diode
+on vin. Its error amplifier is a two-stage Miller amplifier biased from a constant-gm
+cell on vin, with an rppd zero-nulling resistor in series with the Miller capacitor
+between its stages, and the 2.5 nF output capacitor (1.0 nF MIM and 1.5 nF of hv MOS
+gate) sets the dominant pole. Its reference is its own bandgap (`circuits/bandgap.sp`),
+a Brokaw cell on vin whose resistors are all rppd. The reference is soft-started, so
+no start-up current flows once vdda is up, and filtered from 13 kHz up once vdda is
+good. pgood rises on vdd once vdda is within 2% of its level, and a clamp sinks from
+vdda once it is 2.5% high. The bias block's outputs and the DCO tail switch on and off
+softly. The figures of the regulator bench (`python3 -m khuren.benches.regulator`,
+schematic, runs build/run/final/tt, slow and fast) are listed in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| vdda error at 0 and 20 mA (%) | 1.47 | 0.45 | 1.48 | at most 2 |
-| PSRR, 100 kHz to 2 MHz, worst load (dB) | -28.1 | -22.7 | -31.9 | at most -36 |
-| PSRR, 2 to 20 MHz, worst load (dB) | -24.5 | -22.2 | -23.7 | at most -30 |
-| Phase margin, worst of 0 and 20 mA (deg) | 60.8 | 60.8 | 54.5 | at least 45 |
-| Quiescent current (mA) | 0.209 | 0.160 | 0.242 | at most 0.3 |
-| Start-up peak of vdda (V) | 2.537 | 2.496 | 2.472 | at most 2.65 |
-| Start-up settling to 1% (µs) | 4.71 | 5.82 | 3.51 | at most 5 |
+| vdda error at 0 and 20 mA (%) | 0.05 | 0.33 | 0.09 | at most 2 |
+| PSRR, 100 kHz to 2 MHz, worst load (dB) | -44.9 | -37.6 | -44.1 | at most -36 |
+| PSRR, 2 to 20 MHz, worst load (dB) | -37.2 | -38.6 | -36.2 | at most -30 |
+| Phase margin, worst of 0, 13.3 and 20 mA (deg) | 52.1 | 50.2 | 51.4 | at least 45 |
+| Quiescent current with the bandgap (mA) | 0.250 | 0.241 | 0.275 | at most 0.3 |
+| Start-up peak of vdda (V) | 2.509 | 2.525 | 2.502 | at most 2.65 |
+| Start-up settling to 1% from en (µs) | 3.88 | 4.84 | 3.08 | at most 5 |
+| Lowest vdda through the load enables (V) | 2.352 | 2.332 | 2.374 | at least 2.30 |
+| Highest vdda, release and en falling (V) | 2.614 | 2.602 | 2.608 | at most 2.65 |
+| Bandgap vref error against 1.2 V (%) | 0.13 | 0.24 | 0.00 | at most 1 |
 
-The supply rejection misses both of its limits after three recorded design attempts
-(`doc/failures/regulator-psrr.md`). With the gate on vin, the pass device's output
-conductance against the impedance of the output capacitor sets a floor, and the loop's
-3 to 6 MHz crossover cannot lower it much further. Settling at slow is over the 5 µs of
-the sequencer's REG state. These rows stand in `signoff/pending`. The specification's own
-row, the supply-induced jitter of section 1.2, is met with a wide margin, because the
-DCO's pushing by vdda is only 1.7 to 2.6 MHz/V.
+The crossings bench (`python3 -m khuren.benches.crossings`) runs the same bench at
+slow_cold, fast_hot_low, ss_bcs and ff_wcs and prints the worst of each figure. Every
+row it feeds is met there (`doc/crossings-regulator.md`). The narrowest margins are
+1.9 degrees of phase margin and 15 mV above the lowest vdda, both at fast_hot_low. The
+design attempts that did not work are in `doc/failures/regulator-*.md` and
+`doc/failures/bandgap-*.md`.
 
 ### 1.5 Logic flow
 

@@ -172,22 +172,34 @@ The .noise runs hold the tank at the cycle's bias points with vdda from a source
 
 ## 7 Regulator
 
-The regulator is an sg13_hv_pmos pass device driven by an error amplifier on vin and
-referenced to the Brokaw base of the bias block. The gate of the 6000/0.7 µm pass device rides on vin through a cascoded driver and a diode mirror, the 1 nF output capacitor sets the dominant pole, and an npn13G2 VBE multiplier in the feedback network corrects the temperature coefficient of the reference. Its figures, from the
-regulator bench on the schematic, are listed in the following table.
+The regulator makes vdda from vin with a 9200/1.15 µm sg13_hv_pmos pass device whose gate rides on vin through a cascoded driver and a 1:20 diode on vin. A two-stage Miller amplifier biased from a constant-gm cell on vin drives it, with an rppd zero-nulling resistor in series with its Miller capacitor, so the amplifier is flat above its zero near 150 kHz and the 2.5 nF output capacitor (1.0 nF MIM and 1.5 nF of hv MOS gate) sets the dominant pole at every load. Its reference is a bandgap of its own on vin, a Brokaw cell of npn13G2 in 1:8 whose resistors are all rppd, started by a device that turns off once the core conducts. The reference reaches the amplifier through a 0.7 µs soft start, so vdda ramps under loop control and no start-up current flows once it is up, and once vdda is good a 13 kHz filter keeps the bandgap's ripple off vdda. pgood rises on vdd once vdda is within 2% of its level. A clamp at +2.5% sinks up to 2.5 mA after a load release, and the bias block's outputs and the DCO tail switch softly.
+
+The figures of the regulator bench on the schematic (runs build/run/final/tt, slow and fast) are listed in the following table. The AC figures are worst of 0, 13.3 and 20 mA.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| vdda error at 0 and 20 mA (%) | at most 2 | 1.47 | 0.45 | 1.48 |
-| PSRR, 100 kHz to 2 MHz (dB) | at most -36 | -28.1 | -22.7 | -31.9 |
-| PSRR, 2 to 20 MHz (dB) | at most -30 | -24.5 | -22.2 | -23.7 |
-| Phase margin, worst load (deg) | at least 45 | 60.8 | 60.8 | 54.5 |
-| Quiescent current (mA) | at most 0.3 | 0.209 | 0.160 | 0.242 |
-| Ground current at 13.3 mA (mA) | | 0.82 | 0.80 | 0.84 |
-| Start-up peak of vdda (V) | at most 2.65 | 2.537 | 2.496 | 2.472 |
-| Start-up settling to 1% (µs) | at most 5 | 4.71 | 5.82 | 3.51 |
+| vdda error at 0 and 20 mA (%) | at most 2 | 0.05 | 0.33 | 0.09 |
+| PSRR, 100 kHz to 2 MHz (dB) | at most -36 | -44.9 | -37.6 | -44.1 |
+| PSRR, 2 to 20 MHz (dB) | at most -30 | -37.2 | -38.6 | -36.2 |
+| Phase margin (deg) | at least 45 | 52.1 | 50.2 | 51.4 |
+| Unity crossing at 0 and 20 mA (MHz) | | 0.42, 4.95 | 0.25, 3.47 | 0.63, 6.00 |
+| Quiescent current with the bandgap (mA) | at most 0.3 | 0.250 | 0.241 | 0.275 |
+| Ground current at 13.3 mA (mA) | | 0.96 | 0.96 | 0.98 |
+| Start-up peak of vdda (V) | at most 2.65 | 2.509 | 2.525 | 2.502 |
+| Start-up settling to 1% from en (µs) | at most 5 | 3.88 | 4.84 | 3.08 |
+| vdda where pgood rises, from its final value (%) | -3 to -0.5 | -1.81 to -1.49 | -1.76 to -1.14 | -1.84 to -1.57 |
+| Lowest vdda through the load enables (V) | at least 2.30 | 2.352 | 2.332 | 2.374 |
+| Highest vdda, release and en falling (V) | at most 2.65 | 2.614 | 2.602 | 2.608 |
+| Load current with every block on (mA) | | 14.4 | 13.4 | 14.8 |
+| Bandgap vref error against 1.2 V (%) | at most 1 | 0.13 | 0.24 | 0.00 |
+| Bandgap settling after en (µs) | at most 2 | 0.45 | 0.66 | 0.45 |
+| Bandgap supply current (µA) | | 18.7 | 17.8 | 20.4 |
 
-The supply rejection and the settling at slow miss their limits after three design attempts, recorded in `doc/failures/regulator-psrr.md`. At the crossings of the corners the regulator misses the 2% level and, at two of them, has little phase margin (`doc/crossings-regulator.md`).
+The load testbench runs the sequencer's order from power-up: en at 2 µs, the bias block at 8 µs, the DCO tail at 10 µs, a release of both at 14 µs, both again at 16 and 18 µs, and en falling at 22 µs with the loads on. The bias block and the DCO tail are the real blocks with the coil replaced by its winding resistance and the dividers, converter and output buffer held static, so the load is their real tail current.
+
+Over 20 mismatch samples at tt (`make bandgap-mismatch`, schematic, run build/run/bandgap/mismatch) vref reads 1.2077 V on average with a standard deviation of 22.6 mV, and the worst sample is 4.2% off. The npn13G2 mismatch of the 1:8 core sets most of it (`doc/failures/bandgap-mismatch.md`).
+
+At the four crossings of the corners the regulator meets every row that sign-off holds there (`doc/crossings-regulator.md`). The quiescent current reaches 0.33 and 0.34 mA at the two hot crossings with bcs resistors.
 
 ## 8 TDC, dither and spur
 
@@ -242,7 +254,7 @@ are not drawn yet.
 |---|---|---|
 | coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
 | fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
-| regulator output capacitor | about 670,000 | MIM area of the schematic (740 cells of 30 by 30 µm) |
+| regulator output capacitor | about 1,050,000 | schematic: 666,000 of MIM (740 cells of 30 by 30 µm) and 384,000 of hv MOS gate (960 devices of 100 by 4 µm) |
 | logic | 554,094 (die), 257,882 of cells | routed logic, flow bench |
 
 ![Coarse bank](plots/coarse_bank.png)
@@ -252,4 +264,4 @@ are not drawn yet.
 ## 12 Open items
 
 Every row not yet met and every part not yet built is listed in `signoff/pending`, with
-its reason. The open rows are the regulator's supply rejection and settling at slow, the logic's routed slack and violations, and the cases listed there. Every other row of the specification is met at every corner it names.
+its reason. The open rows are the logic's routed setup slack, the rows whose benches are not built yet (jitter from the 1.2 V supply and the logic's power), and the cases listed there. Every other row of the specification is met at every corner it names.
