@@ -61,8 +61,8 @@ xmsw  vs1  byp  vsoft vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 * xmsw opens.
 xmbp  byp  good vin  vin  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbn  byp  good nbd  vss  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbd  nbd  nbn  vss  vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 0.6 uA from the bias cell
-xcbyp byp  vss           cap_cmim w=26u l=26u           ; 1 pF, opens xmsw about 2 us after vdda is good
+xmbd  nbd  nbn  vss  vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 0.3 uA from the bias cell
+xcbyp byp  vss           cap_cmim w=26u l=26u           ; 1 pF, opens xmsw about 5 us after vdda is good
 * xmsb loads vdda with about 0.3 mA until byp falls, which speeds the no-load
 * loop through the soft start and drains its overshoot.
 xmsb  vdda byp  nsb  vss  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -5,11 +5,11 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 from khuren import spice
+from khuren.benches import report
 from khuren.benches.divider_ic import read_raw
 from khuren.measure import bandgap as spread_measure
 from khuren.measure import regulator as measure
@@ -160,22 +160,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or args.out or str(spice.ROOT / "build" / "run" / "bandgap" / default)
     Path(folder).mkdir(parents=True, exist_ok=True)
 
-    try:
-        if args.mismatch:
-            if args.mismatch < 2:
-                parser.error("--mismatch needs two samples or more")
-            figures = mismatch(args.mismatch, folder)
-        else:
-            figures = bench(corner, folder)
-    except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 0
-
+    if args.mismatch is not None and args.mismatch < 2:
+        parser.error("--mismatch needs two samples or more")
+    if args.mismatch:
+        return report(lambda: mismatch(args.mismatch, folder))
+    return report(lambda: bench(corner, folder))
 
 if __name__ == "__main__":
     sys.exit(main())

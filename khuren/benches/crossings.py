@@ -4,14 +4,12 @@
 # ==============================================================================
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 from khuren import spice
-from khuren.benches import regulator
+from khuren.benches import regulator, report
 from khuren.measure import regulator as measure
-from khuren.measure.edges import MeasurementError
 
 # figure of the regulator bench, and whether a larger value is worse
 WORST = {
@@ -50,16 +48,7 @@ def main():
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or args.out or str(spice.ROOT / "build" / "run" / "crossings")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    try:
-        figures = bench(folder)
-    except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 0
-
+    return report(lambda: bench(folder))
 
 if __name__ == "__main__":
     sys.exit(main())

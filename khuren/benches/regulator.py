@@ -5,12 +5,11 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 from khuren import spice
-from khuren.benches import bandgap, regulator_load
+from khuren.benches import bandgap, regulator_load, report
 from khuren.benches.divider_ic import read_raw
 from khuren.measure import bandgap as bandgap_measure
 from khuren.measure import regulator as measure
@@ -135,17 +134,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or args.out or str(spice.ROOT / "build" / "run" / "regulator" / corner)
     Path(folder).mkdir(parents=True, exist_ok=True)
 
-    try:
-        figures = bench(corner, folder)
-    except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 0
-
+    return report(lambda: bench(corner, folder))
 
 if __name__ == "__main__":
     sys.exit(main())

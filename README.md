@@ -317,6 +317,9 @@ second runs the closed transistor loop at the typical corner and prints its figu
 | `make test` | Draws and extracts the banks, then runs the Python tests |
 | `make tables` | Regenerates the gm/ID, delay, varactor and passive tables in `tables/` |
 | `make regulator` | Runs the regulator bench at tt, in `build/run/regulator/tt` |
+| `make crossings` | Runs the regulator bench at the four crossings of the corners, in `build/run/crossings` |
+| `make bandgap-mismatch` | Runs the bandgap at 20 mismatch samples at tt and writes `build/run/bandgap/mismatch/summary.txt` (outside sign-off) |
+| `make dco-crossings` | Runs the dco bench at the four crossings, in `build/run/crossings/dco` (outside sign-off) |
 | `make flow` | Runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and violations (outside sign-off) |
 
 ## 3 Layout of the repository

@@ -67,3 +67,21 @@ The dco and spur benches were run again at the four crossings with the drawn ban
 | CPU time of the dco run (s) | | 545 | | 592 | 525 |
 
 The band overlap at ff_wcs now holds with the extracted banks. The fine step at ff_wcs misses 150 kHz by 21 kHz, and vdda sits 7% high there, as it does at slow_cold, because the regulator follows the bias block's vref (regulator crossings). At fast_hot_low the dco run stops at 1.46 ns with "Timestep too small" in the regulator's npn13G2 VBE multiplier, the same Newton fault of the VBIC model above about 107 °C that the regulator bench meets at slow. The spur bench's band search passed there.
+
+## 6 With the regulator's own bandgap
+
+The dco bench was run at fast_hot_low and ff_wcs again with the two-stage regulator and its own bandgap, the banks extracted, in build/run/xdco. The figures at ff_wcs are listed in the following table.
+
+| Figure | Limit | ff_wcs |
+|---|---|---|
+| Lowest frequency (GHz) | at most 3.90 | 3.516 |
+| Highest frequency (GHz) | at least 4.10 | 4.178 |
+| Band overlap (band) | at least 0.25 | 0.389 |
+| Fine step near 4.0 GHz (kHz) | at most 150 | **171.2** |
+| Fine span near 4.0 GHz (band) | at least 1.25 | 1.625 |
+| vdda from the regulator (V) | | 2.489 |
+| CPU time of the dco run (s) | | 887 |
+
+vdda now sits 0.4% low at ff_wcs instead of 7% high, and the fine step is unchanged at 171 kHz, so the miss comes from the fine array and the tank at that crossing, not from vdda.
+
+At fast_hot_low the regulator no longer stops the run. Three of the 128 band runs stop with "Timestep too small" instead, at coarse 2 fine 0 and coarse 51 fine 0 on the output buffer's input MIM node and at coarse 14 fine 127 on an npn13G2 of the first divider, the tank-crossing fault of section 3 that the runs before the regulator met (`doc/failures/dco-hot-low-supply-timestep.md`). With gear integration, or trap with xmu = 0.4, all three runs complete. Trap with xmu = 0.45 lowers the swing at tt by 12% and the frequency by 0.02% in the same runs, so the numerical damping that lets the hot runs through would also bias the swing row, and the bench keeps plain trap. The case stands in `signoff/pending` as `crossing_timestep_hot_low`.

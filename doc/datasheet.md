@@ -197,7 +197,7 @@ The figures of the regulator bench on the schematic (runs build/run/final/tt, sl
 
 The load testbench runs the sequencer's order from power-up: en at 2 µs, the bias block at 8 µs, the DCO tail at 10 µs, a release of both at 14 µs, both again at 16 and 18 µs, and en falling at 22 µs with the loads on. The bias block and the DCO tail are the real blocks with the coil replaced by its winding resistance and the dividers, converter and output buffer held static, so the load is their real tail current.
 
-Over 20 mismatch samples at tt (`make bandgap-mismatch`, schematic, run build/run/bandgap/mismatch) vref reads 1.2077 V on average with a standard deviation of 22.6 mV, and the worst sample is 4.2% off. The npn13G2 mismatch of the 1:8 core sets most of it (`doc/failures/bandgap-mismatch.md`).
+Over 20 mismatch samples at tt (`make bandgap-mismatch`, schematic, run build/run/bandgap/mismatch) vref reads 1.2081 V on average with a standard deviation of 21.9 mV, and the worst sample is 4.8% off. The npn13G2 mismatch of the 1:8 core sets most of it (`doc/failures/bandgap-mismatch.md`).
 
 At the four crossings of the corners the regulator meets every row that sign-off holds there (`doc/crossings-regulator.md`). The quiescent current reaches 0.33 and 0.34 mA at the two hot crossings with bcs resistors.
 

@@ -1,6 +1,6 @@
 # Bandgap: spread over the mismatch samples
 
-Over 20 mismatch samples at tt (`make bandgap-mismatch`, schematic, build/run/bandgap/mismatch) vref reads 1.2077 V on average with a standard deviation of 22.6 mV (1.9%), and the worst sample is 4.2% off. The level over the corners and crossings without mismatch stays within ±0.45%.
+Over 20 mismatch samples at tt (`make bandgap-mismatch`, schematic, build/run/bandgap/mismatch) vref reads 1.2081 V on average with a standard deviation of 21.9 mV (1.8%), and the worst sample is 4.8% off. The level over the corners and crossings without mismatch stays within ±0.45%.
 
 The kit's npn13G2 mismatch varies each instance's area by about 10%, about 2.6 mV of VBE. With one unit against eight, ΔVBE carries about 2.8 mV, and the cell's PTAT gain of about 7 from ΔVBE to vref makes that 20 mV, which is most of the spread.
 

@@ -87,3 +87,7 @@ The regulator bench was also run at the four crossings with this circuit (runs b
 
 Variants that were tried and dropped are in build/run/regulator3 (v3a to v3q, one netlist and one run folder per corner each). An 8000/1.0 um pass device with a 1:25 mirror had 57 degrees of margin at tt and did not settle at slow (v3c). A 6000/0.7 um device with the 1:50 mirror moved the gate pole down and lost 2 dB in the high band at tt (v3d).
 
+## 6 Outcome
+
+The fourth design met both bands at every corner and crossing. It keeps the pass gate on vin through a cascoded driver and a diode, with a 9200/1.15 um pass device (0.65 mS of gds at slow) and 2.5 nF at the output, and closes the loop with a two-stage Miller amplifier whose zero-nulling resistor makes it flat above 150 kHz, as the architecture now asks. Most of what attempts 1 to 3 lost came from the amplifier's own bias: a bias current set by a resistor from vin and PMOS bias gates that did not follow vin at high frequency (regulator-bias-from-vin.md). The figures of the fourth design are in the datasheet, section 7.
+

@@ -7,4 +7,4 @@ Fix: after the soft start, xmsw opens and a 2.5 Mohm rhigh with 5 pF filters the
 - Opened at once by pgood, the switch left vsoft 20 mV short of vref at slow, because pgood rises 2% below the level, and the rest crept in over the 12.5 us of the filter. vdda then dipped below the pgood threshold, pgood fell, the switch closed, and the cycle repeated (build/run/reg4/RB6_slow).
 - A 1 pF delay node discharged by a plain long NMOS (about 4 uA at 3 V of gate drive) opened the switch only 0.3 us after pgood (build/run/reg4/RB8_tt).
 
-The switch gate byp is now discharged by 0.6 uA from the bias cell into 1 pF, so it opens about 2 us after pgood, when vsoft has reached vref.
+The switch gate byp is now discharged by about 0.3 uA from the bias cell into 1 pF, so the switch opens about 5 us after pgood at tt (build/run/final/tt), when vsoft is within 0.2 mV of vref.
