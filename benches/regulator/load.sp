@@ -77,10 +77,12 @@ cbuf_p   buf_p 0 150f
 cbuf_n   buf_n 0 150f
 
 * Gear because trap stopped with a time step too small at slow and ss_bcs,
-* and nothing in the deck oscillates.
+* and nothing in the deck oscillates. The step is held to 2 ns, because at
+* fast_hot_low a 5 ns step ran into the bias block's start-up edge as vdda
+* came up and gear stopped there too.
 .options method=gear
 .control
-tran 5n 24u 0 5n uic
+tran 5n 24u 0 2n uic
 let iload = i(vload)
 let idco  = i(vm_dco)
 let idiv1 = i(vm_div1)
