@@ -64,7 +64,10 @@ def seeds(raw):
 def startup(header, folder):
     """Start-up from en with no load and with the full load as a resistor: peak, settling and pgood."""
     peaks, settles, levels, raws = [], [], [], {}
-    high = float(re.search(r"(?m)^\.param vdd=(\S+)", header).group(1))
+    found = re.search(r"(?m)^\.param vdd=(\S+)", header)
+    if not found:
+        raise MeasurementError("the corner header sets no vdd, the high level of pgood")
+    high = float(found.group(1))
     for name, ohm in (("none", 1e9), ("full", NOMINAL / FULL_LOAD)):
         run = folder / f"startup_{name}"
         spice.run(startup_deck(header, ohm), run, "startup")
@@ -85,7 +88,7 @@ def small_signal(header, folder, raw):
         log = spice.run(ac_deck(header, seeds(raw), current), run, "ac")
         bandgap_measure.first_attempt(log)
         values = spice.values(log)
-        missing = [key for key in ("vdda_dc", "vref_dc", "pgood_dc", "iin_dc") if key not in values]
+        missing = [key for key in ("vdda_dc", "vref_dc", "pgood_dc", "vdd_dc", "iin_dc") if key not in values]
         if missing:
             raise MeasurementError(f"{run}: the operating point printed no {', '.join(missing)}")
         if values["pgood_dc"] < 0.5 * values["vdd_dc"]:

@@ -4,11 +4,11 @@
 # ==============================================================================
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 from khuren import spice
+from khuren.benches import report
 from khuren.measure import regulator as measure
 from khuren.measure.edges import MeasurementError
 
@@ -50,11 +50,10 @@ def held_divider(netlist):
     return text + "\n"
 
 
-def deck(header, shim=""):
-    """The load deck. shim, if given, is placed ahead of the netlist and so overrides its cells."""
+def deck(header):
     netlist = spice.netlist(extracted=False)
     body = DECK.read_text().replace(".param rcoil=1.27", f".param rcoil={coil_resistance():.6g}")
-    return f"* regulator load transient\n{header}\n{shim}\n{netlist}\n{held_divider(netlist)}\n{body}"
+    return f"* regulator load transient\n{header}\n{netlist}\n{held_divider(netlist)}\n{body}"
 
 
 # ------------------------------------------------------------------ figures
@@ -87,9 +86,9 @@ def figures(folder):
     return found
 
 
-def run(header, folder, shim=""):
+def run(header, folder):
     folder = Path(folder)
-    spice.run(deck(header, shim), folder, "load")
+    spice.run(deck(header), folder, "load")
     return figures(folder)
 
 
@@ -97,21 +96,9 @@ def main():
     parser = argparse.ArgumentParser(description="vdda through the load enables and en falling")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder (default build/run/load/<corner>)")
-    parser.add_argument("--shim", help="netlist placed ahead of the project's, for trials")
     args = parser.parse_args()
     folder = Path(args.out or spice.ROOT / "build" / "run" / "load" / args.corner)
-    shim = Path(args.shim).read_text() if args.shim else ""
-    try:
-        found = run(spice.header(args.corner), folder, shim)
-    except (spice.SimulationError, MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
-
+    return report(lambda: run(spice.header(args.corner), folder))
 
 if __name__ == "__main__":
     sys.exit(main())
