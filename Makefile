@@ -65,6 +65,7 @@ plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png
 	$(PYTHON) -m khuren.plots build/run/loop/tt_nodither doc/plots/lock_transient_nodither.png
 	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
+	$(PYTHON) -m khuren.benches.regulator --plot build/signoff/khuren/spec/regulator/tt doc/plots/regulator_tt.png
 
 signoff: cosim layout
 	@mkdir -p build

@@ -279,7 +279,7 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
        cascoded driver into the diode on vin.
      - Rows ``regulator_psrr_low``, ``regulator_psrr_high`` and ``regulator_margin`` at
        tt, slow and fast, and the crossing rows above. The fault
-       ``regulator_bypass_rail`` must move ``regulator_psrr_low``.
+       ``regulator_filter_switch`` must move ``regulator_psrr_low``.
    * - C5
      - Switching 14 mA of vdda load with 1 µs edges took vdda to 2.27 V and, on
        release, to 2.92 V.

@@ -17,6 +17,11 @@ from khuren.measure.edges import MeasurementError
 from khuren.measure.frequency import frequency, peak_swing
 from khuren.measure.waves import read_wrdata
 
+# Trap with a trace of damping. Plain trap stopped about one tank run in 50
+# at 125 C with "Timestep too small" at a tank zero crossing, in the npn13G2
+# of the dividers and the output buffer. xmu = 0.495 damps trap's ringing
+# there, at a cost of 1.4% of swing and 0.002% of frequency at tt.
+TRAP = ".options method=trap xmu=0.495"
 BENCH = spice.ROOT / "benches" / "dco"
 
 # Runs start near steady state from the .ic of tank.sp. Eight cycles after a
@@ -78,7 +83,7 @@ def sweep_deck(header, runs, stress=True):
                   f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {table_name(coarse, fine)} {' '.join(vectors)}",
                   "destroy all"]
     control = "\n".join(lines)
-    return f"* dco code sweep\n{testbench(header)}\n.options method=trap\n.control\n{control}\n.endc\n.end\n"
+    return f"* dco code sweep\n{testbench(header)}\n{TRAP}\n.control\n{control}\n.endc\n.end\n"
 
 
 def source_testbench(header):
@@ -220,7 +225,7 @@ def pushing_deck(header, coarse, fine, regulated=True):
     """
     lines = ["set wr_singlescale", "set wr_vecnames", f"alterparam coarse={coarse}", f"alterparam fine={fine}",
              "reset", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata push.txt {' '.join(TANK[:2])} v(vdda) i(vcore)"]
-    return (f"* dco pushing\n{core_testbench(header, regulated)}\n.options method=trap\n.control\n"
+    return (f"* dco pushing\n{core_testbench(header, regulated)}\n{TRAP}\n.control\n"
             + "\n".join(lines) + "\n.endc\n.end\n")
 
 

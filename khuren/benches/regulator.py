@@ -127,12 +127,49 @@ def bench(corner, folder):
     return figures
 
 
+def plot(folder, path):
+    """Supply rejection at each load and vdda through the load testbench of one bench run, to a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import numpy as np
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    figure, (rejection, load) = pyplot.subplots(1, 2, figsize=(9, 3.4))
+    for name, current in LOADS.items():
+        frequency, psrr = measure.response(folder / f"ac_{name}" / "psrr.txt", "psrr")
+        rejection.semilogx(frequency, 20 * np.log10(np.abs(psrr)), label=f"{current * 1e3:g} mA")
+    for low, high, limit in ((*LOW_BAND, -36), (*HIGH_BAND, -30)):
+        rejection.plot([low, high], [limit, limit], "k--", linewidth=1)
+    rejection.set_xlim(1e3, 1e8)
+    rejection.set_xlabel("Frequency (Hz)")
+    rejection.set_ylabel("vdda / vin (dB)")
+    rejection.legend(fontsize=8)
+    rejection.grid(True, which="both", alpha=0.3)
+
+    time, vdda = measure.read_table(folder / "load" / "load.txt", ["time", "v(vdda)"])
+    load.plot(time * 1e6, vdda)
+    for level in (2.30, 2.65):
+        load.axhline(level, color="k", linestyle="--", linewidth=1)
+    load.set_ylim(2.2, 2.75)
+    load.set_xlabel("Time (us)")
+    load.set_ylabel("vdda (V)")
+    load.grid(True, alpha=0.3)
+    figure.suptitle(f"Regulator, schematic, regulator bench run {folder}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="regulator accuracy, start-up, stability and PSRR")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="run at a crossing of the locked corners")
     parser.add_argument("--out", help="run folder (default build/run/regulator/<corner>)")
+    parser.add_argument("--plot", nargs=2, metavar=("RUN", "PNG"), help="draw a finished run's rejection and load transient")
     args = parser.parse_args()
+    if args.plot:
+        plot(*args.plot)
+        return 0
     corner = args.crossing or os.environ.get("SIGNOFF_CORNER") or args.corner
     folder = os.environ.get("SIGNOFF_DIR") or args.out or str(spice.ROOT / "build" / "run" / "regulator" / corner)
     Path(folder).mkdir(parents=True, exist_ok=True)

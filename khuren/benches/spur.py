@@ -80,7 +80,7 @@ def toggle_deck(header, coarse, f_dco):
     body = "\n".join([regulated.body((BENCH / "toggle.sp").read_text()), *seeds])
     control = "\n".join(lines)
     return (f"* spur toggle\n{header}\n{spice.netlist()}\n{body}\n"
-            f".options method=trap\n.control\n{control}\n.endc\n.end\n")
+            f"{dco.TRAP}\n.control\n{control}\n.endc\n.end\n")
 
 
 def table_name(index):
