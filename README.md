@@ -42,7 +42,7 @@ The figures of the loop bench are listed in the following table.
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
 | Step mismatch against the model (%) | 11.78 | 9.67 | 19.33 | at most 20 |
-| Power, vin and vdd (mW) | 51.39 | 45.13 | 55.39 | at most 60 |
+| Power, vin and vdd (mW) | 51.92 | 45.78 | 56.40 | at most 60 |
 | Fine step in the loop (kHz) | 130.2 | 132.3 | 125.5 | |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
 
@@ -93,7 +93,7 @@ The figures of the model bench are listed in the following table.
 | Bandwidth (MHz) | 0.945 | 0.984 | 0.976 | 0.7 to 1.4 | model, fed by the block runs |
 | Peaking (dB) | 1.00 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
 | Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.50 | 0.51 | 0.41 | at most 2 | model, fed by the block runs |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.080 | 0.168 | 0.046 | at most 2 | model, regulator AC and DCO pushing |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.012 | 0.028 | 0.009 | at most 2 | model, regulator AC and DCO pushing |
 | Frequency of the worst supply jitter (MHz) | 0.45 | 0.43 | 0.49 | | model |
 | Lock time from enable (µs) | 49.4 | 48.3 | 49.8 | at most 100 | RTL in Icarus around the model |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.7 | -116.3 | -121.2 | | banks extracted, ISF and .noise |
@@ -149,7 +149,7 @@ schematic.
 | Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 | at most 1.6 | dco |
 | Bank switch oxide, worst (V) | 1.089 | 1.028 | 1.152 | at most 1.32 | dco |
 | DCO pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 | | dco |
-| DCO pushing by vin through the regulator (MHz/V) | 0.002 | 0.010 | 0.003 | | dco |
+| DCO pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 | | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
@@ -287,7 +287,8 @@ with an empty HOME on 8 cores.
 | tdc | 95 | 86 | 87 | 120 a run |
 | tdc, 20 mismatch samples at tt | 1637 in all | | | 2400 |
 | spur | 293 | 249 | 289 | 300 |
-| regulator | 5 | 14 | 6 | |
+| regulator | 36 | 36 | 35 | 120 |
+| crossings (no corner) | 149 | | | 240 |
 | logic (no corner) | 184 | | | |
 | reset (no corner) | 2.6 | | | |
 | bank, coarse | 1.0 | 0.9 | 1.2 | |

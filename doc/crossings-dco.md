@@ -84,4 +84,6 @@ The dco bench was run at fast_hot_low and ff_wcs again with the two-stage regula
 
 vdda now sits 0.4% low at ff_wcs instead of 7% high, and the fine step is unchanged at 171 kHz, so the miss comes from the fine array and the tank at that crossing, not from vdda.
 
-At fast_hot_low the regulator no longer stops the run. Three of the 128 band runs stop with "Timestep too small" instead, at coarse 2 fine 0 and coarse 51 fine 0 on the output buffer's input MIM node and at coarse 14 fine 127 on an npn13G2 of the first divider, the tank-crossing fault of section 3 that the runs before the regulator met (`doc/failures/dco-hot-low-supply-timestep.md`). With gear integration, or trap with xmu = 0.4, all three runs complete. Trap with xmu = 0.45 lowers the swing at tt by 12% and the frequency by 0.02% in the same runs, so the numerical damping that lets the hot runs through would also bias the swing row, and the bench keeps plain trap. The case stands in `signoff/pending` as `crossing_timestep_hot_low`.
+At fast_hot_low the regulator no longer stops the run. Three of the 128 band runs stop with "Timestep too small" instead, at coarse 2 fine 0 and coarse 51 fine 0 on the output buffer's input MIM node and at coarse 14 fine 127 on an npn13G2 of the first divider, the tank-crossing fault of section 3 that the runs before the regulator met (`doc/failures/dco-hot-low-supply-timestep.md`). With gear integration, or trap with xmu = 0.4, all three runs complete. Trap with xmu = 0.45 lowers the swing at tt by 12% and the frequency by 0.02% in the same runs, so the tank runs now use trap with xmu = 0.495, which costs 1.4% of swing and 0.002% of frequency at tt. With it the whole dco bench runs at fast_hot_low (build/run/xdco2/fast_hot_low, 1077 CPU-seconds).
+
+At fast_hot_low the bench then reads 3.872 to 4.495 GHz, a band overlap of 0.603, a fine step of 121.1 kHz, a fine span of 1.836 bands and a swing of 0.913 V, with vdda at 2.485 V from the regulator (schematic, banks extracted, build/run/xdco2/fast_hot_low).

@@ -65,14 +65,14 @@ each corner where the row names it.
 | Fine LSB near 4.0 GHz (kHz) | at most 150 | 137.8 | 136.7 | 139.4 | schematic, banks extracted | dco |
 | Fine span (band) | at least 1.25 | 1.612 | 1.486 | 1.708 | schematic, banks extracted | dco |
 | Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.50 | 0.51 | 0.41 | model | model |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.080 | 0.168 | 0.046 | model, regulator and DCO schematic | model |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.012 | 0.028 | 0.009 | model, regulator and DCO schematic | model |
 | Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.945 | 0.984 | 0.976 | model | model |
 | Peaking (dB) | at most 1.5 | 1.00 | 0.96 | 0.97 | model | model |
 | Lock time from enable (µs) | at most 100 | 49.4 | 48.3 | 49.8 | RTL around the model | model |
 | TDC step (ps) | 7 to 19 | 12.11 | 12.31 | 12.54 | schematic | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.387 | | | schematic | tdc |
 | Reference spur, fine code toggling (dBc) | at most -40 | -61.8 | -60.5 | -59.7 | schematic, banks extracted | spur |
-| Power, both supplies (mW) | at most 60 at tt | 51.39 | 45.13 | 55.39 | schematic, banks extracted | loop |
+| Power, both supplies (mW) | at most 60 at tt | 51.92 | 45.78 | 56.40 | schematic, banks extracted | loop |
 | Lock error, last 16 cycles (ps) | at most 20 | 10.72 | 9.80 | 12.37 | schematic, banks extracted | loop |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
 | Correction sign after a 40 ps step | 1 | 1 | 1 | 1 | schematic, banks extracted | loop |
@@ -154,7 +154,7 @@ vdda from the regulator, and steps the fine code across the carry into bit 6 nea
 | Swing, peak differential (V) | 0.880 | 0.740 | 0.996 |
 | Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 |
 | Pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 |
-| Pushing by vin through the regulator (MHz/V) | 0.002 | 0.010 | 0.003 |
+| Pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 |
 | Core and coil power from vdda (mW) | 12.83 | 11.88 | 12.79 |
 
 The figure of merit is L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at Δf = 1 MHz, with the phase
@@ -194,6 +194,8 @@ The figures of the regulator bench on the schematic (runs build/run/final/tt, sl
 | Bandgap vref error against 1.2 V (%) | at most 1 | 0.13 | 0.24 | 0.00 |
 | Bandgap settling after en (µs) | at most 2 | 0.45 | 0.66 | 0.45 |
 | Bandgap supply current (µA) | | 18.7 | 17.8 | 20.4 |
+
+![Regulator supply rejection and load transient at tt](plots/regulator_tt.png)
 
 The load testbench runs the sequencer's order from power-up: en at 2 µs, the bias block at 8 µs, the DCO tail at 10 µs, a release of both at 14 µs, both again at 16 and 18 µs, and en falling at 22 µs with the loads on. The bias block and the DCO tail are the real blocks with the coil replaced by its winding resistance and the dividers, converter and output buffer held static, so the load is their real tail current.
 

@@ -6,7 +6,7 @@ In the last step before the failure at coarse 56 the largest change was on the l
 
 ## Fix
 
-None yet. The divider, output buffer and DCO core are separate blocks, and the failure must be mended in the circuit or its models rather than by retrying the run or relaxing a tolerance.
+With the two-stage regulator in every tank testbench the fault moved but stayed: three of 128 band runs at fast_hot_low stopped on the output buffer's input MIM and a divider HBT (build/run/xdco/fast_hot_low), and one of 16 band runs of the model bench's 125 C band table at tt stopped on the output buffer's bias node in a sign-off run. Every one of these runs completes with trap at xmu = 0.495 instead of 0.5, which damps trap's ringing at the stiff HBT nodes. At tt the same setting lowers the swing by 1.4% and the frequency by 0.002% (about half a fine LSB, the same for every code), so the dco and spur benches' tank runs now use it. A smaller xmu or gear integration also let the runs through, but xmu = 0.45 already cost 12% of swing.
 
 ## Cause
 
