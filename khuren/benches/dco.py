@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from itertools import product
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from khuren import spice
+from khuren.benches import report
 from khuren.measure.edges import MeasurementError
 from khuren.measure.frequency import frequency, peak_swing
 from khuren.measure.waves import read_wrdata
@@ -355,20 +355,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}")
     Path(folder).mkdir(parents=True, exist_ok=True)
 
-    try:
-        header = corner_header(corner)
-        if args.deck:
-            run_deck(args.deck, header, folder)
-            return 0
-        figures = bench(header, folder)
-    except (spice.SimulationError, MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 0
+    if args.deck:
+        return report(lambda: run_deck(args.deck, corner_header(corner), folder) or {})
+    return report(lambda: bench(corner_header(corner), folder))
 
 
 if __name__ == "__main__":

@@ -4,14 +4,13 @@
 # ==============================================================================
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from khuren import regulated, spice
-from khuren.benches import dco
+from khuren.benches import dco, report
 from khuren.measure.edges import MeasurementError
 from khuren.measure.spectrum import edge_skew, phase_deviation, phasors, spur_dbc, worst_over_phase
 from khuren.measure.waves import read_wrdata
@@ -154,16 +153,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"spur_{corner}")
     Path(folder).mkdir(parents=True, exist_ok=True)
 
-    try:
-        figures = bench(corner, folder)
-    except (spice.SimulationError, MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 0
+    return report(lambda: bench(corner, folder))
 
 
 if __name__ == "__main__":
