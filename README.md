@@ -277,31 +277,33 @@ The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_ar
 
 The CPU time of each bench, on one thread, and the wall time of the whole of `.ci/run`
 are listed in the following table, from the sign-off run of `.ci/run` on a clean clone
-with an empty HOME on 8 cores.
+of commit 49766ea with an empty HOME on 8 cores (the printed cpu_s of each run).
 
 | Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
 |---|---|---|---|---|
-| loop | 1136 | 1310 | 1358 | 900 |
-| model | 931 | 626 | 953 | 720, and 1200 for the dco runs of the ramp at tt |
-| dco | 587 | 562 | 585 | 480 |
-| tdc | 95 | 86 | 87 | 120 a run |
-| tdc, 20 mismatch samples at tt | 1637 in all | | | 2400 |
-| spur | 293 | 249 | 289 | 300 |
+| loop | 1018 | 1205 | 1264 | 900 |
+| model | 958 | 527 | 523 | 720, and 1200 for the dco runs of the ramp at tt |
+| dco | 707 | 767 | 672 | 480 |
+| tdc | 70 | 66 | 70 | 120 a run |
+| tdc, 20 mismatch samples at tt | 1363 in all | | | 2400 |
+| spur | 333 | 303 | 324 | 300 |
 | regulator | 36 | 36 | 35 | 120 |
-| crossings (no corner) | 149 | | | 240 |
-| logic (no corner) | 184 | | | |
-| reset (no corner) | 2.6 | | | |
-| bank, coarse | 1.0 | 0.9 | 1.2 | |
-| bank, fine | 1.0 | 0.9 | 0.9 | |
+| crossings (no corner) | 136 | | | 240 |
+| logic (no corner) | 351 | | | |
+| reset (no corner) | 6.5 | | | |
+| flow (no corner, four threads) | 2769 | | | 900 |
 
-The whole of `.ci/run` took 2770 s (46 minutes) of wall time on 8 cores. Sign-off of
-the drawn banks passed in under a minute, and the main configuration ended in SIGNOFF
-OPEN after 1481 s for the rows and 1159 s for the three faults, of which the fault
-`fine_code_swap` redraws, re-extracts and reruns the dco bench at every corner. The loop
+The whole of `.ci/run` took 3532 s (59 minutes) of wall time on 8 cores, and its runs
+printed 16,468 CPU-seconds (274 CPU-minutes) in all, faults included, against the 200
+CPU-minutes that CI is allowed (`ci_cpu` in `signoff/pending`). Sign-off of the drawn
+banks passed in about a minute. Of the faults, `fine_code_swap` reruns the dco bench at
+every corner (2155 CPU-s), `logic_gray_rising` the logic bench (395 CPU-s),
+`circuit_tdc_stage_length` the tdc bench at three corners (274 CPU-s) and
+`regulator_filter_switch` the regulator bench at three corners (103 CPU-s). The loop
 bench is over its budget at every corner (`loop_cpu` in `signoff/pending`), from the
-oscillator runs that find the preset codes and from the deck itself (752 to 918 CPU-s).
-The dco bench is over its budget too, from the start-up runs of the regulator and the
-pushing runs. The logic's flow is not part of sign-off (section 1.5).
+oscillator runs that find the preset codes and from the deck itself. The dco bench is
+over its budget too, from the start-up runs of the regulator and the pushing runs, and
+the spur bench by up to 11% at tt. The flow takes the largest share.
 
 ## 2 Use
 
