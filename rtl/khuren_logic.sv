@@ -146,6 +146,22 @@ module khuren_logic
 
     // The dither driven now was set one falling edge ago, so it is the one the
     // TDC saw at the rising edge sampled here.
+    logic [16:0] kp;
+    logic [23:0] ki;
+
+    loop_gains gains (
+        .ref_clk       (ref_clk),
+        .reset_n       (reset_n),
+        .alpha         (alpha),
+        .rho           (rho),
+        .scale         (scale),
+        .gain_override (1'b0),
+        .kp_override   (17'd0),
+        .ki_override   (24'd0),
+        .kp            (kp),
+        .ki            (ki)
+    );
+
     pi_filter filter (
         .ref_clk          (ref_clk),
         .reset_n          (reset_n),
@@ -153,12 +169,8 @@ module khuren_logic
         .early            (early),
         .late             (late),
         .d_applied        (dither),
-        .alpha            (alpha),
-        .rho              (rho),
-        .scale            (scale),
-        .gain_override    (1'b0),
-        .kp_override      (17'd0),
-        .ki_override      (24'd0),
+        .kp               (kp),
+        .ki               (ki),
         .hold             (filter_hold),
         .freeze           (filter_freeze),
         .proportional_off (filter_proportional_off),

@@ -15,7 +15,7 @@ CYCLES = 200_000
 SEED = 20240611
 
 # Coverage every run must reach, in cycles
-COVERAGE = ("flag", "both", "load", "freeze", "hold", "off", "override", "gain_change", "step",
+COVERAGE = ("flag", "both", "load", "freeze", "hold", "off", "gain_change", "step",
             "integral_high", "integral_low", "fine_low", "fine_high", "middle", "reset")
 
 # ------------------------------------------------------------------ testbench
@@ -32,10 +32,11 @@ module pi_filter_equivalence;
     logic [7:0]         q = '0;
     logic               early = 1'b0, late = 1'b0;
     logic [2:0]         d_applied = '0;
-    logic [15:0]        alpha = '0, rho = '0, scale = '0;
-    logic               gain_override = 1'b0;
-    logic [16:0]        kp_override = '0;
-    logic [23:0]        ki_override = '0;
+    logic [16:0]        kp = '0;
+    logic [23:0]        ki = '0;
+    logic [7:0]         q_late = 8'h0f;
+    logic               early_late = 1'b0, late_late = 1'b0;
+    logic [2:0]         d_late = '0;
     logic               hold = 1'b0, freeze = 1'b0, proportional_off = 1'b0, load = 1'b0;
     logic signed [19:0] preset = '0;
     logic signed [20:0] step = '0;
@@ -48,16 +49,30 @@ module pi_filter_equivalence;
 
     pi_filter dut (
         .ref_clk(ref_clk), .reset_n(reset_n), .q(q), .early(early), .late(late), .d_applied(d_applied),
-        .alpha(alpha), .rho(rho), .scale(scale), .gain_override(gain_override), .kp_override(kp_override),
-        .ki_override(ki_override), .hold(hold), .freeze(freeze), .proportional_off(proportional_off),
+        .kp(kp), .ki(ki), .hold(hold), .freeze(freeze), .proportional_off(proportional_off),
         .load(load), .preset(preset), .step(step), .offset(offset), .fine(fine_dut), .error(error_dut),
         .flagged(flagged_dut), .integral(integral_dut)
     );
 
+    // The reference decides within the half cycle, so it takes the TDC word
+    // one falling edge late.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            q_late     <= 8'h0f;
+            early_late <= 1'b0;
+            late_late  <= 1'b0;
+            d_late     <= '0;
+        end else begin
+            q_late     <= q;
+            early_late <= early;
+            late_late  <= late;
+            d_late     <= d_applied;
+        end
+    end
+
     pi_filter_reference reference (
-        .ref_clk(ref_clk), .reset_n(reset_n), .q(q), .early(early), .late(late), .d_applied(d_applied),
-        .alpha(alpha), .rho(rho), .scale(scale), .gain_override(gain_override), .kp_override(kp_override),
-        .ki_override(ki_override), .hold(hold), .freeze(freeze), .proportional_off(proportional_off),
+        .ref_clk(ref_clk), .reset_n(reset_n), .q(q_late), .early(early_late), .late(late_late),
+        .d_applied(d_late), .kp(kp), .ki(ki), .hold(hold), .freeze(freeze), .proportional_off(proportional_off),
         .load(load), .preset(preset), .step(step), .offset(offset), .fine(fine_ref), .error(error_ref),
         .flagged(flagged_ref), .integral(integral_ref)
     );
@@ -66,7 +81,7 @@ module pi_filter_equivalence;
 
     integer seed, cycles, cycle, regime_left, mismatches;
     integer flag_rate, control_rate, step_rate, gain_rate, spread, gain_size;
-    integer flag_count, both_count, load_count, freeze_count, hold_count, off_count, override_count;
+    integer flag_count, both_count, load_count, freeze_count, hold_count, off_count;
     integer gain_change_count, step_count, integral_high_count, integral_low_count;
     integer fine_low_count, fine_high_count, middle_count, reset_count;
     logic [16:0] kp_before;
@@ -94,12 +109,8 @@ module pi_filter_equivalence;
         gain_rate    = draw(2) == 0 ? 0 : draw(100);
         spread       = draw(5);
         gain_size    = draw(5);
-        gain_override = draw(2);
-        alpha = 16'(gain_bits(gain_size));
-        rho   = 16'(gain_bits(draw(5)));
-        scale = 16'(gain_bits(gain_size));
-        kp_override = 17'(gain_bits(gain_size));
-        ki_override = gain_bits(draw(5));
+        kp = 17'(gain_bits(gain_size));
+        ki = gain_bits(draw(5));
         offset = draw(4) == 0 ? 8'($random(seed)) : 8'(draw(5)) - 8'sd2;
     endtask
 
@@ -136,14 +147,12 @@ module pi_filter_equivalence;
 
         // gains within a regime
         if (draw(1000) < gain_rate) begin
-            case (draw(5))
-                0: gain_override = !gain_override;
-                1: alpha = 16'(gain_bits(draw(5)));
-                2: scale = 16'(gain_bits(draw(5)));
-                3: kp_override = 17'(gain_bits(draw(5)));
+            case (draw(3))
+                0:       kp = 17'(gain_bits(draw(5)));
+                1:       ki = gain_bits(draw(5));
                 default: begin
-                    rho = 16'(gain_bits(draw(5)));
-                    ki_override = gain_bits(draw(5));
+                    kp = 17'(gain_bits(draw(5)));
+                    ki = gain_bits(draw(5));
                 end
             endcase
         end
@@ -151,7 +160,7 @@ module pi_filter_equivalence;
 
     task automatic compare;
         if (fine_dut !== fine_ref || error_dut !== error_ref || flagged_dut !== flagged_ref
-                || integral_dut !== integral_ref || dut.kp !== reference.kp || dut.ki !== reference.ki) begin
+                || integral_dut !== integral_ref) begin
             if (mismatches < 5)
                 $display("mismatch cycle %0d: fine %0d/%0d error %0d/%0d flagged %0d/%0d integral %0d/%0d",
                          cycle, fine_dut, fine_ref, error_dut, error_ref, flagged_dut, flagged_ref,
@@ -167,8 +176,7 @@ module pi_filter_equivalence;
         if (was_freeze) freeze_count = freeze_count + 1;
         if (hold) hold_count = hold_count + 1;
         if (proportional_off) off_count = off_count + 1;
-        if (gain_override) override_count = override_count + 1;
-        if (reference.kp !== kp_before || reference.ki !== ki_before) gain_change_count = gain_change_count + 1;
+        if (kp !== kp_before || ki !== ki_before) gain_change_count = gain_change_count + 1;
         if (step != 0) step_count = step_count + 1;
         if (!was_load && !was_freeze) begin
             if (integral_ref == 20'sh7ffff) integral_high_count = integral_high_count + 1;
@@ -188,18 +196,18 @@ module pi_filter_equivalence;
         end
         mismatches = 0; regime_left = 0;
         flag_count = 0; both_count = 0; load_count = 0; freeze_count = 0; hold_count = 0; off_count = 0;
-        override_count = 0; gain_change_count = 0; step_count = 0; integral_high_count = 0;
+        gain_change_count = 0; step_count = 0; integral_high_count = 0;
         integral_low_count = 0; fine_low_count = 0; fine_high_count = 0; middle_count = 0; reset_count = 0;
         new_regime;
         #10 reset_n = 1'b1;
         for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
             @(posedge ref_clk);
             #1;
+            kp_before = kp;
+            ki_before = ki;
             drive;
             was_load = load;
             was_freeze = freeze;
-            kp_before = reference.kp;
-            ki_before = reference.ki;
 
             // an asynchronous reset now and then, released before the edge
             if (draw(5000) == 0) begin
@@ -215,8 +223,8 @@ module pi_filter_equivalence;
             count(was_load, was_freeze);
         end
         $display("cycles %0d mismatches %0d", cycles, mismatches);
-        $display("coverage flag %0d both %0d load %0d freeze %0d hold %0d off %0d override %0d gain_change %0d step %0d integral_high %0d integral_low %0d fine_low %0d fine_high %0d middle %0d reset %0d",
-                 flag_count, both_count, load_count, freeze_count, hold_count, off_count, override_count,
+        $display("coverage flag %0d both %0d load %0d freeze %0d hold %0d off %0d gain_change %0d step %0d integral_high %0d integral_low %0d fine_low %0d fine_high %0d middle %0d reset %0d",
+                 flag_count, both_count, load_count, freeze_count, hold_count, off_count,
                  gain_change_count, step_count, integral_high_count, integral_low_count, fine_low_count,
                  fine_high_count, middle_count, reset_count);
         $finish;

@@ -1,8 +1,9 @@
 // ==============================================================================
 // pi_filter_reference.sv: PI filter arithmetic before retiming
 // ==============================================================================
-// This is the arithmetic of pi_filter before retiming, kept as the reference
-// of the equivalence test under the name pi_filter_reference.
+// The direct form of the filter, deciding within the half cycle from the TDC
+// word at its inputs. The equivalence test feeds it the TDC word one falling
+// edge late, which is the latency of the retimed filter.
 
 module pi_filter_reference
     import khuren_pkg::*;
@@ -13,12 +14,8 @@ module pi_filter_reference
     input  logic               early,
     input  logic               late,
     input  logic [2:0]         d_applied,
-    input  logic [15:0]        alpha,              // unsigned 0.16
-    input  logic [15:0]        rho,                // unsigned 0.16
-    input  logic [15:0]        scale,              // unsigned 8.8
-    input  logic               gain_override,
-    input  logic [16:0]        kp_override,        // unsigned 7.10
-    input  logic [23:0]        ki_override,        // unsigned 4.20
+    input  logic [16:0]        kp,                 // unsigned 7.10
+    input  logic [23:0]        ki,                 // unsigned 4.20
     input  logic               hold,               // integrator frozen
     input  logic               freeze,             // code and integrator held
     input  logic               proportional_off,
@@ -31,34 +28,6 @@ module pi_filter_reference
     output logic               flagged,
     output logic signed [19:0] integral            // signed 7.13, fine LSB
 );
-
-    // --------------------------------------------------------------------------
-    // Gains
-    // --------------------------------------------------------------------------
-
-    localparam logic [17:0] KpMax = 18'h1ffff;     // 128 - 2^-10
-    localparam logic [27:0] KiMax = 28'hffffff;    // 16 - 2^-20
-
-    logic [17:0] kp_product;                        // unsigned 8.10
-    logic [27:0] ki_product;                        // unsigned 8.20
-    logic [16:0] kp;                                // unsigned 7.10
-    logic [23:0] ki;                                // unsigned 4.20
-
-    assign kp_product = 18'((32'(alpha) * 32'(scale)) >> 14);
-    assign ki_product = 28'((32'(rho) * 32'(scale)) >> 4);
-
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            kp <= '0;
-            ki <= '0;
-        end else if (gain_override) begin
-            kp <= kp_override;
-            ki <= ki_override;
-        end else begin
-            kp <= (kp_product > KpMax) ? KpMax[16:0] : kp_product[16:0];
-            ki <= (ki_product > KiMax) ? KiMax[23:0] : ki_product[23:0];
-        end
-    end
 
     // --------------------------------------------------------------------------
     // Phase error

@@ -1,0 +1,85 @@
+// ==============================================================================
+// loop_gains.sv: the filter gains Kp = alpha s and Ki = rho s
+// ==============================================================================
+// The gains change only after NORM and after a register write, so both
+// products are formed by one shift-and-add pass over the 16 bits of s, a bit
+// a cycle, and not in every cycle. A pass starts whenever alpha, rho or s
+// differs from the operands of the last pass, and the new gains are taken
+// together when it ends, 17 cycles after the change. A change during a pass
+// starts another pass at its end.
+
+module loop_gains (
+    input  logic        ref_clk,
+    input  logic        reset_n,
+    input  logic [15:0] alpha,              // unsigned 0.16
+    input  logic [15:0] rho,                // unsigned 0.16
+    input  logic [15:0] scale,              // unsigned 8.8
+    input  logic        gain_override,
+    input  logic [16:0] kp_override,        // unsigned 7.10
+    input  logic [23:0] ki_override,        // unsigned 4.20
+    output logic [16:0] kp,                 // unsigned 7.10
+    output logic [23:0] ki                  // unsigned 4.20
+);
+
+    localparam logic [16:0] KpMax = 17'h1ffff;  // 128 - 2^-10
+    localparam logic [23:0] KiMax = 24'hffffff; // 16 - 2^-20
+
+    logic [15:0] alpha_used, rho_used, scale_used;
+    logic [15:0] scale_bits;                // bits of s still to add, lowest first
+    logic [31:0] kp_product, ki_product;    // alpha s and rho s, unsigned 0.32 and 8.24
+    logic [4:0]  steps_left;
+    logic        changed, busy;
+    logic [16:0] kp_upper, ki_upper;
+    logic [16:0] kp_formed;
+    logic [23:0] ki_formed;
+
+    assign changed = {alpha, rho, scale} != {alpha_used, rho_used, scale_used};
+    assign busy    = steps_left != 5'd0;
+
+    // P <- (P + b 2^16 A) / 2 over the bits b of s leaves P = A s after 16 steps.
+    assign kp_upper = {1'b0, kp_product[31:16]} + (scale_bits[0] ? {1'b0, alpha_used} : 17'd0);
+    assign ki_upper = {1'b0, ki_product[31:16]} + (scale_bits[0] ? {1'b0, rho_used} : 17'd0);
+
+    // Kp is alpha s / 2^14 in 7.10, Ki is rho s / 2^4 in 4.20, both saturating.
+    assign kp_formed = kp_product[31] ? KpMax : kp_product[30:14];
+    assign ki_formed = (|ki_product[31:28]) ? KiMax : ki_product[27:4];
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            alpha_used <= '0;
+            rho_used   <= '0;
+            scale_used <= '0;
+            scale_bits <= '0;
+            kp_product <= '0;
+            ki_product <= '0;
+            steps_left <= '0;
+            kp         <= '0;
+            ki         <= '0;
+        end else begin
+            if (busy) begin
+                kp_product <= {kp_upper, kp_product[15:1]};
+                ki_product <= {ki_upper, ki_product[15:1]};
+                scale_bits <= scale_bits >> 1;
+                steps_left <= steps_left - 5'd1;
+            end else if (changed) begin
+                alpha_used <= alpha;
+                rho_used   <= rho;
+                scale_used <= scale;
+                scale_bits <= scale;
+                kp_product <= '0;
+                ki_product <= '0;
+                steps_left <= 5'd16;
+            end
+
+            // The products are whole from the cycle after the last step on.
+            if (gain_override) begin
+                kp <= kp_override;
+                ki <= ki_override;
+            end else if (!busy && !changed) begin
+                kp <= kp_formed;
+                ki <= ki_formed;
+            end
+        end
+    end
+
+endmodule
