@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings bandgap-mismatch plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings bandgap-mismatch lock-seeds plots signoff pending clean
 
 all: cosim
 
@@ -60,6 +60,16 @@ dco-crossings:
 # 20 mismatch samples at tt, run by hand outside CI
 bandgap-mismatch:
 	$(PYTHON) -m khuren.benches.bandgap --mismatch 20 --out build/run/bandgap/mismatch
+
+# 256 cold starts at tt on the parameters of a model bench run, by hand outside CI.
+# Each start runs on one core only with NumPy's BLAS held to one thread.
+MODEL_RUN       ?= build/signoff/khuren/spec/model/tt
+LOCK_SEEDS_RUN  ?= build/run/lock_seeds
+LOCK_SEEDS_JOBS ?= 3
+
+lock-seeds:
+	OPENBLAS_NUM_THREADS=1 SIGNOFF_DIR=$(LOCK_SEEDS_RUN) $(PYTHON) -m khuren.benches.model --corner tt \
+	  --lock-seeds 256 --parameters $(MODEL_RUN)/parameters.json --jobs $(LOCK_SEEDS_JOBS)
 
 plots:
 	$(PYTHON) -m khuren.plots $(LOOP_RUN) doc/plots/lock_transient.png

@@ -293,14 +293,49 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
    * - C3
      - The PI filter decides within half a cycle and misses setup at slow.
      - High
+     - The filter registers q, early and late at the falling edge that samples
+       them and forms the code from those registers in the next cycle with plain
+       adders. Kp and Ki are formed serially once after NORM and after each
+       register write, and the sequencer's filter controls are registered from
+       its next state. The model, the co-simulation and the loop bench run with
+       the loop delay of 1.5 reference cycles.
+     - ``tests/test_pi_filter_equivalence.py`` against the direct form at the new
+       latency; rows ``logic_setup``, ``logic_hold``, ``logic_route`` and
+       ``logic_power`` from the flow bench; ``bandwidth``, ``peaking`` and
+       ``lock_time`` from the model bench and ``model_agreement`` from the loop
+       bench at tt, slow and fast. Setup, route and power of the routed
+       logic and its cell count are still open in ``signoff/pending``, and
+       ``model_agreement`` reads 20.21% at fast.
+   * - C4
+     - Every band hop uses the one band step that HOPCAL measured.
+     - High
+     - A table of 63 entries, one for each boundary, each started at the HOPCAL
+       step and written with the integrator's settled change after a hop across
+       its boundary. BANDSTEP selects an entry and reads it back.
+     - Logic-bench cases ``carry_hops_tt``, ``carry_hops_slow``,
+       ``carry_hops_fast`` and ``carry_hops_ff_wcs`` across the carries 15-16,
+       31-32 and 47-48 with the dco bench's band tables; the fault
+       ``logic_learned_sign``. The first hop across each carry, on the HOPCAL
+       step, is a listed miss (``coarse_carry_first_hop`` in ``signoff/pending``)
+       because the extracted bank's carries are 30 to 50% light.
+   * - C8
+     - REG is a blind timer.
+     - Medium
+     - REG ends once the regulator's pgood has been high for 16 cycles, and
+       raises cal_fail after 2048 cycles without it.
+     - Logic-bench cases ``pgood_late`` (pgood 1,000 cycles late) and
+       ``pgood_never``.
+   * - C11
+     - A band step larger than the fine span ends in cal_fail.
+     - Low
+     - The part locks in the band it found, sets STATUS bit 7 (hops not
+       available) and raises no cal_fail.
+     - Logic-bench case ``bands_apart``.
+   * - C6, C7, C9, C10, C12
+     - A model parameter fitted from the judged deck, no figure for vdd ripple,
+       lock judged over 16 cycles, CI over two cores' time, and a loop deck
+       without dither.
+     - Medium
      - Open.
-     - ``khuren:spec:logic_setup`` in ``signoff/pending``.
-   * - C4, C6 to C12
-     - One band step for every hop, a model parameter fitted from the judged deck,
-       no figure for vdd ripple, REG as a blind timer, lock judged over 16 cycles,
-       CI over two cores' time, cal_fail on bands that do not overlap, and a loop
-       deck without dither.
-     - High to low
-     - Open.
-     - ``signoff/pending`` (``lock_window``, ``loop_cpu``,
-       ``khuren:spec:vdd_supply_jitter``, ``temperature_ramp_hops`` and the logic rows).
+     - ``signoff/pending`` (``lock_window``, ``loop_cpu``, ``ci_cpu`` and
+       ``khuren:spec:vdd_supply_jitter``).

@@ -16,7 +16,7 @@ export PLATFORM           = ihp-sg13g2
 # pi_cosim.sv is the filter's co-simulation shell and stays out of the block.
 export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, khuren_pkg.sv khuren_logic.sv reset_sync.sv \
                               registers.sv lfsr.sv freq_counter.sv loop_gains.sv pi_filter.sv divider.sv \
-                              sequencer.sv lock_detect.sv)
+                              sequencer.sv lock_detect.sv ref_monitor.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/khuren_logic.sdc
 

@@ -33,15 +33,17 @@ set_load 0.010 [all_outputs]
 # late arrival from the slow one and the early arrival from the fast one.
 source /opt/signoff/sdc.tcl
 
-proc port_latency {corner} {
-    if {[catch {mean_clock_arrival ref_clk} latency]} {
-        set latency [mean_clock_arrival ref_clk $corner]
+proc port_latency {clock corner} {
+    if {[catch {mean_clock_arrival $clock} latency]} {
+        set latency [mean_clock_arrival $clock $corner]
     }
     return $latency
 }
 
-set ::late_latency  [port_latency slow]
-set ::early_latency [port_latency fast]
+set ::late_latency      [port_latency ref_clk slow]
+set ::early_latency     [port_latency ref_clk fast]
+set ::div_late_latency  [port_latency div_clk slow]
+set ::div_early_latency [port_latency div_clk fast]
 
 proc port_input {delay ports} {
     set_input_delay -clock ref_clk -max [expr {$delay + $::late_latency}] $ports
@@ -76,11 +78,20 @@ set code_outputs [get_ports {coarse[*] fine[*] dither[*] regulator_en bias_en dc
                              div_rst_n locked lost_lock cal_fail}]
 port_output -clock_fall 6.5 0.0 $code_outputs
 
+# ref_lost is launched on the rising edge of div_clk, which keeps running
+# while the reference is away, and has the same 1.5 ns of valid time.
+set_output_delay -clock div_clk -max [expr {6.5 - $::div_late_latency}] [get_ports ref_lost]
+set_output_delay -clock div_clk -min [expr {0.0 - $::div_early_latency}] [get_ports ref_lost]
+
 # ------------------------------------------------------------------------------
 # Asynchronous inputs
 # ------------------------------------------------------------------------------
 # The Johnson state of tspc_div8 enters through two-flop synchronisers.
 set_false_path -from [get_ports {j[*]}]
+
+# pgood comes from the regulator on its own timing and enters through a
+# two-flop synchroniser.
+set_false_path -from [get_ports pgood]
 
 # rst_n only clears the reset synchroniser, whose output is timed.
 set_false_path -from [get_ports rst_n]

@@ -46,9 +46,13 @@ def plant_gain(fine_step, tdc_step, f0, ratio=RATIO, f_ref=F_REF):
 #   e[n]   = x[n] - r[n]
 #   I[n]   = I[n-1] + Ki e[n]
 #   u[n]   = Kp e[n] + I[n]
-#   x[n+1] = x[n] - g (u[n] + u[n-1]) / 2
-# The code changes half a period after the edge it answers, so each cycle sees
-# half of the new code and half of the old one.
+#   x[n+1] = x[n] - g (u[n-1] + u[n-2]) / 2
+# The filter registers sample n at the falling edge after it and drives u[n]
+# one cycle later, 1.5 cycles after the edge, so the cycle from edge n to n+1
+# runs half on u[n-2] and half on u[n-1].
+
+LOOP_DELAY = 1.5
+
 
 def _check(kp, ki, gain):
     _positive(kp=kp, gain=gain)
@@ -60,13 +64,13 @@ def polynomials(kp, ki, gain):
     """Numerator and denominator of the closed loop H(z), highest power first."""
     _check(kp, ki, gain)
     numerator = gain * np.array([kp + ki, ki, -kp])
-    denominator = np.array([2.0, gain * (kp + ki) - 4.0, 2.0 + gain * ki, -gain * kp])
+    denominator = np.array([2.0, -4.0, 2.0 + gain * (kp + ki), gain * ki, -gain * kp])
     return numerator, denominator
 
 
 def open_loop(frequency, kp, ki, gain, f_ref=F_REF):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / f_ref)
-    plant = gain * (z + 1) / (2 * z * (z - 1))
+    plant = gain * (z + 1) / (2 * z ** 2 * (z - 1))
     controller = kp + ki * z / (z - 1)
     return plant * controller
 
@@ -112,13 +116,13 @@ def step_response(kp, ki, gain, cycles=48):
     _positive(cycles=cycles)
     cycles = int(cycles)
     position = np.zeros(cycles + 1)
-    integral = previous = 0.0
+    integral = previous = earlier = 0.0
     for n in range(cycles):
         error = position[n] - 1.0
         integral += ki * error
         code = kp * error + integral
-        position[n + 1] = position[n] - gain * (code + previous) / 2
-        previous = code
+        position[n + 1] = position[n] - gain * (previous + earlier) / 2
+        previous, earlier = code, previous
     return position
 
 

@@ -8,6 +8,7 @@ module khuren_logic
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        pgood,
     input  logic [7:0]  q,
     input  logic        early,
     input  logic        late,
@@ -26,6 +27,7 @@ module khuren_logic
     output logic        locked,
     output logic        lost_lock,
     output logic        cal_fail,
+    output logic        ref_lost,
     output logic [15:0] reg_rdata
 );
 
@@ -51,6 +53,13 @@ module khuren_logic
 
     assign enable = en_sync[1] && ctrl_enable;
 
+    logic [1:0] pgood_sync;
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) pgood_sync <= 2'b00;
+        else          pgood_sync <= {pgood_sync[0], pgood};
+    end
+
     // --------------------------------------------------------------------------
     // Registers
     // --------------------------------------------------------------------------
@@ -61,13 +70,19 @@ module khuren_logic
     logic [3:0]           lock_threshold;
     logic [5:0]           manual_coarse;
     logic [6:0]           manual_fine;
-    logic [15:0]          scale_nominal, bandstep_nominal;
+    logic [15:0]          scale_nominal;
+    logic [7:0]           bandstep_nominal;
     logic                 dither_enable, dither_load;
     logic [LfsrWidth-1:0] dither_seed, lfsr_state;
     logic                 lost_lock_clear;
     logic [3:0]           state;
     logic [1:0]           attempts;
-    logic [15:0]          scale, bandstep;
+    logic [15:0]          scale;
+    logic [7:0]           bandstep_entry;
+    logic                 bandstep_learned, hops_unavailable;
+    logic [5:0]           bandstep_select;
+    logic [6:0]           fine_code, holdover_fine, held_fine;
+    logic [1:0]           ref_lost_sync;
 
     registers register_block (
         .ref_clk          (ref_clk),
@@ -83,7 +98,10 @@ module khuren_logic
         .coarse           (coarse),
         .fine             (fine),
         .scale            (scale),
-        .bandstep         (bandstep),
+        .bandstep_entry   (bandstep_entry),
+        .bandstep_learned (bandstep_learned),
+        .hops_unavailable (hops_unavailable),
+        .ref_lost         (ref_lost_sync[1]),
         .lfsr_state       (lfsr_state),
         .ctrl_enable      (ctrl_enable),
         .manual           (manual),
@@ -97,6 +115,7 @@ module khuren_logic
         .manual_fine      (manual_fine),
         .scale_nominal    (scale_nominal),
         .bandstep_nominal (bandstep_nominal),
+        .bandstep_select  (bandstep_select),
         .dither_enable    (dither_enable),
         .dither_load      (dither_load),
         .dither_seed      (dither_seed),
@@ -178,7 +197,7 @@ module khuren_logic
         .preset           (filter_preset),
         .step             (filter_step),
         .offset           (filter_offset),
-        .fine             (fine),
+        .fine             (fine_code),
         .error            (error),
         .flagged          (flagged),
         .integral         (integral)
@@ -189,6 +208,7 @@ module khuren_logic
     // --------------------------------------------------------------------------
 
     logic tracking;
+    logic lock_held;
 
     sequencer control (
         .ref_clk                 (ref_clk),
@@ -201,10 +221,13 @@ module khuren_logic
         .manual_fine             (manual_fine),
         .scale_nominal           (scale_nominal),
         .bandstep_nominal        (bandstep_nominal),
+        .bandstep_select         (bandstep_select),
+        .pgood                   (pgood_sync[1]),
+        .ref_lost                (ref_lost_sync[1]),
         .count                   (count),
         .error                   (error),
         .flagged                 (flagged),
-        .fine                    (fine),
+        .fine                    (fine_code),
         .integral                (integral),
         .state                   (state),
         .regulator_en            (regulator_en),
@@ -216,7 +239,10 @@ module khuren_logic
         .cal_fail                (cal_fail),
         .attempts                (attempts),
         .scale                   (scale),
-        .bandstep                (bandstep),
+        .bandstep_entry          (bandstep_entry),
+        .bandstep_learned        (bandstep_learned),
+        .hops_unavailable        (hops_unavailable),
+        .holdover_fine           (holdover_fine),
         .filter_hold             (filter_hold),
         .filter_freeze           (filter_freeze),
         .filter_proportional_off (filter_proportional_off),
@@ -225,6 +251,34 @@ module khuren_logic
         .filter_step             (filter_step),
         .filter_offset           (filter_offset)
     );
+
+    // --------------------------------------------------------------------------
+    // Lost reference
+    // --------------------------------------------------------------------------
+
+    logic ref_toggle;
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) ref_toggle <= 1'b0;
+        else          ref_toggle <= !ref_toggle;
+    end
+
+    ref_monitor reference_monitor (
+        .div_clk    (div_clk),
+        .reset_n    (reset_n),
+        .ref_toggle (ref_toggle),
+        .hold_code  (holdover_fine),
+        .ref_lost   (ref_lost),
+        .held_fine  (held_fine)
+    );
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) ref_lost_sync <= 2'b00;
+        else          ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+    end
+
+    // The held code drives the fine bank while the reference is away.
+    assign fine = ref_lost ? held_fine : fine_code;
 
     lock_detect lock_monitor (
         .ref_clk   (ref_clk),
@@ -235,8 +289,12 @@ module khuren_logic
         .flagged   (flagged),
         .threshold (lock_threshold),
         .window    (lock_window),
-        .locked    (locked),
+        .locked    (lock_held),
         .lost_lock (lost_lock)
     );
+
+    // The lock monitor runs on ref_clk and holds still while the reference
+    // is away, so locked is cleared by ref_lost.
+    assign locked = lock_held && !ref_lost;
 
 endmodule

@@ -29,12 +29,14 @@ package khuren_pkg;
     localparam logic [3:0] StateHopcal = 4'd6;
     localparam logic [3:0] StateTrack = 4'd7;
     localparam logic [3:0] StateFail = 4'd8;
+    localparam logic [3:0] StateHold = 4'd9;
 
     // --------------------------------------------------------------------------
     // Sequencer counts (reference cycles unless marked)
     // --------------------------------------------------------------------------
 
-    localparam int RegCycles = 640;
+    localparam int PgoodCycles = 16;
+    localparam int RegLimitCycles = 2048;
     localparam int BiasCycles = 256;
     localparam int DcoCycles = 128;
     localparam int DividerHoldCycles = 64;
@@ -54,6 +56,10 @@ package khuren_pkg;
     localparam int LossCycles = 8;
     localparam int HopHoldoffCycles = 16;
     localparam int MaxAttempts = 3;
+    localparam int LearnCycles = 64;
+    localparam int MeanShift = 6;
+    localparam int RefLostCycles = 4;
+    localparam int RefSeenCycles = 8;
 
 endpackage
 /* verilator lint_on UNUSEDPARAM */

@@ -26,7 +26,9 @@ module loop_gains (
 
     logic [15:0] alpha_used, rho_used, scale_used;
     logic [15:0] scale_bits;                // bits of s still to add, lowest first
-    logic [31:0] kp_product, ki_product;    // alpha s and rho s, unsigned 0.32 and 8.24
+    logic [15:0] kp_high, ki_high;          // upper halves of alpha s and rho s
+    logic [1:0]  kp_low;                    // bits 15:14 of alpha s
+    logic [11:0] ki_low;                    // bits 15:4 of rho s
     logic [4:0]  steps_left;
     logic        changed, busy;
     logic [16:0] kp_upper, ki_upper;
@@ -36,13 +38,14 @@ module loop_gains (
     assign changed = {alpha, rho, scale} != {alpha_used, rho_used, scale_used};
     assign busy    = steps_left != 5'd0;
 
-    // P <- (P + b 2^16 A) / 2 over the bits b of s leaves P = A s after 16 steps.
-    assign kp_upper = {1'b0, kp_product[31:16]} + (scale_bits[0] ? {1'b0, alpha_used} : 17'd0);
-    assign ki_upper = {1'b0, ki_product[31:16]} + (scale_bits[0] ? {1'b0, rho_used} : 17'd0);
+    // P <- (P + b 2^16 A) / 2 over the bits b of s leaves P = A s after 16
+    // steps. Only the low bits that the gains use are kept as they shift out.
+    assign kp_upper = {1'b0, kp_high} + (scale_bits[0] ? {1'b0, alpha_used} : 17'd0);
+    assign ki_upper = {1'b0, ki_high} + (scale_bits[0] ? {1'b0, rho_used} : 17'd0);
 
     // Kp is alpha s / 2^14 in 7.10, Ki is rho s / 2^4 in 4.20, both saturating.
-    assign kp_formed = kp_product[31] ? KpMax : kp_product[30:14];
-    assign ki_formed = (|ki_product[31:28]) ? KiMax : ki_product[27:4];
+    assign kp_formed = kp_high[15] ? KpMax : {kp_high[14:0], kp_low};
+    assign ki_formed = (|ki_high[15:12]) ? KiMax : {ki_high[11:0], ki_low};
 
     always_ff @(negedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -50,15 +53,19 @@ module loop_gains (
             rho_used   <= '0;
             scale_used <= '0;
             scale_bits <= '0;
-            kp_product <= '0;
-            ki_product <= '0;
+            kp_high    <= '0;
+            ki_high    <= '0;
+            kp_low     <= '0;
+            ki_low     <= '0;
             steps_left <= '0;
             kp         <= '0;
             ki         <= '0;
         end else begin
             if (busy) begin
-                kp_product <= {kp_upper, kp_product[15:1]};
-                ki_product <= {ki_upper, ki_product[15:1]};
+                kp_high    <= kp_upper[16:1];
+                ki_high    <= ki_upper[16:1];
+                kp_low     <= {kp_upper[0], kp_low[1]};
+                ki_low     <= {ki_upper[0], ki_low[11:1]};
                 scale_bits <= scale_bits >> 1;
                 steps_left <= steps_left - 5'd1;
             end else if (changed) begin
@@ -66,8 +73,8 @@ module loop_gains (
                 rho_used   <= rho;
                 scale_used <= scale;
                 scale_bits <= scale;
-                kp_product <= '0;
-                ki_product <= '0;
+                kp_high    <= '0;
+                ki_high    <= '0;
                 steps_left <= 5'd16;
             end
 

@@ -9,7 +9,7 @@
 // | 0       | CTRL     | 0      | enable (with the en pin)              | 1      |
 // |         |          | 1      | manual codes from CODES               | 0      |
 // |         |          | 2      | normalisation bypass, s from SCALE    | 0      |
-// |         |          | 3      | band step bypass, B from BANDSTEP     | 0      |
+// |         |          | 3      | band step bypass, nominal B in use    | 0      |
 // | 1       | ALPHA    | 15:0   | proportional gain alpha, unsigned 0.16| 2693   |
 // | 2       | RHO      | 15:0   | integral gain rho, unsigned 0.16      | 19     |
 // | 3       | LOCK     | 11:0   | lock window, cycles                   | 64     |
@@ -22,12 +22,17 @@
 // |         |          | 4      | locked                                |        |
 // |         |          | 5      | lost_lock, sticky, write 1 to clear   |        |
 // |         |          | 6      | cal_fail                              |        |
+// |         |          | 7      | hops not available, bands apart       |        |
 // |         |          | 9:8    | failed attempts                       |        |
+// |         |          | 10     | ref_lost                              |        |
 // | 7       | DITHER   | 14:0   | LFSR seed, loaded on write (read:     | 1      |
 // |         |          |        | live LFSR state)                      |        |
 // |         |          | 15     | dither enable                         | 1      |
-// | 8       | BANDSTEP | 15:0   | B in fine LSB, unsigned 8.8, below    | 78.0   |
-// |         |          |        | 128 (read: B in use)                  |        |
+// | 8       | BANDSTEP | 5:0    | boundary j (bands j, j + 1) read back | 0      |
+// |         |          | 6      | read: the entry was learned by a hop  |        |
+// |         |          | 7      | write: take bits 15:8 as nominal B    |        |
+// |         |          | 15:8   | nominal B in fine LSB (read: entry of | 78     |
+// |         |          |        | the selected boundary)                |        |
 //
 // Kp = alpha s is kept as unsigned 7.10 and Ki = rho s as unsigned 4.20, both
 // saturating.
@@ -48,7 +53,10 @@ module registers
     input  logic [5:0]           coarse,
     input  logic [6:0]           fine,
     input  logic [15:0]          scale,
-    input  logic [15:0]          bandstep,
+    input  logic [7:0]           bandstep_entry,
+    input  logic                 bandstep_learned,
+    input  logic                 hops_unavailable,
+    input  logic                 ref_lost,
     input  logic [LfsrWidth-1:0] lfsr_state,
     output logic                 ctrl_enable,
     output logic                 manual,
@@ -61,7 +69,8 @@ module registers
     output logic [5:0]           manual_coarse,
     output logic [6:0]           manual_fine,
     output logic [15:0]          scale_nominal,
-    output logic [15:0]          bandstep_nominal,
+    output logic [7:0]           bandstep_nominal,
+    output logic [5:0]           bandstep_select,
     output logic                 dither_enable,
     output logic                 dither_load,
     output logic [LfsrWidth-1:0] dither_seed,
@@ -102,7 +111,8 @@ module registers
             manual_coarse    <= 6'd32;
             manual_fine      <= 7'd64;
             scale_nominal    <= 16'h3200;
-            bandstep_nominal <= 16'h4e00;
+            bandstep_nominal <= 8'd78;
+            bandstep_select  <= '0;
             dither_enable    <= 1'b1;
             dither_seed      <= LfsrSeed;
             dither_load      <= 1'b0;
@@ -131,7 +141,10 @@ module registers
                         dither_seed   <= reg_wdata[14:0];
                         dither_enable <= reg_wdata[15];
                     end
-                    AddressBandstep: bandstep_nominal <= reg_wdata;
+                    AddressBandstep: begin
+                        bandstep_select <= reg_wdata[5:0];
+                        if (reg_wdata[7]) bandstep_nominal <= reg_wdata[15:8];
+                    end
                     default: ;
                 endcase
             end
@@ -152,9 +165,10 @@ module registers
             AddressLock:     reg_rdata = {lock_threshold, lock_window};
             AddressCodes:    reg_rdata = {3'd0, coarse, fine};
             AddressScale:    reg_rdata = scale;
-            AddressStatus:   reg_rdata = {6'd0, attempts, 1'b0, cal_fail, lost_lock, locked, state};
+            AddressStatus:   reg_rdata = {5'd0, ref_lost, attempts, hops_unavailable, cal_fail, lost_lock, locked,
+                                          state};
             AddressDither:   reg_rdata = {dither_enable, lfsr_state};
-            AddressBandstep: reg_rdata = bandstep;
+            AddressBandstep: reg_rdata = {bandstep_entry, 1'b0, bandstep_learned, bandstep_select};
             default:         reg_rdata = 16'd0;
         endcase
     end

@@ -14,7 +14,10 @@ module sequencer
     input  logic [5:0]         manual_coarse,
     input  logic [6:0]         manual_fine,
     input  logic [15:0]        scale_nominal,      // unsigned 8.8
-    input  logic [15:0]        bandstep_nominal,   // unsigned 8.8, fine LSB
+    input  logic [7:0]         bandstep_nominal,   // fine LSB
+    input  logic [5:0]         bandstep_select,    // boundary read back
+    input  logic               pgood,              // synchronised
+    input  logic               ref_lost,           // synchronised
     input  logic [12:0]        count,
     input  logic signed [6:0]  error,              // eighths of a TDC step
     input  logic               flagged,
@@ -30,7 +33,10 @@ module sequencer
     output logic               cal_fail,
     output logic [1:0]         attempts,
     output logic [15:0]        scale,              // unsigned 8.8, in use
-    output logic [15:0]        bandstep,           // unsigned 8.8, in use
+    output logic [7:0]         bandstep_entry,     // fine LSB, selected boundary
+    output logic               bandstep_learned,
+    output logic               hops_unavailable,
+    output logic [6:0]         holdover_fine,
     output logic               filter_hold,
     output logic               filter_freeze,
     output logic               filter_proportional_off,
@@ -120,8 +126,125 @@ module sequencer
     logic        hop_valid;
     logic [4:0]  holdoff;
 
+    logic [4:0]  good_count;
+    logic        resume_track;
+    logic        resumed;
+    logic signed [19:0] track_mean;
+    logic [6:0]  learn_count;
+    logic [5:0]  learn_boundary;
+    logic        learn_faster;
+    logic        supply_fail;
+    logic        supply_fail_next;
+    logic signed [19:0] learn_base;
+
+    // Next state
+
+    logic [3:0] state_next;
+    logic [2:0] phase_next;
+    logic [12:0] timer_next;
+    logic [12:0] elapsed_next;
+    logic [5:0] band_next;
+    logic band_final_next;
+    logic [5:0] sar_code_next;
+    logic [2:0] sar_bit_next;
+    logic [12:0] count_high_next;
+    logic [12:0] count_low_next;
+    logic [12:0] count_start_next;
+    logic have_high_next;
+    logic have_low_next;
+    logic [4:0] counted_step_next;
+    logic counted_valid_next;
+    logic [6:0] preset_fine_next;
+    logic [8:0] quiet_count_next;
+    logic signed [27:0] integral_sum_next;
+    logic [10:0] rail_count_next;
+    logic signed [19:0] integral_mean_next;
+    logic [6:0] base_fine_next;
+    logic side_high_next;
+    logic [3:0] crossing_next;
+    logic [12:0] in_band_next;
+    logic [25:0] count_product_next;
+    logic [12:0] cycles_small_next;
+    logic [12:0] cycles_large_next;
+    logic [12:0] cycles_reverse_next;
+    logic [4:0] recentre_count_next;
+    logic trial_faster_next;
+    logic signed [7:0] move_next;
+    logic drift_up_next;
+    logic [15:0] scale_measured_next;
+    logic norm_valid_next;
+    logic [15:0] bandstep_measured_next;
+    logic hop_valid_next;
+    logic [4:0] holdoff_next;
+    logic [1:0] attempts_next;
+    logic cal_fail_next;
+    logic [4:0] good_count_next;
+    logic resume_track_next;
+    logic resumed_next;
+    logic signed [19:0] track_mean_next;
+    logic [6:0] learn_count_next;
+    logic [5:0] learn_boundary_next;
+    logic learn_faster_next;
+    logic signed [19:0] learn_base_next;
+    logic hops_unavailable_next;
+    logic [6:0] holdover_fine_next;
+
     assign scale    = (norm_valid && !bypass_norm) ? scale_measured : scale_nominal;
-    assign bandstep = (hop_valid && !bypass_hop) ? bandstep_measured : bandstep_nominal;
+    // --------------------------------------------------------------------------
+    // Band steps
+    // --------------------------------------------------------------------------
+    // Boundary j lies between bands j and j + 1. Every entry reads as the
+    // HOPCAL step until a hop across its boundary has taught it.
+
+    logic [7:0]  bandstep_hop;
+    logic [7:0]  bandstep_rounded;
+    logic [7:0]  step_table [63];
+    logic [62:0] step_learned;
+    logic [5:0]  lookup_boundary;
+    logic [7:0]  lookup_step;
+    logic        table_clear, table_write;
+    logic [5:0]  write_boundary;
+    logic [7:0]  write_step;
+
+    assign bandstep_rounded = (bandstep_measured[15:8] == 8'hff) ? 8'hff
+                                                                : bandstep_measured[15:8] + 8'(bandstep_measured[7]);
+    assign bandstep_hop     = (hop_valid && !bypass_hop) ? bandstep_rounded : bandstep_nominal;
+
+    // Every operand is an argument, so that the simulators' sensitivity of
+    // continuous assignments sees a change of any of them.
+    function automatic logic [7:0] entry(input logic [5:0] boundary, input logic learned, input logic [7:0] learned_step,
+                                         input logic [7:0] hop_step_default);
+        if ((boundary != 6'd63) && learned) return learned_step;
+        else                                return hop_step_default;
+    endfunction
+
+    // The step of the boundary on the side the fine code leans to is looked
+    // up a cycle ahead, because a hop needs the code far from the middle.
+    assign lookup_boundary = (fine >= MidFine) ? band - 6'd1 : band;
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) lookup_step <= '0;
+        else          lookup_step <= entry(lookup_boundary, step_learned[lookup_boundary],
+                                               step_table[lookup_boundary], bandstep_hop);
+    end
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            step_learned <= '0;
+        end else if (table_clear) begin
+            step_learned <= '0;
+        end else if (table_write) begin
+            step_learned[write_boundary] <= 1'b1;
+        end
+    end
+
+    always_ff @(negedge ref_clk) begin
+        if (table_write) step_table[write_boundary] <= write_step;
+    end
+
+    assign bandstep_entry   = entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
+                                    bandstep_hop);
+    assign bandstep_learned = (bandstep_select != 6'd63) && step_learned[bandstep_select];
 
     // --------------------------------------------------------------------------
     // Measured values
@@ -140,7 +263,7 @@ module sequencer
 
     logic [12:0]        excess_new, shortfall_new;
     logic               nearer_high;
-    logic [5:0]         sar_code_next;
+    logic [5:0]         sar_code_above;
     logic [12:0]        start_plus_low, high_plus_start;
     logic [12:0]        counted_span;
 
@@ -162,7 +285,7 @@ module sequencer
     assign shortfall_new = (count_start + 13'(TargetCount)) - count;
     assign nearer_high   = sar_accept ? (excess_new <= 13'(13'(TargetCount) - count_low))
                                       : (13'(count_high - 13'(TargetCount)) <= shortfall_new);
-    assign sar_code_next = sar_accept ? sar_trial + 6'd1 : sar_code + 6'd1;
+    assign sar_code_above = sar_accept ? sar_trial + 6'd1 : sar_code + 6'd1;
 
     // Span between the counts of the two final bands. Both sums hold still
     // for the whole window before the span is taken, so copies registered
@@ -183,7 +306,7 @@ module sequencer
         if (!have_high_after)      band_chosen = 6'd0;
         else if (!have_low_after)  band_chosen = sar_code_after;
         else if (nearer_high)      band_chosen = sar_code_after;
-        else                       band_chosen = sar_code_next;
+        else                       band_chosen = sar_code_above;
     end
 
     // The final window is 512 cycles, so the count error is in half counts,
@@ -329,12 +452,13 @@ module sequencer
     logic [7:0]         counted_lsb;
     logic               scale_small;       // result below 1.0
     logic               bandstep_plausible;
+    logic               bandstep_wide;
 
     // Counted band step for the trial hop, nominal when the search gave none.
     // The step is found in BAND and read in HOPCAL, so its product is
     // registered.
     assign counted_product = 10'(counted_step) * 10'(FineLsbPerCount);
-    assign counted_lsb     = counted_valid ? {1'b0, counted_limited} : bandstep_nominal[15:8];
+    assign counted_lsb     = counted_valid ? {1'b0, counted_limited} : bandstep_nominal;
     assign move_magnitude  = move[7] ? 8'(-move) : 8'(move);
     assign scale_result    = (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
 
@@ -362,8 +486,11 @@ module sequencer
         else          bandstep_early <= band_step(quotient_next, move_magnitude, trial_faster != drift_up);
     end
 
-    assign bandstep_result    = bandstep_early[15:0];
-    assign bandstep_plausible = (bandstep_early >= 21'sd4096) && (bandstep_early < 21'sd32768);
+    // A step of 128 LSB or more leaves no overlap between neighbouring bands,
+    // so the part stays in its band without hops rather than failing.
+    assign bandstep_result    = (bandstep_early >= 21'sd65536) ? 16'hffff : bandstep_early[15:0];
+    assign bandstep_plausible = bandstep_early >= 21'sd4096;
+    assign bandstep_wide      = bandstep_early >= 21'sd32768;
     assign scale_small        = quotient[39:8] == '0;
 
     // --------------------------------------------------------------------------
@@ -371,17 +498,34 @@ module sequencer
     // --------------------------------------------------------------------------
     // The code leaves 64 +- (B/2 + 8), and the integrator moves by B with the
     // coarse code, so the hop lands 16 LSB inside the far edge of the window.
+    // B is the step of the boundary crossed.
 
     logic [7:0]         hop_half_width;
-    logic               hop_faster, hop_slower;
+    logic               hop_allowed, hop_faster, hop_slower;
     logic signed [20:0] hop_step;
 
-    assign hop_half_width = {1'b0, bandstep[15:9]} + 8'd8;
-    assign hop_faster     = (state == StateTrack) && (holdoff == 5'd0) && (band != 6'd0)
-                         && ({1'b0, fine} > 8'd64 + hop_half_width);
-    assign hop_slower     = (state == StateTrack) && (holdoff == 5'd0) && (band != 6'd63)
-                         && ({1'b0, fine} + hop_half_width < 8'd64);
-    assign hop_step       = $signed({1'b0, bandstep[14:0], 5'd0});
+    assign hop_half_width = {1'b0, lookup_step[7:1]} + 8'd8;
+    assign hop_allowed    = (state == StateTrack) && (holdoff == 5'd0) && !hops_unavailable && !lookup_step[7];
+    assign hop_faster     = hop_allowed && (band != 6'd0) && ({1'b0, fine} > 8'd64 + hop_half_width);
+    assign hop_slower     = hop_allowed && (band != 6'd63) && ({1'b0, fine} + hop_half_width < 8'd64);
+    assign hop_step       = $signed({1'b0, lookup_step[6:0], 13'd0});
+
+    // The entry of the boundary just crossed takes the integrator's change
+    // over the LearnCycles after the hop. A hop that took the phase out of the
+    // TDC's range settles late, so every flag restarts the count, and the
+    // change is taken only once the loop has been quiet for a while.
+    logic signed [20:0] learn_change;
+    logic signed [20:0] learn_magnitude;
+    logic [7:0]         learn_rounded;
+
+    assign learn_change    = 21'(integral) - 21'(learn_base);
+    assign learn_magnitude = learn_faster ? -learn_change : learn_change;
+    assign learn_rounded   = learn_magnitude[20] ? 8'd0 : 8'((22'(learn_magnitude) + 22'sd4096) >>> 13);
+
+    // Holdover code floor(64.5 + mean), which lies from 2^12 to 2^20 + 2^12
+    logic [20:0] mean_code;
+
+    assign mean_code = 21'(21'(track_mean) + 21'sd528384);
 
     // --------------------------------------------------------------------------
     // Failures
@@ -424,24 +568,363 @@ module sequencer
     // Sequence
     // --------------------------------------------------------------------------
 
-    task automatic enter(input logic [3:0] next_state, input logic [2:0] next_phase);
-        state <= next_state;
-        phase <= next_phase;
-        timer <= '0;
-        if (next_state != state) elapsed <= '0;
-    endtask
+    function automatic void enter(input logic [3:0] next_state, input logic [2:0] next_phase);
+        state_next  = next_state;
+        phase_next  = next_phase;
+        timer_next  = '0;
+        if (next_state != state) elapsed_next  = '0;
+    endfunction
 
-    task automatic start_band(input logic full, input logic [5:0] start);
+    function automatic void start_band(input logic full, input logic [5:0] start);
         enter(StateBand, BandHold);
-        band          <= start;
-        band_final    <= !full;
-        sar_code      <= '0;
-        sar_bit       <= 3'd5;
-        have_high     <= 1'b0;
-        have_low      <= 1'b0;
-        norm_valid    <= 1'b0;
-        hop_valid     <= 1'b0;
-    endtask
+        band_next           = start;
+        band_final_next     = !full;
+        sar_code_next       = '0;
+        sar_bit_next        = 3'd5;
+        have_high_next      = 1'b0;
+        have_low_next       = 1'b0;
+        norm_valid_next     = 1'b0;
+        hop_valid_next      = 1'b0;
+        hops_unavailable_next = 1'b0;
+        resumed_next        = 1'b0;
+        table_clear         = 1'b1;
+    endfunction
+
+    always_comb begin
+        state_next             = state;
+        phase_next             = phase;
+        timer_next             = timer;
+        elapsed_next           = elapsed;
+        band_next              = band;
+        band_final_next        = band_final;
+        sar_code_next          = sar_code;
+        sar_bit_next           = sar_bit;
+        count_high_next        = count_high;
+        count_low_next         = count_low;
+        count_start_next       = count_start;
+        have_high_next         = have_high;
+        have_low_next          = have_low;
+        counted_step_next      = counted_step;
+        counted_valid_next     = counted_valid;
+        preset_fine_next       = preset_fine;
+        quiet_count_next       = quiet_count;
+        integral_sum_next      = integral_sum;
+        rail_count_next        = rail_count;
+        integral_mean_next     = integral_mean;
+        base_fine_next         = base_fine;
+        side_high_next         = side_high;
+        crossing_next          = crossing;
+        in_band_next           = in_band;
+        count_product_next     = count_product;
+        cycles_small_next      = cycles_small;
+        cycles_large_next      = cycles_large;
+        cycles_reverse_next    = cycles_reverse;
+        recentre_count_next    = recentre_count;
+        trial_faster_next      = trial_faster;
+        move_next              = move;
+        drift_up_next          = drift_up;
+        scale_measured_next    = scale_measured;
+        norm_valid_next        = norm_valid;
+        bandstep_measured_next = bandstep_measured;
+        hop_valid_next         = hop_valid;
+        holdoff_next           = holdoff;
+        attempts_next          = attempts;
+        cal_fail_next          = cal_fail;
+        supply_fail_next       = supply_fail;
+        good_count_next        = good_count;
+        resume_track_next      = resume_track;
+        resumed_next           = resumed;
+        track_mean_next        = track_mean;
+        learn_count_next       = learn_count;
+        learn_boundary_next    = learn_boundary;
+        learn_faster_next      = learn_faster;
+        learn_base_next        = learn_base;
+        hops_unavailable_next  = hops_unavailable;
+        holdover_fine_next     = holdover_fine;
+        table_clear            = 1'b0;
+        table_write            = 1'b0;
+        write_boundary         = learn_boundary;
+        write_step             = learn_rounded;
+
+        if (!enable) begin
+            state_next              = StateReg;
+            phase_next              = '0;
+            timer_next              = '0;
+            elapsed_next            = '0;
+            band_next               = MidCoarse;
+            counted_valid_next      = 1'b0;
+            norm_valid_next         = 1'b0;
+            hop_valid_next          = 1'b0;
+            attempts_next           = '0;
+            cal_fail_next           = 1'b0;
+            supply_fail_next        = 1'b0;
+            good_count_next         = '0;
+            resumed_next            = 1'b0;
+            learn_count_next        = '0;
+            hops_unavailable_next   = 1'b0;
+            table_clear             = 1'b1;
+        end else begin
+            if (timer != '1)   timer_next    = timer + 13'd1;
+            if (elapsed != '1) elapsed_next  = elapsed + 13'd1;
+
+            if (!at_rail)                   rail_count_next  = '0;
+            else if (rail_count != '1)      rail_count_next  = rail_count + 11'd1;
+            if (!quiet)                     recentre_count_next  = '0;
+            else if (recentre_count != '1)  recentre_count_next  = recentre_count + 5'd1;
+            if (holdoff != '0)              holdoff_next  = holdoff - 5'd1;
+
+            // holdover code
+            if (state == StateTrack) track_mean_next = track_mean + ((integral - track_mean) >>> MeanShift);
+            else                     track_mean_next = integral;
+            if (state != StateTrack) holdover_fine_next = fine;
+            else if (mean_code[20])  holdover_fine_next = 7'd127;
+            else                     holdover_fine_next = mean_code[19:13];
+
+            // band step learning
+            if (state != StateTrack) begin
+                learn_count_next = '0;
+            end else if ((learn_count != '0) && flagged) begin
+                learn_count_next = 7'(LearnCycles);
+            end else if (learn_count > 7'd1) begin
+                learn_count_next = learn_count - 7'd1;
+            end else if ((learn_count == 7'd1) && (recentre_count >= 5'(RecentreCycles))) begin
+                learn_count_next = '0;
+                if ((learn_rounded >= 8'd16) && !learn_rounded[7]) table_write = 1'b1;
+            end
+
+            if (ref_lost && (state >= StateBand) && (state != StateFail) && (state != StateHold)) begin
+                // Holdover until the reference returns
+                enter(StateHold, '0);
+                resume_track_next = state == StateTrack;
+                preset_fine_next  = holdover_fine;
+            end else if (failure) begin
+                // Retry from the neighbouring band on the side of the rail
+                if ((attempts == 2'(MaxAttempts - 1))
+                        || (fail_high && (band == 6'd0)) || (!fail_high && (band == 6'd63))) begin
+                    enter(StateFail, '0);
+                    attempts_next  = attempts + 2'd1;
+                    cal_fail_next  = 1'b1;
+                end else begin
+                    attempts_next  = attempts + 2'd1;
+                    start_band(1'b0, fail_high ? band - 6'd1 : band + 6'd1);
+                end
+            end else if (manual && (state > StateDco) && (state != StateFail)) begin
+                enter(StateDco, DcoManual);
+            end else begin
+                case (state)
+
+                    // Supplies and oscillator
+                    StateReg: begin
+                        if (!pgood)                good_count_next = '0;
+                        else if (good_count != '1) good_count_next = good_count + 5'd1;
+                        if (pgood && (good_count == 5'(PgoodCycles - 1))) begin
+                            enter(StateBias, '0);
+                        end else if (timer == 13'(RegLimitCycles - 1)) begin
+                            enter(StateFail, '0);
+                            cal_fail_next    = 1'b1;
+                            supply_fail_next = 1'b1;
+                        end
+                    end
+                    StateBias: if (timer == 13'(BiasCycles - 1)) enter(StateDco, DcoRun);
+                    StateDco: begin
+                        if (phase == DcoManual) begin
+                            if (!manual) start_band(1'b1, MidCoarse);
+                        end else if (timer == 13'(DcoCycles - 1)) begin
+                            if (manual) enter(StateDco, DcoManual);
+                            else        start_band(1'b1, MidCoarse);
+                        end
+                    end
+
+                    // Band search
+                    StateBand: begin
+                        case (phase)
+                            BandHold:
+                                if (timer == 13'(DividerHoldCycles - 1)) enter(StateBand, BandSettle);
+                            BandSettle:
+                                if (timer == 13'(WindowSettleCycles - 1)) begin
+                                    count_start_next  = count;
+                                    enter(StateBand, BandWindow);
+                                end
+                            default: begin
+                                if (!band_final && (timer == 13'(WindowCycles - 1))) begin
+                                    sar_code_next    = sar_code_after;
+                                    count_high_next  = count_high_after;
+                                    count_low_next   = count_low_after;
+                                    have_high_next   = have_high_after;
+                                    have_low_next    = have_low_after;
+                                    if (sar_bit == 3'd0) begin
+                                        band_next           = band_chosen;
+                                        band_final_next     = 1'b1;
+                                        counted_valid_next  = have_high_after && have_low_after;
+                                        counted_step_next   = (counted_span > 13'd31) ? 5'd31 : 5'(counted_span);
+                                    end else begin
+                                        sar_bit_next  = sar_bit - 3'd1;
+                                    end
+                                    enter(StateBand, BandSettle);
+                                end else if (band_final && (timer == 13'(2 * WindowCycles - 1))) begin
+                                    if (target_outside) begin
+                                        enter(StateFail, '0);
+                                        cal_fail_next  = 1'b1;
+                                    end else begin
+                                        preset_fine_next  = fine_preset_clamped;
+                                        enter(StateAcquire, AcquireLoad);
+                                    end
+                                end
+                            end
+                        endcase
+                    end
+
+                    // Acquisition at the nominal gain
+                    StateAcquire: begin
+                        case (phase)
+                            AcquireLoad: begin
+                                quiet_count_next   = '0;
+                                integral_sum_next  = '0;
+                                enter(StateAcquire, AcquireRun);
+                            end
+                            AcquireRun: begin
+                                if (!quiet) begin
+                                    quiet_count_next   = '0;
+                                    integral_sum_next  = '0;
+                                end else if (quiet_count == 9'(QuietCycles - 1)) begin
+                                    integral_mean_next  = 20'((integral_sum + 28'(integral)) >>> 8);
+                                    enter(StateAcquire, AcquireFreeze);
+                                end else begin
+                                    quiet_count_next   = quiet_count + 9'd1;
+                                    integral_sum_next  = integral_sum + 28'(integral);
+                                end
+                            end
+                            default: begin
+                                // After a holdover the gain scale and band steps still hold.
+                                if (resumed && norm_valid && hop_valid) enter(StateTrack, '0);
+                                else if (!bypass_norm)                  enter(StateNorm, NormStart);
+                                else if (!bypass_hop)                   enter(StateHopcal, HopStart);
+                                else                                    enter(StateTrack, '0);
+                                resumed_next = 1'b0;
+                            end
+                        endcase
+                    end
+
+                    // Gain normalisation
+                    StateNorm: begin
+                        case (phase)
+                            NormStart: begin
+                                base_fine_next      = fine;
+                                side_high_next      = fine >= MidFine;
+                                crossing_next        = '0;
+                                in_band_next         = '0;
+                                cycles_reverse_next  = '0;
+                                count_product_next   = '0;
+                                enter(StateNorm, NormPreset);
+                            end
+                            NormPreset: begin
+                                if (norm_in_band && (crossing != '0) && (cycles_reverse != '1)) begin
+                                    cycles_reverse_next  = cycles_reverse + 13'd1;
+                                    if (reverse_valid) count_product_next  = count_product_step;
+                                end
+                                if (norm_position >= RangeEnd) enter(StateNorm, NormMeasure);
+                            end
+                            NormMeasure: begin
+                                if (norm_in_band && (in_band != '1)) begin
+                                    in_band_next        = in_band + 13'd1;
+                                    count_product_next  = count_product_step;
+                                end
+                                if (norm_position <= -RangeEnd) begin
+                                    crossing_next  = crossing + 4'd1;
+                                    if (crossing == 4'(SmallOffsetCrossings - 1)) begin
+                                        cycles_small_next   = in_band;
+                                        in_band_next        = '0;
+                                        count_product_next  = '0;
+                                    end
+                                    if (crossing == 4'(SmallOffsetCrossings + LargeOffsetCrossings - 1)) begin
+                                        cycles_large_next  = in_band;
+                                        enter(StateNorm, NormRecentre);
+                                    end else begin
+                                        enter(StateNorm, NormPreset);
+                                    end
+                                end
+                            end
+                            default:
+                                if (divide_done && (recentre_count >= 5'(RecentreCycles))) begin
+                                    scale_measured_next  = scale_result;
+                                    norm_valid_next      = 1'b1;
+                                    if (!bypass_hop) enter(StateHopcal, HopStart);
+                                    else             enter(StateTrack, '0);
+                                end
+                        endcase
+                    end
+
+                    // Band step calibration
+                    StateHopcal: begin
+                        case (phase)
+                            HopStart: begin
+                                base_fine_next     = fine;
+                                trial_faster_next  = ((fine >= MidFine) && (band != 6'd0)) || (band == 6'd63);
+                                move_next          = hop_move(fine, ((fine >= MidFine) && (band != 6'd0)) || (band == 6'd63),
+                                                         counted_lsb);
+                                enter(StateHopcal, HopObserve);
+                            end
+                            HopObserve:
+                                if (error_magnitude >= BandEdge) begin
+                                    drift_up_next  = !error[6];
+                                    crossing_next  = '0;
+                                    in_band_next   = '0;
+                                    enter(StateHopcal, HopPreset);
+                                end
+                            HopPreset:
+                                if (hop_position >= RangeEnd) enter(StateHopcal, HopMeasure);
+                            HopMeasure: begin
+                                if (hop_in_band && (in_band != '1)) in_band_next  = in_band + 13'd1;
+                                if (hop_position <= -RangeEnd) begin
+                                    crossing_next  = crossing + 4'd1;
+                                    if (crossing == 4'(HopCrossings - 1)) begin
+                                        cycles_small_next  = in_band;
+                                        enter(StateHopcal, HopRecentre);
+                                    end else begin
+                                        enter(StateHopcal, HopPreset);
+                                    end
+                                end
+                            end
+                            default:
+                                if (divide_done && (recentre_count >= 5'(RecentreCycles))) begin
+                                    bandstep_measured_next  = bandstep_result;
+                                    hop_valid_next          = 1'b1;
+                                    hops_unavailable_next   = bandstep_wide;
+                                    table_clear             = 1'b1;
+                                    enter(StateTrack, '0);
+                                end
+                        endcase
+                    end
+
+                    // Tracking with band hops
+                    StateTrack: begin
+                        if (hop_faster || hop_slower) begin
+                            band_next           = hop_faster ? band - 6'd1 : band + 6'd1;
+                            holdoff_next        = 5'(HopHoldoffCycles);
+                            learn_count_next    = 7'(LearnCycles);
+                            learn_boundary_next = lookup_boundary;
+                            learn_faster_next   = hop_faster;
+                            learn_base_next     = integral;
+                        end
+                    end
+
+                    // Holdover, codes held at the integrator's mean
+                    StateHold: begin
+                        if (!ref_lost) begin
+                            if (resume_track) begin
+                                enter(StateAcquire, AcquireLoad);
+                                resumed_next = 1'b1;
+                            end else begin
+                                start_band(1'b1, MidCoarse);
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
 
     always_ff @(negedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -484,221 +967,68 @@ module sequencer
             holdoff           <= '0;
             attempts          <= '0;
             cal_fail          <= 1'b0;
-        end else if (!enable) begin
-            state             <= StateReg;
-            phase             <= '0;
-            timer             <= '0;
-            elapsed           <= '0;
-            band              <= MidCoarse;
-            counted_valid     <= 1'b0;
-            norm_valid        <= 1'b0;
-            hop_valid         <= 1'b0;
-            attempts          <= '0;
-            cal_fail          <= 1'b0;
+            supply_fail       <= 1'b0;
+            good_count        <= '0;
+            resume_track      <= 1'b0;
+            resumed           <= 1'b0;
+            track_mean        <= '0;
+            learn_count       <= '0;
+            learn_boundary    <= '0;
+            learn_faster      <= 1'b0;
+            learn_base        <= '0;
+            hops_unavailable  <= 1'b0;
+            holdover_fine     <= MidFine;
         end else begin
-            if (timer != '1)   timer   <= timer + 13'd1;
-            if (elapsed != '1) elapsed <= elapsed + 13'd1;
-
-            if (!at_rail)                   rail_count <= '0;
-            else if (rail_count != '1)      rail_count <= rail_count + 11'd1;
-            if (!quiet)                     recentre_count <= '0;
-            else if (recentre_count != '1)  recentre_count <= recentre_count + 5'd1;
-            if (holdoff != '0)              holdoff <= holdoff - 5'd1;
-
-            if (failure) begin
-                // Retry from the neighbouring band on the side of the rail
-                if ((attempts == 2'(MaxAttempts - 1))
-                        || (fail_high && (band == 6'd0)) || (!fail_high && (band == 6'd63))) begin
-                    enter(StateFail, '0);
-                    attempts <= attempts + 2'd1;
-                    cal_fail <= 1'b1;
-                end else begin
-                    attempts <= attempts + 2'd1;
-                    start_band(1'b0, fail_high ? band - 6'd1 : band + 6'd1);
-                end
-            end else if (manual && (state > StateDco) && (state != StateFail)) begin
-                enter(StateDco, DcoManual);
-            end else begin
-                case (state)
-
-                    // Supplies and oscillator
-                    StateReg:  if (timer == 13'(RegCycles - 1))  enter(StateBias, '0);
-                    StateBias: if (timer == 13'(BiasCycles - 1)) enter(StateDco, DcoRun);
-                    StateDco: begin
-                        if (phase == DcoManual) begin
-                            if (!manual) start_band(1'b1, MidCoarse);
-                        end else if (timer == 13'(DcoCycles - 1)) begin
-                            if (manual) enter(StateDco, DcoManual);
-                            else        start_band(1'b1, MidCoarse);
-                        end
-                    end
-
-                    // Band search
-                    StateBand: begin
-                        case (phase)
-                            BandHold:
-                                if (timer == 13'(DividerHoldCycles - 1)) enter(StateBand, BandSettle);
-                            BandSettle:
-                                if (timer == 13'(WindowSettleCycles - 1)) begin
-                                    count_start <= count;
-                                    enter(StateBand, BandWindow);
-                                end
-                            default: begin
-                                if (!band_final && (timer == 13'(WindowCycles - 1))) begin
-                                    sar_code   <= sar_code_after;
-                                    count_high <= count_high_after;
-                                    count_low  <= count_low_after;
-                                    have_high  <= have_high_after;
-                                    have_low   <= have_low_after;
-                                    if (sar_bit == 3'd0) begin
-                                        band          <= band_chosen;
-                                        band_final    <= 1'b1;
-                                        counted_valid <= have_high_after && have_low_after;
-                                        counted_step  <= (counted_span > 13'd31) ? 5'd31 : 5'(counted_span);
-                                    end else begin
-                                        sar_bit <= sar_bit - 3'd1;
-                                    end
-                                    enter(StateBand, BandSettle);
-                                end else if (band_final && (timer == 13'(2 * WindowCycles - 1))) begin
-                                    if (target_outside) begin
-                                        enter(StateFail, '0);
-                                        cal_fail <= 1'b1;
-                                    end else begin
-                                        preset_fine <= fine_preset_clamped;
-                                        enter(StateAcquire, AcquireLoad);
-                                    end
-                                end
-                            end
-                        endcase
-                    end
-
-                    // Acquisition at the nominal gain
-                    StateAcquire: begin
-                        case (phase)
-                            AcquireLoad: begin
-                                quiet_count  <= '0;
-                                integral_sum <= '0;
-                                enter(StateAcquire, AcquireRun);
-                            end
-                            AcquireRun: begin
-                                if (!quiet) begin
-                                    quiet_count  <= '0;
-                                    integral_sum <= '0;
-                                end else if (quiet_count == 9'(QuietCycles - 1)) begin
-                                    integral_mean <= 20'((integral_sum + 28'(integral)) >>> 8);
-                                    enter(StateAcquire, AcquireFreeze);
-                                end else begin
-                                    quiet_count  <= quiet_count + 9'd1;
-                                    integral_sum <= integral_sum + 28'(integral);
-                                end
-                            end
-                            default:
-                                if (!bypass_norm)     enter(StateNorm, NormStart);
-                                else if (!bypass_hop) enter(StateHopcal, HopStart);
-                                else                  enter(StateTrack, '0);
-                        endcase
-                    end
-
-                    // Gain normalisation
-                    StateNorm: begin
-                        case (phase)
-                            NormStart: begin
-                                base_fine     <= fine;
-                                side_high     <= fine >= MidFine;
-                                crossing       <= '0;
-                                in_band        <= '0;
-                                cycles_reverse <= '0;
-                                count_product  <= '0;
-                                enter(StateNorm, NormPreset);
-                            end
-                            NormPreset: begin
-                                if (norm_in_band && (crossing != '0) && (cycles_reverse != '1)) begin
-                                    cycles_reverse <= cycles_reverse + 13'd1;
-                                    if (reverse_valid) count_product <= count_product_step;
-                                end
-                                if (norm_position >= RangeEnd) enter(StateNorm, NormMeasure);
-                            end
-                            NormMeasure: begin
-                                if (norm_in_band && (in_band != '1)) begin
-                                    in_band       <= in_band + 13'd1;
-                                    count_product <= count_product_step;
-                                end
-                                if (norm_position <= -RangeEnd) begin
-                                    crossing <= crossing + 4'd1;
-                                    if (crossing == 4'(SmallOffsetCrossings - 1)) begin
-                                        cycles_small  <= in_band;
-                                        in_band       <= '0;
-                                        count_product <= '0;
-                                    end
-                                    if (crossing == 4'(SmallOffsetCrossings + LargeOffsetCrossings - 1)) begin
-                                        cycles_large <= in_band;
-                                        enter(StateNorm, NormRecentre);
-                                    end else begin
-                                        enter(StateNorm, NormPreset);
-                                    end
-                                end
-                            end
-                            default:
-                                if (divide_done && (recentre_count >= 5'(RecentreCycles))) begin
-                                    scale_measured <= scale_result;
-                                    norm_valid     <= 1'b1;
-                                    if (!bypass_hop) enter(StateHopcal, HopStart);
-                                    else             enter(StateTrack, '0);
-                                end
-                        endcase
-                    end
-
-                    // Band step calibration
-                    StateHopcal: begin
-                        case (phase)
-                            HopStart: begin
-                                base_fine    <= fine;
-                                trial_faster <= ((fine >= MidFine) && (band != 6'd0)) || (band == 6'd63);
-                                move         <= hop_move(fine, ((fine >= MidFine) && (band != 6'd0)) || (band == 6'd63),
-                                                         counted_lsb);
-                                enter(StateHopcal, HopObserve);
-                            end
-                            HopObserve:
-                                if (error_magnitude >= BandEdge) begin
-                                    drift_up <= !error[6];
-                                    crossing <= '0;
-                                    in_band  <= '0;
-                                    enter(StateHopcal, HopPreset);
-                                end
-                            HopPreset:
-                                if (hop_position >= RangeEnd) enter(StateHopcal, HopMeasure);
-                            HopMeasure: begin
-                                if (hop_in_band && (in_band != '1)) in_band <= in_band + 13'd1;
-                                if (hop_position <= -RangeEnd) begin
-                                    crossing <= crossing + 4'd1;
-                                    if (crossing == 4'(HopCrossings - 1)) begin
-                                        cycles_small <= in_band;
-                                        enter(StateHopcal, HopRecentre);
-                                    end else begin
-                                        enter(StateHopcal, HopPreset);
-                                    end
-                                end
-                            end
-                            default:
-                                if (divide_done && (recentre_count >= 5'(RecentreCycles))) begin
-                                    bandstep_measured <= bandstep_result;
-                                    hop_valid         <= 1'b1;
-                                    enter(StateTrack, '0);
-                                end
-                        endcase
-                    end
-
-                    // Tracking with band hops
-                    StateTrack: begin
-                        if (hop_faster || hop_slower) begin
-                            band    <= hop_faster ? band - 6'd1 : band + 6'd1;
-                            holdoff <= 5'(HopHoldoffCycles);
-                        end
-                    end
-
-                    default: ;
-                endcase
-            end
+            state             <= state_next;
+            phase             <= phase_next;
+            timer             <= timer_next;
+            elapsed           <= elapsed_next;
+            band              <= band_next;
+            band_final        <= band_final_next;
+            sar_code          <= sar_code_next;
+            sar_bit           <= sar_bit_next;
+            count_high        <= count_high_next;
+            count_low         <= count_low_next;
+            count_start       <= count_start_next;
+            have_high         <= have_high_next;
+            have_low          <= have_low_next;
+            counted_step      <= counted_step_next;
+            counted_valid     <= counted_valid_next;
+            preset_fine       <= preset_fine_next;
+            quiet_count       <= quiet_count_next;
+            integral_sum      <= integral_sum_next;
+            rail_count        <= rail_count_next;
+            integral_mean     <= integral_mean_next;
+            base_fine         <= base_fine_next;
+            side_high         <= side_high_next;
+            crossing          <= crossing_next;
+            in_band           <= in_band_next;
+            count_product     <= count_product_next;
+            cycles_small      <= cycles_small_next;
+            cycles_large      <= cycles_large_next;
+            cycles_reverse    <= cycles_reverse_next;
+            recentre_count    <= recentre_count_next;
+            trial_faster      <= trial_faster_next;
+            move              <= move_next;
+            drift_up          <= drift_up_next;
+            scale_measured    <= scale_measured_next;
+            norm_valid        <= norm_valid_next;
+            bandstep_measured <= bandstep_measured_next;
+            hop_valid         <= hop_valid_next;
+            holdoff           <= holdoff_next;
+            attempts          <= attempts_next;
+            cal_fail          <= cal_fail_next;
+            supply_fail       <= supply_fail_next;
+            good_count        <= good_count_next;
+            resume_track      <= resume_track_next;
+            resumed           <= resumed_next;
+            track_mean        <= track_mean_next;
+            learn_count       <= learn_count_next;
+            learn_boundary    <= learn_boundary_next;
+            learn_faster      <= learn_faster_next;
+            learn_base        <= learn_base_next;
+            hops_unavailable  <= hops_unavailable_next;
+            holdover_fine     <= holdover_fine_next;
         end
     end
 
@@ -718,97 +1048,123 @@ module sequencer
     // --------------------------------------------------------------------------
     // Filter controls
     // --------------------------------------------------------------------------
-    // These follow the present state, so the filter and the coarse register
-    // below take a change on the same falling edge.
+    // The controls are registered from the next state, so they reach the
+    // filter with the TDC word of the same edge and take no decode time from
+    // its cycle. The coarse code is registered from the present state, so
+    // both change on the same falling edge.
 
-    logic [5:0] coarse_next;
+    logic [5:0]         coarse_next;
+    logic               hold_next, freeze_next, proportional_off_next, load_next;
+    logic signed [19:0] preset_next;
+    logic signed [20:0] step_next;
+    logic signed [7:0]  offset_next;
 
     always_comb begin
-        filter_hold             = 1'b1;
-        filter_freeze           = 1'b0;
-        filter_proportional_off = 1'b1;
-        filter_load             = 1'b0;
-        filter_preset           = '0;
-        filter_step             = '0;
-        filter_offset           = '0;
-        coarse_next             = band;
-
+        coarse_next = band;
         case (state)
-            StateBand: begin
-                filter_load = 1'b1;
-                coarse_next = band_final ? band : sar_trial;
-            end
+            StateBand:   coarse_next = band_final ? band : sar_trial;
+            StateHopcal: if ((phase == HopObserve) || (phase == HopMeasure))
+                             coarse_next = trial_faster ? band - 6'd1 : band + 6'd1;
+            StateTrack:  coarse_next = band;
+            StateFail,
+            StateHold:   coarse_next = coarse;
+            StateAcquire,
+            StateNorm:   coarse_next = band;
+            default:     coarse_next = MidCoarse;
+        endcase
+        if (!enable)                              coarse_next = MidCoarse;
+        else if (manual && (state != StateFail)) coarse_next = manual_coarse;
+    end
+
+    always_comb begin
+        hold_next             = 1'b1;
+        freeze_next           = 1'b0;
+        proportional_off_next = 1'b1;
+        load_next             = 1'b0;
+        preset_next           = '0;
+        step_next             = '0;
+        offset_next           = '0;
+
+        case (state_next)
+            StateBand: load_next = 1'b1;
             StateAcquire: begin
-                case (phase)
+                case (phase_next)
                     AcquireLoad: begin
-                        filter_load   = 1'b1;
-                        filter_preset = $signed({preset_fine - MidFine, 13'd0});
+                        load_next   = 1'b1;
+                        preset_next = $signed({preset_fine_next - MidFine, 13'd0});
                     end
                     AcquireRun: begin
-                        filter_hold             = 1'b0;
-                        filter_proportional_off = 1'b0;
+                        hold_next             = 1'b0;
+                        proportional_off_next = 1'b0;
                     end
                     default: begin
-                        filter_load   = 1'b1;
-                        filter_preset = integral_mean;
+                        load_next   = 1'b1;
+                        preset_next = integral_mean_next;
                     end
                 endcase
             end
             StateNorm: begin
-                case (phase)
-                    NormPreset:   filter_offset = side_high ? 8'(PrepositionOffset) : -8'(PrepositionOffset);
-                    NormMeasure:  filter_offset = (side_high ? -8'sd1 : 8'sd1)
-                                                * ((crossing < 4'(SmallOffsetCrossings)) ? 8'sd8 : 8'sd16);
-                    NormRecentre: filter_proportional_off = 1'b0;
+                case (phase_next)
+                    NormPreset:   offset_next = side_high_next ? 8'(PrepositionOffset) : -8'(PrepositionOffset);
+                    NormMeasure:  offset_next = (side_high_next ? -8'sd1 : 8'sd1)
+                                              * ((crossing_next < 4'(SmallOffsetCrossings)) ? 8'sd8 : 8'sd16);
+                    NormRecentre: proportional_off_next = 1'b0;
                     default: ;
                 endcase
             end
             StateHopcal: begin
-                case (phase)
-                    HopObserve, HopMeasure: begin
-                        filter_offset = move;
-                        coarse_next   = trial_faster ? band - 6'd1 : band + 6'd1;
-                    end
-                    HopPreset:   filter_offset = drift_up ? 8'(PrepositionOffset) : -8'(PrepositionOffset);
-                    HopRecentre: filter_proportional_off = 1'b0;
+                case (phase_next)
+                    HopObserve, HopMeasure: offset_next = move_next;
+                    HopPreset:   offset_next = drift_up_next ? 8'(PrepositionOffset) : -8'(PrepositionOffset);
+                    HopRecentre: proportional_off_next = 1'b0;
                     default: ;
                 endcase
             end
             StateTrack: begin
-                filter_hold             = 1'b0;
-                filter_proportional_off = 1'b0;
-                if (hop_faster) begin
-                    filter_step = -hop_step;
-                    coarse_next = band - 6'd1;
-                end else if (hop_slower) begin
-                    filter_step = hop_step;
-                    coarse_next = band + 6'd1;
-                end
+                hold_next             = 1'b0;
+                proportional_off_next = 1'b0;
+                if (band_next != band) step_next = hop_faster ? -hop_step : hop_step;
             end
-            StateFail: begin
-                filter_freeze = 1'b1;
-                coarse_next   = coarse;
+            StateHold: begin
+                load_next   = 1'b1;
+                preset_next = $signed({preset_fine_next - MidFine, 13'd0});
             end
-            default: begin
-                filter_load = 1'b1;
-                coarse_next = MidCoarse;
-            end
+            StateFail: freeze_next = 1'b1;
+            default:   load_next = 1'b1;
         endcase
 
         if (!enable) begin
-            filter_freeze = 1'b0;
-            filter_load   = 1'b1;
-            filter_preset = '0;
-            filter_step   = '0;
-            filter_offset = '0;
-            coarse_next   = MidCoarse;
-        end else if (manual && (state != StateFail)) begin
-            filter_freeze = 1'b0;
-            filter_load   = 1'b1;
-            filter_preset = $signed({manual_fine - MidFine, 13'd0});
-            filter_step   = '0;
-            filter_offset = '0;
-            coarse_next   = manual_coarse;
+            freeze_next = 1'b0;
+            load_next   = 1'b1;
+            preset_next = '0;
+            step_next   = '0;
+            offset_next = '0;
+        end else if (manual && (state_next != StateFail)) begin
+            freeze_next = 1'b0;
+            load_next   = 1'b1;
+            preset_next = $signed({manual_fine - MidFine, 13'd0});
+            step_next   = '0;
+            offset_next = '0;
+        end
+    end
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            filter_hold             <= 1'b1;
+            filter_freeze           <= 1'b0;
+            filter_proportional_off <= 1'b1;
+            filter_load             <= 1'b1;
+            filter_preset           <= '0;
+            filter_step             <= '0;
+            filter_offset           <= '0;
+        end else begin
+            filter_hold             <= hold_next;
+            filter_freeze           <= freeze_next;
+            filter_proportional_off <= proportional_off_next;
+            filter_load             <= load_next;
+            filter_preset           <= preset_next;
+            filter_step             <= step_next;
+            filter_offset           <= offset_next;
         end
     end
 
@@ -827,9 +1183,9 @@ module sequencer
         end else begin
             coarse       <= coarse_next;
             regulator_en <= enable;
-            bias_en      <= enable && (state != StateReg);
-            dco_en       <= enable && (state != StateReg) && (state != StateBias);
-            div_rst_n    <= enable && (state != StateReg) && (state != StateBias)
+            bias_en      <= enable && (state != StateReg) && !supply_fail;
+            dco_en       <= enable && (state != StateReg) && (state != StateBias) && !supply_fail;
+            div_rst_n    <= enable && (state != StateReg) && (state != StateBias) && !supply_fail
                          && !((state == StateDco) && (phase == DcoRun) && (timer < 13'(DividerHoldCycles)))
                          && !((state == StateBand) && (phase == BandHold));
             tracking     <= enable && (state == StateTrack);

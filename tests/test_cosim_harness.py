@@ -118,7 +118,7 @@ def test_start_values_and_residual():
 
 # ------------------------------------------------------------------ reset test
 
-GOOD_LOG = "unknown bit 14 at cycle 2 (in reset)\nchecked 4128 cycles\nunknown mask " + "0" * 24 + "1" + "0" * 14 + "\n"
+GOOD_LOG = "unknown bit 14 at cycle 2 (in reset)\nchecked 4128 cycles\nunknown mask " + "0" * 25 + "1" + "0" * 14 + "\n"
 
 
 def test_reset_parse_known_answer():
@@ -127,7 +127,7 @@ def test_reset_parse_known_answer():
 
 
 @pytest.mark.parametrize("log", ["", "checked 4128 cycles\n", GOOD_LOG.replace("0" * 24, "0" * 20),
-                                 GOOD_LOG.replace("0" * 24, "x" + "0" * 23), GOOD_LOG + "unknown mask " + "0" * 39 + "\n",
+                                 GOOD_LOG.replace("0" * 24, "x" + "0" * 23), GOOD_LOG + "unknown mask " + "0" * 40 + "\n",
                                  GOOD_LOG.replace("checked 4128 cycles\n", "")])
 def test_reset_parse_garbled(log):
     with pytest.raises(reset.ResetError):
@@ -154,17 +154,39 @@ def write(folder, name, checks, error=None):
 def test_collect_counts_failed_checks(tmp_path):
     write(tmp_path, "good", [{"label": "a", "passed": True, "detail": ""}])
     write(tmp_path, "bad", [{"label": "a", "passed": False, "detail": "x"}, {"label": "b", "passed": False, "detail": ""}])
-    failures, missing = bench.collect(tmp_path, ["good", "bad"])
-    assert [label for _, label, _ in failures] == ["a", "b"] and missing == []
-    failures, missing = bench.collect(tmp_path, ["bad", "good"])
+    failures, missing, misses = bench.collect(tmp_path, ["good", "bad"])
+    assert [label for _, label, _ in failures] == ["a", "b"] and missing == [] and misses == []
+    failures, missing, misses = bench.collect(tmp_path, ["bad", "good"])
     assert len(failures) == 2
+
+
+def test_collect_listed_miss(tmp_path):
+    write(tmp_path, "hops", [{"label": "a", "passed": False, "detail": "", "miss": "carry"},
+                             {"label": "b", "passed": False, "detail": "", "miss": "other"},
+                             {"label": "c", "passed": True, "detail": "", "miss": "carry"}])
+    failures, missing, misses = bench.collect(tmp_path, ["hops"], {"carry"})
+    assert [label for _, label, _ in failures] == ["b"]
+    assert [(label, key) for _, label, _, key in misses] == [("a", "carry")]
+    failures, missing, misses = bench.collect(tmp_path, ["hops"])
+    assert [label for _, label, _ in failures] == ["a", "b"] and misses == []
+
+
+def test_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# rows\n\nkhuren:spec:x  a reason\ncarry   light carries\n")
+    assert bench.pending_keys(path) == {"khuren:spec:x", "carry"}
+    path.write_text("carry\n")
+    with pytest.raises(bench.BenchError):
+        bench.pending_keys(path)
+    with pytest.raises(bench.BenchError):
+        bench.pending_keys(tmp_path / "absent")
 
 
 def test_collect_missing_empty_and_garbled(tmp_path):
     write(tmp_path, "empty", [])
     write(tmp_path, "crashed", [{"label": "case ran to its end", "passed": False, "detail": "boom"}], error="boom")
     (tmp_path / "garbled.json").write_text("{not json")
-    failures, missing = bench.collect(tmp_path, ["absent", "empty", "crashed", "garbled"])
+    failures, missing, misses = bench.collect(tmp_path, ["absent", "empty", "crashed", "garbled"])
     assert len(failures) == 4
     assert set(missing) == {"absent", "crashed", "garbled"}
 

@@ -193,3 +193,37 @@ def test_ramp_summary():
         measure.ramp_summary([1, 2], [0, 0], [27, 27])
     with pytest.raises(MeasurementError):
         measure.ramp_summary([1, 1], [0, 0], [27, 64])
+
+
+# ------------------------------------------------------------------ hop excursions
+
+def test_hop_excursions_known_answer():
+    offsets = np.zeros(400)
+    offsets[100:110] = [1, 2, 3, 2.5, 1, 0.5, 0, 0, -1, 0]
+    offsets[300:305] = [-0.5, -4.0, -1.0, 0.0, 0.0]
+    result = measure.hop_excursions(offsets, [100, 300], 64, 50)
+    assert result == pytest.approx([3.0, 4.0])
+
+
+def test_hop_excursions_against_the_settled_value_not_zero():
+    offsets = np.full(300, 5.0)
+    offsets[150:152] = [6.0, 3.5]
+    assert measure.hop_excursions(offsets, [150], 64, 100) == pytest.approx([1.5])
+
+
+def test_hop_excursions_order_of_hops_kept():
+    offsets = np.zeros(400)
+    offsets[120] = 2.0
+    offsets[250] = 7.0
+    assert list(measure.hop_excursions(offsets, [250, 100], 64, 64)) == pytest.approx([7.0, 2.0])
+
+
+@pytest.mark.parametrize("offsets, hops", [
+    (np.zeros(100), [10]),
+    (np.zeros(100), [90]),
+    (np.array([0.0, np.nan] * 100), [100]),
+    (np.zeros((10, 20)), [5]),
+])
+def test_hop_excursions_garbled(offsets, hops):
+    with pytest.raises(MeasurementError):
+        measure.hop_excursions(offsets, hops, 64, 20)

@@ -1,9 +1,12 @@
 # ==============================================================================
 # test_flow_bench.py: slack, rule and area figures of the routed logic
 # ==============================================================================
+import io
+
 import pytest
 
 from khuren.benches import flow as bench
+from khuren.cosim import activity
 from khuren.measure import flow
 
 
@@ -198,3 +201,266 @@ def test_bench_without_a_report_fails(tmp_path):
     (tmp_path / "final_slow.rpt").write_text(report("slow"))
     with pytest.raises(flow.ReportError, match="does not exist"):
         bench.figures(tmp_path)
+
+
+# ------------------------------------------------------------------ power report
+
+POWER_ROWS = {
+    "Sequential":    (3.10e-04, 2.00e-05, 1.00e-07),
+    "Combinational": (2.50e-04, 4.00e-04, 3.00e-06),
+    "Clock":         (6.00e-04, 2.00e-04, 2.00e-07),
+    "Macro":         (0.0, 0.0, 0.0),
+    "Pad":           (0.0, 0.0, 0.0),
+}
+
+
+def power_table(rows=None):
+    rows = rows or POWER_ROWS
+    lines = ["Group                   Internal   Switching     Leakage       Total",
+             "                           Power       Power       Power       Power (Watts)",
+             "-" * 68]
+    totals = [sum(row[index] for row in rows.values()) for index in range(3)]
+    grand = sum(totals) or 1.0
+    for name, row in list(rows.items()) + [("-", None), ("Total", totals)]:
+        if row is None:
+            lines.append("-" * 68)
+            continue
+        total = sum(row)
+        lines.append(f"{name:<20} {row[0]:.5e} {row[1]:.5e} {row[2]:.5e} {total:.5e} {100 * total / grand:5.1f}%")
+    lines.append("                " + "".join(f"{100 * part / grand:11.1f}%" for part in totals))
+    return "\n".join(lines) + "\n"
+
+
+def power_report(corner="typ", table=None, annotation=None, drop=None):
+    annotation = annotation or {"ports": 78, "registers": 925, "annotated_registers": 920, "nets": 10400,
+                                "annotated_nets": 1200, "clock_nets": 400, "constant_nets": 10,
+                                "propagated_nets": 8788, "undriven_nets": 2}
+    parts = {
+        "annotation": "".join(f"{name} {value}\n" for name, value in annotation.items()),
+        "power": power_table() if table is None else table,
+        "end": "",
+    }
+    text = (f"corner {corner}\nliberty /kit/sg13g2_stdcell_typ_1p20V_25C.lib\ndesign 6_final.odb\n"
+            "parasitics 6_final.spef\nactivity activity/track.vcd\nscope activity_bench/bench/dut\n")
+    for name in flow.POWER_SECTIONS:
+        if name != drop:
+            text += f"==== {name}\n{parts[name]}"
+    return text
+
+
+def test_known_power_report():
+    result = flow.power(power_report())
+    assert result["internal_mw"] == pytest.approx(1.160, rel=1e-4)
+    assert result["switching_mw"] == pytest.approx(0.620, rel=1e-4)
+    assert result["leakage_mw"] == pytest.approx(0.0033, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(1.7833, rel=1e-4)
+    assert result["groups_mw"]["Clock"] == pytest.approx(0.8002, rel=1e-4)
+    assert result["groups_mw"]["Combinational"] == pytest.approx(0.653, rel=1e-4)
+    assert result["annotated_nets_pct"] == pytest.approx(100 * 1200 / 9988)
+    assert result["annotated_registers_pct"] == pytest.approx(100 * 920 / 925)
+
+
+def test_power_doubles_with_the_table():
+    doubled = {name: tuple(2 * value for value in row) for name, row in POWER_ROWS.items()}
+    assert flow.power(power_report(table=power_table(doubled)))["power_mw"] == pytest.approx(2 * 1.7833, rel=1e-4)
+
+
+@pytest.mark.parametrize("section", ["annotation", "power", "end"])
+def test_power_report_without_a_section_fails(section):
+    with pytest.raises(flow.ReportError):
+        flow.power(power_report(drop=section))
+
+
+def test_power_report_of_another_corner_fails():
+    with pytest.raises(flow.ReportError, match="corner"):
+        flow.power(power_report(corner="slow"))
+
+
+@pytest.mark.parametrize("row", ["Total", "Clock"])
+def test_power_table_without_a_row_fails(row):
+    table = "".join(line for line in power_table().splitlines(keepends=True) if not line.startswith(row))
+    with pytest.raises(flow.ReportError, match="lacks"):
+        flow.power(power_report(table=table))
+
+
+def test_power_table_with_nan_fails():
+    table = "".join(line if not line.startswith("Total") else "Total  nan nan nan nan 100.0%\n"
+                    for line in power_table().splitlines(keepends=True))
+    with pytest.raises(flow.ReportError, match="lacks the rows Total"):
+        flow.power(power_report(table=table))
+
+
+def test_power_row_against_its_total_fails():
+    table = power_table().replace("4.00000e-04", "8.00000e-04", 1)
+    with pytest.raises(flow.ReportError, match="sums to"):
+        flow.power(power_report(table=table))
+
+
+def test_zero_power_fails():
+    zero = {name: (0.0, 0.0, 0.0) for name in POWER_ROWS}
+    with pytest.raises(flow.ReportError, match="zero"):
+        flow.power(power_report(table=power_table(zero)))
+
+
+def test_power_table_without_unit_fails():
+    with pytest.raises(flow.ReportError, match="Watts"):
+        flow.power(power_report(table=power_table().replace("(Watts)", "")))
+
+
+def test_empty_or_garbled_power_report_fails():
+    for text in ("", "corner typ\n==== power\nSegmentation fault\n", power_report()[:400]):
+        with pytest.raises(flow.ReportError):
+            flow.power(text)
+
+
+def test_net_kinds_that_do_not_add_up_fail():
+    annotation = {"ports": 78, "registers": 925, "annotated_registers": 920, "nets": 10400,
+                  "annotated_nets": 1200, "clock_nets": 400, "constant_nets": 10,
+                  "propagated_nets": 8000, "undriven_nets": 2}
+    with pytest.raises(flow.ReportError, match="add up"):
+        flow.power(power_report(annotation=annotation))
+
+
+def test_no_annotated_register_fails():
+    annotation = {"ports": 78, "registers": 925, "annotated_registers": 0, "nets": 10400,
+                  "annotated_nets": 80, "clock_nets": 400, "constant_nets": 10,
+                  "propagated_nets": 9908, "undriven_nets": 2}
+    with pytest.raises(flow.ReportError, match="registers"):
+        flow.power(power_report(annotation=annotation))
+
+
+def test_bench_without_a_power_report_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="does not exist"):
+        bench.power_figures(tmp_path)
+    (tmp_path / "final_power.rpt").write_text(power_report())
+    assert bench.power_figures(tmp_path)["power_mw"] == pytest.approx(1.7833, rel=1e-4)
+
+
+# ------------------------------------------------------------------ activity dump
+
+def dump(values, scale="1ps", extra=""):
+    header = f"""$date today $end
+$version Icarus Verilog $end
+$timescale
+	{scale}
+$end
+$scope module activity_bench $end
+$scope module bench $end
+$scope module dut $end
+$var wire 1 ! ref_clk $end
+$var wire 4 " j [3:0] $end
+$var reg 3 # asc [0:2] $end
+$scope module filter $end
+$var reg 1 $ flag $end
+$upscope $end
+$scope task write $end
+$var reg 1 % local $end
+$upscope $end
+$upscope $end
+$upscope $end
+$var reg 1 & window $end
+{extra}$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+$end
+"""
+    return (header + values).splitlines(keepends=True)
+
+
+# A 1000 ps window: ref_clk toggles at 0, 250, 500 and 750; j counts 0, 1, 3;
+# asc[1] goes x then 1; flag glitches at 400 and settles back.
+WINDOW = """#1000
+$dumpvars
+1&
+0!
+b0 "
+bx #
+0$
+0%
+$end
+#1250
+1!
+b1 "
+1%
+#1500
+0!
+b11 "
+b010 #
+1$
+0$
+#1750
+1!
+#2000
+0&
+"""
+
+
+def test_dump_known_toggles():
+    counts, start, end = activity.toggles(dump(WINDOW))
+    assert (start, end) == (1000, 2000)
+    assert counts["ref_clk"] == (3.0, 500.0)
+    assert counts["j[0]"] == (1.0, 750.0)
+    assert counts["j[1]"] == (1.0, 500.0)
+    assert counts["j[2]"] == (0.0, 0.0)
+    assert counts["j[3]"] == (0.0, 0.0)
+    # asc is declared [0:2], so its first written bit is asc[0]
+    assert counts["asc[0]"] == (0.5, 0.0)
+    assert counts["asc[1]"] == (0.5, 500.0)
+    assert counts["filter.flag"] == (0.0, 0.0)
+    assert "local" not in counts and "write.local" not in counts and "window" not in counts
+    rates = activity.densities(counts, start, end)
+    assert rates["ref_clk"] == pytest.approx((3.0, 0.5))
+    assert rates["j[0]"] == pytest.approx((1.0, 0.75))
+
+
+def test_dump_time_unit():
+    counts, start, end = activity.toggles(dump(WINDOW, scale="1ns"))
+    assert (start, end) == (1e6, 2e6)
+    assert activity.densities(counts, start, end)["ref_clk"] == pytest.approx((0.003, 0.5))
+
+
+@pytest.mark.parametrize("values, message", [
+    (WINDOW.replace("#1000\n", ""), "before the first time stamp"),
+    (WINDOW.replace("#1750", "#1100"), "runs back"),
+    (WINDOW.replace('b11 "', 'b10011 "'), "does not fit"),
+    (WINDOW.replace('b11 "', 'b1q "'), "does not fit"),
+    (WINDOW.replace("0$\n0%\n", "0%\n", 1), "no value at the start"),
+    ("#1000\n$dumpvars\n0!\n$end\n#2000\n1!\n", "no value at the start"),
+    (WINDOW.replace("#2000\n0&\n", "#1000\n"), "runs back"),
+    (WINDOW + "$dumpoff\nx!\n$end\n", "dumpoff"),
+])
+def test_garbled_dump_fails(values, message):
+    with pytest.raises(activity.ActivityError, match=message):
+        activity.toggles(dump(values))
+
+
+def test_dump_without_timescale_or_scope_fails():
+    lines = [line for line in dump(WINDOW) if "1ps" not in line]
+    with pytest.raises(activity.ActivityError, match="timescale"):
+        activity.toggles(lines)
+    with pytest.raises(activity.ActivityError, match="no signal"):
+        activity.toggles(dump(WINDOW), scope=("activity_bench", "bench", "other"))
+
+
+def test_dump_spanning_no_time_fails():
+    with pytest.raises(activity.ActivityError, match="no time"):
+        activity.toggles(dump(WINDOW.split("#1250")[0]))
+
+
+def test_widened_dump_keeps_the_counts():
+    out = io.StringIO()
+    activity.widen(dump(WINDOW), out)
+    text = out.getvalue()
+    assert '\nb0001 "\n' in text and '\nb0011 "\n' in text and '\nbxxx #\n' in text
+    assert activity.toggles(text.splitlines(keepends=True)) == activity.toggles(dump(WINDOW))
+
+
+def test_widening_an_unknown_variable_fails():
+    with pytest.raises(activity.ActivityError, match="names no variable"):
+        activity.widen(dump(WINDOW.replace('b11 "', "b11 ?")), io.StringIO())
+
+
+def test_table_lines(tmp_path):
+    activity.write_table(tmp_path / "table.txt", {"j[1]": (0.125, 0.5), "filter.flag": (0.0, 1.0)})
+    assert (tmp_path / "table.txt").read_text() == "filter.flag 0 1.000000\nj[1] 0.125 0.500000\n"

@@ -116,15 +116,22 @@ def test_plot_reads_its_source_line(tmp_path):
 EDGES = np.array([-39.0, -27.6, -14.8, -3.1, 8.3, 20.3, 31.5, 45.7]) * 1e-12
 
 
+# The deck's codes answer the samples of cycles 2 to 11 one cycle later, as
+# pi_cosim registers the sample of cycle 2 while it loads the preset.
 def test_decoded_ones_replay_the_filter():
     from khuren.benches.loop import decoded_ones
     from khuren.model.loop import PiFilter
     counts = [4, 3, 5, 1, 2, 4, 6, 4, 4, 3]
-    dither = [0, 0, 0, 2, 4, 0, 1, 3, 6, 0, 0, 0, 0]
+    dither = [0, 0, 0, 0, 2, 4, 0, 1, 3, 6, 0, 0, 0]
     pi = PiFilter(8.75, 0.359375, integral=101 - 64, fine=101)
-    codes = [101, 101, 101] + [pi.update(count, False, False, d) for count, d in zip(counts, dither[3:])]
+    codes = [101, 101, 101] + [pi.answer(count, False, False, d) for count, d in zip(counts, dither[2:])]
     assert list(decoded_ones(codes, dither, 8.75, 0.359375, 101)) == counts
-    assert list(decoded_ones(codes, dither, 8.75, 0.359375, 101))[::-1] != counts
+
+    # codes of a filter that answers within the half cycle fit no count
+    pi = PiFilter(8.75, 0.359375, integral=101 - 64, fine=101)
+    direct = [101, 101, 101] + [pi.answer(count, False, False, d) for count, d in zip(counts, dither[3:])]
+    with pytest.raises(MeasurementError):
+        decoded_ones(direct, dither, 8.75, 0.359375, 101)
 
 
 def test_decoded_ones_reject_a_code_no_count_gives():
@@ -133,6 +140,23 @@ def test_decoded_ones_reject_a_code_no_count_gives():
         decoded_ones([101, 101, 101, 104], [0, 0, 0, 0], 8.75, 0.359375, 101)
     with pytest.raises(MeasurementError):
         decoded_ones([101, 101], [0, 0, 0], 8.75, 0.359375, 101)
+
+
+def test_codes_agree_up_to_the_first_difference():
+    from khuren.benches.loop import codes_agree
+    model = [86, 86, 86, 88, 89, 86, 86, 66, 65, 65, 64, 70]
+    assert codes_agree(model, model) == 12
+    assert codes_agree(model[:11] + [63], model) == 11
+    late = [86] + model[:-1]
+    assert codes_agree(late, model) == 3
+    assert codes_agree(model, late) == 3
+
+
+@pytest.mark.parametrize("deck", [[86, 86], [], [[86, 86, 86]]])
+def test_codes_agree_refuse_unequal_or_garbled_input(deck):
+    from khuren.benches.loop import codes_agree
+    with pytest.raises(MeasurementError):
+        codes_agree(deck, [86, 86, 86])
 
 
 def test_quantizer_shift_finds_either_sign():

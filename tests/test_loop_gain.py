@@ -31,6 +31,21 @@ def test_plant_gain_follows_ratio_and_frequency():
     assert loop_gain.plant_gain(FINE, TDC, 4.1e9) == pytest.approx(0.021667 * (4.0 / 4.1) ** 2, rel=1e-4)
 
 
+# ------------------------------------------------------------------ transfer
+
+# At f_ref / 4, z = j, so g (z + 1) / (2 z^2 (z - 1)) is j g / 2; half a
+# cycle less delay would give -g / 2 and a cycle more g / 2.
+def test_open_loop_at_a_quarter_of_the_reference_rate():
+    assert loop_gain.open_loop(125e6 / 4, 1.0, 0.0, 0.03) == pytest.approx(0.015j, abs=1e-12)
+    assert loop_gain.open_loop(125e6 / 4, 2.0, 0.0, 0.03) == pytest.approx(0.03j, abs=1e-12)
+
+
+def test_polynomials_hold_the_delay():
+    numerator, denominator = loop_gain.polynomials(8.0, 0.5, 0.02)
+    assert numerator == pytest.approx([0.17, 0.01, -0.16])
+    assert denominator == pytest.approx([2.0, -4.0, 2.17, 0.01, -0.16])
+
+
 # ------------------------------------------------------------------ gains
 
 @pytest.mark.parametrize("damping", [0.7, 1.0, 1.2])
@@ -77,10 +92,13 @@ def test_step_response_matches_transfer_function():
     assert loop_gain.step_response(kp, ki, gain, 39) == pytest.approx(expected[:, 0], abs=1e-9)
 
 
-def test_first_move_is_half_a_cycle_of_code():
+# The code answering edge 0 is driven 1.5 cycles after it, so it moves edge 2
+# by half a cycle of code, and edge 3 by that code and the next together.
+def test_first_move_is_half_a_cycle_of_code_two_edges_on():
     position = loop_gain.step_response(8.0, 0.5, 0.02, 4)
-    assert position[0] == 0
-    assert position[1] == pytest.approx(0.02 * 8.5 / 2)
+    assert position[0] == position[1] == 0
+    assert position[2] == pytest.approx(0.02 * 8.5 / 2)
+    assert position[3] == pytest.approx(0.02 * 8.5 / 2 + 0.02 * (8.5 + 9.0) / 2)
 
 
 def test_step_response_settles_to_the_step():

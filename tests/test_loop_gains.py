@@ -161,8 +161,8 @@ def test_gains_settle_to_the_saturated_products(tmp_path):
 def test_a_shifted_product_is_caught(tmp_path):
     mutant = tmp_path / "loop_gains.sv"
     text = SOURCE.read_text()
-    assert "kp_product[30:14]" in text
-    mutant.write_text(text.replace("kp_product[30:14]", "kp_product[29:13]"))
+    assert "{kp_high[14:0], kp_low}" in text
+    mutant.write_text(text.replace("{kp_high[14:0], kp_low}", "{kp_high[13:0], kp_low, 1'b0}"))
     _, mismatches, _, _, _ = simulate(tmp_path, mutant, changes=300)
     assert mismatches > 0
 

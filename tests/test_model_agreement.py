@@ -38,8 +38,16 @@ def test_identical_responses_read_zero():
     assert agreement.step_mismatch_pct(offsets, offsets) == 0.0
 
 
-def test_half_gain_linear_loop_reads_about_55():
-    assert agreement.step_mismatch_pct(linear(0.5), linear(1.0)) == pytest.approx(56, abs=3)
+# With the loop delay half a cycle shorter this reads 57.1%, a cycle longer 59.5%.
+def test_half_gain_linear_loop_reads_about_58():
+    assert agreement.step_mismatch_pct(linear(0.5), linear(1.0)) == pytest.approx(57.9, abs=0.4)
+
+
+# A deck whose code lands one cycle late reads well inside the limit, so the
+# loop delay must be checked on the codes and not by this figure.
+def test_one_cycle_late_deck_reads_16():
+    late = np.concatenate([np.zeros(9), linear(1.0)[8:-1]])
+    assert agreement.step_mismatch_pct(late, linear(1.0)) == pytest.approx(15.7, abs=0.3)
 
 
 def test_half_gain_quantized_loop_fails_the_limit():

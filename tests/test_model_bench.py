@@ -187,6 +187,127 @@ def test_no_starts_raise():
         model.worst_starts([])
 
 
+# ------------------------------------------------------------------ lock time over seeds
+
+def cold(seed, lock, attempts=0, cal_fail=False):
+    return {"seed": seed, "lock_time_us": lock, "attempts": attempts, "cal_fail": cal_fail}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_summary_in_either_order(order):
+    starts = [cold(1, 40.0), cold(2, 61.5, attempts=1), cold(3, 44.0), cold(4, 50.0, attempts=2)][::order]
+    summary = model.seed_summary(starts, 125e6, 12500)
+    assert summary["worst_us"] == 61.5 and summary["worst_seed"] == 2
+    assert summary["median_us"] == 47.0
+    assert summary["retried_share"] == 0.5 and summary["retried"] == 2
+    assert summary["unlocked"] == []
+
+
+def test_unlocked_start_counts_past_the_limit():
+    starts = [cold(1, 40.0), cold(2, None, attempts=3), cold(3, 45.0, cal_fail=True)]
+    summary = model.seed_summary(starts, 125e6, 12500)
+    assert summary["worst_us"] == pytest.approx(12501 / 125)
+    assert summary["median_us"] == pytest.approx(12501 / 125)
+    assert summary["unlocked"] == [2, 3]
+
+
+def test_seed_summary_refuses_a_missing_field():
+    with pytest.raises(model.BenchError):
+        model.seed_summary([], 125e6, 12500)
+    with pytest.raises(model.BenchError):
+        model.seed_summary([{"seed": 1, "lock_time_us": 40.0}], 125e6, 12500)
+
+
+def test_sixteen_seeds_at_least():
+    assert len(set(model.SEEDS)) >= 16
+
+
+@pytest.mark.parametrize("count", [0, -3, 2.5, True])
+def test_lock_seeds_refuse_a_bad_count(tmp_path, count):
+    with pytest.raises(model.BenchError):
+        model.lock_seeds(tmp_path / "parameters.json", count, tmp_path)
+
+
+def test_lock_seeds_need_the_parameters(tmp_path):
+    from khuren.model.parameters import ParameterError
+    with pytest.raises(ParameterError):
+        model.lock_seeds(tmp_path / "nokit.json", 4, tmp_path)
+
+
+def test_cold_starts_run_with_one_blas_thread(tmp_path, monkeypatch):
+    monkeypatch.setenv("OPENBLAS_NUM_THREADS", "8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main(["--lock-seeds", "0", "--parameters", str(tmp_path / "parameters.json")]) == 1
+    assert model.os.environ["OPENBLAS_NUM_THREADS"] == "1"
+
+
+def test_digest_known_answer_and_order(tmp_path):
+    first, second = tmp_path / "a.sv", tmp_path / "b.sv"
+    first.write_text("abc")
+    second.write_text("def")
+    assert model.digest([first]) == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+    whole = tmp_path / "whole.sv"
+    whole.write_text("abcdef")
+    assert model.digest([first, second]) == model.digest([whole])
+    assert model.digest([first, second]) != model.digest([second, first])
+
+
+def rtl_folder(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for name in ("khuren_pkg.sv", "khuren_logic.sv", "sequencer.sv"):
+        (rtl / name).write_text(f"// {name}\n")
+    return rtl
+
+
+def test_rtl_digest_follows_an_edit_and_needs_the_top(tmp_path):
+    from khuren.cosim.sources import ToolError
+    rtl = rtl_folder(tmp_path)
+    before = model.rtl_digest(rtl)
+    (rtl / "sequencer.sv").write_text("// sequencer.sv, edited\n")
+    assert model.rtl_digest(rtl) != before
+    (rtl / "khuren_logic.sv").unlink()
+    with pytest.raises(ToolError):
+        model.rtl_digest(rtl)
+
+
+def test_lock_seeds_fail_when_the_rtl_changes_during_the_sweep(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    rtl = rtl_folder(tmp_path)
+    parameters = Path(__file__).parent / "cases" / "parameters_slow_example.json"
+
+    def starts(params, seeds, folder, jobs=1, edit=False):
+        if edit:
+            (rtl / "sequencer.sv").write_text("// sequencer.sv, edited\n")
+        return [cold(seed, 40.0 + seed) for seed in seeds]
+
+    monkeypatch.setattr(model, "cold_starts", starts)
+    text = model.lock_seeds(parameters, 3, tmp_path, rtl=rtl)
+    assert "lock_time_worst_us = 43.000" in text and "lock_time_worst_seed = 3" in text
+    assert f"rtl sha256 {model.rtl_digest(rtl)}" in text
+
+    monkeypatch.setattr(model, "cold_starts", lambda *args, **kwargs: starts(*args, edit=True))
+    with pytest.raises(model.BenchError):
+        model.lock_seeds(parameters, 3, tmp_path, rtl=rtl)
+    assert "the rtl changed during the sweep" in (tmp_path / "lock_seeds.txt").read_text()
+
+
+# ------------------------------------------------------------------ temperature ramp
+
+def test_ramp_parameters_hold_the_assumed_drift_in_every_band():
+    from pathlib import Path
+
+    from khuren.model.parameters import Parameters
+    example = Parameters.from_json(Path(__file__).parent / "cases" / "parameters_slow_example.json")
+    params = Parameters.from_dict({**example.to_dict(), "temp_coefficient": [-28e3] * 64})
+    ramped = model.ramp_parameters(params, -120e3)
+    assert np.all(ramped.temp_coefficient == -120e3)
+    assert ramped.frequency(23, 64, temp=params.temperature + 10) - ramped.frequency(23, 64) == pytest.approx(-1.2e6)
+    assert "assumed" in ramped.sources["temp_coefficient"]
+    assert np.all(params.temp_coefficient == -28e3)
+
+
 # ------------------------------------------------------------------ fine weights in the target band
 
 def test_fine_weights_are_the_single_bit_steps():

@@ -175,6 +175,16 @@ def test_large_ripple_follows_the_linear_loop():
     assert "not random jitter" in result["source"]
 
 
+# Near the crossover of a 5 MHz loop a cycle of delay moves the error
+# transfer by 15 to 20%: |1 - H| at 5 MHz is 1.057, 1.246 and 1.507 for
+# 0.5, 1.5 and 2.5 cycles.
+def test_ripple_at_the_crossover_follows_the_delay():
+    kp, ki = loop_gain.cosim_fields(*loop_gain.gains(5e6, 1.0, 150e3, 17e-12, 4e9))[2:]
+    result = jitter.supply_jitter(PARAMS, kp, ki, 5e6, 1.2e6, cycles=8192)
+    assert result["linear_pp_ps"] / result["open_loop_pp_ps"] == pytest.approx(1.246, abs=0.01)
+    assert result["ripple_pp_ps"] == pytest.approx(result["linear_pp_ps"], rel=0.04)
+
+
 def test_ripple_figure_scales_with_the_deviation():
     small = jitter.supply_jitter(PARAMS, KP, KI, 300e3, 50e3, cycles=16384)["linear_pp_ps"]
     large = jitter.supply_jitter(PARAMS, KP, KI, 300e3, 100e3, cycles=16384)["linear_pp_ps"]

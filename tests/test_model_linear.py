@@ -42,10 +42,12 @@ def test_no_band_reaches_raises():
 
 # ------------------------------------------------------------------ bandwidth and peaking
 
+# The cycle of delay that the sample register adds widens the -3 dB point from
+# 1.00 to 1.045 MHz and raises the peaking from 0.95 to 0.976 dB.
 def test_default_gains_give_one_megahertz():
     figures = linear.register_gains(PARAMS)
-    assert figures["bandwidth_mhz"] == pytest.approx(1.0, abs=0.03)
-    assert figures["peaking_db"] == pytest.approx(0.96, abs=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(1.045, abs=0.01)
+    assert figures["peaking_db"] == pytest.approx(0.976, abs=0.01)
     assert figures["scale_error"] == pytest.approx(1.0, abs=1e-3)
     assert "model" in figures["source"]
 
@@ -88,9 +90,10 @@ def test_scale_error_moves_the_bandwidth(factor):
 
 # ------------------------------------------------------------------ bad input
 
-def test_other_loop_delay_raises():
+@pytest.mark.parametrize("delay", [0.5, 0.25, 1.25])
+def test_other_loop_delay_raises(delay):
     with pytest.raises(LinearError):
-        linear.bandwidth_peaking(changed(loop_delay=0.25), 2.33, 0.0164)
+        linear.bandwidth_peaking(changed(loop_delay=delay), 2.33, 0.0164)
 
 
 def test_unstable_gains_raise():

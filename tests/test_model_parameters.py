@@ -66,6 +66,19 @@ def test_codes_out_of_range_raise(coarse, fine):
         make().frequency(coarse, fine)
 
 
+# ------------------------------------------------------------------ loop delay
+
+def test_loop_delay_splits_into_register_and_code_edge():
+    params = make()
+    assert params.loop_delay == 1.5
+    assert (params.register_cycles, params.code_delay) == (1, 0.5)
+    assert (make(loop_delay=0.75).register_cycles, make(loop_delay=0.75).code_delay) == (0, 0.75)
+
+
+def test_example_case_carries_the_retimed_delay():
+    assert Parameters.from_json(EXAMPLE).loop_delay == 1.5
+
+
 # ------------------------------------------------------------------ JSON
 
 def test_json_round_trip(tmp_path):
@@ -98,7 +111,7 @@ def test_garbled_json_raises():
 
 @pytest.mark.parametrize("key, value", [
     ("band_low", [4e9] * 63), ("band_high", "4e9"), ("tdc_edges", [None] * 8), ("unknown_field", 1),
-    ("dither_step", -1e-12), ("loop_delay", 1.5), ("corner", ""), ("tdc_noise_s", float("nan")),
+    ("dither_step", -1e-12), ("loop_delay", 2.0), ("loop_delay", -0.5), ("corner", ""), ("tdc_noise_s", float("nan")),
     ("dco_noise", {"white_fm": -112}),
 ])
 def test_garbled_field_raises(key, value):

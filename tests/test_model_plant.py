@@ -67,8 +67,11 @@ def test_first_codes_default_to_the_first_cycle():
     assert plant.offset_s == pytest.approx(drift(40), rel=1e-6)
 
 
-def test_loop_delay_is_a_parameter():
-    plant = Plant(make(loop_delay=0.25), 1, phase_s=0.0, codes=(20, 0))
+# The whole cycles of loop_delay are the filter's, so the plant changes the
+# codes at the fraction after the edge.
+@pytest.mark.parametrize("delay", [0.25, 1.25])
+def test_loop_delay_is_a_parameter(delay):
+    plant = Plant(make(loop_delay=delay), 1, phase_s=0.0, codes=(20, 0))
     plant.cycle(20, 40, 0)
     assert plant.offset_s == pytest.approx(0.75 * drift(40), rel=1e-6)
 

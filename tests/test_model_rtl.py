@@ -13,8 +13,8 @@ from khuren.model.loop import PiFilter
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = Path(__file__).parent / "cases" / "pi_filter_tb.sv"
-SOURCES = [ROOT / "rtl" / "khuren_pkg.sv", ROOT / "rtl" / "pi_filter.sv", TESTBENCH]
-SETUP = 3
+SOURCES = [ROOT / "rtl" / name for name in ("khuren_pkg.sv", "loop_gains.sv", "pi_filter.sv")] + [TESTBENCH]
+SETUP = 24                  # frozen cycles while loop_gains forms the gains
 
 
 def vectors(seed, count):
@@ -46,12 +46,13 @@ def simulate(folder, rows, alpha, rho, scale, preset):
 
 
 def model(rows, alpha, rho, scale, preset):
+    """Outputs of the model filter from the load row on; each code answers the row before it."""
     pi = PiFilter(0, 0, fields=loop.register_fields(alpha, rho, scale), dither_sign=constants.load().dither_sign)
     pi.integral = preset
     centre = (2 * loop.CENTRE_CODE + 1) << (loop.INTEGRAL_FRACTION - 1)
-    load = rows[SETUP]
-    expected = [(min(max((centre + preset) >> 13, 0), 127), pi.phase_error_eighths(*load[:3], load[3]), preset)]
-    pi.fine = expected[0][0]
+    frozen = rows[SETUP - 1]
+    expected = [(min(max((centre + preset) >> 13, 0), 127), pi.phase_error_eighths(*frozen[:3], frozen[3]), preset)]
+    pi.sample = (rows[SETUP][0], bool(rows[SETUP][1]), bool(rows[SETUP][2]), rows[SETUP][3])
     for ones, early, late, dither, _, _ in rows[SETUP + 1:]:
         fine = pi.update(ones, bool(early), bool(late), dither)
         expected.append((fine, int(round(pi.error * 8)), pi.integral))

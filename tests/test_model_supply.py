@@ -18,6 +18,12 @@ def test_open_loop_known_answer():
     assert at == pytest.approx(100e3)
 
 
+# At f_ref / 4 the open loop of a proportional filter is j g Kp / 2 with the
+# 1.5-cycle delay, and -g Kp / 2 with half a cycle.
+def test_error_transfer_carries_the_delay():
+    assert supply.error_transfer(125e6 / 4, 10.0, 0.0, 0.02) == pytest.approx(1 / (1 + 0.1j), abs=1e-12)
+
+
 def test_loop_suppresses_low_frequencies():
     kp, ki = loop_gain.gains(1e6, 1.2, 130e3, 12e-12, 4e9)
     gain = loop_gain.plant_gain(130e3, 12e-12, 4e9)

@@ -13,10 +13,12 @@ module khuren_bench;
     // Reference clock
     // --------------------------------------------------------------------------
 
+    // ref_run low stops the reference after its next falling edge.
     logic ref_clk = 1'b0;
+    logic ref_run = 1'b1;
 
     initial forever begin
-        #(RefPeriod / 2) ref_clk = 1'b1;
+        #(RefPeriod / 2) ref_clk = ref_run;
         #(RefPeriod / 2) ref_clk = 1'b0;
     end
 
@@ -26,6 +28,7 @@ module khuren_bench;
 
     logic        rst_n     = 1'b0;
     logic        en        = 1'b0;
+    logic        pgood     = 1'b0;
     logic [3:0]  reg_addr  = 4'd0;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_we    = 1'b0;
@@ -122,13 +125,14 @@ module khuren_bench;
     logic [6:0]  fine;
     logic [2:0]  dither;
     logic        regulator_en, bias_en, dco_en;
-    logic        locked, lost_lock, cal_fail;
+    logic        locked, lost_lock, cal_fail, ref_lost;
     logic [15:0] reg_rdata;
 
     khuren_logic dut (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .en           (en),
+        .pgood        (pgood),
         .q            (q),
         .early        (early),
         .late         (late),
@@ -147,6 +151,7 @@ module khuren_bench;
         .locked       (locked),
         .lost_lock    (lost_lock),
         .cal_fail     (cal_fail),
+        .ref_lost     (ref_lost),
         .reg_rdata    (reg_rdata)
     );
 
@@ -156,7 +161,7 @@ module khuren_bench;
 
     logic [63:0] watch;
 
-    assign watch = {illegal, johnson_at_release, running, reg_rdata, cal_fail, lost_lock, locked,
+    assign watch = {3'd0, ref_lost, illegal, johnson_at_release, running, reg_rdata, cal_fail, lost_lock, locked,
                     div_rst_n, dco_en, bias_en, regulator_en, dither, fine, coarse};
 
 endmodule

@@ -10,7 +10,7 @@ module reset_bench;
     localparam int ResetCycles  = 32;
     localparam int CheckFrom    = 2;
     localparam int RunCycles    = 4096;
-    localparam int OutputBits   = 39;
+    localparam int OutputBits   = 40;
 
     // --------------------------------------------------------------------------
     // Clocks and inputs
@@ -24,6 +24,7 @@ module reset_bench;
 
     logic        rst_n     = 1'b1;
     logic        en        = 1'b1;
+    logic        pgood     = 1'b1;
     logic [7:0]  q         = 8'h0f;
     logic        early     = 1'b0;
     logic        late      = 1'b0;
@@ -46,13 +47,14 @@ module reset_bench;
     logic [6:0]  fine;
     logic [2:0]  dither;
     logic        regulator_en, bias_en, dco_en, div_rst_n;
-    logic        locked, lost_lock, cal_fail;
+    logic        locked, lost_lock, cal_fail, ref_lost;
     logic [15:0] reg_rdata;
 
     khuren_logic dut (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .en           (en),
+        .pgood        (pgood),
         .q            (q),
         .early        (early),
         .late         (late),
@@ -71,6 +73,7 @@ module reset_bench;
         .locked       (locked),
         .lost_lock    (lost_lock),
         .cal_fail     (cal_fail),
+        .ref_lost     (ref_lost),
         .reg_rdata    (reg_rdata)
     );
 
@@ -82,7 +85,7 @@ module reset_bench;
     logic [OutputBits-1:0] outputs;
     logic [OutputBits-1:0] unknown = '0;
 
-    assign outputs = {reg_rdata, cal_fail, lost_lock, locked, div_rst_n, dco_en, bias_en,
+    assign outputs = {ref_lost, reg_rdata, cal_fail, lost_lock, locked, div_rst_n, dco_en, bias_en,
                       regulator_en, dither, fine, coarse};
 
     task automatic check(input int cycle);

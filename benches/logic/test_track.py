@@ -101,6 +101,15 @@ BANDWIDTH_TOLERANCE = 0.30
 RATIO_TOLERANCE = 0.20
 
 
+def model_fit(kp, ki, gain, period):
+    """Second-order fit to the sampled model's step response with the same gains and loop delay."""
+    from khuren import loop_gain
+
+    position = loop_gain.step_response(kp, ki, gain, cycles=AFTER)
+    fit = measure.step_fit(position[1:AFTER + 1], period)
+    return fit["bandwidth_hz"], fit["natural_rad"], fit["damping"]
+
+
 async def step_response(loop):
     steps = {}
     await loop.run(STEP_EVERY)
@@ -124,8 +133,7 @@ async def loop_gains(dut, record):
         await loop.write_register(ALPHA, alpha_word)
         await loop.write_register(RHO, rho_word)
         fit = await step_response(loop)
-        expected = measure.predicted_bandwidth(alpha_word / 65536 * result["scale"] * gain,
-                                               rho_word / 65536 * result["scale"] * gain, period)
+        expected = model_fit(alpha_word / 65536 * result["scale"], rho_word / 65536 * result["scale"], gain, period)
         fits[name] = (fit, expected)
         record.figure(f"{name}_bandwidth_mhz", fit["bandwidth_hz"] / 1e6)
         record.figure(f"{name}_expected_mhz", expected[0] / 1e6)

@@ -22,6 +22,10 @@ T_REF = 1 / F_REF
 RATIO = 32
 STEP = 5e-12
 REF_STEP = 40e-12
+# loop_gain.gains() places 5 MHz with the 1.5-cycle loop delay included. The
+# extra cycle of the retimed filter leaves that loop 60 degrees of phase margin,
+# 15 dB of gain margin and 1.5 dB of peaking at tt, so the bandwidth and
+# damping stand.
 BANDWIDTH = 5e6
 DAMPING = 1.0
 REF_EDGE = 200e-12
@@ -33,9 +37,11 @@ CYCLES_BEFORE = 8
 CYCLES_AFTER = 24
 CYCLES_JUDGED = 16
 
-# pi_cosim loads the preset on the third falling ref_clk edge, so the filter
-# first uses the error of cycle 3 and the LFSR steps first after it.
+# pi_cosim loads the preset on the third falling ref_clk edge and registers the
+# TDC sample of cycle 2 there. Its first code answers that sample at the
+# falling edge after cycle 3, where the LFSR also steps first.
 PRESET_CYCLES = 3
+FIRST_SAMPLE = PRESET_CYCLES - 1
 
 COSIM = {True: spice.ROOT / "build" / "cosim" / "pi_cosim.so",
          False: spice.ROOT / "build" / "cosim" / "pi_cosim_nodither.so"}
@@ -493,34 +499,35 @@ def dither_delays(delays, codes):
     return float(zero), float(step)
 
 
-def decoded_ones(codes, dither, kp, ki, preset, first=PRESET_CYCLES):
-    """TDC count behind every fine code from cycle first on, by replaying the logic's filter.
+def decoded_ones(codes, dither, kp, ki, preset, first=FIRST_SAMPLE):
+    """TDC count of every sample from cycle first on, by replaying the logic's filter on the codes.
 
-    Each count moves the code by Kp, so exactly one count (or flag) gives
-    the code the deck shows. A flag reads as -1 (early) or 9 (late). At a
-    rail of the fine code several counts fit, and the replay stops there.
+    The code driven after cycle k + 1 answers the sample of cycle k, and
+    each count moves it by Kp, so exactly one count (or flag) gives the code
+    the deck shows. A flag reads as -1 (early) or 9 (late). At a rail of the
+    fine code several counts fit, and the replay stops there.
     """
     from khuren.model.loop import PiFilter
 
     codes = np.asarray(codes, dtype=int)
     dither = np.asarray(dither, dtype=int)
-    if codes.shape != dither.shape or codes.size <= first:
+    if codes.shape != dither.shape or codes.size <= first + 1:
         raise MeasurementError("each fine code needs one dither code")
     pi = PiFilter(kp, ki, integral=preset - 64, fine=preset)
     read = []
-    for code, applied in zip(codes[first:], dither[first:]):
+    for code, applied in zip(codes[first + 1:], dither[first:]):
         found = []
         for ones, early, late in [(count, False, False) for count in range(9)] + [(0, True, False), (8, False, True)]:
             trial = PiFilter(kp, ki, fine=pi.fine, fields=(pi.kp_field, pi.ki_field))
             trial.integral = pi.integral
-            if trial.update(ones, early, late, applied) == code:
+            if trial.answer(ones, early, late, applied) == code:
                 found.append(-1 if early else 9 if late else ones)
         if not found:
-            raise MeasurementError(f"fine code {code} after cycle {first + len(read)} fits no count")
+            raise MeasurementError(f"fine code {code} after cycle {first + 1 + len(read)} fits no count")
         if len(found) > 1:
             break
         count = found[0]
-        pi.update(min(max(count, 0), 8), count < 0, count > 8, applied)
+        pi.answer(min(max(count, 0), 8), count < 0, count > 8, applied)
         read.append(count)
     return np.array(read)
 
@@ -632,9 +639,10 @@ def judge(ctx, table, hertz_per_code):
     if accuracy > 0.5e-12:
         raise BenchError(f"edge offsets read to {accuracy * 1e12:.2f} ps, not 0.5 ps")
 
+    # The code that answers the stepped edge is driven at the second falling edge after it.
     bits = [wave[f"v(f{bit})"] for bit in range(7)]
     codes = figures.sample_code(time, bits, referenced + T_REF / 2 + 1e-9, threshold)
-    move = figures.code_move(codes, CYCLES_BEFORE, before=CYCLES_BEFORE - PRESET_CYCLES - 1)
+    move = figures.code_move(codes, CYCLES_BEFORE + 1, before=CYCLES_BEFORE - PRESET_CYCLES - 1)
     window = time >= referenced[0]
     volts_at_input = float(ctx.params["vin"])
     power = figures.mean_power(time[window], [-wave["i(vvin)"][window], -wave["i(vvdd)"][window]],
@@ -686,22 +694,38 @@ def model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift=0.0):
             "early_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
             "late_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
             "dither_step": f"{run}, dither codes 0 to 7 in the tdc bench's deck",
-            "loop_delay": "default, half a reference cycle",
+            "loop_delay": "default, 1.5 reference cycles: the filter's sample register and the falling edge "
+                          "that drives the codes",
             "noise": "none, the deck is noiseless",
         })
 
 
 def model_step(ctx, params, kp, ki, codes, first_offset):
-    """Divided-edge offsets of the model started from the deck's state at its first filtered edge."""
+    """Divided-edge offsets and fine codes of the model started from the deck's state at its first sample."""
     from khuren.model import constants
     from khuren.model.loop import step_run
 
     coarse, preset = codes
     seed = constants.package().lfsr_seed
-    offsets = step_run(params, kp, ki, first_offset, coarse, preset, preset - 64, seed,
-                       step_s=REF_STEP, before=CYCLES_BEFORE - PRESET_CYCLES, after=CYCLES_AFTER,
-                       dither=ctx.dither, dither_applied=0)
-    return np.asarray(offsets, dtype=float), seed
+    record = step_run(params, kp, ki, first_offset, coarse, preset, preset - 64, seed,
+                      step_s=REF_STEP, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AFTER,
+                      dither=ctx.dither, dither_applied=0, record=True)
+    return np.asarray(record["offset_s"], dtype=float), np.asarray(record["fine"], dtype=int), seed
+
+
+def codes_agree(deck_codes, model_codes):
+    """Cycles from the first in which the deck's fine code equals the model's, up to the first that differs.
+
+    The step mismatch reads a loop whose code lands a cycle late at about
+    16%, inside its limit, so the codes themselves show the loop delay: they
+    agree until the TDC decisions of the two loops first part.
+    """
+    deck_codes = np.asarray(deck_codes)
+    model_codes = np.asarray(model_codes)
+    if deck_codes.ndim != 1 or deck_codes.shape != model_codes.shape or deck_codes.size == 0:
+        raise MeasurementError("the deck and model codes must be equal non-empty sequences")
+    differ = np.flatnonzero(deck_codes != model_codes)
+    return int(differ[0]) if differ.size else int(deck_codes.size)
 
 
 # ------------------------------------------------------------------------------
@@ -761,13 +785,14 @@ def run(corner, folder, dither=True):
     # the edges where the deck's own decisions put them.
     with ctx.part("model"):
         ones = decoded_ones(trace["codes"], trace["dither"], kp, ki, preset)
-        lags = trace["pin_lags"][PRESET_CYCLES:PRESET_CYCLES + ones.size]
+        lags = trace["pin_lags"][FIRST_SAMPLE:FIRST_SAMPLE + ones.size]
         shift, missed = quantizer_shift(lags, ones, tdc["edges"])
         params = model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift)
-        first_offset = float(trace["unstepped"][PRESET_CYCLES])
-        model, seed = model_step(ctx, params, kp, ki, codes, first_offset)
-        deck = trace["unstepped"][PRESET_CYCLES:]
-        mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - PRESET_CYCLES, after=CYCLES_AFTER,
+        first_offset = float(trace["unstepped"][FIRST_SAMPLE])
+        model, model_codes, seed = model_step(ctx, params, kp, ki, codes, first_offset)
+        agreed = codes_agree(trace["codes"][FIRST_SAMPLE:FIRST_SAMPLE + model_codes.size], model_codes)
+        deck = trace["unstepped"][FIRST_SAMPLE:]
+        mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AFTER,
                                      step_s=REF_STEP)
 
     np.savetxt(ctx.folder / "offsets.csv", np.column_stack([trace["offsets"] * 1e12, trace["codes"], trace["dither"]]),
@@ -775,12 +800,13 @@ def run(corner, folder, dither=True):
                       "divided-edge offset (ps) against the buffered reference, fine code, dither code; one a cycle",
                fmt=["%.4f", "%d", "%d"])
     np.savetxt(ctx.folder / "model.csv", np.column_stack([deck * 1e12, model * 1e12]),
-               header=f"divided-edge offset (ps) against the unstepped reference from cycle {PRESET_CYCLES}: "
+               header=f"divided-edge offset (ps) against the unstepped reference from cycle {FIRST_SAMPLE}: "
                       f"{ctx.source} (loop bench, {corner}), model started from its state", fmt="%.4f")
     params.to_json(ctx.folder / "parameters.json")
 
     result |= {
         "step_mismatch_pct": mismatch,
+        "codes_agree_cycles": agreed,
         "coarse_code": coarse, "fine_preset": preset, "fine_step_khz": hertz_per_code / 1e3,
         "preset_frequency_ghz": frequency / 1e9, "tdc_step_ps": tdc["step"] * 1e12,
         "dither_step_ps": params.dither_step * 1e12, "first_offset_ps": first_offset * 1e12,
@@ -813,6 +839,8 @@ def main(argv=None):
     print(f"# lock_error_ps over the last {CYCLES_JUDGED} of {CYCLES_AFTER} cycles after the step "
           f"(cycles {CYCLES_BEFORE + CYCLES_AFTER - CYCLES_JUDGED} to {CYCLES_BEFORE + CYCLES_AFTER - 1})")
     print(f"# step_mismatch_pct: loop: transistor deck at {args.corner} against the model started from the deck's state")
+    print(f"# codes_agree_cycles: cycles from the load edge (cycle {FIRST_SAMPLE}) in which the deck's fine code "
+          f"equals the model's; the code that answers the step is driven after cycle {CYCLES_BEFORE + 1}")
     if ctx.stepped:
         print(f"# operating point by gmin stepping in: {' '.join(ctx.stepped)}")
     for name, value in result.items():

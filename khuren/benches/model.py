@@ -3,6 +3,9 @@
 # model.py: block runs at one corner feeding the loop model
 # ==============================================================================
 import argparse
+import copy
+import hashlib
+import json
 import os
 import re
 import resource
@@ -707,7 +710,7 @@ def blocks(corner, folder, clock, report, run):
         clock.mark("model")
 
 
-SEEDS = (1, 2, 3)
+SEEDS = tuple(range(1, 17))
 JITTER_SEED = 1
 RAMP_SEED = 1
 RAMP_CYCLES = 25000
@@ -718,6 +721,58 @@ BANDWIDTH_LIMITS = (0.7, 1.4)
 
 def margin(value, low, high):
     return min(value - low, high - value)
+
+
+def seed_summary(starts, f_ref, cycle_limit):
+    """Worst and median lock time (us, model) and the share of starts that needed a retry.
+
+    A start that never locked counts as cycle_limit + 1 cycles, so a worst
+    or median that falls on one is a lower bound.
+    """
+    if not starts:
+        raise BenchError("no cold starts to summarise")
+    times, retried, unlocked = [], 0, []
+    for start in starts:
+        if "seed" not in start or "attempts" not in start or "lock_time_us" not in start:
+            raise BenchError(f"a cold start result lacks its seed, attempts or lock time: {sorted(start)}")
+        if start["lock_time_us"] is None or start.get("cal_fail"):
+            unlocked.append(start["seed"])
+            times.append((cycle_limit + 1) / f_ref * 1e6)
+        else:
+            times.append(float(start["lock_time_us"]))
+        retried += int(start["attempts"] > 0)
+    times = np.array(times)
+    worst = int(np.argmax(times))
+    return {"worst_us": float(times[worst]), "worst_seed": starts[worst]["seed"], "median_us": float(np.median(times)),
+            "retried_share": retried / len(starts), "retried": retried, "starts": len(starts), "unlocked": unlocked}
+
+
+def cold_starts(params, seeds, folder, jobs=1):
+    """Cold starts of the logic around the model, one folder a seed, in seed order."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    from khuren import cosim
+
+    folders = [Path(folder, f"cold_start_{seed}") for seed in seeds]
+    if jobs == 1:
+        return [cosim.cold_start(params, seed, folder=path) for seed, path in zip(seeds, folders)]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_cold_start, [params] * len(seeds), seeds, folders))
+
+
+def _cold_start(params, seed, folder):
+    from khuren import cosim
+
+    return cosim.cold_start(params, seed, folder=folder)
+
+
+def ramp_parameters(params, drift_hz_per_k):
+    """The parameters with one assumed temperature drift in every band."""
+    ramped = copy.deepcopy(params)
+    ramped.temp_coefficient = np.full(params.band_low.size, float(drift_hz_per_k))
+    ramped.sources = dict(params.sources, temp_coefficient=f"assumed {drift_hz_per_k / 1e3:g} kHz/K in every band, "
+                                                          "the logic bench's drift, not from a simulation")
+    return ramped
 
 
 def worst_starts(starts):
@@ -823,35 +878,41 @@ def loop_figures(params, corner, folder, run, report, supply_data=None):
     from khuren.model import jitter, linear
 
     model_run = f"model, parameters from the tdc and dco simulations of this run at {corner}"
-    starts, unlocked = [], []
-    for seed in SEEDS:
-        start = cosim.cold_start(params, seed, folder=Path(folder, f"cold_start_{seed}"))
+    results = cold_starts(params, SEEDS, folder)
+    starts = []
+    for start in results:
+        seed = start["seed"]
         if start["lock_time_us"] is None or start["cal_fail"]:
             report.note(f"cold start seed {seed}: no lock within {cosim.LOCK_LIMIT} cycles "
-                        f"(state {start['final_state']}, cal_fail {int(start['cal_fail'])})")
-            unlocked.append(seed)
+                        f"(state {start['final_state']}, cal_fail {int(start['cal_fail'])}, "
+                        f"attempts {start['attempts']})")
             continue
         gains = linear.register_gains(params, int(round(start["alpha"] * 65536)), int(round(start["rho"] * 65536)),
                                       int(round(start["scale"] * 256)))
         report.note(f"cold start seed {seed}: lock {start['lock_time_us']:.2f} us at coarse {start['coarse']}, "
-                    f"fine {start['fine']}, scale {start['scale']:.3f} (plant {gains['scale_true']:.3f}), band step "
-                    f"{start['band_step']:.3f}, {gains['bandwidth_mhz']:.3f} MHz, {gains['peaking_db']:.2f} dB")
+                    f"fine {start['fine']}, attempts {start['attempts']}, scale {start['scale']:.3f} "
+                    f"(plant {gains['scale_true']:.3f}), band step {start['band_step']:.3f}, "
+                    f"{gains['bandwidth_mhz']:.3f} MHz, {gains['peaking_db']:.2f} dB")
         starts.append((start, gains))
 
-    seeds = ", ".join(map(str, SEEDS))
-    if unlocked:
+    summary = seed_summary(results, params.f_ref, cosim.LOCK_LIMIT)
+    seeds = f"{SEEDS[0]} to {SEEDS[-1]}"
+    report.note(f"cold starts at seeds {seeds}: worst {summary['worst_us']:.2f} us (seed {summary['worst_seed']}), "
+                f"median {summary['median_us']:.2f} us, {summary['retried']} of {summary['starts']} needed a retry, "
+                f"{len(summary['unlocked'])} did not lock")
+    if summary["unlocked"]:
         # A start that never locks takes longer than the cycle limit, so the
         # limit plus one cycle is printed as a lower bound of its lock time.
-        report.figure("lock_time_us", (cosim.LOCK_LIMIT + 1) / params.f_ref * 1e6,
-                      f"{model_run}, lower bound, seeds {', '.join(map(str, unlocked))} of {seeds} did not lock "
-                      f"within {cosim.LOCK_LIMIT} cycles (RTL in Icarus)")
+        report.figure("lock_time_us", summary["worst_us"],
+                      f"{model_run}, lower bound, seeds {', '.join(map(str, summary['unlocked']))} of {seeds} did "
+                      f"not lock within {cosim.LOCK_LIMIT} cycles (RTL in Icarus)")
     if not starts:
         report.note("no cold start locked, so there are no NORM gains for bandwidth, peaking and jitter")
         return
     slowest, gains, gains_peaking = worst_starts(starts)
-    if not unlocked:
+    if not summary["unlocked"]:
         report.figure("lock_time_us", slowest["lock_time_us"],
-                      f"{model_run}, worst of cold starts with seeds {seeds} (RTL in Icarus)")
+                      f"{model_run}, worst of {len(SEEDS)} cold starts with seeds {seeds} (RTL in Icarus)")
     report.figure("bandwidth_mhz", gains["bandwidth_mhz"], f"{model_run}, linearised loop with the NORM scale")
     report.figure("peaking_db", gains_peaking["peaking_db"], f"{model_run}, linearised loop with the NORM scale")
 
@@ -873,24 +934,107 @@ def loop_figures(params, corner, folder, run, report, supply_data=None):
                       f"by vdda (schematic, banks extracted), worst of 100 kHz to 20 MHz at {at / 1e6:.3f} MHz")
         report.figure("supply_jitter_worst_mhz", at / 1e6, f"{model_run}, frequency of the worst supply jitter")
 
+    # The schematic's own drift moves the DCO by less than the fine span over
+    # the range and shows no hop, so the ramp runs at the logic bench's
+    # assumed drift. The measured coefficient stays a note.
     if params.temp_coefficient is not None:
-        ramp = cosim.temperature_ramp(params, RAMP_SEED, cycles=RAMP_CYCLES, folder=Path(folder, "ramp"))
-        report.note(f"temperature ramp -40 to 125 C over {RAMP_CYCLES} cycles: lost_lock seen "
-                    f"{int(ramp['lost_lock_seen'])}, cal_fail {int(ramp['cal_fail'])}")
-        report.figure("ramp_held_lock", int(ramp["held_lock"]), f"{model_run} and -40 and 125 C, RTL in Icarus")
-        report.figure("ramp_hops", ramp["hops"], f"{model_run} and -40 and 125 C, RTL in Icarus")
+        from khuren.cosim.bands import TEMP_COEFFICIENT
+
+        drift = TEMP_COEFFICIENT
+        ramp = cosim.temperature_ramp(ramp_parameters(params, drift), RAMP_SEED, cycles=RAMP_CYCLES,
+                                      folder=Path(folder, "ramp"))
+        ramp_source = (f"{model_run}, band drift assumed {drift / 1e3:g} kHz/K in every band, ramp -40 to 125 C "
+                       f"over {RAMP_CYCLES} cycles in TRACK, seed {RAMP_SEED}, RTL in Icarus")
+        report.note(f"temperature ramp: lost_lock seen {int(ramp['lost_lock_seen'])}, "
+                    f"cal_fail {int(ramp['cal_fail'])}, coarse {ramp.get('coarse_span')}, fine {ramp.get('fine_span')}, "
+                    f"worst lag {ramp.get('worst_lag_ps', float('nan')):.1f} ps")
+        report.figure("ramp_drift_khz_per_k", drift / 1e3,
+                      "assumed, the logic bench's drift in every band, not from a simulation")
+        report.figure("ramp_held_lock", int(ramp["held_lock"]), ramp_source)
+        report.figure("ramp_hops", ramp["hops"], ramp_source)
+
+
+def digest(paths):
+    """SHA-256 over the contents of files, in the order given."""
+    total = hashlib.sha256()
+    for path in paths:
+        total.update(Path(path).read_bytes())
+    return total.hexdigest()
+
+
+def rtl_digest(rtl=None):
+    """Digest of the RTL sources that each cold start compiles."""
+    from khuren.cosim.sources import RTL, rtl_sources
+
+    return digest(rtl_sources(RTL if rtl is None else rtl))
+
+
+def lock_seeds(parameters, count, folder, jobs=1, rtl=None):
+    """Cold starts at seeds 1 to count on the parameters of a model bench run, and a summary file."""
+    from khuren import cosim
+    from khuren.model.parameters import Parameters
+
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise BenchError(f"the seed count must be a positive whole number, not {count!r}")
+    params = Parameters.from_json(parameters)
+    folder = Path(folder).resolve()
+    seeds = tuple(range(1, count + 1))
+
+    # Every start compiles the RTL in its own folder, so an edit during the
+    # sweep would mix two designs. The digests before and after must agree.
+    before = rtl_digest(rtl)
+    results = cold_starts(params, seeds, folder, jobs)
+    after = rtl_digest(rtl)
+    summary = seed_summary(results, params.f_ref, cosim.LOCK_LIMIT)
+    (folder / "lock_seeds.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    lines = [
+        f"# cold starts of the logic (RTL in Icarus) around the model at {params.corner}, seeds 1 to {count}",
+        f"# parameters {Path(parameters).resolve()}, sha256 {digest([parameters])}",
+        f"# rtl sha256 {before}, run in {folder}",
+        f"lock_time_worst_us = {summary['worst_us']:.3f}",
+        f"lock_time_worst_seed = {summary['worst_seed']}",
+        f"lock_time_median_us = {summary['median_us']:.3f}",
+        f"retried_share = {summary['retried_share']:.4f}",
+        f"retried = {summary['retried']}",
+        f"unlocked = {len(summary['unlocked'])}",
+    ]
+    if summary["unlocked"]:
+        lines.append(f"# seeds {', '.join(map(str, summary['unlocked']))} did not lock within {cosim.LOCK_LIMIT} "
+                     "cycles and count as one cycle more, so worst and median may be lower bounds")
+    if after != before:
+        lines.append(f"# the rtl changed during the sweep (sha256 {after} at its end), so the starts mix two designs")
+    text = "\n".join(lines) + "\n"
+    (folder / "lock_seeds.txt").write_text(text)
+    if after != before:
+        raise BenchError(f"the rtl changed during the sweep, see {folder / 'lock_seeds.txt'}")
+    return text
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block runs at one corner feeding the loop model")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--lock-seeds", type=int, metavar="COUNT",
+                        help="only cold starts at seeds 1 to COUNT on the parameters of an earlier run")
+    parser.add_argument("--parameters", help="parameters.json of the model bench run, with --lock-seeds")
+    parser.add_argument("--jobs", type=int, default=1, help="cold starts at once, with --lock-seeds")
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "modelsim" / corner)
     folder.mkdir(parents=True, exist_ok=True)
 
+    # Hold the BLAS of each cold start's Icarus process to one thread. It
+    # embeds Python, and OpenBLAS would otherwise start a thread per core for
+    # the plant's small vectors. This process has loaded NumPy already, so
+    # only the children take the setting.
+    os.environ["OPENBLAS_NUM_THREADS"] = "1"
+
     try:
-        bench(corner, folder)
+        if args.lock_seeds is not None:
+            if args.parameters is None:
+                raise BenchError("--lock-seeds needs --parameters")
+            print(lock_seeds(args.parameters, args.lock_seeds, folder, args.jobs), end="")
+        else:
+            bench(corner, folder)
     except (BenchError, MeasurementError, spice.SimulationError, OSError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

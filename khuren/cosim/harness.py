@@ -21,15 +21,19 @@ WATCH = (
     ("coarse", 0, 6), ("fine", 6, 7), ("dither", 13, 3),
     ("regulator_en", 16, 1), ("bias_en", 17, 1), ("dco_en", 18, 1), ("div_rst_n", 19, 1),
     ("locked", 20, 1), ("lost_lock", 21, 1), ("cal_fail", 22, 1), ("reg_rdata", 23, 16),
-    ("running", 39, 1), ("johnson_at_release", 40, 4), ("illegal", 44, 16),
+    ("running", 39, 1), ("johnson_at_release", 40, 4), ("illegal", 44, 16), ("ref_lost", 60, 1),
 )
 TRACE = ("coarse", "fine", "dither", "dco_en", "div_rst_n", "locked", "lost_lock", "cal_fail",
-         "running", "ones", "early", "late", "lag_s", "shifts", "frequency", "en", "temp")
+         "running", "ref_lost", "pgood", "ones", "early", "late", "lag_s", "shifts", "frequency", "en", "temp")
 
 
 # Every batch of divider edges needs a new sequence number, also across cases
 # that share one simulation.
 BATCHES = itertools.count(1)
+
+# pgood rises this many cycles after regulator_en, about the regulator's own
+# settling from the regulator bench.
+PGOOD_CYCLES = 600
 
 
 class HarnessError(RuntimeError):
@@ -97,13 +101,16 @@ class Loop:
     """
 
     def __init__(self, dut, params, seed, phase_s=0.0, temp=None, div_delay_ps=1000, j_delay_ps=100,
-                 stuck_fine=None, noise=(), probes=()):
+                 stuck_fine=None, noise=(), probes=(), pgood_cycles=PGOOD_CYCLES):
         self.dut = dut
         self.params = params
         self.plant = Plant(params, seed, phase_s, temp, noise=noise)
         self.div_delay_ps = int(div_delay_ps)
         self.j_delay_ps = int(j_delay_ps)
         self.stuck_fine = stuck_fine
+        self.pgood_cycles = pgood_cycles
+        self.regulator_cycles = 0
+        self.pgood = 0
         self.probes = {name: handle for name, handle in probes}
         self.hold_lag_s = None
         self.shift_times_ps = None
@@ -132,6 +139,8 @@ class Loop:
         dut.div_delay.value = self.div_delay_ps
         dut.j_delay.value = self.j_delay_ps
         dut.tdc_next.value = thermometer(4)
+        dut.pgood.value = 0
+        dut.ref_run.value = 1
         await self.preset_johnson(johnson)
 
         now = int(get_sim_time("ps"))
@@ -164,6 +173,23 @@ class Loop:
             raise HarnessError(f"unknown bit in the logic outputs at cycle {self.cycle}: {value}") from error
         return decode(word)
 
+    def stop_reference(self):
+        """Stop ref_clk after its next falling edge; the DCO and divider run on."""
+        self.dut.ref_run.value = 0
+
+    def start_reference(self, jump_s=0.0):
+        """Start ref_clk again, its edges moved by jump_s from where they were."""
+        self.plant.ref_offset_s += float(jump_s)
+        self.dut.ref_run.value = 1
+
+    def _supply(self, outputs):
+        # pgood follows regulator_en after pgood_cycles, or never with None
+        self.regulator_cycles = self.regulator_cycles + 1 if outputs["regulator_en"] else 0
+        pgood = int(self.pgood_cycles is not None and self.regulator_cycles > self.pgood_cycles)
+        if pgood != self.pgood:
+            self.pgood = pgood
+            self.dut.pgood.value = pgood
+
     def fine_at_dco(self, fine):
         if self.stuck_fine is None:
             return fine
@@ -172,6 +198,7 @@ class Loop:
 
     async def step(self):
         outputs = self.read()
+        self._supply(outputs)
         plant = self.plant
         fine = self.fine_at_dco(outputs["fine"])
         switch = plant.cycle_count * plant.period + plant.delay
@@ -193,8 +220,10 @@ class Loop:
                 self.shift_times_ps.extend(write_ps + offset for offset in shifts)
 
         record = self.trace
-        for name in ("coarse", "fine", "dither", "dco_en", "div_rst_n", "locked", "lost_lock", "cal_fail", "running"):
+        for name in ("coarse", "fine", "dither", "dco_en", "div_rst_n", "locked", "lost_lock", "cal_fail", "running",
+                     "ref_lost"):
             record[name].append(outputs[name])
+        record["pgood"].append(self.pgood)
         record["ones"].append(ones)
         record["early"].append(int(early))
         record["late"].append(int(late))

@@ -189,6 +189,27 @@ def ramp_summary(locked, lost_lock, coarse):
             "hops": int(np.count_nonzero(np.diff(coarse))), "unlocked_cycles": int(np.count_nonzero(locked == 0))}
 
 
+def hop_excursions(offsets, hops, settled, window):
+    """Largest departure of the divided-edge offset from its settled value after each hop.
+
+    The settled value of a hop at index k is the mean offset over the settled
+    cycles before k, and the departure is taken over the window cycles from k.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("the offsets must be one finite trace")
+    if settled < 1 or window < 1:
+        raise MeasurementError("the settled and window lengths must be positive")
+    result = []
+    for hop in hops:
+        hop = int(hop)
+        if hop < settled or hop + window > offsets.size:
+            raise MeasurementError(f"hop at {hop} lacks {settled} cycles before it or {window} after it")
+        centre = offsets[hop - settled:hop].mean()
+        result.append(float(np.max(np.abs(offsets[hop:hop + window] - centre))))
+    return np.array(result)
+
+
 def dither_means(errors, dither):
     """Mean of e over the whole trace and for each dither code."""
     errors = np.asarray(errors, dtype=float)

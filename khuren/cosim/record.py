@@ -20,8 +20,12 @@ class Record:
         self.error = None
         self.started = time.process_time()
 
-    def check(self, label, passed, detail=""):
-        self.checks.append({"label": label, "passed": bool(passed), "detail": str(detail)})
+    def check(self, label, passed, detail="", miss=None):
+        """One check; miss names the pending key under which a failure is a listed miss."""
+        entry = {"label": label, "passed": bool(passed), "detail": str(detail)}
+        if miss is not None:
+            entry["miss"] = str(miss)
+        self.checks.append(entry)
         return bool(passed)
 
     def within(self, label, value, low, high, unit=""):

@@ -14,7 +14,7 @@ from .sources import BENCHES, RTL, ToolError, rtl_sources, run_folder, tool
 OUTPUT_BITS = ([f"coarse[{k}]" for k in range(6)] + [f"fine[{k}]" for k in range(7)]
                + [f"dither[{k}]" for k in range(3)]
                + ["regulator_en", "bias_en", "dco_en", "div_rst_n", "locked", "lost_lock", "cal_fail"]
-               + [f"reg_rdata[{k}]" for k in range(16)])
+               + [f"reg_rdata[{k}]" for k in range(16)] + ["ref_lost"])
 RUN_LIMIT = 600
 
 

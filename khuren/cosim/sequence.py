@@ -71,7 +71,7 @@ async def read_status(loop):
     values["state"] = state_names().get(status & 0xF, f"code {status & 0xF}")
     values["attempts"] = (status >> 8) & 3
     values["scale"] = values["scale_word"] / 256
-    values["band_step"] = values["band_step_word"] / 256
+    values["band_step"] = values["band_step_word"] >> 8
     return values
 
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # flow.py: slack, rule and area figures of the routed logic
 # ==============================================================================
+import math
 import re
 
 SECTIONS = ("setup", "hold", "unconstrained", "limits", "counts", "end")
@@ -9,6 +10,16 @@ LIMIT_COUNTS = ("max_slew_violations", "max_capacitance_violations", "max_fanout
 COUNTS = LIMIT_COUNTS + ("antenna_violations",)
 AREAS = ("die_area_um2", "cell_area_um2", "cell_count")
 
+POWER_SECTIONS = ("annotation", "power", "end")
+POWER_HEADER = ("corner", "liberty", "design", "parasitics", "activity", "scope")
+NET_KINDS = ("annotated_nets", "clock_nets", "constant_nets", "propagated_nets", "undriven_nets")
+ANNOTATION = ("ports", "registers", "annotated_registers", "nets") + NET_KINDS
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_PARTS = ("internal", "switching", "leakage", "total")
+POWER_CORNER = "typ"
+
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+POWER_ROW = re.compile(rf"^(\w+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})%\s*$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
 ROUTE_MARKER = re.compile(r"^\s*violation type:", flags=re.I)
@@ -22,11 +33,11 @@ class ReportError(ValueError):
 # Report layout
 # ------------------------------------------------------------------------------
 
-def sections(text):
-    """Header fields and the text of each ==== section of a report.tcl report."""
+def sections(text, expected=SECTIONS, required=HEADER):
+    """Header fields and the text of each ==== section of a report.tcl or power.tcl report."""
     names = re.findall(r"^==== (\S+)\s*$", text, flags=re.M)
-    if tuple(names) != SECTIONS:
-        raise ReportError(f"report sections {names} are not {list(SECTIONS)}, so the report is cut short or garbled")
+    if tuple(names) != tuple(expected):
+        raise ReportError(f"report sections {names} are not {list(expected)}, so the report is cut short or garbled")
 
     parts = re.split(r"^==== \S+\s*$", text, flags=re.M)
     header = {}
@@ -34,10 +45,10 @@ def sections(text):
         if line.strip():
             key, _, value = line.partition(" ")
             header[key] = value.strip()
-    missing = [key for key in HEADER if not header.get(key)]
+    missing = [key for key in required if not header.get(key)]
     if missing:
         raise ReportError(f"report header lacks {', '.join(missing)}")
-    return header, dict(zip(SECTIONS, parts[1:]))
+    return header, dict(zip(expected, parts[1:]))
 
 
 def paths(text, kind):
@@ -130,6 +141,70 @@ def route_violations(log, drc_report):
     if markers != counts[-1]:
         raise ReportError(f"the route log counts {counts[-1]} violations and its DRC report {markers}")
     return counts[-1]
+
+
+def power_table(text):
+    """Internal, switching, leakage and total power (W) of each group and the total of a report_power table."""
+    if "(Watts)" not in text:
+        raise ReportError("the power table gives no unit of Watts")
+    rows = {}
+    for line in text.splitlines():
+        match = POWER_ROW.match(line)
+        if match is None:
+            continue
+        name = match.group(1)
+        if name in rows:
+            raise ReportError(f"power row {name} is given twice")
+        rows[name] = dict(zip(POWER_PARTS, (float(value) for value in match.groups()[1:5])))
+    missing = [name for name in POWER_GROUPS + ("Total",) if name not in rows]
+    if missing:
+        raise ReportError(f"the power table lacks the rows {', '.join(missing)}")
+
+    total = rows["Total"]
+    for name, row in rows.items():
+        if min(row.values()) < 0:
+            raise ReportError(f"power row {name} holds a negative value")
+        parts = row["internal"] + row["switching"] + row["leakage"]
+        if not math.isclose(parts, row["total"], rel_tol=1e-3, abs_tol=1e-12):
+            raise ReportError(f"power row {name} sums to {parts:.5g} W, not its total {row['total']:.5g} W")
+    for part in POWER_PARTS:
+        groups = sum(rows[name][part] for name in POWER_GROUPS)
+        if not math.isclose(groups, total[part], rel_tol=1e-3, abs_tol=1e-12):
+            raise ReportError(f"the groups' {part} power sums to {groups:.5g} W, not the total {total[part]:.5g} W")
+    if total["total"] <= 0:
+        raise ReportError("the total power is zero, so no activity reached the design")
+    return rows
+
+
+def power(text):
+    """Power (mW) and annotated share of the routed logic from a power.tcl report."""
+    header, parts = sections(text, POWER_SECTIONS, POWER_HEADER)
+    if header["corner"] != POWER_CORNER:
+        raise ReportError(f"the power report is of corner {header['corner']}, not {POWER_CORNER}")
+
+    annotation = fields(parts["annotation"], ANNOTATION, count)
+    if sum(annotation[name] for name in NET_KINDS) != annotation["nets"]:
+        raise ReportError(f"the net kinds do not add up to the {annotation['nets']} nets")
+    if not 0 < annotation["annotated_registers"] <= annotation["registers"]:
+        raise ReportError(f"{annotation['annotated_registers']} of {annotation['registers']} registers "
+                          "take their activity from the dump")
+    if annotation["annotated_nets"] == 0:
+        raise ReportError("no net takes its activity from the dump")
+
+    rows = power_table(parts["power"])
+    estimated = annotation["annotated_nets"] + annotation["propagated_nets"]
+    return {
+        "liberty": header["liberty"],
+        "activity": header["activity"],
+        "power_mw": rows["Total"]["total"] * 1e3,
+        "internal_mw": rows["Total"]["internal"] * 1e3,
+        "switching_mw": rows["Total"]["switching"] * 1e3,
+        "leakage_mw": rows["Total"]["leakage"] * 1e3,
+        "groups_mw": {name: rows[name]["total"] * 1e3 for name in POWER_GROUPS},
+        "annotation": annotation,
+        "annotated_nets_pct": 100.0 * annotation["annotated_nets"] / estimated,
+        "annotated_registers_pct": 100.0 * annotation["annotated_registers"] / annotation["registers"],
+    }
 
 
 def summary(slow, fast, route):

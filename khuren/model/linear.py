@@ -58,8 +58,9 @@ def plant_gain(params, coarse=None):
 
 def bandwidth_peaking(params, kp, ki):
     """Closed-loop -3 dB bandwidth (MHz) and peaking (dB) of the linearised model loop."""
-    if params.loop_delay != 0.5:
-        raise LinearError(f"the sampled transfer carries half a cycle of delay, not {params.loop_delay}")
+    if params.loop_delay != loop_gain.LOOP_DELAY:
+        raise LinearError(f"the sampled transfer carries {loop_gain.LOOP_DELAY:g} cycles of delay, "
+                          f"not {params.loop_delay:g}")
     try:
         bandwidth, peaking = loop_gain.response(kp, ki, plant_gain(params), params.f_ref)
     except loop_gain.LoopError as error:

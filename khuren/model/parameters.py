@@ -59,7 +59,7 @@ class Parameters:
     f_ref: float = 125e6
     ratio: int = 32
     fine_weights: np.ndarray | None = None
-    loop_delay: float = 0.5
+    loop_delay: float = 1.5
     dco_noise: dict = field(default_factory=dict)
     tdc_noise_s: float = 0.0
     divider_noise_s: float = 0.0
@@ -101,8 +101,8 @@ class Parameters:
 
         # timing and noise
         self.loop_delay = _number("loop_delay", self.loop_delay, 0)
-        if self.loop_delay >= 1:
-            raise ParameterError("loop_delay must be below one reference cycle")
+        if self.loop_delay >= 2:
+            raise ParameterError("loop_delay must be below two reference cycles")
         self.tdc_noise_s = _number("tdc_noise_s", self.tdc_noise_s, 0)
         self.divider_noise_s = _number("divider_noise_s", self.divider_noise_s, 0)
         self.ref_buffer_noise_s = _number("ref_buffer_noise_s", self.ref_buffer_noise_s, 0)
@@ -120,6 +120,23 @@ class Parameters:
             self.temperature = _number("temperature", self.temperature)
         if not isinstance(self.sources, dict):
             raise ParameterError("sources must be a dict")
+
+    # --------------------------------------------------------------------------
+    # Loop delay
+    # --------------------------------------------------------------------------
+    # loop_delay counts reference cycles from a TDC sample to the code that
+    # answers it. The whole cycles are spent in the filter's sample register,
+    # and the fraction is where in the cycle the logic drives its codes.
+
+    @property
+    def register_cycles(self):
+        """Whole reference cycles a sample waits in the filter before a code answers it."""
+        return int(self.loop_delay)
+
+    @property
+    def code_delay(self):
+        """Time after a reference edge at which the codes change, in reference cycles."""
+        return self.loop_delay - self.register_cycles
 
     # --------------------------------------------------------------------------
     # Tuning

@@ -103,17 +103,19 @@ class Plant:
     """DCO, divider and TDC of the model, advanced one reference cycle a call.
 
     Time zero is reference edge 0, where the divided edge leads or lags by
-    phase_s. Every call applies the codes loop_delay after the latest
-    reference edge and returns the TDC outputs of the next edge. The DCO
-    phase counts cycles from divided edge 0, so divided edge k lies at phase
-    ratio * k. All figures are from the model.
+    phase_s. Every call applies the codes code_delay after the latest
+    reference edge, at the falling edge where the logic drives them, and
+    returns the TDC outputs of the next edge. The whole cycles of loop_delay
+    belong to the filter, which answers a sample that many calls later. The
+    DCO phase counts cycles from divided edge 0, so divided edge k lies at
+    phase ratio * k. All figures are from the model.
     """
 
     def __init__(self, params, seed, phase_s=0.0, temp=None, *, codes=None, dither=0, noise=()):
         self.params = params
         self.temp = temp
         self.period = 1 / params.f_ref
-        self.delay = params.loop_delay * self.period
+        self.delay = params.code_delay * self.period
         self.table = params.table()
         self.ref_offset_s = 0.0
         self.frequency_offset_hz = 0.0
@@ -235,7 +237,7 @@ class Plant:
         return self.outputs
 
     def cycle(self, coarse, fine, dither):
-        """Apply the codes loop_delay after the latest edge; TDC outputs (ones, early, late) of the next."""
+        """Apply the codes code_delay after the latest edge; TDC outputs (ones, early, late) of the next."""
         frequency = self.frequency(coarse, fine) + self.frequency_offset_hz
         dither = self._dither_code(dither)
         if self.segments is None:

@@ -2,8 +2,9 @@
 // pi_cosim_tb.sv: pi_cosim replaying TDC outputs of a model run
 // ==============================================================================
 // Each vector line holds: ones early late (decimal), one line an edge from the
-// first edge the filter uses. Each output line holds: fine d error integral
-// after that falling edge.
+// first edge the filter uses, which is the one it registers as it loads the
+// preset. Each output line holds: fine d error integral after that falling
+// edge.
 
 module pi_cosim_tb;
 
@@ -39,8 +40,10 @@ module pi_cosim_tb;
         if (vectors == 0 || results == 0) $fatal(1, "cannot open the vector files");
         #10 rst_n = 1'b1;
         forever begin
+            // reset_n rises one falling edge before the load edge, so the first
+            // vector is driven from the rising edge between them.
             @(posedge ref_clk);
-            running = dut.started;
+            running = dut.reset_n;
             if (running) begin
                 count = $fscanf(vectors, "%d %d %d\n", ones, early_in, late_in);
                 if (count != 3) begin

@@ -2,7 +2,9 @@
 // pi_filter_tb.sv: pi_filter driven from a vector file for the model
 // ==============================================================================
 // Each vector line holds: ones early late d_applied freeze load (decimal).
-// Each output line holds: fine error integral, after the falling edge.
+// Each output line holds: fine error integral, after the falling edge. The
+// gains come from ALPHA, RHO and SCALE through loop_gains, which takes 17
+// cycles after reset, so the first vectors must hold the filter frozen.
 
 module pi_filter_tb;
 
@@ -17,16 +19,22 @@ module pi_filter_tb;
     logic [15:0]        alpha;
     logic [15:0]        rho;
     logic [15:0]        scale;
+    logic [16:0]        kp;
+    logic [23:0]        ki;
     logic signed [19:0] preset;
     logic [6:0]         fine;
     logic signed [6:0]  error;
     logic               flagged;
     logic signed [19:0] integral;
 
+    loop_gains gains (
+        .ref_clk(ref_clk), .reset_n(reset_n), .alpha(alpha), .rho(rho), .scale(scale), .gain_override(1'b0),
+        .kp_override(17'd0), .ki_override(24'd0), .kp(kp), .ki(ki)
+    );
+
     pi_filter dut (
         .ref_clk(ref_clk), .reset_n(reset_n), .q(q), .early(early), .late(late), .d_applied(d_applied),
-        .alpha(alpha), .rho(rho), .scale(scale), .gain_override(1'b0), .kp_override(17'd0),
-        .ki_override(24'd0), .hold(1'b0), .freeze(freeze), .proportional_off(1'b0), .load(load),
+        .kp(kp), .ki(ki), .hold(1'b0), .freeze(freeze), .proportional_off(1'b0), .load(load),
         .preset(preset), .step(21'sd0), .offset(8'sd0), .fine(fine), .error(error), .flagged(flagged),
         .integral(integral)
     );

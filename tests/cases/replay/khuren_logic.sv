@@ -7,6 +7,7 @@ module khuren_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        pgood,
     input  logic [7:0]  q,
     input  logic        early,
     input  logic        late,
@@ -25,6 +26,7 @@ module khuren_logic (
     output logic        locked,
     output logic        lost_lock,
     output logic        cal_fail,
+    output logic        ref_lost,
     output logic [15:0] reg_rdata
 );
 
@@ -47,6 +49,7 @@ module khuren_logic (
     assign locked       = 1'b0;
     assign lost_lock    = 1'b0;
     assign cal_fail     = 1'b0;
+    assign ref_lost     = 1'b0;
     assign reg_rdata    = {12'd0, j};
 
 endmodule

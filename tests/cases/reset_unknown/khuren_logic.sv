@@ -7,6 +7,7 @@ module khuren_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        pgood,
     input  logic [7:0]  q,
     input  logic        early,
     input  logic        late,
@@ -25,6 +26,7 @@ module khuren_logic (
     output logic        locked,
     output logic        lost_lock,
     output logic        cal_fail,
+    output logic        ref_lost,
     output logic [15:0] reg_rdata
 );
 
@@ -37,6 +39,7 @@ module khuren_logic (
     assign dither       = {1'b0, held};
     assign coarse       = 6'd32;
     assign fine         = 7'd64;
+    assign ref_lost     = 1'b0;
     assign regulator_en = en & rst_n;
     assign bias_en      = 1'b0;
     assign dco_en       = 1'b0;

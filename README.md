@@ -202,18 +202,32 @@ design attempts that did not work are in `doc/failures/regulator-*.md` and
 
 The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's stock
 OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
-and fast Liberty, a 5% derate and one corner loaded at a time in the final reports. The
-logic synthesises to about 23,200 cells and routes with no routing, antenna, slew,
-capacitance or fanout violation. The worst hold slack at fast is +0.076 ns. The worst setup
-slack at slow is -2.50 ns, into the PI filter's fine code, so logic_setup stands in
-`signoff/pending`. The sign-off run took 3,397 CPU-seconds and 1,886 s of wall time on four
-threads, about half of it in detailed routing.
+and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
+typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
+the bench makes itself (`benches/logic/test_activity.py`). In flow run
+build/run/flowhelper/attempt1 of the present RTL the logic routed to 18,992 cells with no
+routing or antenna violation and two slew or capacitance violations. Hold is met by
+0.103 ns at fast. Setup misses by 6.61 ns at slow, the power estimate is 34.3 mW against
+2.4, and the bench took 6,040 CPU-seconds. These figures stand in `signoff/pending`,
+and the attempts are described in `doc/failures/flow-logic-attempts.md`.
 
-The PI filter (`rtl/pi_filter.sv`) forms the fine code and integrator for each of the
-eleven error cases from registers and lets q select among them. The sums shared by the
-cases are formed once in carry-save form, and the group carries of every adder are kept
-so that mapping can't fold them into ripple carries. The filter matches the direct form
-exactly over 200,000 random cycles (`tests/test_pi_filter_equivalence.py`).
+The PI filter (`rtl/pi_filter.sv`) registers q, early and late at the falling edge that
+samples them and forms the code in the next cycle in the direct form, so the loop delay
+is 1.5 reference cycles in the RTL, the model and the co-simulation. It matches the
+direct form exactly over random cycles (`tests/test_pi_filter_equivalence.py`). Kp and
+Ki are formed serially by `rtl/loop_gains.sv`.
+
+The logic bench (`make logic`, 28 cases, 0 failures and 35 listed misses in run
+build/run/lead/logic) adds band hops across the carries 15-16, 31-32 and 47-48 with the
+dco bench's band tables at tt, slow, fast and ff_wcs (`tests/cases/bands_dco_*.json`,
+made by `python3 -m khuren.cosim.bands --dco`), bands that do not overlap, a reference
+that stops for 500 cycles or during BAND, and pgood late or never. Every hop on a
+learned band step stays within 0.76 to 1.65 TDC steps of its settled phase. The first
+hop across each carry uses the HOPCAL step and misses by 4 to 80 TDC steps, because the
+extracted coarse bank's carries are 30 to 50% light. Its checks are listed misses under
+`coarse_carry_first_hop` in `signoff/pending`. A check that names a listed miss counts
+as a failure when its key is not in `signoff/pending`. The fault `logic_learned_sign`
+flips the sign of the learned change and is caught by the carry hop cases.
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
 rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the

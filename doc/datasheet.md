@@ -40,7 +40,7 @@ The IP has the pins listed in the following table.
 | rst_n | input | Asynchronous reset with synchronous release |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | input | Register port, synchronous to the reference |
 | reg_rdata[15:0] | output | Register read data |
-| locked, lost_lock, cal_fail | output | Status |
+| locked, lost_lock, cal_fail, ref_lost | output | Status (ref_lost: no reference edge for four divided cycles) |
 
 ## 3 Operating conditions
 
@@ -216,23 +216,107 @@ The figures of the TDC and spur benches are listed in the following table.
 
 ## 9 Logic
 
-The logic is synthesisable SystemVerilog in `rtl/`. Its self-checking bench closes its
-loops around the model plant in Icarus (19 cases, 0 failures), and its reset test finds
-no unknown output. The register block is listed in the following table.
+The logic is synthesisable SystemVerilog in `rtl/`, clocked by the reference on its
+falling edge. The PI filter registers the TDC word at the falling edge that samples it
+and forms the new fine code from that register at the next falling edge, so a code
+answers its sample 1.5 reference cycles after the sampling edge. Kp = αs and Ki = ρs
+are formed serially once after NORM and after each write of ALPHA, RHO or SCALE.
 
-| Address | Name | Content |
+In TRACK the logic follows temperature by hopping bands. Each of the 63 boundaries
+between neighbouring bands has its own band step, which starts at the step that HOPCAL
+measured and takes the integrator's settled change once a hop across that boundary has
+been quiet for 64 cycles. Where HOPCAL measures a band step larger than the fine span,
+the part locks in the band it found, sets STATUS bit 7 and never hops.
+
+A counter on div_clk, which keeps running with the DCO, raises ref_lost when it sees no
+ref_clk edge for four of its cycles. The codes are then held at the integrator's mean.
+When the reference returns, the logic resumes in ACQUIRE from the held codes without a
+band search, or with a full band search if the reference was lost before TRACK. REG
+ends once the regulator's pgood has been high for 16 cycles, and cal_fail is raised
+after 2048 cycles without it.
+
+The register block is listed in the following table.
+
+| Address | Name | Bits | Content |
+|---|---|---|---|
+| 0 | CTRL | 0 | enable (with the en pin) |
+| | | 1 | manual codes from CODES |
+| | | 2 | normalisation bypass, s from SCALE |
+| | | 3 | band step bypass, nominal B for every hop |
+| 1 | ALPHA | 15:0 | proportional gain α, unsigned 0.16 |
+| 2 | RHO | 15:0 | integral gain ρ, unsigned 0.16 |
+| 3 | LOCK | 11:0 | lock window in cycles |
+| | | 15:12 | lock error threshold in TDC steps |
+| 4 | CODES | 12:0 | manual coarse and fine codes (read: live codes) |
+| 5 | SCALE | 15:0 | normalisation result s, unsigned 8.8 |
+| 6 | STATUS | 3:0 | state |
+| | | 4 | locked |
+| | | 5 | lost_lock, sticky, write 1 to clear |
+| | | 6 | cal_fail |
+| | | 7 | hops not available, bands apart |
+| | | 9:8 | failed attempts |
+| | | 10 | ref_lost |
+| 7 | DITHER | 15:0 | dither enable and LFSR seed (read: live LFSR state) |
+| 8 | BANDSTEP | 5:0 | boundary j between bands j and j + 1, selected for read-back |
+| | | 6 | read: the entry was learned from a hop |
+| | | 7 | write: take bits 15:8 as the nominal B |
+| | | 15:8 | nominal B in fine LSB (read: the selected entry) |
+
+The self-checking logic bench closes the logic's loops around the model plant in Icarus.
+Its figures are listed in the following table (run build/run/lead/logic of the present
+RTL, 28 cases, 0 failures, 35 listed misses).
+
+| Case | Figure | Result | Requirement |
+|---|---|---|---|
+| carry_hops at tt, slow, fast, ff_wcs | phase excursion of each hop on a learned step | 0.76 to 1.65 TDC steps, no flag, no lost_lock | at most 2 TDC steps |
+| carry_hops at tt, slow, fast, ff_wcs | phase excursion of the first hop across a carry, on the HOPCAL step | 4.1 to 80 TDC steps, with flags and lost_lock | listed miss `coarse_carry_first_hop` |
+| bands_apart | band step 143 LSB | locked, STATUS bit 7 set, no cal_fail | |
+| reference_stops | relock after 500 cycles without reference and a phase jump | 345 cycles (2.8 µs) | within 20 µs |
+| reference_stops_in_band | relock after the reference stops during BAND | 4,314 cycles | |
+| pgood_late | lock after pgood, 1,000 cycles late | 5,215 cycles (41.7 µs) | within 100 µs |
+| pgood_never | cal_fail without pgood | 2,050 cycles | cal_fail raised |
+
+The first hop across the carries 15-16, 31-32 and 47-48 misses because the extracted
+coarse bank's carries are 30 to 50% lighter than its other steps, so the HOPCAL step is
+far from theirs. Every later hop across the same carry takes its learned step.
+
+The lock time from en over cold starts at tt is listed in the following table (model
+plant, RTL in Icarus). The model bench takes the worst of 16 seeds at each corner, and
+`make lock-seeds` runs 256 seeds at tt (run build/run/modelhelper/lock_seeds, on the
+parameters of the model bench run build/run/modelhelper/model_tt).
+
+| Run | Starts | Worst (µs) | Median (µs) | Needed a retry | Did not lock in 100 µs |
+|---|---|---|---|---|---|
+| model bench, tt | 16 | 51.71 | 47.53 | 0 | 0 |
+| model bench, slow | 16 | 50.96 | 43.00 | 0 | 0 |
+| model bench, fast | 16 | 72.02 | 46.98 | 0 | 0 |
+| lock-seeds, tt | 256 | 56.37 of the 255 that locked | 45.84 | 1 (0.4%) | 1 (seed 218) |
+
+Seed 218 retried once and was still in HOPCAL at the cut-off. Its cause is not yet
+found, and it stands in `signoff/pending` as `lock_seeds_tt`.
+
+The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
+flow`). The figures of the routed logic are listed in the following table (flow run
+build/run/flowhelper/attempt1 of the present RTL, routed and extracted).
+
+| Figure | Result | Requirement |
 |---|---|---|
-| 0 | CTRL | enable, manual codes, normalisation bypass |
-| 1 | ALPHA | proportional gain α, unsigned 0.16 |
-| 2 | RHO | integral gain ρ, unsigned 0.16 |
-| 3 | LOCK | lock window and error threshold |
-| 4 | CODES | manual coarse and fine codes, read back of the live codes |
-| 5 | SCALE | normalisation result s |
-| 6 | STATUS | state, locked, lost_lock, cal_fail, attempts |
-| 7 | DITHER | dither enable and LFSR seed |
-| 8 | BANDSTEP | band step in fine LSB from HOPCAL |
+| Cells | 18,992 | at most 8,000 (architecture) |
+| Cell area (µm²) | 234,332 | |
+| Die area (µm²) | 486,820 | |
+| Setup slack at slow, 5% derate (ns) | -6.61 | at least 0 |
+| Hold slack at fast, 5% derate (ns) | +0.103 | at least 0 |
+| Routing and antenna violations | 0 | 0 |
+| Slew and capacitance violations | 2 | 0 |
+| Power at 1.2 V, 25 °C, TRACK activity (mW) | 34.3 | at most 2.4 |
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make flow`). In the sign-off run of `.ci/run` it held 24,497 cells with 257,882 µm² of cell area on a 554,094 µm² die, with no routing, antenna, slew, capacitance or fanout violation. Setup misses by 2.50 ns at slow, mostly into the PI filter's fine code, and hold is met by 0.076 ns at fast. No LVS of the logic is claimed, because the flow's LVS step fails as installed.
+The worst setup path runs from the filter's sample register through both products, the
+integrator saturation and the code clamp into the fine register. The power figure took
+part of its activity from another RTL and is an estimate. A version with the filter in
+carry-save form and clock gates on the registers idle in TRACK reached -2.01 ns after
+global routing but is not finished. Setup, cells, route and power stand in
+`signoff/pending`. No LVS of the logic is claimed, because the flow's LVS step fails as
+installed.
 
 ## 10 Power
 
@@ -244,8 +328,9 @@ The power at tt is listed by supply and block in the following table.
 | of which the DCO core and coil | 12.83 | dco, pushing run at vdda from the regulator |
 | of which the regulator's quiescent and ground current | 2.70 | regulator bench, 0.82 mA at 13.3 mA |
 | vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.56 | loop, schematic |
-| logic | not simulated (2.4 in the budget) | |
-| Total simulated | 51.39 | loop |
+| logic | 34.3 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow run build/run/flowhelper/attempt1 |
+| Total of the transistor loop | 51.39 | loop |
+| Total with the routed logic | 85.7 | loop and flow run build/run/flowhelper/attempt1 |
 
 ## 11 Area
 
@@ -257,7 +342,7 @@ are not drawn yet.
 | coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
 | fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
 | regulator output capacitor | about 1,050,000 | schematic: 666,000 of MIM (740 cells of 30 by 30 µm) and 384,000 of hv MOS gate (960 devices of 100 by 4 µm) |
-| logic | 554,094 (die), 257,882 of cells | routed logic, flow bench |
+| logic | 486,820 (die), 234,332 of cells | routed logic, flow run build/run/flowhelper/attempt1 |
 
 ![Coarse bank](plots/coarse_bank.png)
 
@@ -266,4 +351,8 @@ are not drawn yet.
 ## 12 Open items
 
 Every row not yet met and every part not yet built is listed in `signoff/pending`, with
-its reason. The open rows are the logic's routed setup slack, the rows whose benches are not built yet (jitter from the 1.2 V supply and the logic's power), and the cases listed there. Every other row of the specification is met at every corner it names.
+its reason. The open rows are the routed logic's setup slack, route violations and
+power, the model agreement at fast (20.21% against 20%), and the jitter from the 1.2 V
+supply, whose bench is not built yet. The cases listed there include the first hop
+across a carry of the coarse bank, one cold start of 256 that did not lock, and the CPU
+time of CI. Every other row of the specification is met at every corner it names.
