@@ -204,11 +204,11 @@ The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's
 OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
 and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
 typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
-the bench makes itself (`benches/logic/test_activity.py`). In flow run
-build/run/flowhelper/attempt1 of the present RTL the logic routed to 18,992 cells with no
+the bench makes itself (`benches/logic/test_activity.py`). In the flow bench of `.ci/run`
+on a clean clone of b01d339 the logic routed to 18,992 cells with no
 routing or antenna violation and two slew or capacitance violations. Hold is met by
-0.103 ns at fast. Setup misses by 6.61 ns at slow, the power estimate is 34.3 mW against
-2.4, and the bench took 6,040 CPU-seconds. These figures stand in `signoff/pending`,
+0.103 ns at fast. Setup misses by 6.61 ns at slow, the power estimate is 34.8 mW against
+2.4, and the bench took 6,981 CPU-seconds. These figures stand in `signoff/pending`,
 and the attempts are described in `doc/failures/flow-logic-attempts.md`.
 
 The PI filter (`rtl/pi_filter.sv`) registers q, early and late at the falling edge that

@@ -296,8 +296,8 @@ Seed 218 retried once and was still in HOPCAL at the cut-off. Its cause is not y
 found, and it stands in `signoff/pending` as `lock_seeds_tt`.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
-flow`). The figures of the routed logic are listed in the following table (flow run
-build/run/flowhelper/attempt1 of the present RTL, routed and extracted).
+flow`). The figures of the routed logic are listed in the following table (flow bench of
+`.ci/run` on a clean clone of b01d339, routed and extracted).
 
 | Figure | Result | Requirement |
 |---|---|---|
@@ -308,11 +308,11 @@ build/run/flowhelper/attempt1 of the present RTL, routed and extracted).
 | Hold slack at fast, 5% derate (ns) | +0.103 | at least 0 |
 | Routing and antenna violations | 0 | 0 |
 | Slew and capacitance violations | 2 | 0 |
-| Power at 1.2 V, 25 °C, TRACK activity (mW) | 34.3 | at most 2.4 |
+| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 34.8 | at most 2.4 |
 
 The worst setup path runs from the filter's sample register through both products, the
-integrator saturation and the code clamp into the fine register. The power figure took
-part of its activity from another RTL and is an estimate. A version with the filter in
+integrator saturation and the code clamp into the fine register. The power figure is an
+estimate, because most data nets take densities propagated by OpenSTA. A version with the filter in
 carry-save form and clock gates on the registers idle in TRACK reached -2.01 ns after
 global routing but is not finished. Setup, cells, route and power stand in
 `signoff/pending`. No LVS of the logic is claimed, because the flow's LVS step fails as
@@ -328,9 +328,9 @@ The power at tt is listed by supply and block in the following table.
 | of which the DCO core and coil | 12.83 | dco, pushing run at vdda from the regulator |
 | of which the regulator's quiescent and ground current | 2.70 | regulator bench, 0.82 mA at 13.3 mA |
 | vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.56 | loop, schematic |
-| logic | 34.3 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow run build/run/flowhelper/attempt1 |
+| logic | 34.8 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow bench, clean-clone run of b01d339 |
 | Total of the transistor loop | 51.39 | loop |
-| Total with the routed logic | 85.7 | loop and flow run build/run/flowhelper/attempt1 |
+| Total with the routed logic | 86.2 | loop and flow bench |
 
 ## 11 Area
 
@@ -342,7 +342,7 @@ are not drawn yet.
 | coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
 | fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
 | regulator output capacitor | about 1,050,000 | schematic: 666,000 of MIM (740 cells of 30 by 30 µm) and 384,000 of hv MOS gate (960 devices of 100 by 4 µm) |
-| logic | 486,820 (die), 234,332 of cells | routed logic, flow run build/run/flowhelper/attempt1 |
+| logic | 486,820 (die), 234,332 of cells | routed logic, flow bench, clean-clone run of b01d339 |
 
 ![Coarse bank](plots/coarse_bank.png)
 
