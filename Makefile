@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings bandgap-mismatch lock-seeds plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings loop-crossings bandgap-mismatch lock-seeds plots signoff pending clean
 
 all: cosim
 
@@ -56,6 +56,17 @@ dco-crossings:
 	for crossing in slow_cold fast_hot_low ss_bcs ff_wcs; do \
 	  SIGNOFF_DIR=build/run/crossings/dco/$$crossing $(PYTHON) -m khuren.benches.dco --crossing $$crossing \
 	    > build/run/crossings/dco/$$crossing.txt || exit 1; done
+
+# The loop bench at the four crossings, run by hand outside CI, one core each
+LOOP_CROSSINGS_RUN ?= build/run/crossings/loop
+
+loop-crossings: cosim layout
+	mkdir -p $(LOOP_CROSSINGS_RUN)
+	for crossing in slow_cold fast_hot_low ss_bcs ff_wcs; do \
+	  ( OPENBLAS_NUM_THREADS=1 $(PYTHON) -m khuren.benches.loop --corner $$crossing \
+	      --folder $(LOOP_CROSSINGS_RUN)/$$crossing > $(LOOP_CROSSINGS_RUN)/$$crossing.txt 2>&1; \
+	    echo "exit = $$?" >> $(LOOP_CROSSINGS_RUN)/$$crossing.txt ) & \
+	done; wait
 
 # 20 mismatch samples at tt, run by hand outside CI
 bandgap-mismatch:

@@ -331,11 +331,28 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
      - The part locks in the band it found, sets STATUS bit 7 (hops not
        available) and raises no cal_fail.
      - Logic-bench case ``bands_apart``.
-   * - C6, C7, C9, C10, C12
-     - A model parameter fitted from the judged deck, no figure for vdd ripple,
-       lock judged over 16 cycles, CI over two cores' time, and a loop deck
-       without dither.
+   * - C9
+     - The lock is judged over 16 cycles that hold the step's tail.
      - Medium
-     - Open.
-     - ``signoff/pending`` (``lock_window``, ``loop_cpu``, ``ci_cpu`` and
+     - The deck runs 3 preset cycles and 5 more, steps the reference and runs 48
+       cycles more. lock_error_ps is judged over the last 32 cycles, which begin
+       16 cycles after the step, and the agreement over the first 24 after it.
+     - Rows ``lock_typical`` and ``lock_corners`` from the loop bench at tt,
+       slow and fast (3.49, 2.54 and 4.21 ps in runs build/run/lead/loop_*).
+   * - C12
+     - The loop deck runs nearly without dither.
+     - Medium
+     - pi_cosim and the model start the LFSR from LfsrTrackSeed, the state 4,096
+       steps after its seed.
+     - The loop bench compares the deck's dither codes with that sequence at
+       every cycle and fails if they part; ``model_agreement`` with them (6.64,
+       10.28 and 19.09% in the same runs); ``tests/test_model_constants.py``
+       checks the constant.
+   * - C6, C7, C10
+     - A model parameter fitted from the judged deck, no figure for vdd ripple,
+       and CI over two cores' time.
+     - Medium
+     - Open. The faults are aimed at the logic bench case or the dco bench's fine
+       runs that catch them.
+     - ``signoff/pending`` (``model_shift_fitted``, ``loop_cpu``, ``ci_cpu`` and
        ``khuren:spec:vdd_supply_jitter``).

@@ -16,6 +16,10 @@ package khuren_pkg;
     localparam int LfsrWidth = 15;
     localparam logic [14:0] LfsrSeed = 15'h1;
 
+    // The loop bench starts pi_cosim from the state 4096 steps after LfsrSeed,
+    // which a part that reaches TRACK has long passed.
+    localparam logic [14:0] LfsrTrackSeed = 15'h116;
+
     // --------------------------------------------------------------------------
     // Sequencer states
     // --------------------------------------------------------------------------

@@ -70,8 +70,8 @@ module pi_cosim
         .ref_clk (ref_clk),
         .reset_n (reset_n),
         .enable  (Dither && started),
-        .load    (1'b0),
-        .seed    (LfsrWidth'(LfsrSeed)),
+        .load    (!started),
+        .seed    (LfsrWidth'(LfsrTrackSeed)),
         .state   (lfsr_state),
         .d       (d)
     );

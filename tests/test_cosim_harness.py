@@ -2,7 +2,6 @@
 # test_cosim_harness.py: harness pieces, reset test and bench tally
 # ==============================================================================
 import json
-import shutil
 
 import numpy as np
 import pytest
@@ -134,7 +133,6 @@ def test_reset_parse_garbled(log):
         reset.parse(log)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 def test_reset_finds_unreset_flops(tmp_path):
     log = reset.simulate(tmp_path, rtl=CASES / "reset_unknown")
     assert reset.parse(log) == ["dither[0]", "dither[1]"]
@@ -193,7 +191,6 @@ def test_collect_missing_empty_and_garbled(tmp_path):
 
 # ------------------------------------------------------------------ divider replay in Icarus
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 def test_replay_in_icarus(tmp_path):
     import sys
 

@@ -4,14 +4,25 @@
 import numpy as np
 import pytest
 
+from khuren.cosim.bench import pending_keys
+from khuren.measure.edges import MeasurementError
+
+# The behavioural fit still calls loop-bench functions that the shorter loop
+# deck removed. Its tests then fail as a listed miss, and fail outright once
+# behavioural_fit leaves signoff/pending.
 try:
     from khuren.benches.loop import BenchError
     from khuren.benches import fit_behavioural as fit
+    BROKEN = None
 except ImportError as error:
-    # Listed miss: the behavioural fit still calls loop-bench functions that the
-    # shorter loop deck removed (signoff/pending, behavioural_fit).
-    pytest.skip(f"listed miss, behavioural fit out of date with the loop bench: {error}", allow_module_level=True)
-from khuren.measure.edges import MeasurementError
+    class BenchError(Exception):
+        pass
+
+    fit, BROKEN = None, error
+
+pytestmark = pytest.mark.xfail(BROKEN is not None and "behavioural_fit" in pending_keys(),
+                               reason=f"listed miss behavioural_fit in signoff/pending: {BROKEN}",
+                               raises=AttributeError, strict=True)
 
 
 # ------------------------------------------------------------------ fine line

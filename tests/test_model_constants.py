@@ -26,6 +26,7 @@ def test_case_package_values():
     assert found.dither_sign == 1
     assert found.lfsr_width == 15
     assert found.lfsr_seed == 1
+    assert found.lfsr_track_seed == 2
     assert found.states["StateReg"] == 0
     assert found.states["StateTrack"] == 7
     assert found.states["StateFail"] == 8
@@ -54,6 +55,17 @@ def test_logic_package_parses():
     assert sorted(found.states.values()) == list(range(9))
 
 
+def test_track_seed_is_4096_steps_on():
+    from khuren.model.loop import Lfsr
+
+    found = constants.load(constants.PACKAGE)
+    lfsr = Lfsr(found.lfsr_seed)
+    for _ in range(4096):
+        lfsr.step()
+    assert found.lfsr_track_seed == lfsr.state
+    assert found.lfsr_track_seed != found.lfsr_seed
+
+
 # ------------------------------------------------------------------ bad input
 
 def test_missing_file_raises(tmp_path):
@@ -66,6 +78,8 @@ def test_missing_file_raises(tmp_path):
     ("StateHopcal  = 4'd6,", ""),
     ("15'h1;", "15'hZZ;"),
     ("15'h1;", "15'h0;"),
+    ("15'h2;", "15'h0;"),
+    ("LfsrTrackSeed", "LfsrTrack"),
     ("DitherSign = 1;", "DitherSign = 2;"),
     ("StateFail    = 4'd8", "StateFail    = 4'd7"),
     ("LfsrWidth  = 15;", "LfsrWidth  = WIDTH;"),

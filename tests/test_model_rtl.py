@@ -86,7 +86,7 @@ def test_step_run_replays_on_pi_cosim(tmp_path, phase, preset):
 
     params = Parameters.from_json(Path(__file__).parent / "cases" / "parameters_slow_example.json")
     kp_field, ki_field, kp, ki = loop_gain.cosim_fields(*loop_gain.gains(5e6, 1.0, 150e3, 17e-12, 4e9))
-    seed = constants.load().lfsr_seed
+    seed = constants.load().lfsr_track_seed
     run = loop.step_run(params, kp, ki, phase, 23, preset, preset - 64.0, seed, record=True)
 
     for source in COSIM_SOURCES:

@@ -341,19 +341,73 @@ def plot(path):
     figure.savefig(path)
 
 
+# ------------------------------------------------------------------ fine step alone
+
+def middle_code(corner, folder):
+    """The coarse code whose fine-end mean lies nearest 4.0 GHz, by bisection over the monotonic bands."""
+    def middle(coarse):
+        table = band_table(corner, Path(folder, f"band_{coarse:02d}"), [coarse], FINE_ENDS)
+        return float(np.mean([table[coarse, fine] for fine in FINE_ENDS]))
+
+    low, high = 0, 63
+    f_low, f_high = middle(low), middle(high)
+    if not min(f_low, f_high) <= TARGET <= max(f_low, f_high):
+        raise MeasurementError(f"4.0 GHz lies outside the bands, {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz")
+    while high - low > 1:
+        centre = (low + high) // 2
+        f_centre = middle(centre)
+        if (f_centre - TARGET) * (f_low - TARGET) > 0:
+            low, f_low = centre, f_centre
+        else:
+            high, f_high = centre, f_centre
+    return low if abs(f_low - TARGET) <= abs(f_high - TARGET) else high
+
+
+def fine_step(corner, folder, limit_khz):
+    """fine_lsb_khz of the bench from the fine runs alone, with the 4.0 GHz code found by bisection."""
+    code = middle_code(corner, folder)
+    near = band_table(corner, Path(folder, "fine"), [code], FINE_NEAR)
+    frequencies = np.array([near[code, fine] for fine in FINE_NEAR])
+    steps = np.abs(np.diff(frequencies))
+    worst = int(np.argmax(steps))
+    lsb_khz = float(steps[worst]) / 1e3
+    if lsb_khz > limit_khz:
+        print(f"fine step over its limit: {lsb_khz:.1f} kHz from fine code {FINE_NEAR[worst]} to "
+              f"{FINE_NEAR[worst + 1]} at coarse code {code}, limit {limit_khz:g} kHz")
+    return {"coarse_4g": code, "fine_lsb_khz": lsb_khz}
+
+
+def fine_lsb_limit():
+    import tomllib
+
+    rows = tomllib.loads((spice.ROOT / "signoff" / "khuren.limits.toml").read_text()).get("spec", [])
+    found = [row["max"] for row in rows if row.get("figure") == "dco.fine_lsb_khz" and "max" in row]
+    if len(found) != 1:
+        raise MeasurementError("the limits hold no single max for dco.fine_lsb_khz")
+    return float(found[0])
+
+
 def main():
     parser = argparse.ArgumentParser(description="DCO tuning range, fine step and swing bench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="run at a crossing of the locked corners")
     parser.add_argument("--deck", help="run one deck of benches/dco instead of the sweep")
     parser.add_argument("--plot", help="draw the tuning curves of the tt, slow and fast runs to this file")
+    parser.add_argument("--fine-step", action="store_true",
+                        help="the fine runs alone at the 4.0 GHz code, exit 1 over the fine_lsb limit")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/run/dco)")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot)
         return 0
     corner = args.crossing or os.environ.get("SIGNOFF_CORNER") or args.corner
-    folder = os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}")
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or str(spice.ROOT / "build" / "run" / "dco" / f"bench_{corner}")
     Path(folder).mkdir(parents=True, exist_ok=True)
+
+    if args.fine_step:
+        figures = {}
+        code = report(lambda: figures.update(fine_step(corner, folder, fine_lsb_limit())) or figures)
+        return code or int(figures["fine_lsb_khz"] > fine_lsb_limit())
 
     if args.deck:
         return report(lambda: run_deck(args.deck, corner_header(corner), folder) or {})

@@ -30,12 +30,15 @@ BANDWIDTH = 5e6
 DAMPING = 1.0
 REF_EDGE = 200e-12
 
-# The reference steps after CYCLES_BEFORE cycles and the deck runs CYCLES_AFTER
-# more. A 5 MHz loop settles within 8 cycles, so lock_error_ps is judged over
-# the last CYCLES_JUDGED cycles of the run.
+# The reference steps after CYCLES_BEFORE cycles, the preset cycles included,
+# and the deck runs CYCLES_AFTER more. The agreement is judged over the first
+# CYCLES_AGREED cycles after the step, and lock_error_ps over the last
+# CYCLES_JUDGED, which begin 16 cycles after the step, once the 5 MHz loop has
+# settled.
 CYCLES_BEFORE = 8
-CYCLES_AFTER = 24
-CYCLES_JUDGED = 16
+CYCLES_AFTER = 48
+CYCLES_AGREED = 24
+CYCLES_JUDGED = 32
 
 # pi_cosim loads the preset on the third falling ref_clk edge and registers the
 # TDC sample of cycle 2 there. Its first code answers that sample at the
@@ -595,6 +598,18 @@ def alignment(ctx, codes, fields, seeds):
     return edge - path_delay, nodesets(raw)
 
 
+def dither_sequence(cycles):
+    """Dither code at each reference edge of the deck: 0 until the LFSR steps first, after the preset cycles."""
+    from khuren.model import constants
+    from khuren.model.loop import Lfsr
+
+    lfsr = Lfsr(constants.package().lfsr_track_seed)
+    codes = np.zeros(cycles, dtype=int)
+    for cycle in range(PRESET_CYCLES + 1, cycles):
+        codes[cycle] = lfsr.step()
+    return codes
+
+
 def judge(ctx, table, hertz_per_code):
     wave = read_wrdata(table, VECTORS)
     time, threshold = wave["time"], ctx.vdd / 2
@@ -619,10 +634,11 @@ def judge(ctx, table, hertz_per_code):
     delays = referenced - buffered
     if ctx.dither:
         zero, dither_step = dither_delays(delays, dither)
-        moved = np.flatnonzero(dither)
-        if not moved.size or moved[0] != PRESET_CYCLES + 1:
-            raise BenchError(f"the dither code first moved at cycle {moved[0] if moved.size else None}, "
-                             f"not {PRESET_CYCLES + 1}")
+        expected = dither_sequence(cycles)
+        if not np.array_equal(dither, expected):
+            parted = int(np.flatnonzero(dither != expected)[0])
+            raise BenchError(f"the dither code departs from the LFSR sequence at cycle {parted}: "
+                             f"{dither[parted]} where {expected[parted]} was due")
     else:
         if np.any(dither):
             raise BenchError("the dither code moved in a run without dither")
@@ -706,9 +722,9 @@ def model_step(ctx, params, kp, ki, codes, first_offset):
     from khuren.model.loop import step_run
 
     coarse, preset = codes
-    seed = constants.package().lfsr_seed
+    seed = constants.package().lfsr_track_seed
     record = step_run(params, kp, ki, first_offset, coarse, preset, preset - 64, seed,
-                      step_s=REF_STEP, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AFTER,
+                      step_s=REF_STEP, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AGREED,
                       dither=ctx.dither, dither_applied=0, record=True)
     return np.asarray(record["offset_s"], dtype=float), np.asarray(record["fine"], dtype=int), seed
 
@@ -791,8 +807,8 @@ def run(corner, folder, dither=True):
         first_offset = float(trace["unstepped"][FIRST_SAMPLE])
         model, model_codes, seed = model_step(ctx, params, kp, ki, codes, first_offset)
         agreed = codes_agree(trace["codes"][FIRST_SAMPLE:FIRST_SAMPLE + model_codes.size], model_codes)
-        deck = trace["unstepped"][FIRST_SAMPLE:]
-        mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AFTER,
+        deck = trace["unstepped"][FIRST_SAMPLE:CYCLES_BEFORE + CYCLES_AGREED]
+        mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AGREED,
                                      step_s=REF_STEP)
 
     np.savetxt(ctx.folder / "offsets.csv", np.column_stack([trace["offsets"] * 1e12, trace["codes"], trace["dither"]]),

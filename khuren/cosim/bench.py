@@ -96,10 +96,13 @@ def collect(results, names, listed=frozenset()):
 def main():
     parser = argparse.ArgumentParser(description="run every logic bench case and count failed checks")
     parser.add_argument("--cases", help="comma-separated case names (default: all)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/run/verify/logic)")
+    parser.add_argument("--strict", action="store_true", help="exit 3 when a check fails")
     args = parser.parse_args()
     started = time.process_time()
 
-    folder = run_folder("logic")
+    folder = Path(args.folder) if args.folder else run_folder("logic")
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results"
     results.mkdir(parents=True, exist_ok=True)
     for stale in results.glob("*.json"):
@@ -162,7 +165,7 @@ def main():
             print(f"simulator run failed: {message}", file=sys.stderr)
         print(f"cases that did not finish: {', '.join(missing) or 'none'}", file=sys.stderr)
         return 1
-    return 0
+    return 3 if args.strict and failures else 0
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ class Constants:
     lfsr_width: int
     lfsr_seed: int
     states: dict
+    lfsr_track_seed: int = 0
 
 
 def _strip_comments(text):
@@ -80,10 +81,14 @@ def load(path=PACKAGE):
     if not 0 < lfsr_seed < 2 ** lfsr_width:
         raise ConstantsError(f"LfsrSeed {lfsr_seed} is zero or wider than {lfsr_width} bits")
 
+    lfsr_track_seed = _value(text, "LfsrTrackSeed")
+    if not 0 < lfsr_track_seed < 2 ** lfsr_width:
+        raise ConstantsError(f"LfsrTrackSeed {lfsr_track_seed} is zero or wider than {lfsr_width} bits")
+
     states = {name: _value(text, name) for name in STATE_NAMES}
     if len(set(states.values())) != len(states):
         raise ConstantsError(f"state codes are not distinct: {states}")
-    return Constants(dither_sign, lfsr_width, lfsr_seed, states)
+    return Constants(dither_sign, lfsr_width, lfsr_seed, states, lfsr_track_seed)
 
 
 @functools.lru_cache(maxsize=None)

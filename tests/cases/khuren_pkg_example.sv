@@ -8,6 +8,7 @@ package khuren_pkg;
     localparam int          DitherSign = 1;      // e = q - 4 + DitherSign*d/8
     localparam int          LfsrWidth  = 15;
     localparam logic [14:0] LfsrSeed   = 15'h1;
+    localparam logic [14:0] LfsrTrackSeed = 15'h2;
 
     // Sequencer states
     typedef enum logic [3:0] {

@@ -27,35 +27,47 @@ the kit's models, the coarse bank and the fine array extracted from their layout
 the other blocks from their schematics, as the loop bench (`python3 -m khuren.benches.loop`)
 runs under sign-off in `make ci`. At each corner the bench measures its own fine step
 and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from codes
-found by oscillator runs at the deck's own 5 ps step, runs 8 reference cycles, steps the
-reference by 40 ps and runs 24 cycles more. The logic of TRACK, with its dither LFSR,
-runs in d_cosim under Verilator, and its fine and dither codes reach the fine array and
-the dither cell through kit standard cells. vdda comes from the regulator, started from
-en in a run of its own and held at that state when each deck starts. After `make ci`
-every figure of the run is in `build/signoff/khuren/report.json`.
+found by oscillator runs at the deck's own 5 ps step, runs 3 preset cycles and 5 more,
+steps the reference by 40 ps and runs 48 cycles more, 56 in all. The logic of TRACK,
+with its dither LFSR, runs in d_cosim under Verilator, and its fine and dither codes
+reach the fine array and the dither cell through kit standard cells. The LFSR starts
+from the state it holds 4,096 steps after its seed (LfsrTrackSeed, 15'h116), as in a
+part that has reached TRACK, so the deck runs dithered from its first cycle, and the
+bench fails if the dither codes in the deck depart from that sequence. vdda comes from
+the regulator, started from en in a run of its own and held at that state when each
+deck starts. After `make ci` every figure of the run is in
+`build/signoff/khuren/report.json`.
 
-The figures of the loop bench are listed in the following table.
+The figures of the loop bench are listed in the following table, from the runs
+build/run/lead/loop_tt, loop_slow and loop_fast of the present deck (schematic blocks,
+extracted banks, noiseless).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, last 16 cycles (ps) | 10.72 | 9.80 | 12.37 | at most 20 |
+| Lock error, cycles 24 to 55 (ps) | 3.49 | 2.54 | 4.21 | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model (%) | 11.78 | 9.67 | 19.33 | at most 20 |
-| Power, vin and vdd (mW) | 51.92 | 45.78 | 56.40 | at most 60 |
-| Fine step in the loop (kHz) | 130.2 | 132.3 | 125.5 | |
+| Step mismatch against the model, cycles 8 to 31 (%) | 6.64 | 10.28 | 19.09 | at most 20 |
+| Power, vin and vdd (mW) | 52.14 | 45.86 | 56.64 | at most 60 |
+| Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 | |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
+| Fitted TDC shift, diagnostic (ps) | -4.53 | -11.05 | +1.20 | |
+| Codes equal to the model's from the load edge (cycles) | 8 | 9 | 8 | |
 
-The lock error is judged over the last 16 cycles of the deck, where the row names 32,
-because the deck was shortened to meet its CPU budget. That case stands in
-`signoff/pending` as `lock_window`. The step mismatch is the rms difference of the
-divided-edge responses of the deck and of the model over the 24 cycles after the step,
-as a share of the rms of the model's own response there, with the model started from the
-deck's own first edge offset, codes, integrator and LFSR state. The model takes the
-fine bits binary at the step at the preset, and the carry into bit 6 from the
-oscillator runs at fine codes 48 and 64, because the drawn array steps up to half an
-LSB light there. For a loop with half the model's gain this figure reads about 56%
-(test `tests/test_model_agreement.py`).
+The lock error is the largest departure of the divided-edge offset from its median over
+the last 32 cycles of the deck, which begin 16 cycles after the step, once the 5 MHz
+loop has settled. The step mismatch is the rms difference of the divided-edge responses
+of the deck and of the model over the 24 cycles after the step, as a share of the rms of
+the model's own response there, with the model started from the deck's own first edge
+offset, codes, integrator and LFSR state. The model takes the fine bits binary at the
+step at the preset, and the carry into bit 6 from the oscillator runs at fine codes 48
+and 64, because the drawn array steps up to half an LSB light there. For a loop with
+half the model's gain this figure reads about 56% (test
+`tests/test_model_agreement.py`). The model's TDC edges are still moved by the shift
+that explains the deck's own TDC decisions, which the architecture allows only as a
+diagnostic. That case stands in `signoff/pending` as `model_shift_fitted`. The deck of
+8 and 24 cycles that the LFSR started from its seed read lock errors of 13.9, 11.7 and
+14.9 ps and step mismatches of 14.42, 14.01 and 20.21%, with d at 0 in most cycles.
 
 The power figure counts the current from vin at its corner voltage, which carries every
 vdda block and the regulator's own current, and the current from vdd. It leaves out the
@@ -64,12 +76,11 @@ logic, which runs as Verilog in the loop (2.4 mW in the power budget).
 The lock transient at tt is shown below, with the dither on (`doc/plots/lock_transient.png`)
 and with the logic built without dither (`doc/plots/lock_transient_nodither.png`). Both
 are drawn by `make plots` from the runs in `build/signoff/khuren/spec/loop/tt` and
-`build/run/loop/tt_nodither`. The run without dither was made before the regulator, with
-vdda from a source. In this short noiseless deck the lock error read 12.88 ps with
-dither and 10.94 ps without in that earlier pair of runs. Over 16 cycles it is set by the step response and
-by which codes the dither adds, not by the wander inside one TDC step that the dither
-removes. That shows in the model's jitter runs, which carry the noise sources
-(section 1.2).
+`build/run/loop/tt_nodither`. The committed plot with dither comes from the run
+build/run/lead/loop_tt of the present deck. The one without dither comes from the earlier
+deck of 8 and 24 cycles, made before the regulator with vdda from a source. The noiseless deck shows the step response and the codes that the dither adds,
+not the wander inside one TDC step that the dither removes. That shows in the model's
+jitter runs, which carry the noise sources (section 1.2).
 
 ![Lock transient at tt with dither](doc/plots/lock_transient.png)
 
@@ -227,7 +238,10 @@ hop across each carry uses the HOPCAL step and misses by 4 to 80 TDC steps, beca
 extracted coarse bank's carries are 30 to 50% light. Its checks are listed misses under
 `coarse_carry_first_hop` in `signoff/pending`. A check that names a listed miss counts
 as a failure when its key is not in `signoff/pending`. The fault `logic_learned_sign`
-flips the sign of the learned change and is caught by the carry hop cases.
+flips the sign of the learned change and is caught by the case carry_hops_tt with 15
+failed checks, and `logic_gray_rising` clocks the second Gray counter of the frequency
+count on the rising div_clk edge and is caught by johnson_wrap with 10. Each fault runs
+only the case that catches it (`--cases NAME --strict`), in 19 to 43 s.
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
 rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the
@@ -278,8 +292,12 @@ the steps near code 64 stay under 150 kHz.
 Two planted faults guard the drawing. In `layout_coarse_switch_row` bit 5 of the coarse
 bank is drawn with seven rows of switch fingers instead of eight, which LVS of
 `signoff/banks.toml` catches. In `fine_code_swap` the code lines of fine bits 5 and 6
-are swapped in the schematic and the layout alike, so LVS still matches, and the dco
-bench's fine step row catches it at 7.6 to 8.3 MHz.
+are swapped in the schematic and the layout alike, so LVS still matches. Sign-off redraws
+and re-extracts the banks with the fault and runs the dco bench's fine runs alone at tt
+(`python3 -m khuren.benches.dco --fine-step`), which find the 4.0 GHz coarse code by
+bisection and measure the fine step from code 60 to 68 as the whole bench does. With the
+fault it reads 8,057 kHz from code 63 to 64 against the fine_lsb limit of 150 kHz, and
+136.7 kHz without it, in 174 to 195 CPU-seconds.
 
 The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_array.png`).
 

@@ -72,11 +72,11 @@ each corner where the row names it.
 | TDC step (ps) | 7 to 19 | 12.11 | 12.31 | 12.54 | schematic | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.387 | | | schematic | tdc |
 | Reference spur, fine code toggling (dBc) | at most -40 | -61.8 | -60.5 | -59.7 | schematic, banks extracted | spur |
-| Power, both supplies (mW) | at most 60 at tt | 51.92 | 45.78 | 56.40 | schematic, banks extracted | loop |
-| Lock error, last 16 cycles (ps) | at most 20 | 10.72 | 9.80 | 12.37 | schematic, banks extracted | loop |
+| Power, both supplies (mW) | at most 60 at tt | 52.14 | 45.86 | 56.64 | schematic, banks extracted | loop |
+| Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.49 | 2.54 | 4.21 | schematic, banks extracted | loop |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
 | Correction sign after a 40 ps step | 1 | 1 | 1 | 1 | schematic, banks extracted | loop |
-| Model against transistor loop, 40 ps step (%) | at most 20 | 11.78 | 9.67 | 19.33 | model and schematic | loop |
+| Model against transistor loop, 40 ps step (%) | at most 20 | 6.64 | 10.28 | 19.09 | model and schematic | loop |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
 | Setup slack of the routed logic, slow (ns) | at least 0 | -2.50 | | | routed logic | flow, open |
@@ -93,21 +93,24 @@ stretch row of supply-induced jitter (at most 1.0 ps peak-to-peak) is met at eve
 The loop bench runs every block as transistors, with the logic of TRACK in d_cosim
 under Verilator and vdda from the regulator. At each corner it measures its own fine
 step and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from
-codes found by oscillator runs, runs 8 reference cycles, steps the reference by 40 ps
-and runs 24 cycles more. Its figures are listed in the following table.
+codes found by oscillator runs, runs 3 preset cycles and 5 more, steps the reference by
+40 ps and runs 48 cycles more. The dither LFSR starts from the state it holds 4,096
+steps after its seed. Its figures, from the runs build/run/lead/loop_tt, loop_slow and
+loop_fast, are listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock error, last 16 cycles (ps) | 10.72 | 9.80 | 12.37 |
-| Step mismatch against the model (%) | 11.78 | 9.67 | 19.33 |
-| Power from vin (mW) | 50.83 | 44.62 | 54.75 |
-| Power from vdd (mW) | 0.56 | 0.51 | 0.64 |
-| Fine step in the loop (kHz) | 130.2 | 132.3 | 125.5 |
+| Lock error, cycles 24 to 55 (ps) | 3.49 | 2.54 | 4.21 |
+| Step mismatch against the model, cycles 8 to 31 (%) | 6.64 | 10.28 | 19.09 |
+| Power from vin (mW) | 51.57 | 45.33 | 55.96 |
+| Power from vdd (mW) | 0.57 | 0.53 | 0.67 |
+| Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 |
 | TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 |
-| PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 7.750, 0.3125 | 7.750, 0.3125 | 8.250, 0.3438 |
+| PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 6.500, 0.2188 | 6.500, 0.2344 | 7.000, 0.2500 |
 
-The lock error is judged over the last 16 cycles of the deck, not the 32 that the row
-names (open item `lock_window`). The power counts the current from vin at 3.3 V and
+The lock error is judged over the last 32 cycles of the deck, which begin 16 cycles
+after the step. The model's TDC edges are still moved by a shift fitted to the deck's own
+decisions (open item `model_shift_fitted`). The power counts the current from vin at 3.3 V and
 from vdd, and leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
 power budget).
 
