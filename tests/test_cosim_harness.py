@@ -191,6 +191,21 @@ def test_collect_missing_empty_and_garbled(tmp_path):
     assert set(missing) == {"absent", "crashed", "garbled"}
 
 
+# ------------------------------------------------------------------ cold starts in one process
+
+def test_cold_starts_in_one_process_match_starts_alone(tmp_path):
+    from khuren import cosim
+    from khuren.model.parameters import Parameters
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not installed")
+    params = Parameters.from_json(CASES / "parameters_slow_example.json")
+    together = cosim.cold_starts(params, (3, 1), cycle_limit=1500, folder=tmp_path / "together")
+    alone = [cosim.cold_start(params, seed, cycle_limit=1500, folder=tmp_path / f"alone_{seed}") for seed in (3, 1)]
+    assert together == alone
+    assert [result["seed"] for result in together] == [3, 1]
+
+
 # ------------------------------------------------------------------ divider replay in Icarus
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")

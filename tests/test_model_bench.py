@@ -222,6 +222,21 @@ def test_sixteen_seeds_at_least():
     assert len(set(model.SEEDS)) >= 16
 
 
+def test_cold_starts_share_one_process_in_seed_order(tmp_path, monkeypatch):
+    from khuren import cosim
+
+    calls = []
+
+    def starts(params, seeds, folder=None):
+        calls.append((list(seeds), folder))
+        return [cold(seed, 40.0 + seed) for seed in seeds]
+
+    monkeypatch.setattr(cosim, "cold_starts", starts)
+    results = model.cold_starts(None, (5, 2, 9), tmp_path)
+    assert [result["seed"] for result in results] == [5, 2, 9]
+    assert calls == [([5, 2, 9], tmp_path / "cold_starts")]
+
+
 @pytest.mark.parametrize("count", [0, -3, 2.5, True])
 def test_lock_seeds_refuse_a_bad_count(tmp_path, count):
     with pytest.raises(model.BenchError):

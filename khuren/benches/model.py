@@ -748,22 +748,31 @@ def seed_summary(starts, f_ref, cycle_limit):
 
 
 def cold_starts(params, seeds, folder, jobs=1):
-    """Cold starts of the logic around the model, one folder a seed, in seed order."""
+    """Cold starts of the logic around the model, in seed order.
+
+    The seeds are dealt to jobs simulator processes, each with its own folder
+    and build. Each start resets the logic, so its trace does not depend on
+    the starts before it in the same process.
+    """
     from concurrent.futures import ProcessPoolExecutor
 
-    from khuren import cosim
-
-    folders = [Path(folder, f"cold_start_{seed}") for seed in seeds]
+    seeds = list(seeds)
+    jobs = max(1, min(int(jobs), len(seeds)))
+    groups = [seeds[index::jobs] for index in range(jobs)]
+    folders = [Path(folder, "cold_starts" if jobs == 1 else f"cold_starts_{index + 1}") for index in range(jobs)]
     if jobs == 1:
-        return [cosim.cold_start(params, seed, folder=path) for seed, path in zip(seeds, folders)]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(_cold_start, [params] * len(seeds), seeds, folders))
+        found = [_cold_starts(params, groups[0], folders[0])]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(_cold_starts, [params] * jobs, groups, folders))
+    by_seed = {result["seed"]: result for results in found for result in results}
+    return [by_seed[seed] for seed in seeds]
 
 
-def _cold_start(params, seed, folder):
+def _cold_starts(params, seeds, folder):
     from khuren import cosim
 
-    return cosim.cold_start(params, seed, folder=folder)
+    return cosim.cold_starts(params, seeds, folder=folder)
 
 
 def ramp_parameters(params, drift_hz_per_k):
@@ -980,8 +989,9 @@ def lock_seeds(parameters, count, folder, jobs=1, rtl=None):
     folder = Path(folder).resolve()
     seeds = tuple(range(1, count + 1))
 
-    # Every start compiles the RTL in its own folder, so an edit during the
-    # sweep would mix two designs. The digests before and after must agree.
+    # Every group of starts compiles the RTL in its own folder, so an edit
+    # during the sweep would mix two designs. The digests before and after
+    # must agree.
     before = rtl_digest(rtl)
     results = cold_starts(params, seeds, folder, jobs)
     after = rtl_digest(rtl)

@@ -42,6 +42,23 @@ def cold_start(params, seed, cycle_limit=LOCK_LIMIT, folder=None, **options):
     return _run("cold_start_job", params, job, folder)
 
 
+def cold_starts(params, seeds, cycle_limit=LOCK_LIMIT, folder=None, **options):
+    """Cold starts at several seeds, one after another in one simulator process.
+
+    Returns the cold_start result of each seed, in the order given. Each start
+    resets the logic and builds its own plant, so its trace is the one of a
+    start in a process of its own.
+    """
+    seeds = [int(seed) for seed in seeds]
+    if not seeds:
+        raise CosimError("no seeds to start from")
+    job = {"seeds": seeds, "cycle_limit": int(cycle_limit), "options": options}
+    results = _run("cold_starts_job", params, job, folder)
+    if [result.get("seed") for result in results] != seeds:
+        raise CosimError(f"the cold starts returned seeds {[result.get('seed') for result in results]}, not {seeds}")
+    return results
+
+
 def temperature_ramp(params, seed, t_low=-40.0, t_high=125.0, cycles=25000, cycle_limit=LOCK_LIMIT, folder=None,
                      **options):
     """Cold start at t_low, then a linear ramp to t_high over cycles in TRACK.

@@ -66,26 +66,16 @@ def divider_events(plant, t0, t1, offset_s, write_s):
     edge falls on divided edge k. Returns the bus value and the shift count.
     """
     times = plant.edge_times(t0, t1, every=2)
+    if times.size >= SLOTS:
+        raise HarnessError(f"{times.size} divider edges in one reference cycle overflow the bench's {SLOTS} slots")
     first = int(np.ceil(plant.phase_cycles(t0) / 2))
-    slots = []
-    shifts = []
-    for index, time in enumerate(times):
-        phase = 2 * (first + index)
-        offset = int(round((time - offset_s - write_s) * 1e12))
-        offset = min(max(offset, 0), OFFSET_MAX)
-        if phase % 4 == 0:
-            slots.append(offset | 1 << 14)
-        else:
-            slots.append(offset | (1 << 15 if phase % 32 == 18 else 0))
-            shifts.append(offset)
-    if len(slots) >= SLOTS:
-        raise HarnessError(f"{len(slots)} divider edges in one reference cycle overflow the bench's {SLOTS} slots")
-    slots.append(END_OF_LIST)
-    bus = 0
-    for slot, value in enumerate(slots):
-        bus |= value << (16 * slot)
-    bus |= ((1 << (16 * (SLOTS - len(slots)))) - 1) << (16 * len(slots))
-    return bus, shifts
+    phases = 2 * (first + np.arange(times.size))
+    offsets = np.clip(np.rint((times - offset_s - write_s) * 1e12), 0, OFFSET_MAX).astype(np.uint16)
+    falling = phases % 4 == 0
+    slots = np.full(SLOTS, 0xFFFF, dtype="<u2")
+    slots[:times.size] = offsets | np.where(falling, 1 << 14, np.where(phases % 32 == 18, 1 << 15, 0))
+    slots[times.size] = END_OF_LIST
+    return int.from_bytes(slots.tobytes(), "little"), offsets[~falling].tolist()
 
 
 # ------------------------------------------------------------------------------

@@ -30,6 +30,17 @@ async def cold_start_job(dut):
 
 
 @cocotb.test()
+async def cold_starts_job(dut):
+    job, params = _job()
+    results = []
+    for seed in job["seeds"]:
+        options = dict(job.get("options", {}))
+        _, _, result = await cold_start_run(dut, params, seed, job["cycle_limit"], **options)
+        results.append(result)
+    _write(job, results)
+
+
+@cocotb.test()
 async def temperature_ramp_job(dut):
     job, params = _job()
     options = job.get("options", {})

@@ -1,8 +1,9 @@
 # ==============================================================================
 # plant.py: DCO, divider and TDC at the reference rate
 # ==============================================================================
+from bisect import bisect_right
+
 import numpy as np
-from scipy import signal
 
 from .parameters import COARSE_CODES, FINE_CODES, ParameterError
 
@@ -74,6 +75,10 @@ class _Stream:
         self.index = 0
 
     def _refill(self):
+        # Imported here because scipy.signal costs seconds in each simulator
+        # start with embedded Python, and only the flicker sections use it.
+        from scipy import signal
+
         block = self.rms * self.random.standard_normal(BLOCK)
         for k, (pole, gain) in enumerate(zip(self.poles, self.gains)):
             driven, state = signal.lfilter([gain], [1.0, -pole], self.random.standard_normal(BLOCK),
@@ -117,6 +122,8 @@ class Plant:
         self.period = 1 / params.f_ref
         self.delay = params.code_delay * self.period
         self.table = params.table()
+        self.rows = self.table.tolist()
+        self.tdc_edges = params.tdc_edges.tolist()
         self.ref_offset_s = 0.0
         self.frequency_offset_hz = 0.0
         self.cycle_count = 0
@@ -160,7 +167,7 @@ class Plant:
         for name, code, count in (("coarse", coarse, COARSE_CODES), ("fine", fine, FINE_CODES)):
             if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < count:
                 raise PlantError(f"{name} code {code!r} is outside 0 to {count - 1}")
-        frequency = self.table[coarse, fine]
+        frequency = self.rows[coarse][fine]
         if self.temp is not None:
             try:
                 frequency += self.params.temperature_shift(coarse, self.temp)
@@ -225,15 +232,22 @@ class Plant:
         self._known(t1)
         first = np.ceil(self._phase(t0) / every)
         last = np.ceil(self._phase(t1) / every)
-        return np.array([self._time(k * every) for k in np.arange(first, last)])
+        # Segment start phases rise with time, so each phase takes the last
+        # segment that starts at or below it, as _time does.
+        phases = np.arange(first, last) * every
+        segments = np.array(self.segments)
+        index = np.searchsorted(segments[:, 1], phases, side="right") - 1
+        if index.size and index[0] < 0:
+            raise PlantError(f"DCO phase {phases[0]:.6g} is older than the plant keeps ({HISTORY} cycles)")
+        return segments[index, 0] + (phases - segments[index, 1]) / segments[index, 2]
 
     # --------------------------------------------------------------------------
     # Cycle
     # --------------------------------------------------------------------------
 
     def _quantize(self, lag):
-        self.lag_s = float(lag)
-        self.outputs = quantize(self.params, lag)
+        self.lag_s = lag = float(lag)
+        self.outputs = (bisect_right(self.tdc_edges, lag), lag < self.params.early_edge, lag > self.params.late_edge)
         return self.outputs
 
     def cycle(self, coarse, fine, dither):
@@ -260,7 +274,7 @@ class Plant:
         self.dither = dither
         reference = nominal + self.ref_offset_s + dither * self.params.dither_step + self.streams["ref_buffer"].draw()
         ratio = self.params.ratio
-        edge = self._time(ratio * np.round(self._phase(reference) / ratio))
+        edge = self._time(ratio * round(self._phase(reference) / ratio))
         self.offset_s = edge - nominal
         lag = edge + self.streams["divider"].draw() - reference + self.streams["tdc"].draw()
         return self._quantize(lag)
