@@ -2,6 +2,7 @@
 # test_cosim_harness.py: harness pieces, reset test and bench tally
 # ==============================================================================
 import json
+import shutil
 
 import numpy as np
 import pytest
