@@ -6,6 +6,7 @@ import argparse
 import os
 import re
 import sys
+import tempfile
 from itertools import product
 from pathlib import Path
 
@@ -72,6 +73,41 @@ def testbench(header, regulated=True, hold=True):
     return "\n".join(parts + seeds)
 
 
+_OPERATING = {}
+
+
+def operating_seeds(header):
+    """.nodeset of every node at the operating point of one run at codes 32 and 64, once a header.
+
+    With only the regulator held, every run of a sweep fell back on dynamic gmin
+    stepping, about a quarter of its CPU. Seeded with the whole operating point,
+    each run converges directly, and its frequency moves by under 300 Hz. Above
+    about 105 C Newton fails on npn13G2 even from there, and the failed attempt
+    before the stepping made a run at slow take 1.7 times as long, so no seeds
+    are given there.
+    """
+    from khuren import regulated as supply
+    from khuren.benches.loop import NEWTON_LIMIT_C, nodesets
+
+    temperature = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    if temperature is None:
+        raise MeasurementError("the header sets no .temp")
+    if float(temperature.group(1)) > NEWTON_LIMIT_C:
+        return []
+    if header not in _OPERATING:
+        base = os.environ.get("SIGNOFF_DIR") or os.environ.get("TMPDIR") or "/tmp"
+        Path(base).mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix="dco_operating_", dir=base))
+        control = ["alterparam coarse=32", "alterparam fine=64", "reset", f"tran {STEP} {STEP} 0 {STEP}",
+                   f"write {folder / 'operating.raw'}"]
+        spice.run(f"* dco operating point of the sweep\n{testbench(header)}\n{TRAP}\n.control\n"
+                  + "\n".join(control) + "\n.endc\n.end\n", folder, "operating")
+        held = {line.split("=", 1)[0].split(None, 1)[1] for line in supply.bench_seeds(header)}
+        _OPERATING[header] = [line for line in nodesets(folder / "operating.raw")
+                              if line.split("=", 1)[0].split(None, 1)[1] not in held]
+    return _OPERATING[header]
+
+
 def sweep_deck(header, runs, stress=True):
     """One ngspice session that steps the codes with alterparam and writes one table a run."""
     lines = ["set wr_singlescale", "set wr_vecnames"]
@@ -83,7 +119,8 @@ def sweep_deck(header, runs, stress=True):
                   f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {table_name(coarse, fine)} {' '.join(vectors)}",
                   "destroy all"]
     control = "\n".join(lines)
-    return f"* dco code sweep\n{testbench(header)}\n{TRAP}\n.control\n{control}\n.endc\n.end\n"
+    seeds = "\n".join(operating_seeds(header))
+    return f"* dco code sweep\n{testbench(header)}\n{seeds}\n{TRAP}\n.control\n{control}\n.endc\n.end\n"
 
 
 def source_testbench(header):
