@@ -14,7 +14,7 @@ export DESIGN_NICKNAME    = khuren_logic
 export PLATFORM           = ihp-sg13g2
 
 # pi_cosim.sv is the filter's co-simulation shell and stays out of the block.
-export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, khuren_pkg.sv khuren_logic.sv reset_sync.sv \
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, khuren_pkg.sv khuren_logic.sv reset_sync.sv clock_gate.sv \
                               registers.sv lfsr.sv freq_counter.sv loop_gains.sv pi_filter.sv divider.sv \
                               sequencer.sv lock_detect.sv ref_monitor.sv)
 export SYNTH_HDL_FRONTEND = slang
@@ -47,15 +47,23 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 # ------------------------------------------------------------------------------
 export GPL_TIMING_DRIVEN  = 0
 
+# The buffers of synthesis go before placement, and the floorplan's timing
+# repair with them. Repair after the tree is built sizes and buffers instead.
+export REMOVE_ABC_BUFFERS = 1
+
 # ------------------------------------------------------------------------------
 # Clock tree and repair
 # ------------------------------------------------------------------------------
 # Liberty limits every fanout to 8, the tree's leaves included.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+
+# The tree is built without sg13g2_buf_16 to cut the power of the clock
+# network.
+export CTS_BUF_LIST       = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
-export PRE_CTS_TCL        = $(FLOW_DIR)/serial.tcl
+export PRE_CTS_TCL        = $(FLOW_DIR)/pre_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/serial.tcl
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0

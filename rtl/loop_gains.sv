@@ -47,7 +47,22 @@ module loop_gains (
     assign kp_formed = kp_high[15] ? KpMax : {kp_high[14:0], kp_low};
     assign ki_formed = (|ki_high[15:12]) ? KiMax : {ki_high[11:0], ki_low};
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
+    // The gains are loaded only in the first idle cycle after a pass or an
+    // override, when stale, because they equal the formed products from then
+    // on. Between passes nothing in here changes, so the clock is gated off.
+    logic stale;
+    logic active;
+    logic gains_clock;
+
+    assign active = busy || changed || gain_override || stale;
+
+    clock_gate gains_gate (
+        .clock  (ref_clk),
+        .enable (active),
+        .gated  (gains_clock)
+    );
+
+    always_ff @(negedge gains_clock or negedge reset_n) begin
         if (!reset_n) begin
             alpha_used <= '0;
             rho_used   <= '0;
@@ -58,6 +73,7 @@ module loop_gains (
             kp_low     <= '0;
             ki_low     <= '0;
             steps_left <= '0;
+            stale      <= 1'b0;
             kp         <= '0;
             ki         <= '0;
         end else begin
@@ -79,6 +95,7 @@ module loop_gains (
             end
 
             // The products are whole from the cycle after the last step on.
+            stale <= gain_override || busy || changed;
             if (gain_override) begin
                 kp <= kp_override;
                 ki <= ki_override;

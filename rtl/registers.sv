@@ -99,6 +99,20 @@ module registers
     // The seed is loaded one cycle after the write, together with the new
     // enable, so the first dither value follows both.
     always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) dither_load <= 1'b0;
+        else          dither_load <= reg_we && (reg_addr == AddressDither);
+    end
+
+    // Written registers
+    logic write_clock;
+
+    clock_gate write_gate (
+        .clock  (ref_clk),
+        .enable (reg_we),
+        .gated  (write_clock)
+    );
+
+    always_ff @(negedge write_clock or negedge reset_n) begin
         if (!reset_n) begin
             ctrl_enable      <= 1'b1;
             manual           <= 1'b0;
@@ -115,39 +129,35 @@ module registers
             bandstep_select  <= '0;
             dither_enable    <= 1'b1;
             dither_seed      <= LfsrSeed;
-            dither_load      <= 1'b0;
         end else begin
-            dither_load <= reg_we && (reg_addr == AddressDither);
-            if (reg_we) begin
-                case (reg_addr)
-                    AddressCtrl: begin
-                        ctrl_enable <= reg_wdata[0];
-                        manual      <= reg_wdata[1];
-                        bypass_norm <= reg_wdata[2];
-                        bypass_hop  <= reg_wdata[3];
-                    end
-                    AddressAlpha:    alpha            <= reg_wdata;
-                    AddressRho:      rho              <= reg_wdata;
-                    AddressLock: begin
-                        lock_window    <= reg_wdata[11:0];
-                        lock_threshold <= reg_wdata[15:12];
-                    end
-                    AddressCodes: begin
-                        manual_fine   <= reg_wdata[6:0];
-                        manual_coarse <= reg_wdata[12:7];
-                    end
-                    AddressScale:    scale_nominal    <= reg_wdata;
-                    AddressDither: begin
-                        dither_seed   <= reg_wdata[14:0];
-                        dither_enable <= reg_wdata[15];
-                    end
-                    AddressBandstep: begin
-                        bandstep_select <= reg_wdata[5:0];
-                        if (reg_wdata[7]) bandstep_nominal <= reg_wdata[15:8];
-                    end
-                    default: ;
-                endcase
-            end
+            case (reg_addr)
+                AddressCtrl: begin
+                    ctrl_enable <= reg_wdata[0];
+                    manual      <= reg_wdata[1];
+                    bypass_norm <= reg_wdata[2];
+                    bypass_hop  <= reg_wdata[3];
+                end
+                AddressAlpha:    alpha            <= reg_wdata;
+                AddressRho:      rho              <= reg_wdata;
+                AddressLock: begin
+                    lock_window    <= reg_wdata[11:0];
+                    lock_threshold <= reg_wdata[15:12];
+                end
+                AddressCodes: begin
+                    manual_fine   <= reg_wdata[6:0];
+                    manual_coarse <= reg_wdata[12:7];
+                end
+                AddressScale:    scale_nominal    <= reg_wdata;
+                AddressDither: begin
+                    dither_seed   <= reg_wdata[14:0];
+                    dither_enable <= reg_wdata[15];
+                end
+                AddressBandstep: begin
+                    bandstep_select <= reg_wdata[5:0];
+                    if (reg_wdata[7]) bandstep_nominal <= reg_wdata[15:8];
+                end
+                default: ;
+            endcase
         end
     end
 

@@ -238,8 +238,24 @@ module sequencer
         end
     end
 
-    always_ff @(negedge ref_clk) begin
-        if (table_write) step_table[write_boundary] <= write_step;
+    // Every row has its own gate, which passes only the edge that writes it.
+    // The rows take the ordinary reset, which saves a tie cell each.
+    logic [62:0] row_write;
+    logic [62:0] row_clock;
+
+    for (genvar row = 0; row < 63; row++) begin : rows
+        assign row_write[row] = table_write && (write_boundary == 6'(row));
+
+        clock_gate row_gate (
+            .clock  (ref_clk),
+            .enable (row_write[row]),
+            .gated  (row_clock[row])
+        );
+
+        always_ff @(negedge row_clock[row] or negedge reset_n) begin
+            if (!reset_n) step_table[row] <= '0;
+            else          step_table[row] <= write_step;
+        end
     end
 
     assign bandstep_entry   = entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
@@ -928,11 +944,53 @@ module sequencer
 
     always_ff @(negedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
-            state             <= StateReg;
-            phase             <= '0;
-            timer             <= '0;
-            elapsed           <= '0;
-            band              <= MidCoarse;
+            state          <= StateReg;
+            phase          <= '0;
+            timer          <= '0;
+            elapsed        <= '0;
+            band           <= MidCoarse;
+            rail_count     <= '0;
+            recentre_count <= '0;
+            holdoff        <= '0;
+            track_mean     <= '0;
+            learn_count    <= '0;
+            learn_boundary <= '0;
+            learn_faster   <= 1'b0;
+            learn_base     <= '0;
+            holdover_fine  <= MidFine;
+        end else begin
+            state          <= state_next;
+            phase          <= phase_next;
+            timer          <= timer_next;
+            elapsed        <= elapsed_next;
+            band           <= band_next;
+            rail_count     <= rail_count_next;
+            recentre_count <= recentre_count_next;
+            holdoff        <= holdoff_next;
+            track_mean     <= track_mean_next;
+            learn_count    <= learn_count_next;
+            learn_boundary <= learn_boundary_next;
+            learn_faster   <= learn_faster_next;
+            learn_base     <= learn_base_next;
+            holdover_fine  <= holdover_fine_next;
+        end
+    end
+
+    // The calibration registers hold still in TRACK, and take the free clock
+    // in every cycle that leaves or enters it.
+    logic calibration_active;
+    logic calibration_clock;
+
+    assign calibration_active = (state != StateTrack) || (state_next != StateTrack);
+
+    clock_gate calibration_gate (
+        .clock  (ref_clk),
+        .enable (calibration_active),
+        .gated  (calibration_clock)
+    );
+
+    always_ff @(negedge calibration_clock or negedge reset_n) begin
+        if (!reset_n) begin
             band_final        <= 1'b0;
             sar_code          <= '0;
             sar_bit           <= 3'd5;
@@ -946,7 +1004,6 @@ module sequencer
             preset_fine       <= MidFine;
             quiet_count       <= '0;
             integral_sum      <= '0;
-            rail_count        <= '0;
             integral_mean     <= '0;
             base_fine         <= MidFine;
             side_high         <= 1'b0;
@@ -956,7 +1013,6 @@ module sequencer
             cycles_small      <= '0;
             cycles_large      <= '0;
             cycles_reverse    <= '0;
-            recentre_count    <= '0;
             trial_faster      <= 1'b0;
             move              <= '0;
             drift_up          <= 1'b0;
@@ -964,26 +1020,14 @@ module sequencer
             norm_valid        <= 1'b0;
             bandstep_measured <= '0;
             hop_valid         <= 1'b0;
-            holdoff           <= '0;
             attempts          <= '0;
             cal_fail          <= 1'b0;
             supply_fail       <= 1'b0;
             good_count        <= '0;
             resume_track      <= 1'b0;
             resumed           <= 1'b0;
-            track_mean        <= '0;
-            learn_count       <= '0;
-            learn_boundary    <= '0;
-            learn_faster      <= 1'b0;
-            learn_base        <= '0;
             hops_unavailable  <= 1'b0;
-            holdover_fine     <= MidFine;
         end else begin
-            state             <= state_next;
-            phase             <= phase_next;
-            timer             <= timer_next;
-            elapsed           <= elapsed_next;
-            band              <= band_next;
             band_final        <= band_final_next;
             sar_code          <= sar_code_next;
             sar_bit           <= sar_bit_next;
@@ -997,7 +1041,6 @@ module sequencer
             preset_fine       <= preset_fine_next;
             quiet_count       <= quiet_count_next;
             integral_sum      <= integral_sum_next;
-            rail_count        <= rail_count_next;
             integral_mean     <= integral_mean_next;
             base_fine         <= base_fine_next;
             side_high         <= side_high_next;
@@ -1007,7 +1050,6 @@ module sequencer
             cycles_small      <= cycles_small_next;
             cycles_large      <= cycles_large_next;
             cycles_reverse    <= cycles_reverse_next;
-            recentre_count    <= recentre_count_next;
             trial_faster      <= trial_faster_next;
             move              <= move_next;
             drift_up          <= drift_up_next;
@@ -1015,22 +1057,37 @@ module sequencer
             norm_valid        <= norm_valid_next;
             bandstep_measured <= bandstep_measured_next;
             hop_valid         <= hop_valid_next;
-            holdoff           <= holdoff_next;
             attempts          <= attempts_next;
             cal_fail          <= cal_fail_next;
             supply_fail       <= supply_fail_next;
             good_count        <= good_count_next;
             resume_track      <= resume_track_next;
             resumed           <= resumed_next;
-            track_mean        <= track_mean_next;
-            learn_count       <= learn_count_next;
-            learn_boundary    <= learn_boundary_next;
-            learn_faster      <= learn_faster_next;
-            learn_base        <= learn_base_next;
             hops_unavailable  <= hops_unavailable_next;
-            holdover_fine     <= holdover_fine_next;
         end
     end
+
+    // A calibration register that moved while its clock is stopped would be
+    // lost, so simulation stops on it.
+`ifndef SYNTHESIS
+    always @(negedge ref_clk) begin
+        if (reset_n && !calibration_active
+                && ({band_final, sar_code, sar_bit, count_high, count_low, count_start, have_high, have_low,
+                     counted_step, counted_valid, preset_fine, quiet_count, integral_sum, integral_mean, base_fine,
+                     side_high, crossing, in_band, count_product, cycles_small, cycles_large, cycles_reverse,
+                     trial_faster, move, drift_up, scale_measured, norm_valid, bandstep_measured, hop_valid,
+                     attempts, cal_fail, supply_fail, good_count, resume_track, resumed, hops_unavailable}
+                    != {band_final_next, sar_code_next, sar_bit_next, count_high_next, count_low_next,
+                        count_start_next, have_high_next, have_low_next, counted_step_next, counted_valid_next,
+                        preset_fine_next, quiet_count_next, integral_sum_next, integral_mean_next, base_fine_next,
+                        side_high_next, crossing_next, in_band_next, count_product_next, cycles_small_next,
+                        cycles_large_next, cycles_reverse_next, trial_faster_next, move_next, drift_up_next,
+                        scale_measured_next, norm_valid_next, bandstep_measured_next, hop_valid_next, attempts_next,
+                        cal_fail_next, supply_fail_next, good_count_next, resume_track_next, resumed_next,
+                        hops_unavailable_next}))
+            $fatal(1, "sequencer: a calibration register moved while its clock was stopped");
+    end
+`endif
 
     // Move of the fine code for the trial hop, -+B with L - +B clamped to
     // the preset range

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "rtl" / "loop_gains.sv"
+CLOCK_GATE = ROOT / "rtl" / "clock_gate.sv"
 CHANGES = 3000
 SEED = 20261223
 
@@ -138,11 +139,12 @@ def parse(text):
 def simulate(folder, source, changes=CHANGES, seed=SEED):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
-    if not source.is_file():
-        pytest.fail(f"{source} does not exist")
+    for path in (source, CLOCK_GATE):
+        if not path.is_file():
+            pytest.fail(f"{path} does not exist")
     bench = folder / "loop_gains_check.sv"
     bench.write_text(TESTBENCH)
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(source), str(bench)],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(source), str(CLOCK_GATE), str(bench)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "bench.vvp"), f"+seed={seed}", f"+changes={changes}"],
