@@ -13,7 +13,7 @@ from khuren.model.loop import PiFilter
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = Path(__file__).parent / "cases" / "pi_filter_tb.sv"
-SOURCES = [ROOT / "rtl" / name for name in ("khuren_pkg.sv", "loop_gains.sv", "pi_filter.sv")] + [TESTBENCH]
+SOURCES = [ROOT / "rtl" / name for name in ("khuren_pkg.sv", "clock_gate.sv", "loop_gains.sv", "pi_filter.sv")] + [TESTBENCH]
 SETUP = 24                  # frozen cycles while loop_gains forms the gains
 
 
