@@ -24,13 +24,16 @@ module clock_gate (
 
     assign gated = !gated_inverted;
 `else
-    logic enable_latched;
+    // The model keeps the name of the cell's output net, so the power step
+    // takes the gated clock's activity from the dump.
+    logic enable_latched, gated_inverted;
 
     always_latch begin
         if (clock) enable_latched = enable;
     end
 
-    assign gated = clock || !enable_latched;
+    assign gated_inverted = !clock && enable_latched;
+    assign gated          = !gated_inverted;
 `endif
 
 endmodule
