@@ -258,9 +258,19 @@ module sequencer
         end
     end
 
-    assign bandstep_entry   = entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
-                                    bandstep_hop);
-    assign bandstep_learned = (bandstep_select != 6'd63) && step_learned[bandstep_select];
+    // The read-back of the selected entry is registered, so it follows a new
+    // select or a learned step one cycle late. The bus read through the 63-row
+    // multiplexer does not fit in the half cycle of a register read.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            bandstep_entry   <= '0;
+            bandstep_learned <= 1'b0;
+        end else begin
+            bandstep_entry   <= entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
+                                      bandstep_hop);
+            bandstep_learned <= (bandstep_select != 6'd63) && step_learned[bandstep_select];
+        end
+    end
 
     // --------------------------------------------------------------------------
     // Measured values
