@@ -1,6 +1,6 @@
 # flow: attempts at timing, cells and power of the routed logic
 
-The logic is run through the stock OpenROAD flow by the flow bench. The specification asks for setup slack of at least 0 ns at slow with a 5% derate, hold slack of at least 0 ns at fast, no route violation and at most 2.4 mW at the typical Liberty corner. The architecture adds at most 8,000 routed cells and 15 CPU-minutes for the bench. Each attempt below is one flow run on two threads (attempt 2 on one), in build/run/flowhelper for the first two and build/run/flow3/flow1 for the third.
+The logic is run through the stock OpenROAD flow by the flow bench. The specification asks for setup slack of at least 0 ns at slow with a 5% derate, hold slack of at least 0 ns at fast, no route violation and at most 2.4 mW at the typical Liberty corner. The architecture adds at most 8,000 routed cells and 15 CPU-minutes for the bench. Each attempt below is one flow run on two threads (attempt 2 on one), in build/run/flowhelper for the first two and build/run/flow3/flow1 and flow2 for the third.
 
 The figures of the attempts are listed in the following table.
 
@@ -9,6 +9,7 @@ The figures of the attempts are listed in the following table.
 | 1 | -6.608 | +0.103 | 18,992 | 34.31 | 6,040 | finished, 2 limit violations |
 | 2 | -2.006 (after global route repair) | | 15,277 after synthesis | | | stopped in detailed route |
 | 3 | -2.440 | +0.083 | 15,752 | 20.15 | 4,132 | finished, setup, cells, power and CPU missed |
+| 3, read-back registered | -1.514 | +0.068 | 15,668 | 22.65 | 4,102 | finished, setup, cells, power and CPU missed |
 
 ## 1 Attempt 1: the merged RTL as it stands
 
@@ -58,8 +59,10 @@ The read-back of reg_rdata has half a cycle less 1 ns, which the 63-row multiple
 
 The design has 15,752 cells. The power step gives 20.15 mW (sequential 4.59, combinational 11.47, clock 4.08). Every gated clock takes its activity from the dump, and all 66 of them are still in the TRACK window. The table rows therefore hold still, but the 504 table flops keep propagated activity because the dump holds no unpacked arrays, so part of the combinational figure comes from activity that the table does not have. The run took 4,132 CPU-s, and detailed routing alone took 1,164 s of wall time on two threads.
 
-The RTL of this attempt passed the whole logic bench (failures 0, 35 listed misses) in build/run/flow3/logic4.
+The RTL of this run passed the whole logic bench (failures 0, 35 listed misses) in build/run/flow3/logic4.
+
+A second run (build/run/flow3/flow2) registers the read-back of the selected table entry, which then follows a new select or a learned step one cycle late. The bus reads of the logic bench wait two cycles after setting the address, and its RTL passed the whole logic bench in build/run/flow3/logic5 (failures 0, 35 listed misses). Setup is then missed by 1.514 ns on 27 endpoints, all in the filter (20 integral and 7 fine bits, worst from filter_hold), and hold passes at +0.068 ns with no violation of any kind. The power step gives 22.65 mW (sequential 4.67, combinational 13.69, clock 4.30). The difference from the first run lies in the propagated combinational activity, since the dump annotates the same share of registers and nets. The run took 4,102 CPU-s.
 
 ## 4 Open
 
-Attempt 3 has not been through sign-off. Setup, cells, power and the CPU time of the bench are all unmet. The read-back of the selected table entry can be registered, one cycle late, which the bus reads of the bench allow because they wait two cycles. The filter needs about 1.3 ns more in its code cycle. The sequencer's failure and state decisions drive hundreds of register selects, which the flow buffers slowly, so registering or duplicating them would cut the repair effort and its CPU time. Reaching 8,000 cells still needs the calibration arithmetic shared over one adder, and the power figure needs the table rows' activity from the dump.
+Attempt 3 has not been through sign-off. The register map of the datasheet does not yet say that the band-step read-back is a cycle late. Setup, cells, power and the CPU time of the bench are all unmet. The filter needs about 1.5 ns more in its code cycle, and its worst paths start at the controls hold and proportional_off, which reach every partial product. The sequencer's failure and state decisions drive hundreds of register selects, which the flow buffers slowly, so registering or duplicating them would cut the repair effort and its CPU time. Reaching 8,000 cells still needs the calibration arithmetic shared over one adder, and the power figure needs the table rows' activity from the dump.
