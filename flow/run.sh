@@ -13,7 +13,7 @@ work=${1:-$root/build/flow}
 
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-orfs="make -s -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=${NUM_CORES:-4}"
+orfs="make -s -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=${NUM_CORES:-2}"
 
 # ------------------------------------------------------------------------------
 # Stock flow, from an empty work folder

@@ -215,16 +215,20 @@ The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's
 OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
 and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
 typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
-the bench makes itself (`benches/logic/test_activity.py`). In the flow bench of `.ci/run`
-on a clean clone of b01d339 the logic routed to 18,992 cells with no
-routing or antenna violation and two slew or capacitance violations. Hold is met by
-0.103 ns at fast. Setup misses by 6.61 ns at slow, the power estimate is 34.8 mW against
-2.4, and the bench took 6,981 CPU-seconds. These figures stand in `signoff/pending`,
-and the attempts are described in `doc/failures/flow-logic-attempts.md`.
+the bench makes itself (`benches/logic/test_activity.py`). In flow run build/run/flow3/flow2
+of the present RTL, on two threads, the logic routed to 15,668 cells with no routing,
+antenna, slew or capacitance violation. Hold is met by 0.068 ns at fast. Setup misses by
+1.514 ns at slow in the filter's integral and fine registers, the power estimate is
+22.65 mW against 2.4, and the bench took 4,102 CPU-seconds. Every register that holds in
+TRACK sits behind an sg13g2_lgcp_1 gate (`rtl/clock_gate.sv`), and ref_clk is inverted
+once at the root of the tree (`flow/pre_cts.tcl`). These figures stand in
+`signoff/pending`, and the three attempts are described in
+`doc/failures/flow-logic-attempts.md`.
 
-The PI filter (`rtl/pi_filter.sv`) registers q, early and late at the falling edge that
-samples them and forms the code in the next cycle in the direct form, so the loop delay
-is 1.5 reference cycles in the RTL, the model and the co-simulation. It matches the
+The PI filter (`rtl/pi_filter.sv`) forms the phase error from q, early, late and the
+applied dither ahead of the falling edge that samples them and registers it there. The
+next cycle forms the code for the free integrator and both of its limits at once, so the
+loop delay is 1.5 reference cycles in the RTL, the model and the co-simulation. It matches the
 direct form exactly over random cycles (`tests/test_pi_filter_equivalence.py`). Kp and
 Ki are formed serially by `rtl/loop_gains.sv`.
 

@@ -260,7 +260,7 @@ The register block is listed in the following table.
 | | | 9:8 | failed attempts |
 | | | 10 | ref_lost |
 | 7 | DITHER | 15:0 | dither enable and LFSR seed (read: live LFSR state) |
-| 8 | BANDSTEP | 5:0 | boundary j between bands j and j + 1, selected for read-back |
+| 8 | BANDSTEP | 5:0 | boundary j between bands j and j + 1, selected for read-back, one cycle later |
 | | | 6 | read: the entry was learned from a hop |
 | | | 7 | write: take bits 15:8 as the nominal B |
 | | | 15:8 | nominal B in fine LSB (read: the selected entry) |
@@ -299,27 +299,29 @@ Seed 218 retried once and was still in HOPCAL at the cut-off. Its cause is not y
 found, and it stands in `signoff/pending` as `lock_seeds_tt`.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
-flow`). The figures of the routed logic are listed in the following table (flow bench of
-`.ci/run` on a clean clone of b01d339, routed and extracted).
+flow`) on two threads. The figures of the routed logic are listed in the following table
+(flow run build/run/flow3/flow2 of the present RTL, routed and extracted).
 
 | Figure | Result | Requirement |
 |---|---|---|
-| Cells | 18,992 | at most 8,000 (architecture) |
-| Cell area (µm²) | 234,332 | |
-| Die area (µm²) | 486,820 | |
-| Setup slack at slow, 5% derate (ns) | -6.61 | at least 0 |
-| Hold slack at fast, 5% derate (ns) | +0.103 | at least 0 |
-| Routing and antenna violations | 0 | 0 |
-| Slew and capacitance violations | 2 | 0 |
-| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 34.8 | at most 2.4 |
+| Cells | 15,668 | at most 8,000 (architecture) |
+| Setup slack at slow, 5% derate (ns) | -1.514 | at least 0 |
+| Hold slack at fast, 5% derate (ns) | +0.068 | at least 0 |
+| Routing, antenna, slew and capacitance violations | 0 | 0 |
+| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 22.65 | at most 2.4 |
+| CPU time of the flow bench (s) | 4,102 | at most 900 (architecture) |
 
-The worst setup path runs from the filter's sample register through both products, the
-integrator saturation and the code clamp into the fine register. The power figure is an
-estimate, because most data nets take densities propagated by OpenSTA. A version with the filter in
-carry-save form and clock gates on the registers idle in TRACK reached -2.01 ns after
-global routing but is not finished. Setup, cells, route and power stand in
-`signoff/pending`. No LVS of the logic is claimed, because the flow's LVS step fails as
-installed.
+The filter registers the phase error ahead of the falling edge that samples the TDC, and
+forms the code for the free integrator and both of its limits at once in the next cycle.
+The 27 failing endpoints all lie in the filter's integral and fine registers, worst from
+its hold control. Every register that holds in TRACK sits behind an sg13g2_lgcp_1 gate,
+one for each row of the band-step table, and ref_clk is inverted once at the root of the
+clock tree. The read-back of the selected band-step entry is registered, so it follows a
+new select or a learned step one cycle late. The power figure is an estimate, because most
+data nets take densities propagated by OpenSTA, and the 504 table flops take propagated
+activity though their gates hold them still. Setup, cells, power and the bench's CPU time
+stand in `signoff/pending`, with the three attempts in `doc/failures/flow-logic-attempts.md`.
+No LVS of the logic is claimed, because the flow's LVS step fails as installed.
 
 ## 10 Power
 
@@ -327,13 +329,13 @@ The power at tt is listed by supply and block in the following table.
 
 | Item | Power (mW) | Source |
 |---|---|---|
-| vin, every vdda block and the regulator | 50.83 | loop, schematic, banks extracted |
+| vin, every vdda block and the regulator | 51.57 | loop run build/run/lead/loop_tt, schematic, banks extracted |
 | of which the DCO core and coil | 12.83 | dco, pushing run at vdda from the regulator |
 | of which the regulator's quiescent and ground current | 2.70 | regulator bench, 0.82 mA at 13.3 mA |
-| vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.56 | loop, schematic |
-| logic | 34.8 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow bench, clean-clone run of b01d339 |
-| Total of the transistor loop | 51.39 | loop |
-| Total with the routed logic | 86.2 | loop and flow bench |
+| vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.57 | loop run build/run/lead/loop_tt, schematic |
+| logic | 22.65 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow run build/run/flow3/flow2 |
+| Total of the transistor loop | 52.14 | loop |
+| Total with the routed logic | 74.8 | loop and flow runs |
 
 ## 11 Area
 
