@@ -144,29 +144,29 @@ coefficient. Band hops through such a ramp are shown by the logic bench at an as
 
 ### 1.3 Blocks
 
-The figures of the block benches are listed in the following table, as sign-off runs
-each bench. The DCO and spur figures come from the extracted banks with the other blocks
+The figures of the block benches are listed in the following table, from the sign-off
+run of `.ci/run` on a clean clone of cf03500. The DCO and spur figures come from the extracted banks with the other blocks
 from their schematics and vdda from the regulator, the TDC and regulator figures from the
 schematic.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency (GHz) | 3.677 | 3.514 | 3.872 | at most 3.90 | dco |
-| Highest frequency (GHz) | 4.321 | 4.153 | 4.506 | at least 4.10 | dco |
-| Band overlap (band) | 0.426 | 0.346 | 0.628 | at least 0.25 | dco |
-| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 137.8 | 136.7 | 139.4 | at most 150 | dco |
-| Fine span (band) | 1.612 | 1.486 | 1.708 | at least 1.25 | dco |
-| DCO swing, peak differential (V) | 0.880 | 0.740 | 0.996 | at least 0.7 | dco |
-| Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 | at most 1.6 | dco |
+| Highest frequency (GHz) | 4.320 | 4.153 | 4.507 | at least 4.10 | dco |
+| Band overlap (band) | 0.433 | 0.350 | 0.633 | at least 0.25 | dco |
+| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 136.7 | 136.9 | 138.9 | at most 150 | dco |
+| Fine span (band) | 1.614 | 1.487 | 1.712 | at least 1.25 | dco |
+| DCO swing, peak differential (V) | 0.866 | 0.732 | 0.986 | at least 0.7 | dco |
+| Pair DC Vce, worst (V) | 1.389 | 1.390 | 1.407 | at most 1.6 | dco |
 | Bank switch oxide, worst (V) | 1.089 | 1.028 | 1.152 | at most 1.32 | dco |
-| DCO pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 | | dco |
+| DCO pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.62 | 1.82 | | dco |
 | DCO pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 | | dco |
 | TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.8 | -60.5 | -59.7 | at most -40 | spur |
-| Logic bench failures, 19 cases | 0 | | | 0 | logic (RTL in Icarus) |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 | at most -40 | spur |
+| Logic bench failures, 28 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
 
 The block benches were also run at four crossings of the corners, outside CI, with the
@@ -311,35 +311,37 @@ The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_ar
 
 ### 1.7 Run time
 
-The CPU time of each bench, on one thread, and the wall time of the whole of `.ci/run`
-are listed in the following table, from the sign-off run of `.ci/run` on a clean clone
-of commit 49766ea with an empty HOME on 8 cores (the printed cpu_s of each run).
+The CPU time of each run, and the wall time of the whole of `.ci/run`, are listed in the
+following table, from the sign-off run of `.ci/run` on a clean clone of commit cf03500
+with an empty HOME on 8 cores (the cpu_s that each run printed, and the budgets of the
+architecture's verification section).
 
-| Bench | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget a corner (CPU-s) |
+| Run | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget (CPU-s) |
 |---|---|---|---|---|
-| loop | 1018 | 1205 | 1264 | 900 |
-| model | 958 | 527 | 523 | 720, and 1200 for the dco runs of the ramp at tt |
-| dco | 707 | 767 | 672 | 480 |
-| tdc | 70 | 66 | 70 | 120 a run |
-| tdc, 20 mismatch samples at tt | 1363 in all | | | 2400 |
-| spur | 333 | 303 | 324 | 300 |
-| regulator | 36 | 36 | 35 | 120 |
-| crossings (no corner) | 136 | | | 240 |
-| logic (no corner) | 351 | | | |
-| reset (no corner) | 6.5 | | | |
-| flow (no corner, four threads) | 2769 | | | 900 |
+| loop | 2015 | 2206 | 2432 | 1200 a corner |
+| model | 1079 | 677 | 650 | 720 a corner |
+| dco | 657 | 929 | 736 | 480 a corner |
+| spur | 406 | 337 | 365 | 240 a corner |
+| tdc | 94 | 84 | 85 | 90 a run |
+| tdc, 20 mismatch samples at tt | 1783 in all | | | 1800 |
+| regulator | 37 | 37 | 38 | 120 a corner with crossings |
+| crossings (no corner) | 158 | | | |
+| logic (no corner) | 190 | | | 300 with reset |
+| reset (no corner) | 1 | | | |
+| flow (no corner, two threads) | 3322 | | | 900 |
+| fault circuit_tdc_stage_length, tdc bench at three corners | 303 | | | |
+| fault regulator_filter_switch, regulator bench at three corners | 118 | | | |
+| fault fine_code_swap, fine runs at tt, clean and with the fault | 251 | | | |
+| faults logic_gray_rising and logic_learned_sign, one case each, clean and with the fault | 81 | | | |
 
-The whole of `.ci/run` took 3532 s (59 minutes) of wall time on 8 cores, and its runs
-printed 16,468 CPU-seconds (274 CPU-minutes) in all, faults included, against the 200
-CPU-minutes that CI is allowed (`ci_cpu` in `signoff/pending`). Sign-off of the drawn
-banks passed in about a minute. Of the faults, `fine_code_swap` reruns the dco bench at
-every corner (2155 CPU-s), `logic_gray_rising` the logic bench (395 CPU-s),
-`circuit_tdc_stage_length` the tdc bench at three corners (274 CPU-s) and
-`regulator_filter_switch` the regulator bench at three corners (103 CPU-s). The loop
-bench is over its budget at every corner (`loop_cpu` in `signoff/pending`), from the
-oscillator runs that find the preset codes and from the deck itself. The dco bench is
-over its budget too, from the start-up runs of the regulator and the pushing runs, and
-the spur bench by up to 11% at tt. The flow takes the largest share.
+The runs add to about 19,100 CPU-seconds (318 CPU-minutes), and `time` of the whole
+`.ci/run` gave 322 CPU-minutes with the tests, the layout and the drawn banks' sign-off,
+against the 200 that CI is allowed (`ci_cpu` in `signoff/pending`). The wall time was
+50 minutes on 8 cores, where the three loop runs of 36 to 43 minutes and the flow's 39
+minutes set the length, and the faults took 5 minutes after them. On two cores the same
+runs would take about 160 minutes. The loop bench is over its budget at every corner
+(`loop_cpu`), mostly in the deck of 56 cycles, and so are the model bench at tt, from
+the band runs at -40 and 125 °C for the ramp, the dco and spur benches, and the flow.
 
 ## 2 Use
 

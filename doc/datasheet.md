@@ -55,23 +55,24 @@ The corners at which every figure is given are listed in the following table.
 ## 4 Characteristics
 
 The rows of the specification are listed in the following table, with the figure at
-each corner where the row names it.
+each corner where the row names it, from the sign-off run of `.ci/run` on a clean clone of
+cf03500.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Output range, low end (GHz) | at most 3.90 | 3.677 | 3.514 | 3.872 | schematic, banks extracted | dco |
-| Output range, high end (GHz) | at least 4.10 | 4.321 | 4.153 | 4.506 | schematic, banks extracted | dco |
-| Band overlap (band) | at least 0.25 | 0.426 | 0.346 | 0.628 | schematic, banks extracted | dco |
-| Fine LSB near 4.0 GHz (kHz) | at most 150 | 137.8 | 136.7 | 139.4 | schematic, banks extracted | dco |
-| Fine span (band) | at least 1.25 | 1.612 | 1.486 | 1.708 | schematic, banks extracted | dco |
-| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.50 | 0.51 | 0.41 | model | model |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.012 | 0.028 | 0.009 | model, regulator and DCO schematic | model |
-| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.945 | 0.984 | 0.976 | model | model |
-| Peaking (dB) | at most 1.5 | 1.00 | 0.96 | 0.97 | model | model |
-| Lock time from enable (µs) | at most 100 | 49.4 | 48.3 | 49.8 | RTL around the model | model |
+| Output range, high end (GHz) | at least 4.10 | 4.320 | 4.153 | 4.507 | schematic, banks extracted | dco |
+| Band overlap (band) | at least 0.25 | 0.433 | 0.350 | 0.633 | schematic, banks extracted | dco |
+| Fine LSB near 4.0 GHz (kHz) | at most 150 | 136.7 | 136.9 | 138.9 | schematic, banks extracted | dco |
+| Fine span (band) | at least 1.25 | 1.614 | 1.487 | 1.712 | schematic, banks extracted | dco |
+| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.45 | 0.64 | 0.59 | model | model |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.013 | 0.029 | 0.009 | model, regulator and DCO schematic | model |
+| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.991 | 0.980 | 0.987 | model | model |
+| Peaking (dB) | at most 1.5 | 1.02 | 1.03 | 1.02 | model | model |
+| Lock time from enable, worst of 16 seeds (µs) | at most 100 | 51.9 | 51.0 | 52.3 | RTL around the model | model |
 | TDC step (ps) | 7 to 19 | 12.11 | 12.31 | 12.54 | schematic | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.387 | | | schematic | tdc |
-| Reference spur, fine code toggling (dBc) | at most -40 | -61.8 | -60.5 | -59.7 | schematic, banks extracted | spur |
+| Reference spur, fine code toggling (dBc) | at most -40 | -61.6 | -60.3 | -59.7 | schematic, banks extracted | spur |
 | Power, both supplies (mW) | at most 60 at tt | 52.14 | 45.86 | 56.64 | schematic, banks extracted | loop |
 | Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.49 | 2.54 | 4.21 | schematic, banks extracted | loop |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
@@ -79,8 +80,8 @@ each corner where the row names it.
 | Model against transistor loop, 40 ps step (%) | at most 20 | 6.64 | 10.28 | 19.09 | model and schematic | loop |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
-| Setup slack of the routed logic, slow (ns) | at least 0 | -2.50 | | | routed logic | flow, open |
-| Hold slack of the routed logic, fast (ns) | at least 0 | +0.076 | | | routed logic | flow |
+| Setup slack of the routed logic, slow (ns) | at least 0 | -1.514 | | | routed logic | flow, open |
+| Hold slack of the routed logic, fast (ns) | at least 0 | +0.068 | | | routed logic | flow |
 | Routing and DRC violations of the logic | 0 | 0 | | | routed logic | flow |
 
 The stretch row of integrated jitter (at most 1.6 ps rms) is met at every corner, and the
@@ -120,17 +121,18 @@ power budget).
 
 The model bench measures the blocks at each corner and runs the phase-domain model of
 `khuren/model/` with the real quantizer, dither, band and fine tables, loop delay and
-noise sources. The cold start runs the RTL in Icarus around the model. Its figures are
-listed in the following table.
+noise sources. The cold start runs the RTL in Icarus around the model. Its figures, from
+the sign-off run of `.ci/run` on a clean clone of cf03500, are listed in the following
+table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth (MHz) | 0.945 | 0.984 | 0.976 |
-| Peaking (dB) | 1.00 | 0.96 | 0.97 |
-| Integrated jitter (ps rms, estimate) | 0.50 | 0.51 | 0.41 |
-| Supply-induced jitter (ps pp) | 0.080 | 0.168 | 0.046 |
-| Worst ripple frequency (MHz) | 0.45 | 0.43 | 0.49 |
-| Lock time, worst of three seeds (µs) | 49.4 | 48.3 | 49.8 |
+| Bandwidth (MHz) | 0.991 | 0.980 | 0.987 |
+| Peaking (dB) | 1.02 | 1.03 | 1.02 |
+| Integrated jitter (ps rms, estimate) | 0.45 | 0.64 | 0.59 |
+| Supply-induced jitter (ps pp) | 0.013 | 0.029 | 0.009 |
+| Worst ripple frequency (MHz) | 0.44 | 0.39 | 0.49 |
+| Lock time, worst of 16 seeds (µs) | 51.9 | 51.0 | 52.3 |
 | TDC, divider and reference buffer noise (ps rms, estimate) | 0.26, 0.23, 0.10 | 0.42, 0.35, 0.14 | 0.17, 0.16, 0.08 |
 
 Supply-induced jitter is the peak-to-peak output jitter for a 30 mV peak-to-peak sine on
@@ -145,20 +147,21 @@ out the delay pushing of the dividers and the output buffer.
 
 The DCO bench sweeps every coarse code at both fine ends on the extracted banks with
 vdda from the regulator, and steps the fine code across the carry into bit 6 near
-4.0 GHz. Its figures are listed in the following table.
+4.0 GHz. Its figures, from the sign-off run of `.ci/run` on a clean clone of cf03500, are
+listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest and highest frequency (GHz) | 3.677, 4.321 | 3.514, 4.153 | 3.872, 4.506 |
-| Coarse code nearest 4.0 GHz, band step (MHz) | 28, 10.08 | 12, 11.40 | 49, 8.98 |
-| Band overlap (band) | 0.426 | 0.346 | 0.628 |
-| Fine LSB, largest of codes 60 to 68 (kHz) | 137.8 | 136.7 | 139.4 |
-| Fine span (band) | 1.612 | 1.486 | 1.708 |
-| Swing, peak differential (V) | 0.880 | 0.740 | 0.996 |
-| Pair DC Vce, worst (V) | 1.396 | 1.388 | 1.400 |
-| Pushing by vdda, ideal tail bias (MHz/V) | 2.02 | 2.62 | 1.73 |
+| Lowest and highest frequency (GHz) | 3.677, 4.320 | 3.514, 4.153 | 3.872, 4.507 |
+| Coarse code nearest 4.0 GHz, band step (MHz) | 28, 10.07 | 12, 11.39 | 49, 8.97 |
+| Band overlap (band) | 0.433 | 0.350 | 0.633 |
+| Fine LSB, largest of codes 60 to 68 (kHz) | 136.7 | 136.9 | 138.9 |
+| Fine span (band) | 1.614 | 1.487 | 1.712 |
+| Swing, peak differential (V) | 0.866 | 0.732 | 0.986 |
+| Pair DC Vce, worst (V) | 1.389 | 1.390 | 1.407 |
+| Pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.62 | 1.82 |
 | Pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 |
-| Core and coil power from vdda (mW) | 12.83 | 11.88 | 12.79 |
+| Core and coil power from vdda (mW) | 12.56 | 11.87 | 12.98 |
 
 The figure of merit is L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at Δf = 1 MHz, with the phase
 noise estimate of the model bench and the power the DCO core and coil draw from vdda in
@@ -166,8 +169,8 @@ the same bench. It is an estimate, and is listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.7 | -116.3 | -121.2 |
-| Figure of merit at 1 MHz (dBc/Hz, estimate) | -179.7 | -177.7 | -181.9 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.6 | -116.1 | -121.1 |
+| Figure of merit at 1 MHz (dBc/Hz, estimate) | -179.6 | -177.5 | -181.9 |
 
 The .noise runs hold the tank at the cycle's bias points with vdda from a source at the level the regulator settles at, because a regulator can't sink the current that the holders push back through the coil. The regulator's own output noise at 1 MHz, from a .noise run at 13.3 mA, enters through the pushing by vdda and is added to the 1/f² part as white FM.
 
@@ -215,7 +218,7 @@ The figures of the TDC and spur benches are listed in the following table.
 | TDC step (ps) | 12.11 | 12.31 | 12.54 |
 | DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 |
 | Dither span (TDC step) | 1.033 | 1.017 | 1.005 |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.8 | -60.5 | -59.7 |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 |
 
 ## 9 Logic
 
@@ -300,7 +303,8 @@ found, and it stands in `signoff/pending` as `lock_seeds_tt`.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
 flow`) on two threads. The figures of the routed logic are listed in the following table
-(flow run build/run/flow3/flow2 of the present RTL, routed and extracted).
+(flow run build/run/flow3/flow2 of the present RTL, routed and extracted, and the same
+in the flow bench of the sign-off run of `.ci/run` on a clean clone of cf03500).
 
 | Figure | Result | Requirement |
 |---|---|---|
@@ -309,7 +313,7 @@ flow`) on two threads. The figures of the routed logic are listed in the followi
 | Hold slack at fast, 5% derate (ns) | +0.068 | at least 0 |
 | Routing, antenna, slew and capacitance violations | 0 | 0 |
 | Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 22.65 | at most 2.4 |
-| CPU time of the flow bench (s) | 4,102 | at most 900 (architecture) |
+| CPU time of the flow bench (s) | 3,322 in the sign-off run of cf03500, 4,102 in flow2 | at most 900 (architecture) |
 
 The filter registers the phase error ahead of the falling edge that samples the TDC, and
 forms the code for the free integrator and both of its limits at once in the next cycle.

@@ -65,4 +65,4 @@ A second run (build/run/flow3/flow2) registers the read-back of the selected tab
 
 ## 4 Open
 
-Attempt 3 has not been through sign-off. The register map of the datasheet does not yet say that the band-step read-back is a cycle late. Setup, cells, power and the CPU time of the bench are all unmet. The filter needs about 1.5 ns more in its code cycle, and its worst paths start at the controls hold and proportional_off, which reach every partial product. The sequencer's failure and state decisions drive hundreds of register selects, which the flow buffers slowly, so registering or duplicating them would cut the repair effort and its CPU time. Reaching 8,000 cells still needs the calibration arithmetic shared over one adder, and the power figure needs the table rows' activity from the dump.
+The RTL of the second run of attempt 3 went through the sign-off run of `.ci/run` on a clean clone of cf03500, whose flow bench on two threads gave the same setup, hold, violations, cells and power as build/run/flow3/flow2 in 3,322 CPU-s. logic_route and logic_hold are met there. Setup, cells, power and the CPU time of the bench are unmet. The filter needs about 1.5 ns more in its code cycle, and its worst paths start at the controls hold and proportional_off, which reach every partial product. The sequencer's failure and state decisions drive hundreds of register selects, which the flow buffers slowly, so registering or duplicating them would cut the repair effort and its CPU time. Reaching 8,000 cells still needs the calibration arithmetic shared over one adder, and the power figure needs the table rows' activity from the dump.
