@@ -200,7 +200,8 @@ def test_cold_starts_in_one_process_match_starts_alone(tmp_path):
         pytest.fail("iverilog is not installed")
     params = Parameters.from_json(CASES / "parameters_slow_example.json")
     together = cosim.cold_starts(params, (3, 1), cycle_limit=1500, folder=tmp_path / "together")
-    alone = [cosim.cold_start(params, seed, cycle_limit=1500, folder=tmp_path / f"alone_{seed}") for seed in (3, 1)]
+    alone = [cosim.cold_starts(params, (seed,), cycle_limit=1500, folder=tmp_path / f"alone_{seed}")[0]
+             for seed in (3, 1)]
     assert together == alone
     assert [result["seed"] for result in together] == [3, 1]
 

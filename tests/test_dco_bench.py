@@ -116,3 +116,60 @@ def test_with_parameter_replaces_one_value():
     assert dco.header_parameter(dco.with_parameter(header, "vin", 3.35), "vreg") == pytest.approx(2.5)
     with pytest.raises(MeasurementError):
         dco.with_parameter(header, "vdd", 1.2)
+
+
+# ------------------------------------------------------------------ fine step alone
+
+def fake_bands(monkeypatch, frequency):
+    """band_table replaced by frequency(coarse, fine), counting the runs it is asked for."""
+    runs = []
+
+    def table(corner, folder, coarse_codes, fine_codes, temp=None):
+        runs.extend((coarse, fine) for coarse in coarse_codes for fine in fine_codes)
+        return {(coarse, fine): frequency(coarse, fine) for coarse in coarse_codes for fine in fine_codes}
+
+    monkeypatch.setattr(dco, "band_table", table)
+    return runs
+
+
+def linear_band(coarse, fine):
+    return 4.3e9 - 10e6 * coarse + 130e3 * fine
+
+
+@pytest.mark.parametrize("slope", [-10e6, 10e6])
+def test_middle_code_finds_the_band_nearest_target_either_way(monkeypatch, tmp_path, slope):
+    start = 4.3e9 if slope < 0 else 3.7e9
+    runs = fake_bands(monkeypatch, lambda coarse, fine: start + slope * coarse + 130e3 * fine)
+    expected = min(range(64), key=lambda coarse: abs(start + slope * coarse + 130e3 * 63.5 - dco.TARGET))
+    assert dco.middle_code("tt", tmp_path) == expected
+    assert len(runs) <= 2 * 8
+
+
+def test_middle_code_fails_outside_the_bands(monkeypatch, tmp_path):
+    fake_bands(monkeypatch, lambda coarse, fine: 4.5e9 - 1e6 * coarse)
+    with pytest.raises(MeasurementError):
+        dco.middle_code("tt", tmp_path)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_fine_step_takes_the_largest_step_at_either_end(monkeypatch, tmp_path, capsys, late):
+    heavy = 67 if late else 61
+
+    def frequency(coarse, fine):
+        return linear_band(coarse, fine) + (300e3 if fine >= heavy else 0.0)
+
+    fake_bands(monkeypatch, frequency)
+    figures = dco.fine_step("tt", tmp_path, 150)
+    assert figures["coarse_4g"] == 31
+    assert figures["fine_lsb_khz"] == pytest.approx(430.0)
+    assert f"from fine code {heavy - 1} to {heavy}" in capsys.readouterr().out
+
+
+def test_fine_step_within_limit_prints_no_miss(monkeypatch, tmp_path, capsys):
+    fake_bands(monkeypatch, linear_band)
+    assert dco.fine_step("tt", tmp_path, 150)["fine_lsb_khz"] == pytest.approx(130.0)
+    assert "over its limit" not in capsys.readouterr().out
+
+
+def test_fine_lsb_limit_is_the_specification_row():
+    assert dco.fine_lsb_limit() == 150

@@ -92,7 +92,7 @@ def test_dither_is_added_back():
 
 def test_dither_sign_from_the_package_is_used(monkeypatch):
     assert PiFilter(1.0, 0.25, dither_sign=-1).answer(4, False, False, dither=4) == 63
-    monkeypatch.setattr(constants, "package", lambda: constants.Constants(-1, 15, 1, {}))
+    monkeypatch.setattr(constants, "package", lambda: constants.Constants(-1, 15, 1, {}, 2))
     assert PiFilter(1.0, 0.25).answer(4, False, False, dither=4) == 63
 
 

@@ -443,8 +443,13 @@ def main():
 
     if args.fine_step:
         figures = {}
-        code = report(lambda: figures.update(fine_step(corner, folder, fine_lsb_limit())) or figures)
-        return code or int(figures["fine_lsb_khz"] > fine_lsb_limit())
+
+        def measured():
+            figures["limit"] = fine_lsb_limit()
+            figures.update(fine_step(corner, folder, figures["limit"]))
+            return {name: figures[name] for name in ("coarse_4g", "fine_lsb_khz")}
+
+        return report(measured) or int(figures["fine_lsb_khz"] > figures["limit"])
 
     if args.deck:
         return report(lambda: run_deck(args.deck, corner_header(corner), folder) or {})

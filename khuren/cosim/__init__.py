@@ -31,23 +31,15 @@ def _run(testcase, params, job, folder):
     return json.loads(result_path.read_text())
 
 
-def cold_start(params, seed, cycle_limit=LOCK_LIMIT, folder=None, **options):
-    """Cold start of rtl/khuren_logic.sv around the plant at params (Icarus, model plant).
-
-    Returns lock_time_us (None when unlocked at the limit), cal_fail, scale,
-    band_step, alpha, rho, final_state, coarse, fine and the true plant gain
-    scale and band step at the final codes. Lock time counts from en rising.
-    """
-    job = {"seed": int(seed), "cycle_limit": int(cycle_limit), "options": options}
-    return _run("cold_start_job", params, job, folder)
-
-
 def cold_starts(params, seeds, cycle_limit=LOCK_LIMIT, folder=None, **options):
-    """Cold starts at several seeds, one after another in one simulator process.
+    """Cold starts of rtl/khuren_logic.sv around the plant at params, one after another in one Icarus process.
 
-    Returns the cold_start result of each seed, in the order given. Each start
-    resets the logic and builds its own plant, so its trace is the one of a
-    start in a process of its own.
+    Returns for each seed, in the order given, lock_time_us (None when
+    unlocked at the limit), cal_fail, scale, band_step, alpha, rho,
+    final_state, coarse, fine and the true plant gain scale and band step at
+    the final codes. Lock time counts from en rising. Each start resets the
+    logic and builds its own plant, so its trace is the one of a start in a
+    process of its own.
     """
     seeds = [int(seed) for seed in seeds]
     if not seeds:

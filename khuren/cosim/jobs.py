@@ -22,14 +22,6 @@ def _write(job, result):
 
 
 @cocotb.test()
-async def cold_start_job(dut):
-    job, params = _job()
-    options = job.get("options", {})
-    _, _, result = await cold_start_run(dut, params, job["seed"], job["cycle_limit"], **options)
-    _write(job, result)
-
-
-@cocotb.test()
 async def cold_starts_job(dut):
     job, params = _job()
     results = []

@@ -24,7 +24,7 @@ class Constants:
     lfsr_width: int
     lfsr_seed: int
     states: dict
-    lfsr_track_seed: int = 0
+    lfsr_track_seed: int
 
 
 def _strip_comments(text):
