@@ -82,3 +82,77 @@ def test_missing_psrr_fails(tmp_path):
 def test_zero_pushing_fails():
     with pytest.raises(supply.SupplyError):
         supply.supply_jitter(*FLAT, 0.0, 4e9, 1e-3, 0.0, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Ripple on vdd
+# ------------------------------------------------------------------------------
+
+NO_EDGE = {"ref_buffer": 0.0, "dither": 0.0, "tdc": 0.0, "divider": 0.0}
+WEAK = (1e-3, 0.0, 1e-6)
+
+
+def strong_loop():
+    kp, ki = loop_gain.gains(1e6, 1.2, 130e3, 12e-12, 4e9)
+    return kp, ki, loop_gain.plant_gain(130e3, 12e-12, 4e9)
+
+
+def test_delay_pushing_far_below_the_bandwidth():
+    pushing = dict(NO_EDGE, dither=-200e-12)
+    response = supply.vdd_response(np.array([1e3]), pushing, 0.0, 4e9, *strong_loop())
+    assert 2 * abs(response[0]) == pytest.approx(2 * 15e-3 * 200e-12, rel=1e-3)
+
+
+def test_dco_pushing_far_above_the_bandwidth():
+    worst, at, _ = supply.vdd_jitter(NO_EDGE, 14e6, 4e9, *WEAK)
+    assert worst == pytest.approx(2 * 14e6 * 15e-3 / (2 * np.pi * 100e3 * 4e9), rel=1e-3)
+    assert at == pytest.approx(100e3)
+
+
+def test_divided_edge_cancels_the_reference_side():
+    pushing = dict(NO_EDGE, ref_buffer=-100e-12, divider=-100e-12)
+    assert supply.vdd_jitter(pushing, 0.0, 4e9, *strong_loop())[0] == pytest.approx(0.0, abs=1e-18)
+    added = dict(NO_EDGE, ref_buffer=-100e-12, divider=100e-12)
+    low = supply.vdd_response(np.array([1e3]), added, 0.0, 4e9, *strong_loop())
+    assert 2 * abs(low[0]) == pytest.approx(2 * 15e-3 * 200e-12, rel=1e-3)
+
+
+def test_sources_add_as_phasors():
+    loop = strong_loop()
+    pushing = dict(NO_EDGE, tdc=150e-12)
+    frequency = np.geomspace(1e5, 2e7, 50)
+    both = supply.vdd_response(frequency, pushing, 5e6, 4e9, *loop)
+    edge = supply.vdd_response(frequency, pushing, 0.0, 4e9, *loop)
+    oscillator = supply.vdd_response(frequency, NO_EDGE, 5e6, 4e9, *loop)
+    assert np.allclose(both, edge + oscillator, rtol=1e-12, atol=0.0)
+    flipped = supply.vdd_response(frequency, pushing, -5e6, 4e9, *loop)
+    assert not np.allclose(np.abs(both), np.abs(flipped), rtol=0.05, atol=0.0)
+    assert np.all(np.abs(both) <= np.abs(edge) + np.abs(oscillator) + 1e-21)
+
+
+def test_vdd_ripple_scales():
+    single = supply.vdd_jitter(NO_EDGE, 14e6, 4e9, *WEAK)[0]
+    double = supply.vdd_jitter(NO_EDGE, 14e6, 4e9, *WEAK, ripple_pp=60e-3)[0]
+    assert double == pytest.approx(2 * single)
+
+
+@pytest.mark.parametrize("pushing", [
+    None,
+    [1e-12, 1e-12, 1e-12, 1e-12],
+    {"ref_buffer": 1e-12, "dither": 1e-12, "tdc": 1e-12},
+    dict(NO_EDGE, regulator=1e-12),
+    dict(NO_EDGE, tdc=float("nan")),
+    dict(NO_EDGE, dither="-190 ps/V"),
+    dict(NO_EDGE, divider=None),
+    dict(NO_EDGE, tdc=True),
+])
+def test_garbled_delay_pushing_fails(pushing):
+    with pytest.raises(supply.SupplyError):
+        supply.vdd_jitter(pushing, 14e6, 4e9, *WEAK)
+
+
+@pytest.mark.parametrize("dco_pushing, f0", [(float("nan"), 4e9), (None, 4e9), ("14e6", 4e9), (14e6, 0.0),
+                                             (14e6, float("inf"))])
+def test_garbled_dco_pushing_fails(dco_pushing, f0):
+    with pytest.raises(supply.SupplyError):
+        supply.vdd_jitter(NO_EDGE, dco_pushing, f0, *WEAK)

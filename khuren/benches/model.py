@@ -694,6 +694,13 @@ def blocks(corner, folder, clock, report, run):
     report.note(f"TDC step {tdc['step_s'] * 1e12:.2f} ps, dither step {tdc['dither_step_s'] * 1e12:.2f} ps, "
                  f"early below {tdc['early_edge_s'] * 1e12:.1f} ps, late above {tdc['late_edge_s'] * 1e12:.1f} ps")
 
+    # pushing by vdd
+    from khuren.benches import vdd_push
+
+    vdd_data = vdd_push.measure(corner, Path(folder, "vdd_push"), codes, tdc)
+    clock.mark("vdd_push")
+    report.note(vdd_push.summary(vdd_data))
+
     # temperature coefficient, at tt only
     coefficient = None
     if corner == "tt":
@@ -705,7 +712,7 @@ def blocks(corner, folder, clock, report, run):
     params.to_json(Path(folder, "parameters.json"))
     clock.mark("parameters")
     try:
-        loop_figures(params, corner, folder, run, report, supply_data)
+        loop_figures(params, corner, folder, run, report, supply_data, vdd_data)
     finally:
         clock.mark("model")
 
@@ -881,7 +888,7 @@ def figure_of_merit(phase_noise_dbc, f0, offset, power_w):
     return float(phase_noise_dbc - 20 * np.log10(f0 / offset) + 10 * np.log10(power_w / 1e-3))
 
 
-def loop_figures(params, corner, folder, run, report, supply_data=None):
+def loop_figures(params, corner, folder, run, report, supply_data=None, vdd_data=None):
     """Cold starts of the logic around the model, then bandwidth, peaking and jitter with the gains NORM left."""
     from khuren import cosim
     from khuren.model import jitter, linear
@@ -934,14 +941,30 @@ def loop_figures(params, corner, folder, run, report, supply_data=None):
     if supply_data is not None:
         from khuren.model import supply
 
-        worst, at, _ = supply.supply_jitter(supply_data["psrr_frequency"], supply_data["psrr_db"],
-                                            supply_data["pushing_hz_per_v"], params.ratio * params.f_ref,
-                                            gains["kp"], gains["ki"], gains["plant_gain"], params.f_ref)
+        worst, at, vin_curve = supply.supply_jitter(supply_data["psrr_frequency"], supply_data["psrr_db"],
+                                                    supply_data["pushing_hz_per_v"], params.ratio * params.f_ref,
+                                                    gains["kp"], gains["ki"], gains["plant_gain"], params.f_ref)
         report.note(f"supply jitter worst at {at / 1e6:.3f} MHz of a 30 mV pp sine on vin")
         report.figure("supply_jitter_ps", worst * 1e12,
                       f"{model_run}, linearised loop with the NORM scale, regulator PSRR at 13.3 mA and DCO pushing "
                       f"by vdda (schematic, banks extracted), worst of 100 kHz to 20 MHz at {at / 1e6:.3f} MHz")
         report.figure("supply_jitter_worst_mhz", at / 1e6, f"{model_run}, frequency of the worst supply jitter")
+
+    if vdd_data is not None:
+        from khuren.benches import vdd_push
+        from khuren.model import supply
+
+        worst, at, curve = supply.vdd_jitter(vdd_push.delay_pushing(vdd_data), vdd_data["dco_hz_per_v"],
+                                             params.ratio * params.f_ref, gains["kp"], gains["ki"],
+                                             gains["plant_gain"], params.f_ref)
+        report.figure("vdd_jitter_ps", worst * 1e12,
+                      f"{model_run}, linearised loop with the NORM scale, delay pushing by vdd of ref_buffer, dither, "
+                      f"TDC and divided edge and DCO pushing by vdd at coarse {vdd_data['codes'][0]}, fine "
+                      f"{vdd_data['codes'][1]} ({spice.source()}, vdd +-{vdd_data['step_v'] * 1e3:.0f} mV), "
+                      f"worst of 100 kHz to 20 MHz at {at / 1e6:.3f} MHz")
+        report.figure("vdd_jitter_worst_mhz", at / 1e6, f"{model_run}, frequency of the worst vdd jitter")
+        if supply_data is not None:
+            vdd_push.write_curves(Path(folder, "vdd_push", "curves.json"), corner, vin_curve, curve, model_run)
 
     # The schematic's own drift moves the DCO by less than the fine span over
     # the range and shows no hop, so the ramp runs at the logic bench's

@@ -83,3 +83,66 @@ def supply_jitter(psrr_frequency, psrr_db, pushing, f0, kp, ki, gain, f_ref=loop
     peak_to_peak = 2 * free * np.abs(error_transfer(frequency, kp, ki, gain, f_ref))
     worst = int(np.argmax(peak_to_peak))
     return float(peak_to_peak[worst]), float(frequency[worst]), (frequency, peak_to_peak)
+
+
+# ------------------------------------------------------------------------------
+# Ripple on vdd
+# ------------------------------------------------------------------------------
+# A sine of amplitude v on vdd, rising first, moves every edge at once.
+# Output edge displacement x is positive when the output is late.
+#   reference side:  ref_clk later by (k_buffer + k_dither) v, and the TDC's
+#                    decision lag larger by k_tdc v, so the loop holds div_clk
+#                    later by their sum
+#   divided edge:    div_clk later by k_divider v for the same DCO phase, so
+#                    the loop pulls the DCO earlier by it
+#   together:        x_edge = (k_buffer + k_dither + k_tdc - k_divider) v,
+#                    an input-referred error passed by H = L / (1 + L)
+#   DCO:             f rises by K v, so its edges come earlier by the phase
+#                    as time, x_dco = -K v / (j 2 pi f_m f0), passed by
+#                    E = 1 / (1 + L)
+# Both follow one ripple, so they add as phasors, and peak-to-peak is twice
+# the magnitude of the sum.
+
+VDD_RIPPLE_PP = 30e-3               # V on vdd
+EDGE_SIGNS = {"ref_buffer": +1, "dither": +1, "tdc": +1, "divider": -1}
+
+
+def check_delay_pushing(delay_pushing):
+    if not isinstance(delay_pushing, dict):
+        raise SupplyError(f"the delay pushing must map blocks to s/V, not {type(delay_pushing).__name__}")
+    unknown = sorted(set(delay_pushing) - set(EDGE_SIGNS))
+    missing = sorted(set(EDGE_SIGNS) - set(delay_pushing))
+    if unknown or missing:
+        raise SupplyError(f"the delay pushing names {unknown} beyond and lacks {missing} of {sorted(EDGE_SIGNS)}")
+    for name, value in delay_pushing.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                or not np.isfinite(value):
+            raise SupplyError(f"the delay pushing of {name} must be a finite number of s/V, not {value!r}")
+    return sum(EDGE_SIGNS[name] * float(value) for name, value in delay_pushing.items())
+
+
+def vdd_response(frequency, delay_pushing, dco_pushing, f0, kp, ki, gain, f_ref=loop_gain.F_REF,
+                 ripple_pp=VDD_RIPPLE_PP):
+    """Output edge displacement (s, complex amplitude, late positive) for a sine of ripple_pp on vdd at each frequency."""
+    edge = check_delay_pushing(delay_pushing)
+    for name, value in (("dco_pushing", dco_pushing), ("f0", f0), ("ripple_pp", ripple_pp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                or not np.isfinite(value):
+            raise SupplyError(f"{name} must be a finite number, not {value!r}")
+    if f0 <= 0 or ripple_pp <= 0:
+        raise SupplyError("f0 and the ripple must be positive")
+    frequency = np.asarray(frequency, dtype=float)
+    amplitude = ripple_pp / 2
+    closed = loop_gain.closed_loop(frequency, kp, ki, gain, f_ref)
+    error = error_transfer(frequency, kp, ki, gain, f_ref)
+    reference_side = edge * amplitude * closed
+    oscillator = -dco_pushing * amplitude / (2j * np.pi * frequency * f0) * error
+    return reference_side + oscillator
+
+
+def vdd_jitter(delay_pushing, dco_pushing, f0, kp, ki, gain, f_ref=loop_gain.F_REF, ripple_pp=VDD_RIPPLE_PP):
+    """Worst peak-to-peak output jitter (s) from a sine on vdd over the band, its frequency (Hz), and the curve."""
+    frequency = np.geomspace(*BAND, POINTS)
+    peak_to_peak = 2 * np.abs(vdd_response(frequency, delay_pushing, dco_pushing, f0, kp, ki, gain, f_ref, ripple_pp))
+    worst = int(np.argmax(peak_to_peak))
+    return float(peak_to_peak[worst]), float(frequency[worst]), (frequency, peak_to_peak)

@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vdd_push.py: delay and frequency pushing by the 1.2 V supply
+# ==============================================================================
+import argparse
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from khuren import spice
+from khuren.benches import dco
+from khuren.benches import tdc as tdc_bench
+from khuren.measure.edges import MeasurementError, crossings
+from khuren.measure.frequency import frequency
+from khuren.measure.waves import read_wrdata
+
+# vdd is held at the corner's own level plus and minus STEP, one transient a
+# level. Every pushing is the slope between the two levels.
+STEP = 0.05                                   # V
+PLAN = tdc_bench.FAST
+THRESHOLDS = (4, 5)                           # counts that bound code 4
+BRACKET = 4e-12                               # first search either side of the nominal threshold
+RESOLUTION = 1.2e-12                          # bracket of each threshold at the end
+SEARCH_ROUNDS = 6
+FIRST_CYCLES = 4                              # per threshold in the first search round
+LATER_CYCLES = 2                              # per threshold in each later round
+DITHER_CODES = 8
+
+DIVIDER_DECK = spice.ROOT / "benches" / "model" / "divider_noise.sp"
+DIVIDER_STOP = 12e-9
+DIVIDER_SETTLE = 4e-9
+DIVIDER_STEP = 4e-12
+
+
+class PushError(RuntimeError):
+    pass
+
+
+def levels(nominal):
+    return (nominal - STEP, nominal + STEP)
+
+
+def slope(low, high):
+    return (high - low) / (2 * STEP)
+
+
+# ------------------------------------------------------------------------------
+# Reference path and TDC decision
+# ------------------------------------------------------------------------------
+
+def reference_deck(header, netlist, vdd, nominal, delays, codes):
+    """The tdc bench's sweep deck on a vdd of its own, ref_in at the corner's level, and the ref_buffer edge."""
+    deck = tdc_bench.sweep_deck(dco.with_parameter(header, "vdd", vdd), netlist, delays, codes, PLAN.period,
+                                PLAN.high, PLAN.step_limit, vdd)
+
+    # ref_in comes from the board, so its swing does not follow vdd
+    deck, count = re.subn(r"(?m)^(vref\s+src\s+0\s+pulse\(0 )\{vdd\}", lambda match: f"{match.group(1)}{nominal:g}",
+                          deck)
+    if count != 1:
+        raise PushError(f"the sweep deck holds {count} ref_in sources, not one")
+
+    # ref_buffer output crossing of every cycle, after the div crossing
+    buffer = ["  meas tran tb when v(buf)=$&half rise=$&k", "  let buf_ps = (tb - w0) * 1e12",
+              '  echo "buffer $&k $&buf_ps"']
+    deck, count = re.subn(r"(?m)^(\s*meas tran td when v\(div\)=\$&half rise=\$&k\s*)$",
+                          lambda match: match.group(1) + "\n" + "\n".join(buffer), deck)
+    if count != 1:
+        raise PushError(f"the sweep deck holds {count} div crossings, not one")
+    return deck
+
+
+def buffer_times(log):
+    rows = re.findall(r"(?m)^buffer\s+\d+\s+(\S+)\s*$", log)
+    if not rows:
+        raise PushError("the deck printed no ref_buffer edge times")
+    return np.array(rows, dtype=float) * 1e-12
+
+
+class Search:
+    """Runs at one vdd: the ref path delay at every dither code and the lags where the count reaches 4 and 5."""
+
+    def __init__(self, header, netlist, vdd, nominal, folder, edges, dither_delays):
+        self.header, self.netlist, self.vdd, self.nominal = header, netlist, vdd, nominal
+        self.folder, self.edges, self.dither_delays = Path(folder), edges, dither_delays
+        self.rows = {name: [] for name in ("requested", "lag", "ones", "code", "ref", "buffer", "div", "search")}
+        self.runs = []
+        self.next_code = 0
+
+    def simulate(self, name, requested, codes, search=True):
+        """One transient after a settling cycle at the first request."""
+        delays = np.concatenate([[requested[0]], requested])
+        codes = [codes[0], *codes]
+        deck = reference_deck(self.header, self.netlist, self.vdd, self.nominal, delays, codes)
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spice.run(deck, self.folder, name)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.runs.append((name, len(delays), end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime))
+
+        lag, bits = tdc_bench.cycles(log)
+        timing = tdc_bench.timing(log)
+        buffer = buffer_times(log)
+        if not len(lag) == len(timing) == len(buffer) == len(delays):
+            raise PushError(f"{name}: {len(lag)} cycles printed for {len(delays)} edges")
+        if np.any(timing[1:, 3] < 0.95):
+            raise PushError(f"{name}: ref_clk has not completed its rise inside the timing window")
+        ones, _, _ = tdc_bench.decode(bits[1:])
+
+        # source edges of cycle n sit at FIRST_EDGE + n period, the div one later by its request
+        sources = tdc_bench.FIRST_EDGE + np.arange(1, len(delays)) * PLAN.period
+        new = {"requested": np.asarray(requested, dtype=float), "lag": lag[1:] * 1e-12, "ones": ones,
+               "code": np.array(codes[1:]), "ref": timing[1:, 1] * 1e-12, "buffer": buffer[1:],
+               "div": timing[1:, 2] * 1e-12 - sources - np.asarray(requested, dtype=float),
+               "search": np.full(len(requested), search)}
+        for key, values in new.items():
+            self.rows[key] = np.concatenate([self.rows[key], values]) if len(self.rows[key]) else values
+
+    def codes(self, count):
+        codes = [(self.next_code + index) % DITHER_CODES for index in range(count)]
+        self.next_code += count
+        return codes
+
+    def request(self, lags, codes):
+        """Source delays that put div at each lag after ref_clk, from the delays seen so far at this vdd."""
+        div = float(np.mean(self.rows["div"]))
+        ref = []
+        for code in codes:
+            seen = self.rows["code"] == code
+            if np.any(seen):
+                ref.append(float(np.mean(self.rows["ref"][seen])))
+            else:
+                first = self.rows["code"] == self.rows["code"][0]
+                base = float(np.mean(self.rows["ref"][first])) - self.dither_delays[self.rows["code"][0]]
+                ref.append(base + self.dither_delays[code])
+        return np.asarray(lags) - div + np.array(ref)
+
+    def bracket(self, count):
+        """Largest lag below count and smallest lag at or above it, either missing as None."""
+        search = self.rows["search"]
+        lag, ones = self.rows["lag"][search], self.rows["ones"][search]
+        below, above = lag[ones < count], lag[ones >= count]
+        return (float(below.max()) if below.size else None, float(above.min()) if above.size else None)
+
+    def wanted(self, count, cycles):
+        low, high = self.bracket(count)
+        nominal = self.edges[count - 1]
+        if low is None and high is None:
+            return list(nominal + np.linspace(-BRACKET, BRACKET, cycles))
+        if low is None:
+            return list(high - BRACKET * 2.0 ** np.arange(1, cycles + 1))
+        if high is None:
+            return list(low + BRACKET * 2.0 ** np.arange(1, cycles + 1))
+        if high < low:
+            raise PushError(f"at vdd {self.vdd:.3f} V the count reaches {count} at {high * 1e12:.2f} ps but not "
+                            f"at {low * 1e12:.2f} ps")
+        if high - low <= RESOLUTION:
+            return []
+        return list(low + (high - low) * np.arange(1, cycles + 1) / (cycles + 1))
+
+    def run(self):
+        # the probe cycle holds div far ahead, so every arbiter agrees
+        self.simulate("probe", [0.0], self.codes(1), search=False)
+        for round_ in range(1, SEARCH_ROUNDS + 1):
+            cycles = FIRST_CYCLES if round_ == 1 else LATER_CYCLES
+            lags = [lag for count in THRESHOLDS for lag in self.wanted(count, cycles)]
+            if not lags:
+                break
+            codes = self.codes(len(lags))
+            self.simulate(f"search{round_}", self.request(lags, codes), codes)
+        else:
+            if any(self.wanted(count, LATER_CYCLES) for count in THRESHOLDS):
+                raise PushError(f"at vdd {self.vdd:.3f} V the thresholds are not resolved after {SEARCH_ROUNDS} "
+                                "rounds")
+        return self.result()
+
+    def result(self):
+        thresholds = [float(np.mean(self.bracket(count))) for count in THRESHOLDS]
+        code = self.rows["code"]
+        missing = [value for value in range(DITHER_CODES) if not np.any(code == value)]
+        if missing:
+            raise PushError(f"at vdd {self.vdd:.3f} V no cycle ran at dither code {missing[0]}")
+        through = self.rows["ref"] - self.rows["buffer"]
+        return {"thresholds_s": thresholds, "centre_s": float(np.mean(thresholds)),
+                "buffer_s": float(np.mean(self.rows["buffer"])),
+                "dither_s": np.array([float(np.mean(through[code == value])) for value in range(DITHER_CODES)]),
+                "cycles": sum(count for _, count, _ in self.runs), "runs": self.runs}
+
+
+def reference_pushing(header, netlist, folder, transfer):
+    """Delay pushing (s/V) of ref_buffer, of the dither at each code and of the TDC centre."""
+    nominal = dco.header_parameter(header, "vdd")
+    edges = np.asarray(transfer["edges_s"], dtype=float)
+    dither_delays = np.asarray(transfer["dither_delays_s"], dtype=float)
+    if edges.size != 8 or dither_delays.size != DITHER_CODES:
+        raise PushError("the TDC transfer holds no eight code edges and eight dither delays")
+    found = [Search(header, netlist, vdd, nominal, Path(folder, f"vdd_{index}"), edges, dither_delays).run()
+             for index, vdd in enumerate(levels(nominal))]
+    low, high = found
+    dither = slope(low["dither_s"], high["dither_s"])
+    return {"ref_buffer": slope(low["buffer_s"], high["buffer_s"]), "dither": float(np.mean(dither)),
+            "dither_codes": dither, "tdc": slope(low["centre_s"], high["centre_s"]),
+            "thresholds": [slope(a, b) for a, b in zip(low["thresholds_s"], high["thresholds_s"])],
+            "levels": found}
+
+
+# ------------------------------------------------------------------------------
+# Divided edge
+# ------------------------------------------------------------------------------
+# cml2cmos turns the second divider's output into clk_1g on vdd, and the
+# output latch of tspc_div8 launches div_clk on vdd. The CML stages stay on
+# vdda, so the delay from the second divider's crossing to div_clk is the
+# part that vdd moves.
+
+DIVIDER_VECTORS = ["v(div2_p)", "v(div2_n)", "v(clk_1g)", "v(div_clk)"]
+
+
+def divider_deck(header, vdd):
+    title, body = DIVIDER_DECK.read_text().split("\n", 1)
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}",
+               f"wrdata edges.txt {' '.join(DIVIDER_VECTORS)}"]
+    return (f"{title}\n{dco.with_parameter(header, 'vdd', vdd)}{spice.netlist()}{body}\n.control\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def divider_delays(path, vdd):
+    """Delays (s) from the second divider's last crossing to clk_1g falling and to div_clk rising."""
+    waves = read_wrdata(path, DIVIDER_VECTORS)
+    time = waves["time"]
+    inputs = np.sort(np.concatenate([crossings(time, waves["v(div2_p)"] - waves["v(div2_n)"], 0.0, rising=rising)
+                                     for rising in (True, False)]))
+    clock = crossings(time, waves["v(clk_1g)"], vdd / 2, rising=False)
+    outputs = crossings(time, waves["v(div_clk)"], vdd / 2, rising=True)
+    outputs = outputs[outputs >= DIVIDER_SETTLE]
+    if outputs.size == 0:
+        raise PushError(f"no div_clk rise after {DIVIDER_SETTLE * 1e9:g} ns at vdd {vdd:.3f} V")
+    total, converter = [], []
+    for edge in outputs:
+        launched = clock[clock < edge]
+        if launched.size == 0:
+            raise PushError("a div_clk rise with no clk_1g fall before it")
+        before = inputs[inputs < launched[-1]]
+        if before.size == 0:
+            raise PushError("a clk_1g fall with no divider crossing before it")
+        total.append(edge - before[-1])
+        converter.append(launched[-1] - before[-1])
+    return float(np.mean(total)), float(np.mean(converter)), outputs.size
+
+
+def divider_pushing(header, folder):
+    nominal = dco.header_parameter(header, "vdd")
+    found = []
+    for index, vdd in enumerate(levels(nominal)):
+        run = Path(folder, f"divider_{index}")
+        spice.run(divider_deck(header, vdd), run, "divider")
+        found.append(divider_delays(run / "edges.txt", vdd))
+    (low, low_c2c, low_edges), (high, high_c2c, high_edges) = found
+    # a quarter of the second divider's half period tells a moved edge from a different one
+    if abs(high - low) > 125e-12:
+        raise PushError(f"the divided edge moves {abs(high - low) * 1e12:.1f} ps between the vdd levels, "
+                        "so the two runs time different edges")
+    return {"divider": slope(low, high), "cml2cmos": slope(low_c2c, high_c2c),
+            "tspc_div8": slope(low - low_c2c, high - high_c2c), "delay_s": (low + high) / 2,
+            "edges": min(low_edges, high_edges)}
+
+
+# ------------------------------------------------------------------------------
+# DCO through the bank drivers
+# ------------------------------------------------------------------------------
+# The fine array's drivers and its gate bias divider sit on vdd, as do the
+# coarse bank's gates and the code lines, so the DCO testbench's own vdd is
+# stepped with vdda held at vreg.
+
+def dco_pushing(header, folder, codes):
+    nominal = dco.header_parameter(header, "vdd")
+    found = []
+    for index, vdd in enumerate(levels(nominal)):
+        run = Path(folder, f"dco_{index}")
+        spice.run(dco.pushing_deck(dco.with_parameter(header, "vdd", vdd), *codes, regulated=False), run, "pushing")
+        waves = read_wrdata(run / "push.txt", [*dco.TANK[:2], "v(vdda)", "i(vcore)"])
+        found.append(frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], dco.SETTLE))
+    return {"hz_per_v": dco.supply_slope(levels(nominal), found), "f_hz": float(np.mean(found))}
+
+
+# ------------------------------------------------------------------------------
+# All blocks
+# ------------------------------------------------------------------------------
+
+def cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure(corner, folder, codes, transfer, header=None, netlist=None):
+    """Pushing by vdd of every block on it that the loop sees, at one corner."""
+    header = spice.header(corner) if header is None else header
+    netlist = spice.netlist() if netlist is None else netlist
+    folder = Path(folder)
+    start = cpu()
+    found = reference_pushing(header, netlist, folder, transfer)
+    found |= divider_pushing(header, folder)
+    found["dco_hz_per_v"] = dco_pushing(header, folder, codes)["hz_per_v"]
+    found["codes"] = tuple(codes)
+    found["step_v"] = STEP
+    found["cpu_s"] = cpu() - start
+    return found
+
+
+def delay_pushing(found):
+    """The four edge pushings the model takes, by block."""
+    return {name: found[name] for name in ("ref_buffer", "dither", "tdc", "divider")}
+
+
+def summary(found):
+    codes = " ".join(f"{value * 1e12:+.1f}" for value in found["dither_codes"])
+    cycles = sum(level["cycles"] for level in found["levels"])
+    return (f"delay pushing by vdd (ps/V, +-{found['step_v'] * 1e3:.0f} mV): ref_buffer {found['ref_buffer'] * 1e12:+.1f}, "
+            f"dither {found['dither'] * 1e12:+.1f} (codes 0 to 7: {codes}), TDC centre {found['tdc'] * 1e12:+.1f} "
+            f"(count 4 {found['thresholds'][0] * 1e12:+.1f}, count 5 {found['thresholds'][1] * 1e12:+.1f}), "
+            f"divided edge {found['divider'] * 1e12:+.1f} (cml2cmos {found['cml2cmos'] * 1e12:+.1f}, tspc_div8 "
+            f"{found['tspc_div8'] * 1e12:+.1f}); DCO pushing by vdd at coarse {found['codes'][0]}, fine "
+            f"{found['codes'][1]}: {found['dco_hz_per_v'] / 1e6:+.3f} MHz/V; {cycles} TDC cycles, "
+            f"{found['cpu_s']:.1f} CPU-s")
+
+
+def write_curves(path, corner, vin, vdd, source):
+    """Both supply jitter curves of one corner, for doc/plots/supply_jitter.py."""
+    curves = {"corner": corner, "source": source}
+    for name, (frequency, peak_to_peak) in (("vin", vin), ("vdd", vdd)):
+        curves[name] = {"frequency_hz": [float(value) for value in frequency],
+                        "jitter_ps_pp": [float(value) * 1e12 for value in peak_to_peak]}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(curves, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Alone
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pushing by vdd of the blocks the loop sees")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--coarse", type=int, required=True, help="preset band")
+    parser.add_argument("--fine", type=int, default=64)
+    parser.add_argument("--transfer", help="transfer.json of an earlier run at the same corner, for its nominal edges")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ.setdefault("SIGNOFF_DIR", str(folder))
+    try:
+        header = spice.header(args.corner)
+        netlist = spice.netlist()
+        if args.transfer:
+            transfer = json.loads(Path(args.transfer).read_text())
+            print(f"nominal edges from {Path(args.transfer).resolve()}")
+        else:
+            start = cpu()
+            transfer = tdc_bench.transfer_run(header, netlist, dco.header_parameter(header, "vdd"), folder / "tdc")
+            print(f"tdc transfer for the nominal edges: {cpu() - start:.1f} CPU-s")
+            edges = {key: [float(value) for value in transfer[key]] for key in ("edges_s", "dither_delays_s")}
+            (folder / "transfer.json").write_text(json.dumps(edges, indent=1) + "\n")
+        found = measure(args.corner, folder, (args.coarse, args.fine), transfer, header, netlist)
+    except (PushError, MeasurementError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
+        print(f"vdd pushing failed: {error}", file=sys.stderr)
+        return 1
+    print(summary(found))
+    for level in found["levels"]:
+        print("runs " + ", ".join(f"{name} {count} cycles {seconds:.1f} s" for name, count, seconds in level["runs"]))
+    print(f"cpu_s = {found['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
