@@ -201,3 +201,19 @@ def test_fine_weights_refuse_a_falling_carry():
     from khuren.benches.loop import BenchError, fine_weights
     with pytest.raises(BenchError, match="does not raise"):
         fine_weights({48: 4.0e9, 64: 4.0e9 - 20e6}, 120e3)
+
+
+# ------------------------------------------------------------------ model parameters
+
+def test_model_takes_the_sweep_edges_unmoved():
+    from types import SimpleNamespace
+
+    from khuren.benches.loop import model_parameters
+    ctx = SimpleNamespace(source="schematic", corner="tt")
+    step = 130e3
+    runs = {48: 3.996e9, 64: 3.996e9 + 16 * step, 80: 3.996e9 + 32 * step, 86: 3.996e9 + 38 * step}
+    tdc = {"edges": EDGES - 4.5e-12, "early": -56e-12, "late": 52e-12, "dither_step": 1.57e-12}
+    params = model_parameters(ctx, (28, 86), runs, step, tdc)
+    assert np.array_equal(params.tdc_edges, tdc["edges"])
+    assert (params.early_edge, params.late_edge) == (tdc["early"], tdc["late"])
+    assert "moved" not in params.sources["tdc_edges"] and "output latch" in params.sources["tdc_edges"]

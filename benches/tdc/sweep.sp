@@ -2,8 +2,8 @@
 * ==============================================================================
 * sweep.sp: TDC and dither testbench for the command bench
 * ==============================================================================
-* The command bench rewrites the lines of vdiv, vd0 to vd2, the period, the
-* high phase, the time step and the cycle count for each run.
+* The command bench rewrites the lines of vclk, vj3, vd0 to vd2, the period,
+* the high phase, the time step and the cycle count for each run.
 
 .param period = 2n
 .param high   = 1n
@@ -27,10 +27,14 @@ xdither buf   ref   d0 d1 d2 vdd 0 dither
 xlogic  ref   0     cparasitic c=10f
 
 * ------------------------------------------------------------------ divided clock
-* The source impedance stands for the retiming flop of tspc_div8.
-vdiv    dsrc  0     0
-rdiv    dsrc  div   1k
-xwdiv   div   0     cparasitic c=5f
+* div comes from a copy of the output latch of tspc_div8, which the bench cuts
+* from the cell, so the TDC sees the edge and the source it sees in the loop.
+* Each falling clk edge moves div, and j3 sets its direction, as in the cell.
+* The wire is the loop's div_clk wire.
+vclk    clk   0     0
+vj3     j3    0     0
+xdivout clk   j3    div   vdd   0     tdc_div_output
+xwdiv   div   0     cparasitic c={8f/cap_cpara}
 
 * ------------------------------------------------------------------ converter and logic inputs
 xtdc    ref div q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc

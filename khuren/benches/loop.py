@@ -538,8 +538,9 @@ def decoded_ones(codes, dither, kp, ki, preset, first=FIRST_SAMPLE):
 def quantizer_shift(lags, ones, edges, span=24e-12, resolution=0.05e-12):
     """Shift of the TDC edges that best explains the counts read in the loop, and the cycles it misses.
 
-    Flagged cycles are left out. The shift is the middle of the run of
-    shifts with the fewest misses.
+    A diagnostic of the sweep's edges, never a model parameter. Flagged
+    cycles are left out. The shift is the middle of the run of shifts with
+    the fewest misses.
     """
     lags = np.asarray(lags, dtype=float)
     ones = np.asarray(ones, dtype=int)
@@ -685,8 +686,8 @@ def judge(ctx, table, hertz_per_code):
 # Model from the deck's own state
 # ------------------------------------------------------------------------------
 
-def model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift=0.0):
-    """Model parameters from this bench's measurements, with stated defaults elsewhere."""
+def model_parameters(ctx, codes, runs, hertz_per_code, tdc):
+    """Model parameters from this bench's block runs, with stated defaults elsewhere, none from the deck."""
     from khuren.model.parameters import Parameters
 
     # The measured band passes through the run at the preset with the bit
@@ -699,16 +700,16 @@ def model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift=0.0):
     band_high = band_low + weights.sum()
     run = f"{ctx.source}, loop bench at {ctx.corner}"
     return Parameters(
-        corner=ctx.corner, band_low=band_low, band_high=band_high, fine_weights=weights, tdc_edges=tdc["edges"] + shift,
-        early_edge=tdc["early"] + shift, late_edge=tdc["late"] + shift, dither_step=tdc["dither_step"],
+        corner=ctx.corner, band_low=band_low, band_high=band_high, fine_weights=weights, tdc_edges=tdc["edges"],
+        early_edge=tdc["early"], late_edge=tdc["late"], dither_step=tdc["dither_step"],
         sources={
             "band_low": f"{run}, oscillator runs at coarse {coarse} (other bands: default {BAND_STEP / 1e6:g} MHz step)",
             "band_high": f"{run}, oscillator runs at fine codes 48, 64, 80 and {preset}",
             "fine_weights": f"{run}, binary at the fine step at the preset, the carry into bit 6 from codes 48 and 64",
-            "tdc_edges": f"{run}, TDC sweep of the tdc bench moved by {shift * 1e12:.2f} ps, "
-                         "the shift that explains the counts the TDC read in the deck",
-            "early_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
-            "late_edge": f"{run}, TDC sweep of the tdc bench moved with the edges",
+            "tdc_edges": f"{run}, TDC sweep of the tdc bench with div from a copy of tspc_div8's output latch, "
+                         "lags at the TDC pins",
+            "early_edge": f"{run}, TDC sweep of the tdc bench, as the edges",
+            "late_edge": f"{run}, TDC sweep of the tdc bench, as the edges",
             "dither_step": f"{run}, dither codes 0 to 7 in the tdc bench's deck",
             "loop_delay": "default, 1.5 reference cycles: the filter's sample register and the falling edge "
                           "that drives the codes",
@@ -796,14 +797,13 @@ def run(corner, folder, dither=True):
                      reltol=5e-4)
         result, trace = judge(ctx, table, hertz_per_code)
 
-    # The TDC in the loop decides at other lags than in the sweep, because
-    # div_clk comes from tspc_div8 rather than a buffer, so the model takes
-    # the edges where the deck's own decisions put them.
+    # The model takes the sweep's edges as they stand. The shift that would
+    # explain the deck's own TDC decisions is printed beside the figure only.
     with ctx.part("model"):
+        params = model_parameters(ctx, codes, runs, hertz_per_code, tdc)
         ones = decoded_ones(trace["codes"], trace["dither"], kp, ki, preset)
         lags = trace["pin_lags"][FIRST_SAMPLE:FIRST_SAMPLE + ones.size]
         shift, missed = quantizer_shift(lags, ones, tdc["edges"])
-        params = model_parameters(ctx, codes, runs, hertz_per_code, tdc, shift)
         first_offset = float(trace["unstepped"][FIRST_SAMPLE])
         model, model_codes, seed = model_step(ctx, params, kp, ki, codes, first_offset)
         agreed = codes_agree(trace["codes"][FIRST_SAMPLE:FIRST_SAMPLE + model_codes.size], model_codes)

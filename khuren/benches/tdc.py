@@ -19,9 +19,19 @@ DECK = ROOT / "benches" / "tdc" / "transfer.sp"
 SWEEP_DECK = ROOT / "benches" / "tdc" / "sweep.sp"
 BUFFER_DECK = ROOT / "benches" / "tdc" / "ref_buffer.sp"
 NOISE_DECK = ROOT / "benches" / "tdc" / "dither_noise.sp"
+DIVIDER = ROOT / "circuits" / "tspc_div8.sp"
 
 FIRST_EDGE = 0.4e-9
 EDGE = 40e-12
+# The clk edges of the output latch are ramps as long as the 20 to 80% fall
+# of clk_1g in the divider bench at tt (43 ps), so 72 ps from rail to rail.
+# The falls of slow (61 ps) and fast (33 ps) move no code edge by more than
+# the 0.9 ps bracket of the bisection.
+CLOCK_EDGE = 72e-12
+CLOCK_LOW = 0.5e-9      # clk low after each edge, half the 1 GHz cycle
+CLOCK_AHEAD = 0.2e-9    # clk rise before the first div edge
+DIV_LEAD = 0.1e-9       # clk falls this far ahead of the requested delay
+SUPPLIES = ("vdd", "vss")
 CODE_EDGE = 50e-12
 CODE_CHANGE = 0.75e-9
 DITHER_CODES = 8
@@ -56,19 +66,114 @@ REFERENCE = replace(FAST, period=2e-9, high=1e-9, step_limit=5e-12, spacing=4e-1
                     flag_resolution=2.5e-12, dither_period=2e-9, dither_high=1e-9, dither_step_limit=2e-12)
 
 
+# ------------------------------------------------------------------ divider output stage
+def spice_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def output_stage(text, cell="tspc_div8", out="out"):
+    """Subcircuit tdc_div_output(clk j3 out vdd vss): the devices of the cell that drive its out port.
+
+    The stage is found from out backwards: every MOS whose channel touches a
+    net already found, then that device's other channel net and its gate
+    unless the gate is a port of the cell. The gates that are ports are the
+    stage's inputs, and they must be clk and j3.
+    """
+    lines = spice_lines(text)
+    heads = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise RuntimeError(f"{len(heads)} definitions of {cell} in its netlist")
+    start = heads[0]
+    end = next((n for n in range(start + 1, len(lines)) if lines[n].lower().startswith(".ends")), None)
+    if end is None:
+        raise RuntimeError(f"{cell} has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    body = [line for line in lines[start + 1:end] if not line.startswith(".")]
+    if out not in ports or not set(SUPPLIES) <= set(ports):
+        raise RuntimeError(f"{cell} has no {out}, vdd and vss ports")
+
+    mos = [line for line in body if len(line.split()) > 5 and line.split()[5].endswith("mos")]
+    nets, inputs, stage = {out}, set(), []
+    grown = True
+    while grown:
+        grown = False
+        for line in mos:
+            if line in stage:
+                continue
+            drain, gate, source = line.split()[1:4]
+            if drain not in nets and source not in nets:
+                continue
+            stage.append(line)
+            grown = True
+            for net in (drain, source):
+                if net not in SUPPLIES:
+                    nets.add(net)
+            if gate in ports:
+                inputs.add(gate)
+            elif gate not in SUPPLIES:
+                nets.add(gate)
+    if not any(line.split()[1] == out for line in stage):
+        raise RuntimeError(f"no device of {cell} drives {out}")
+    if inputs != {"clk", "j3"}:
+        raise RuntimeError(f"the stage that drives {out} in {cell} takes {sorted(inputs)}, not clk and j3")
+    if nets & (set(ports) - {out}):
+        raise RuntimeError(f"the stage that drives {out} in {cell} reaches another port")
+    wires = [line for line in body if "cparasitic" in line.split()
+             and {*line.split()[1:3]} <= nets | set(SUPPLIES)]
+    stage = sorted(stage, key=body.index) + wires
+    return "\n".join([f".subckt tdc_div_output clk j3 {out} vdd vss", *stage, ".ends tdc_div_output", ""])
+
+
 # ------------------------------------------------------------------ deck
 def pwl(points):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def div_source(delays, period, high, vdd):
-    """One rising div edge per reference cycle, each at its own delay after the source edge."""
-    points = [(0.0, 0.0)]
-    for n, delay in enumerate(delays):
-        rise = FIRST_EDGE + n * period + delay
-        fall = rise + high
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return f"vdiv    dsrc  0     pwl({pwl(points)})"
+def toggles(times, start, vdd, length):
+    """PWL points of a line that starts at level start (0 or 1) and toggles at each time, ramps centred on it."""
+    level, points = start, [(0.0, start * vdd)]
+    for time in times:
+        points += [(time - length / 2, level * vdd), (time + length / 2, (1 - level) * vdd)]
+        level = 1 - level
+    return points
+
+
+def divider_sources(delays, period, high, vdd):
+    """clk and j3 of the output stage: each falling clk edge gives one div edge, at its own delay.
+
+    clk starts low, so the open latch holds div low, and rises once before
+    the first edge. It falls for each div edge and rises CLOCK_LOW later. j3
+    falls between the clk rise and the clk fall that raise div, and rises
+    between those that lower it, as it changes after the rising clk edge in
+    the cell.
+    """
+    rises = FIRST_EDGE - DIV_LEAD + np.arange(len(delays)) * period + np.asarray(delays, dtype=float)
+    falls = rises + high
+    clock = [rises[0] - CLOCK_AHEAD]
+    for rise, fall in zip(rises, falls):
+        clock += [rise, rise + CLOCK_LOW, fall, fall + CLOCK_LOW]
+    clock = np.array(clock)
+    gaps = np.diff(clock)
+    if clock[0] <= CLOCK_EDGE / 2:
+        raise RuntimeError(f"the first clk edge of the div source falls before time zero at delay {delays[0]:.3e} s")
+    if np.any(gaps < CLOCK_EDGE + EDGE):
+        raise RuntimeError(f"the clk phases of the div source are too short ({gaps.min() * 1e12:.0f} ps) "
+                           "for the requested delays")
+    before_rise = (clock[0:-1:4] + clock[1::4]) / 2
+    before_fall = (clock[2::4] + clock[3::4]) / 2
+    j3 = np.column_stack([before_rise, before_fall]).ravel()
+    return [f"vclk    clk   0     pwl({pwl(toggles(clock, 0, vdd, CLOCK_EDGE))})",
+            f"vj3     j3    0     pwl({pwl(toggles(j3, 1, vdd, EDGE))})"]
 
 
 def code_sources(codes, period, vdd):
@@ -84,10 +189,12 @@ def code_sources(codes, period, vdd):
     return lines
 
 
-def sweep_deck(header, netlist, delays, codes, period, high, step_limit, vdd):
+def sweep_deck(header, netlist, delays, codes, period, high, step_limit, vdd, stage):
     title, body = SWEEP_DECK.read_text().split("\n", 1)
     cycles = len(delays)
-    body = re.sub(r"(?m)^vdiv .*$", div_source(delays, period, high, vdd), body)
+    clock, j3 = divider_sources(delays, period, high, vdd)
+    body = re.sub(r"(?m)^vclk .*$", clock, body)
+    body = re.sub(r"(?m)^vj3 .*$", j3, body)
     for bit, line in enumerate(code_sources(codes, period, vdd)):
         body = re.sub(rf"(?m)^vd{bit} .*$", line, body)
     body = re.sub(r"(?m)^\.param period = .*$", f".param period = {period:g}", body)
@@ -97,7 +204,7 @@ def sweep_deck(header, netlist, delays, codes, period, high, step_limit, vdd):
     body = re.sub(r"(?m)^let cycles = .*$", f"let cycles = {cycles}", body)
     body = re.sub(r"(?m)^let sample = .*$", f"let sample = {period - 30e-12:g}", body)
     body = re.sub(r"(?m)^let period = .*$", f"let period = {period:g}", body)
-    return f"{title}\n{header}{netlist}{body}"
+    return f"{title}\n{header}{netlist}{stage}{body}"
 
 
 def cycles(log):
@@ -138,13 +245,14 @@ class Session:
     def __init__(self, header, netlist, vdd, folder, plan):
         self.header, self.netlist, self.vdd = header, netlist, vdd
         self.folder, self.plan = Path(folder), plan
+        self.stage = output_stage(DIVIDER.read_text())
         self.runs = []
 
     def simulate(self, name, delays, codes, period, high, step_limit):
         """One transient after a settling cycle, returning the printed rows of the requested cycles."""
         delays = np.concatenate([[delays[0]], delays])
         codes = [codes[0], *codes]
-        deck = sweep_deck(self.header, self.netlist, delays, codes, period, high, step_limit, self.vdd)
+        deck = sweep_deck(self.header, self.netlist, delays, codes, period, high, step_limit, self.vdd, self.stage)
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = spice.run(deck, self.folder, name)
         self.runs.append((name, len(delays), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start))
@@ -154,13 +262,13 @@ class Session:
             raise RuntimeError(f"{name}: {len(lag)} cycles printed for {len(delays)} edges")
         return lag[1:], bits[1:], edges[1:]
 
-    def dither(self):
-        """ref_clk delay at each dither code, and the source delay that puts div on ref_clk."""
+    def dither(self, count=DITHER_CODES):
+        """ref_clk delay at dither codes 0 to count - 1, and the source delay that puts div on ref_clk."""
         plan = self.plan
         # With the two source edges together, div reaches the TDC over 150 ps
         # ahead of ref_clk, so every arbiter decides the same way at every code.
-        codes = list(range(DITHER_CODES))
-        _, bits, edges = self.simulate("dither", np.zeros(DITHER_CODES), codes, plan.dither_period,
+        codes = list(range(count))
+        _, bits, edges = self.simulate("dither", np.zeros(count), codes, plan.dither_period,
                                        plan.dither_high, plan.dither_step_limit)
         if np.any(edges[:, 3] < 0.95):
             raise RuntimeError("ref_clk has not completed its rise inside the timing window")
@@ -169,12 +277,17 @@ class Session:
             raise RuntimeError("the early flag is not asserted with the source edges together")
         centres = edges[:, 0] * 1e-12
         ref_delay = edges[0, 1] * 1e-12
-        div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, DITHER_CODES + 1) * plan.dither_period)
+        div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, count + 1) * plan.dither_period)
         return centres, ref_delay - float(np.mean(div_delay))
 
-    def sweep(self, offset):
-        """Coarse grid, widened until both flags show, then bisection of every code and flag edge."""
+    def sweep(self, offset, flags=True):
+        """Coarse grid, widened until both flags show, then bisection of every code and flag edge.
+
+        Without flags the grid is widened only until codes 0 and 8 show, and
+        the flag edges are left at the grid's resolution.
+        """
         plan = self.plan
+        flag_resolution = plan.flag_resolution if flags else np.inf
         grid = np.arange(-plan.span, plan.span + plan.spacing / 2, plan.spacing)
         requested = grid + offset
         lag, bits, _ = self.simulate("coarse", requested, [0] * len(grid), plan.period, plan.high, plan.step_limit)
@@ -182,13 +295,13 @@ class Session:
 
         for round_ in range(1, plan.rounds + 1):
             requested, lag, ones, early, late = samples
-            wanted = list(measure.midpoints(lag, ones, early, late, plan.resolution, plan.flag_resolution))
-            shortest, longest = lag.min(), lag.max()
-            reach = plan.spacing * np.array([2, 4, 8, 16])
-            if not early[np.argmin(lag)]:
-                wanted += list(shortest - reach)
-            if not late[np.argmax(lag)]:
-                wanted += list(longest + reach)
+            wanted = list(measure.midpoints(lag, ones, early, late, plan.resolution, flag_resolution))
+            shortest, longest = np.argmin(lag), np.argmax(lag)
+            reach = plan.spacing * np.array([1, 2])
+            if not (early[shortest] if flags else ones[shortest] == 0):
+                wanted += list(lag[shortest] - reach)
+            if not (late[longest] if flags else ones[longest] == measure.CODES):
+                wanted += list(lag[longest] + reach)
             if not wanted:
                 return samples[1:]
 
@@ -206,32 +319,38 @@ class Session:
         raise RuntimeError(f"the thresholds are not resolved after {plan.rounds} rounds of bisection")
 
 
-def transfer_run(header, netlist, vdd, folder, plan=FAST):
+def transfer_run(header, netlist, vdd, folder, plan=FAST, codes_only=False):
     """TDC quantizer and dither step at one corner, from this bench's own runs in folder.
 
     edges_s are the lags (div minus ref at the TDC pins) where the count first
     reaches 1 to 8, dnl holds codes 1 to 7, and the dither figures come from the
-    ref_clk delay at codes 0 to 7.
+    ref_clk delay at codes 0 to 7. With codes_only the same sweep resolves the
+    code edges alone: the dither run holds code 0 only, to place the grid, and
+    neither flags nor dither figures are returned.
     """
     session = Session(header, netlist, vdd, folder, plan)
-    delays, offset = session.dither()
-    lag, ones, early, late = session.sweep(offset)
+    delays, offset = session.dither(1 if codes_only else DITHER_CODES)
+    lag, ones, early, late = session.sweep(offset, flags=not codes_only)
 
     result = measure.transfer(lag, ones)
-    dither = measure.dither(delays, result["step"])
-    return {
+    found = {
         "edges_s": result["edges"],
         "step_s": result["step"],
         "dnl": result["dnl"],
         "centre_s": result["centre"],
+        "cycles": len(lag) + len(delays),
+        "runs": session.runs,
+    }
+    if codes_only:
+        return found
+    dither = measure.dither(delays, result["step"])
+    return found | {
         "early_edge_s": measure.flag_edge(lag, early, asserted_below=True),
         "late_edge_s": measure.flag_edge(lag, late, asserted_below=False),
         "dither_step_s": dither["lsb"],
         "dither_delays_s": delays - delays[0],
         "dither_span_steps": dither["span_steps"],
         "dither_dnl_lsb": dither["dnl"],
-        "cycles": len(lag) + DITHER_CODES,
-        "runs": session.runs,
     }
 
 
@@ -294,7 +413,7 @@ def dither_jitter(header, netlist, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TDC step and DNL, dither span and DNL")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--seed", type=int, default=None, help="a mismatch sample, which resolves the code edges alone")
     parser.add_argument("--reference", action="store_true", help="the earlier 4 ps grid and 5 ps time step")
     parser.add_argument("--crossing", choices=sorted(spice.CROSSINGS), help="a crossing of the locked corners")
     parser.add_argument("--deck", action="store_true", help="run benches/tdc/transfer.sp at 125 MHz instead")
@@ -330,7 +449,10 @@ def main(argv=None):
             result = measure.transfer(lag, ones)
             result = {"step_s": result["step"], "dnl": result["dnl"], "centre_s": result["centre"]}
         else:
-            result = transfer_run(header, netlist, vdd, folder, REFERENCE if args.reference else FAST)
+            # A mismatch sample is judged on its DNL alone, so it skips the
+            # dither codes and the flag edges of the same sweep.
+            result = transfer_run(header, netlist, vdd, folder, REFERENCE if args.reference else FAST,
+                                  codes_only=bool(seed))
     except (RuntimeError, ValueError, OSError, spice.SimulationError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         return 1
@@ -341,11 +463,15 @@ def main(argv=None):
     if "dither_span_steps" in result:
         print(f"dither_span_steps = {result['dither_span_steps']:.3f}")
         print(f"dither_dnl_lsb = {result['dither_dnl_lsb']:.3f}")
-        delays = " ".join(f"{delay * 1e12:.2f}" for delay in result["dither_delays_s"])
+    if "edges_s" in result:
         edges = " ".join(f"{edge * 1e12:+.2f}" for edge in result["edges_s"])
-        print(f"code edges {edges} ps, early below {result['early_edge_s'] * 1e12:+.2f} ps, "
-              f"late above {result['late_edge_s'] * 1e12:+.2f} ps")
-        print(f"dither delays {delays} ps")
+        if "early_edge_s" in result:
+            edges += (f" ps, early below {result['early_edge_s'] * 1e12:+.2f} ps, "
+                      f"late above {result['late_edge_s'] * 1e12:+.2f}")
+        print(f"code edges {edges} ps, div from the output latch of tspc_div8")
+    if "dither_delays_s" in result:
+        print(f"dither delays {' '.join(f'{delay * 1e12:.2f}' for delay in result['dither_delays_s'])} ps")
+    if "runs" in result:
         print("runs " + ", ".join(f"{name} {count} cycles {cpu:.1f} s" for name, count, cpu in result["runs"]))
     print(f"code 4 centre at {result['centre_s'] * 1e12:+.2f} ps")
     print(f"cpu_s = {cpu:.1f}")
