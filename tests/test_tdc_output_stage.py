@@ -154,3 +154,10 @@ def test_codes_only_sweep_costs_fewer_cycles():
         converter.sweep(converter.lead, flags=flags)
         cycles[flags] = sum(count for _, count, _ in converter.runs)
     assert cycles[False] < cycles[True]
+
+
+def test_stage_taken_from_a_netlist_that_holds_the_cell():
+    netlist = "* cells\n.subckt other a b\nr1 a b 1k\n.ends other\n" + CELL.replace("w=4u", "w=6u", 1)
+    session = bench.Session("", netlist, 1.2, "/nonexistent", bench.FAST)
+    assert session.stage == bench.output_stage(netlist) != bench.output_stage(CELL)
+    assert bench.Session("", "* no divider\n", 1.2, "/nonexistent", bench.FAST).stage == bench.output_stage(CELL)

@@ -56,8 +56,10 @@ class Plan:
 # The low phase stays at 1 ns, because a 0.5 ns low phase moved the step by 7%
 # and the early flag by 7 ps. A 0.7 ns high phase gives the step of a 1 ns one
 # within 0.05 ps at tt and slow. The dither runs hold div far ahead of ref,
-# where no arbiter races, so their period is set by the code lines.
-FAST = Plan(period=1.7e-9, high=0.7e-9, step_limit=8e-12, spacing=6e-12, span=66e-12, resolution=0.9e-12,
+# where no arbiter races, so their period is set by the code lines. The grid
+# ends 60 ps either side of zero lag, and a flag beyond it is reached by
+# widening one and two grid steps at a time.
+FAST = Plan(period=1.7e-9, high=0.7e-9, step_limit=8e-12, spacing=6e-12, span=60e-12, resolution=0.9e-12,
             flag_resolution=4e-12, rounds=10, dither_period=1.5e-9, dither_high=0.8e-9, dither_step_limit=5e-12)
 
 # The earlier sweep, kept to check the fast plan against: 4 ps grid, three
@@ -245,7 +247,10 @@ class Session:
     def __init__(self, header, netlist, vdd, folder, plan):
         self.header, self.netlist, self.vdd = header, netlist, vdd
         self.folder, self.plan = Path(folder), plan
-        self.stage = output_stage(DIVIDER.read_text())
+        # The latch is cut from the netlist where it holds tspc_div8 (the loop
+        # bench's), and from the cell's schematic otherwise.
+        holds = re.search(r"(?im)^\.subckt\s+tspc_div8\s", netlist)
+        self.stage = output_stage(netlist if holds else DIVIDER.read_text())
         self.runs = []
 
     def simulate(self, name, delays, codes, period, high, step_limit):

@@ -7,14 +7,15 @@ div_clk comes from tspc_div8 with its own edge rate, and the TDC decided as if i
 edges lay 4.1 ps (tt) and 11 ps (slow) earlier. The model therefore read a different
 count near lock, and a quantized loop started one count away follows another path.
 
-The bench now reads the counts the TDC gave in the deck by replaying the logic's filter
-on the fine codes (each count moves the code by Kp, so exactly one count fits), and
-moves the sweep's edges by the shift that explains those counts at the lags measured
-at the TDC pins. The shift is printed as tdc_loop_shift_ps, with the number of cycles
-it does not explain (tdc_loop_missed). With it, the same deck runs compare with the
-model at 13.5% (tt) and 4.7% (slow). At fast the fine code reaches its rail 8 cycles in,
-where several counts give the same code, so the replay stops there and the shift
-(-0.2 ps) rests on 5 cycles.
+For a while the bench moved the sweep's edges by the shift that explains the counts
+the TDC read in the deck. That took a parameter from the deck being judged, so a TDC
+offset error of the transistor loop would have been absorbed before the comparison.
 
-The tdc bench's sweep should drive div with an edge like that of tspc_div8, so that
-the sweep gives the in-loop edges directly.
+The sweep now drives div through a copy of the output latch of tspc_div8, which the
+bench cuts from the cell, with the 8 fF div_clk wire of the loop deck. The code edges
+move against the buffered drive by about -4.5 ps (tt), -12 ps (slow) and +0.5 ps (fast),
+close to the shifts fitted to the deck's decisions (-4.53, -11.05 and +1.20 ps). The
+model takes these edges as they stand. On the waveforms of the clean-clone sign-off of
+cf03500 it reads step_mismatch_pct 6.64, 5.67 and 19.09% with 8, 9 and 8 equal codes,
+and the shift that would still explain the deck's decisions is -0.05, +0.97 and
++0.22 ps. It is printed as tdc_loop_shift_ps and is used in no figure.
