@@ -164,3 +164,116 @@ def test_delay_pushing_and_curves(tmp_path):
                           "model")
     curves = json.loads(path.read_text())
     assert curves["corner"] == "tt" and curves["vdd"]["jitter_ps_pp"] == pytest.approx([1.0, 3.0])
+
+
+# ------------------------------------------------------------------------------
+# Quiet rail
+# ------------------------------------------------------------------------------
+
+def test_reference_deck_on_vddq_keeps_the_codes_on_vdd():
+    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq")
+    for cell in ("ref_buffer", "dither", "tdc"):
+        assert re.search(rf"(?m)^x\w+\s.*\svddq\s+0\s+{cell}\s*$", deck)
+    assert re.search(r"(?m)^vdiv .* 1\.2 ", deck) and not re.search(r"(?m)^vdiv .* 1\.15 ", deck)
+    assert re.search(r"(?m)^vd0 .* 1\.15\)$", deck)
+    assert "let half = vecmax(v(vddq)) / 2" in deck and "let full = vecmax(v(vddq))" in deck
+    assert re.search(r"(?m)^xvddq\s+vqdda\s+vqref\s+vddq\s+vddq\s+0\s+vddq_reg$", deck)
+    assert deck.index("xvddq") < deck.index("\n.control\n")
+
+
+def test_default_rail_leaves_the_deck_as_it_was():
+    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3])
+    assert "vddq" not in deck
+
+
+def test_unknown_rail_fails():
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0], rail="vddx")
+
+
+def test_quiet_reference_deck_without_its_tdc_fails(tmp_path, monkeypatch):
+    garbled = tmp_path / "sweep.sp"
+    garbled.write_text(tdc_bench.SWEEP_DECK.read_text().replace("xtdc    ref", "xconv   ref"))
+    monkeypatch.setattr(tdc_bench, "SWEEP_DECK", garbled)
+    vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0])
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0], rail="vddq")
+
+
+def test_divider_deck_on_vddq(monkeypatch):
+    monkeypatch.setattr(vdd_push.spice, "netlist", lambda extracted=True: "* netlist\n")
+    deck = vdd_push.divider_deck(HEADER, 1.15, rail="vddq")
+    assert re.search(r"(?m)^xc2c\s.*\svdda\s+vddq\s+0\s+cml2cmos\s*$", deck)
+    assert re.search(r"(?m)^xdiv8\s.*\svddq\s+0\s+tspc_div8\s*$", deck)
+    assert re.search(r"(?m)^vrst\s+rst_n\s+0\s+\{vdd\}", deck)
+    assert re.search(r"(?m)^wrdata edges\.txt .* v\(vddq\)$", deck)
+    assert "vddq" not in vdd_push.divider_deck(HEADER, 1.15)
+
+
+def test_dco_deck_on_vddq(monkeypatch):
+    text = ("Ven     en_src  0       {vdd}\nVc0     cs0     0       {vdd*cb0}\n"
+            "Xbank   tank_p tank_n c0 c1 c2 c3 c4 c5 vdd 0       coarse_bank\n"
+            "Xfine   tank_p tank_n f0 f1 f2 f3 f4 f5 f6 vdd 0    fine_array\n.control\ntran 1p 1n\n.endc\n")
+    monkeypatch.setattr(vdd_push.dco, "pushing_deck", lambda header, coarse, fine, regulated=True: text)
+    deck = vdd_push.dco_deck(HEADER, (28, 64), rail="vddq")
+    assert "c5 vddq 0       coarse_bank" in deck and "f6 vddq 0    fine_array" in deck
+    assert re.search(r"(?m)^Ven\s+en_src\s+vddq\s+0$", deck)
+    assert "Vc0     cs0     0       {vdd*cb0}" in deck
+    assert vdd_push.dco_deck(HEADER, (28, 64)) == text
+    monkeypatch.setattr(vdd_push.dco, "pushing_deck", lambda header, coarse, fine, regulated=True:
+                        text.replace("Xfine", "Xother"))
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.dco_deck(HEADER, (28, 64), rail="vddq")
+
+
+def write_rail(path, level):
+    time = np.arange(0, 1e-9, 1e-11)
+    with open(path, "w") as handle:
+        handle.write("time v(vddq)\n")
+        np.savetxt(handle, np.column_stack([time, np.full(time.size, level)]))
+
+
+def test_rail_level(tmp_path):
+    path = tmp_path / "edges.txt"
+    write_rail(path, 1.198)
+    assert vdd_push.rail_level(path) == pytest.approx(1.198)
+    write_rail(path, 0.4)
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.rail_level(path)
+
+
+def test_rail_prime_from_the_calibration_log():
+    log = ("rail_op             =  -9.396063e-05\n"
+           "rail_mean           =  -1.064137e-03 from=  2.100000e-09 to=  8.900000e-09\n")
+    assert vdd_push.rail_prime(log) == pytest.approx(0.970176e-3)
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.rail_prime("rail_op = -9.4e-05\n")
+
+
+def test_quiet_supply_needs_a_control_block_and_a_finite_prime():
+    deck = "* deck\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n"
+    primed = vdd_push.with_quiet_supply(deck, 1e-3)
+    assert "iprime  vddq    0       pwl(0 0.001 1p 0)" in primed
+    assert primed.index("iprime") < primed.index(".control")
+    ideal = vdd_push.with_ideal_rail(deck, 1e-10, 9e-10)
+    assert "tran 1p 1n\nmeas tran rail_op find i(vqideal) at=0\n" in ideal
+    assert "rail_mean avg i(vqideal) from=1e-10 to=9e-10" in ideal
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.with_quiet_supply(deck, float("nan"))
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.with_quiet_supply("* deck\nr1 a 0 1\n", 0.0)
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.with_ideal_rail("* deck\n.control\nop\n.endc\n", 1e-10, 9e-10)
+
+
+def test_ideal_rail_ignores_the_prime():
+    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq_ideal",
+                                   prime=1e-3)
+    assert "vqideal vddq" in deck and "xvddq" not in deck and "iprime" not in deck
+
+
+def test_seconds():
+    assert vdd_push.seconds("3.5n") == pytest.approx(3.5e-9)
+    assert vdd_push.seconds("5p") == pytest.approx(5e-12)
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.seconds("5ps")

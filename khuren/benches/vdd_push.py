@@ -41,6 +41,91 @@ class PushError(RuntimeError):
     pass
 
 
+# ------------------------------------------------------------------------------
+# Quiet rail
+# ------------------------------------------------------------------------------
+# With rail vddq every cell that times an edge or tunes the tank runs from the
+# vddq regulator on an ideal vdda and vref, and with vddq_ideal from an ideal
+# 1.2 V source. vdd then reaches those cells only through the logic-side
+# levels of their code and reset inputs, and every threshold that times an
+# edge is taken at half of vddq.
+#
+# The regulated decks are sensitive to the operating point of the TDC's
+# latches. Newton can leave one of them drawing 0.1 mA more or less than its
+# mean, the regulator's loop corrects that over about 0.1 us, and vddq drifts
+# by some mV within a run, differently at the two vdd levels. vddq_ideal
+# measures the logic-side path alone, since the vddq current does not
+# follow vdd.
+
+RAILS = ("vdd", "vddq", "vddq_ideal")
+QUIET_LEVEL = 1.2                             # V, vref of the vddq regulator
+QUIET_SUPPLY = ["* quiet rail", "vqdda   vqdda   0       {vreg}", f"vqref   vqref   0       {QUIET_LEVEL:g}",
+                "xvddq   vqdda   vqref   vddq    vddq    0       vddq_reg"]
+
+
+def check_rail(rail):
+    if rail not in RAILS:
+        raise PushError(f"no rail named {rail!r}, only {', '.join(RAILS)}")
+    return rail
+
+
+def rewrite(deck, moves):
+    """Each pattern replaced exactly once."""
+    for pattern, replacement in moves:
+        deck, count = re.subn(pattern, replacement, deck)
+        if count != 1:
+            raise PushError(f"the deck holds {count} lines matching {pattern}, not one")
+    return deck
+
+
+# The regulator's loop settles in about 0.1 us, and a deck runs for a few
+# tens of ns from an operating point without switching current, so the
+# switching current would discharge the decoupling capacitor through the run.
+# A calibration run on an ideal vddq finds that current, and a sink that
+# draws it at the operating point only sets the pass device to the mean
+# current of the run, as in steady operation.
+
+def with_quiet_supply(deck, prime=0.0):
+    """The vddq regulator, its ideal supplies and the priming sink, placed ahead of the first control block."""
+    head, mark, tail = deck.partition("\n.control\n")
+    if not mark:
+        raise PushError("the deck holds no control block")
+    if not np.isfinite(prime):
+        raise PushError(f"the priming current of vddq is {prime!r}")
+    lines = QUIET_SUPPLY + [f"iprime  vddq    0       pwl(0 {prime:.6g} 1p 0)"]
+    return head + "\n" + "\n".join(lines) + mark + tail
+
+
+def with_ideal_rail(deck, start, stop):
+    """vddq from an ideal source, with its current at the operating point and its mean from start to stop."""
+    head, mark, tail = deck.partition("\n.control\n")
+    if not mark:
+        raise PushError("the deck holds no control block")
+    measures = ["meas tran rail_op find i(vqideal) at=0",
+                f"meas tran rail_mean avg i(vqideal) from={start:.6g} to={stop:.6g}"]
+    tail, count = re.subn(r"(?m)^(run|tran .*)$", lambda match: "\n".join([match.group(1), *measures]), tail,
+                          count=1)
+    if count != 1:
+        raise PushError("the deck's control block starts no transient")
+    return head + f"\n* quiet rail, ideal\nvqideal vddq    0       {QUIET_LEVEL:g}" + mark + tail
+
+
+def rail_prime(log):
+    """Mean switching current (A) that the run draws from vddq beyond its operating point."""
+    values = spice.values(log)
+    missing = [name for name in ("rail_op", "rail_mean") if name not in values]
+    if missing:
+        raise PushError(f"the calibration run printed no {', '.join(missing)}")
+    return values["rail_op"] - values["rail_mean"]
+
+
+def quiet_deck(deck, rail, prime, window):
+    """A deck already on vddq: on the regulator primed with prime, or on the ideal rail with vddq_ideal or prime None."""
+    if rail == "vddq_ideal" or prime is None:
+        return with_ideal_rail(deck, *window)
+    return with_quiet_supply(deck, prime)
+
+
 def levels(nominal):
     return (nominal - STEP, nominal + STEP)
 
@@ -53,10 +138,25 @@ def slope(low, high):
 # Reference path and TDC decision
 # ------------------------------------------------------------------------------
 
-def reference_deck(header, netlist, vdd, nominal, delays, codes):
+REFERENCE_FIRST = 0.4e-9                      # first window of the sweep deck
+REFERENCE_CALIBRATION = 4                     # cycles of the rail's calibration run
+REFERENCE_MOVES = [(r"(?m)^(xbuf\s+in\s+buf\s+)vddb(\s+0\s+ref_buffer\s*)$", r"\1vddq\2"),
+                   (r"(?m)^(xdither\s+buf\s+ref\s+d0\s+d1\s+d2\s+)vdd(\s+0\s+dither\s*)$", r"\1vddq\2"),
+                   (r"(?m)^(xtdc\s+ref\s+div(?:\s+q\d){8}\s+early\s+late\s+)vdd(\s+0\s+tdc\s*)$", r"\1vddq\2"),
+                   (r"(?m)^let half = vecmax\(v\(vdd\)\) / 2$", "let half = vecmax(v(vddq)) / 2"),
+                   (r"(?m)^let full = vecmax\(v\(vdd\)\)$", "let full = vecmax(v(vddq))")]
+
+
+def reference_deck(header, netlist, vdd, nominal, delays, codes, rail="vdd", prime=0.0):
     """The tdc bench's sweep deck on a vdd of its own, ref_in at the corner's level, and the ref_buffer edge."""
     deck = tdc_bench.sweep_deck(dco.with_parameter(header, "vdd", vdd), netlist, delays, codes, PLAN.period,
                                 PLAN.high, PLAN.step_limit, vdd)
+    if check_rail(rail) != "vdd":
+        # div comes from tspc_div8 on vddq, while the dither codes keep the logic's vdd
+        quiet = tdc_bench.div_source(delays, PLAN.period, PLAN.high, QUIET_LEVEL)
+        deck = rewrite(deck, REFERENCE_MOVES + [(r"(?m)^vdiv .*$", lambda match: quiet)])
+        first = REFERENCE_FIRST + PLAN.period
+        deck = quiet_deck(deck, rail, prime, (first, REFERENCE_FIRST + len(delays) * PLAN.period))
 
     # ref_in comes from the board, so its swing does not follow vdd
     deck, count = re.subn(r"(?m)^(vref\s+src\s+0\s+pulse\(0 )\{vdd\}", lambda match: f"{match.group(1)}{nominal:g}",
@@ -84,8 +184,10 @@ def buffer_times(log):
 class Search:
     """Runs at one vdd: the ref path delay at every dither code and the lags where the count reaches 4 and 5."""
 
-    def __init__(self, header, netlist, vdd, nominal, folder, edges, dither_delays):
+    def __init__(self, header, netlist, vdd, nominal, folder, edges, dither_delays, rail="vdd"):
         self.header, self.netlist, self.vdd, self.nominal = header, netlist, vdd, nominal
+        self.rail = check_rail(rail)
+        self.prime = 0.0
         self.folder, self.edges, self.dither_delays = Path(folder), edges, dither_delays
         self.rows = {name: [] for name in ("requested", "lag", "ones", "code", "ref", "buffer", "div", "search")}
         self.runs = []
@@ -95,7 +197,8 @@ class Search:
         """One transient after a settling cycle at the first request."""
         delays = np.concatenate([[requested[0]], requested])
         codes = [codes[0], *codes]
-        deck = reference_deck(self.header, self.netlist, self.vdd, self.nominal, delays, codes)
+        deck = reference_deck(self.header, self.netlist, self.vdd, self.nominal, delays, codes, self.rail,
+                              self.prime)
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spice.run(deck, self.folder, name)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -161,7 +264,20 @@ class Search:
             return []
         return list(low + (high - low) * np.arange(1, cycles + 1) / (cycles + 1))
 
+    def calibrate(self):
+        """Switching current of the reference path on an ideal vddq, over cycles that step through the codes."""
+        codes = [index % DITHER_CODES for index in range(REFERENCE_CALIBRATION + 1)]
+        deck = reference_deck(self.header, self.netlist, self.vdd, self.nominal,
+                              np.zeros(REFERENCE_CALIBRATION + 1), codes, self.rail, prime=None)
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spice.run(deck, self.folder, "calibrate")
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.runs.append(("calibrate", len(codes), end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime))
+        return rail_prime(log)
+
     def run(self):
+        if self.rail == "vddq":
+            self.prime = self.calibrate()
         # the probe cycle holds div far ahead, so every arbiter agrees
         self.simulate("probe", [0.0], self.codes(1), search=False)
         for round_ in range(1, SEARCH_ROUNDS + 1):
@@ -184,20 +300,20 @@ class Search:
         if missing:
             raise PushError(f"at vdd {self.vdd:.3f} V no cycle ran at dither code {missing[0]}")
         through = self.rows["ref"] - self.rows["buffer"]
-        return {"thresholds_s": thresholds, "centre_s": float(np.mean(thresholds)),
+        return {"thresholds_s": thresholds, "centre_s": float(np.mean(thresholds)), "prime_a": self.prime,
                 "buffer_s": float(np.mean(self.rows["buffer"])),
                 "dither_s": np.array([float(np.mean(through[code == value])) for value in range(DITHER_CODES)]),
                 "cycles": sum(count for _, count, _ in self.runs), "runs": self.runs}
 
 
-def reference_pushing(header, netlist, folder, transfer):
+def reference_pushing(header, netlist, folder, transfer, rail="vdd"):
     """Delay pushing (s/V) of ref_buffer, of the dither at each code and of the TDC centre."""
     nominal = dco.header_parameter(header, "vdd")
     edges = np.asarray(transfer["edges_s"], dtype=float)
     dither_delays = np.asarray(transfer["dither_delays_s"], dtype=float)
     if edges.size != 8 or dither_delays.size != DITHER_CODES:
         raise PushError("the TDC transfer holds no eight code edges and eight dither delays")
-    found = [Search(header, netlist, vdd, nominal, Path(folder, f"vdd_{index}"), edges, dither_delays).run()
+    found = [Search(header, netlist, vdd, nominal, Path(folder, f"vdd_{index}"), edges, dither_delays, rail).run()
              for index, vdd in enumerate(levels(nominal))]
     low, high = found
     dither = slope(low["dither_s"], high["dither_s"])
@@ -216,15 +332,31 @@ def reference_pushing(header, netlist, folder, transfer):
 # part that vdd moves.
 
 DIVIDER_VECTORS = ["v(div2_p)", "v(div2_n)", "v(clk_1g)", "v(div_clk)"]
+DIVIDER_MOVES = [(r"(?m)^(xc2c\s+div2_p\s+div2_n\s+clk_1g\s+bias_c2c\s+vdda\s+)vdd(\s+0\s+cml2cmos\s*)$", r"\1vddq\2"),
+                 (r"(?m)^(xdiv8\s+clk_1g\s+rst_n\s+div_clk(?:\s+j\d){4}\s+)vdd(\s+0\s+tspc_div8\s*)$", r"\1vddq\2")]
 
 
-def divider_deck(header, vdd):
+def divider_deck(header, vdd, rail="vdd", prime=0.0):
     title, body = DIVIDER_DECK.read_text().split("\n", 1)
+    quiet = check_rail(rail) != "vdd"
+    vectors = DIVIDER_VECTORS + (["v(vddq)"] if quiet else [])
     control = ["set wr_singlescale", "set wr_vecnames",
                f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}",
-               f"wrdata edges.txt {' '.join(DIVIDER_VECTORS)}"]
-    return (f"{title}\n{dco.with_parameter(header, 'vdd', vdd)}{spice.netlist()}{body}\n.control\n"
+               f"wrdata edges.txt {' '.join(vectors)}"]
+    deck = (f"{title}\n{dco.with_parameter(header, 'vdd', vdd)}{spice.netlist()}{body}\n.control\n"
             + "\n".join(control) + "\n.endc\n.end\n")
+    if quiet:
+        deck = quiet_deck(rewrite(deck, DIVIDER_MOVES), rail, prime, (DIVIDER_SETTLE, DIVIDER_STOP - DIVIDER_STEP))
+    return deck
+
+
+def rail_level(path):
+    """Mean of vddq over a divider run, whose half is the threshold of its CMOS edges."""
+    waves = read_wrdata(path, ["v(vddq)"])
+    level = float(np.mean(waves["v(vddq)"]))
+    if not abs(level - QUIET_LEVEL) < 0.1 * QUIET_LEVEL:
+        raise PushError(f"vddq sits at {level:.3f} V in {path}, not near {QUIET_LEVEL:g} V")
+    return level
 
 
 def divider_delays(path, vdd):
@@ -251,13 +383,18 @@ def divider_delays(path, vdd):
     return float(np.mean(total)), float(np.mean(converter)), outputs.size
 
 
-def divider_pushing(header, folder):
+def divider_pushing(header, folder, rail="vdd"):
     nominal = dco.header_parameter(header, "vdd")
-    found = []
+    found, primes = [], []
     for index, vdd in enumerate(levels(nominal)):
         run = Path(folder, f"divider_{index}")
-        spice.run(divider_deck(header, vdd), run, "divider")
-        found.append(divider_delays(run / "edges.txt", vdd))
+        prime = 0.0
+        if rail == "vddq":
+            prime = rail_prime(spice.run(divider_deck(header, vdd, rail, prime=None), run, "calibrate"))
+        primes.append(prime)
+        spice.run(divider_deck(header, vdd, rail, prime), run, "divider")
+        swing = vdd if rail == "vdd" else rail_level(run / "edges.txt")
+        found.append(divider_delays(run / "edges.txt", swing))
     (low, low_c2c, low_edges), (high, high_c2c, high_edges) = found
     # a quarter of the second divider's half period tells a moved edge from a different one
     if abs(high - low) > 125e-12:
@@ -265,7 +402,7 @@ def divider_pushing(header, folder):
                         "so the two runs time different edges")
     return {"divider": slope(low, high), "cml2cmos": slope(low_c2c, high_c2c),
             "tspc_div8": slope(low - low_c2c, high - high_c2c), "delay_s": (low + high) / 2,
-            "edges": min(low_edges, high_edges)}
+            "edges": min(low_edges, high_edges), "divider_prime_a": primes}
 
 
 # ------------------------------------------------------------------------------
@@ -275,12 +412,39 @@ def divider_pushing(header, folder):
 # coarse bank's gates and the code lines, so the DCO testbench's own vdd is
 # stepped with vdda held at vreg.
 
-def dco_pushing(header, folder, codes):
+# On vddq the banks' vdd pins and the level of dco_core's en move to the rail,
+# and the code lines keep the logic's vdd.
+
+DCO_MOVES = [(r"(?m)^(Xbank\s+tank_p\s+tank_n(?:\s+c\d){6}\s+)vdd(\s+0\s+coarse_bank\s*)$", r"\1vddq\2"),
+             (r"(?m)^(Xfine\s+tank_p\s+tank_n(?:\s+f\d){7}\s+)vdd(\s+0\s+fine_array\s*)$", r"\1vddq\2"),
+             (r"(?m)^Ven\s+en_src\s+0\s+\{vdd\}\s*$", "Ven     en_src  vddq    0")]
+
+
+def seconds(text):
+    found = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([munp]?)", str(text).strip())
+    if not found:
+        raise PushError(f"{text!r} is not a time")
+    return float(found.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[found.group(2)]
+
+
+def dco_deck(header, codes, rail="vdd", prime=0.0):
+    deck = dco.pushing_deck(header, *codes, regulated=False)
+    if check_rail(rail) != "vdd":
+        stop = seconds(dco.STOP) - seconds(dco.STEP)
+        deck = quiet_deck(rewrite(deck, DCO_MOVES), rail, prime, (dco.SETTLE, stop))
+    return deck
+
+
+def dco_pushing(header, folder, codes, rail="vdd"):
     nominal = dco.header_parameter(header, "vdd")
     found = []
     for index, vdd in enumerate(levels(nominal)):
         run = Path(folder, f"dco_{index}")
-        spice.run(dco.pushing_deck(dco.with_parameter(header, "vdd", vdd), *codes, regulated=False), run, "pushing")
+        stepped = dco.with_parameter(header, "vdd", vdd)
+        prime = 0.0
+        if rail == "vddq":
+            prime = rail_prime(spice.run(dco_deck(stepped, codes, rail, prime=None), run, "calibrate"))
+        spice.run(dco_deck(stepped, codes, rail, prime), run, "pushing")
         waves = read_wrdata(run / "push.txt", [*dco.TANK[:2], "v(vdda)", "i(vcore)"])
         found.append(frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], dco.SETTLE))
     return {"hz_per_v": dco.supply_slope(levels(nominal), found), "f_hz": float(np.mean(found))}
@@ -296,16 +460,18 @@ def cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure(corner, folder, codes, transfer, header=None, netlist=None):
-    """Pushing by vdd of every block on it that the loop sees, at one corner."""
+def measure(corner, folder, codes, transfer, header=None, netlist=None, rail="vdd"):
+    """Pushing by vdd of every block the loop sees, at one corner, with the timing cells on vdd or on vddq."""
     header = spice.header(corner) if header is None else header
     netlist = spice.netlist() if netlist is None else netlist
     folder = Path(folder)
+    check_rail(rail)
     start = cpu()
-    found = reference_pushing(header, netlist, folder, transfer)
-    found |= divider_pushing(header, folder)
-    found["dco_hz_per_v"] = dco_pushing(header, folder, codes)["hz_per_v"]
+    found = reference_pushing(header, netlist, folder, transfer, rail)
+    found |= divider_pushing(header, folder, rail)
+    found["dco_hz_per_v"] = dco_pushing(header, folder, codes, rail)["hz_per_v"]
     found["codes"] = tuple(codes)
+    found["rail"] = rail
     found["step_v"] = STEP
     found["cpu_s"] = cpu() - start
     return found
@@ -319,7 +485,9 @@ def delay_pushing(found):
 def summary(found):
     codes = " ".join(f"{value * 1e12:+.1f}" for value in found["dither_codes"])
     cycles = sum(level["cycles"] for level in found["levels"])
-    return (f"delay pushing by vdd (ps/V, +-{found['step_v'] * 1e3:.0f} mV): ref_buffer {found['ref_buffer'] * 1e12:+.1f}, "
+    rail = {"vdd": "", "vddq": ", timing cells on vddq", "vddq_ideal": ", timing cells on an ideal vddq"}[
+        found.get("rail", "vdd")]
+    return (f"delay pushing by vdd (ps/V, +-{found['step_v'] * 1e3:.0f} mV{rail}): ref_buffer {found['ref_buffer'] * 1e12:+.1f}, "
             f"dither {found['dither'] * 1e12:+.1f} (codes 0 to 7: {codes}), TDC centre {found['tdc'] * 1e12:+.1f} "
             f"(count 4 {found['thresholds'][0] * 1e12:+.1f}, count 5 {found['thresholds'][1] * 1e12:+.1f}), "
             f"divided edge {found['divider'] * 1e12:+.1f} (cml2cmos {found['cml2cmos'] * 1e12:+.1f}, tspc_div8 "
@@ -349,6 +517,7 @@ def main(argv=None):
     parser.add_argument("--coarse", type=int, required=True, help="preset band")
     parser.add_argument("--fine", type=int, default=64)
     parser.add_argument("--transfer", help="transfer.json of an earlier run at the same corner, for its nominal edges")
+    parser.add_argument("--rail", choices=RAILS, default="vdd", help="supply of the cells that time an edge or tune the tank")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -365,7 +534,7 @@ def main(argv=None):
             print(f"tdc transfer for the nominal edges: {cpu() - start:.1f} CPU-s")
             edges = {key: [float(value) for value in transfer[key]] for key in ("edges_s", "dither_delays_s")}
             (folder / "transfer.json").write_text(json.dumps(edges, indent=1) + "\n")
-        found = measure(args.corner, folder, (args.coarse, args.fine), transfer, header, netlist)
+        found = measure(args.corner, folder, (args.coarse, args.fine), transfer, header, netlist, args.rail)
     except (PushError, MeasurementError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"vdd pushing failed: {error}", file=sys.stderr)
         return 1

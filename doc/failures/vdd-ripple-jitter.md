@@ -24,7 +24,57 @@ Each of the two parts misses the row alone.
 
 ## Fix
 
-Neither part has been changed yet, so this note records the first attempt only.
+The second attempt below moves both parts to a quiet rail.
 
 - The coarse bank must take its switch bias from a node that does not follow vdd, for example a filtered divider from vdda, with the on level set by a resistor switched to vss rather than by the code buffer. The fine array's gate bias divider and whatever carries the remaining 1.6 MHz/V (the code lines or the enable of dco_core) must move as well, because the two together are already about twice the 1.3 MHz/V. The coarse bank is a drawn cell, so the change needs its layout, the bank bench and the dco bench at every corner and crossing.
 - The reference path, the TDC, the output stages of cml2cmos and tspc_div8 must move to a quiet 1.2 V rail, for example a small regulator from vdda. Matching the pushing of the reference side to that of the divided edge would also cancel the edge part, but it would have to hold to within about 50 ps/V at every corner. With the DCO part removed, the edge part still gives 12.2 ps pp at slow.
+
+## Attempt 2: a quiet 1.2 V rail
+
+Every cell that times an edge or tunes the tank moves to vddq, a 1.2 V rail of its own regulator, vddq_reg. These are ref_buffer, dither, tdc, the CMOS side of cml2cmos, tspc_div8, the vdd pins of coarse_bank and fine_array (their bias dividers and code buffers) and the level of dco_core's en. The logic stays on vdd. Its code and reset lines enter the vddq cells through the cells' own first gates (the code inverters of dither and of both banks), so vdd reaches the timing path only through the thresholds of those gates.
+
+vddq_reg runs from vdda, so vdd's ripple never reaches it, and follows the main regulator's vref in unity gain through a 150 kohm, 2 pF filter. A five-transistor amplifier drives an hv PMOS pass device. A 250 pF MIM on vddq is the dominant pole and holds the charge that the dividers and the TDC draw about their mean in each reference cycle. That charge is at most 1.23 pC in the loop deck's vdd current at tt, slow and fast (clean-clone run of cf03500), so the burst ripple is about 5 mV. A series 8 kohm and 66 pF from the pass gate to vdda set a zero near 0.3 MHz, which leaves the amplifier's full gain at DC and a flat gain of about two at the crossover. A 50 uA bleed holds the crossover above the zero with no load.
+
+The regulator's figures are listed in the following table (schematic, vddq_reg bench, runs /work/run/vddq/reg_tt, reg_slow and reg_fast, vdda and vref ideal unless stated). Levels and margins are the worst over 0, 1 and 2 mA at the corner's own temperature, -40 and 125 C.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vddq at 1 mA (V) | 1.1979 | 1.1972 | 1.1984 |
+| Worst departure from vref (%) | 0.37 | 0.41 | 0.32 |
+| Load regulation, worst mA step (mV/mA) | 4.1 | 4.2 | 3.9 |
+| vdda to vddq, worst of 100 kHz to 20 MHz (dB) | -37.4 | -37.0 | -37.1 |
+| vdda to vddq at 1 mA (dB) | -41.5 | -42.5 | -40.4 |
+| Phase margin (degrees) | 73.2 | 71.7 | 73.1 |
+| Crossover (MHz) | 1.0 to 9.6 | 0.75 to 7.9 | 1.5 to 11.9 |
+| Quiescent current from vdda (mA) | 0.123 | 0.112 | 0.148 |
+| Ripple under 1.1 pC bursts at 125 MHz (mV pp) | 4.6 | 4.4 | 5.0 |
+| Droop at a 1 mA load step with 10 ns edges (mV) | 110 | 149 | 85 |
+| vin to vddq through the bandgap and main regulator, worst of 100 kHz to 20 MHz (dB) | -40.2 | -39.7 | -39.6 |
+
+The bandgap's vin ripple on vref reaches vddq near -41 dB from 0.3 to 1 MHz, above the vdda path. A filter corner of 13 kHz (2.5 Mohm and 5 pF) took vin to vddq down to -67 to -69 dB, but vddq then settled for about 60 us after vdda is good, while the sequencer counts the DCO 16 cycles after pgood, so the corner was raised to 0.5 MHz.
+
+The pushing by vdd was measured again with the vdd_push decks on vddq (vdd_push with rail vddq_ideal, schematic, banks extracted, runs /work/run/vddq/ideal_tt, ideal_slow and ideal_fast). The cells run from an ideal 1.2 V rail there, and vdd steps only the code and reset lines. The following table lists the pushing and the model's vdd_jitter_ps with the loop of the model bench at each corner.
+
+| Block | tt | slow | fast |
+|---|---|---|---|
+| ref_buffer (ps/V) | -0.0 | +0.0 | +0.0 |
+| dither, mean of codes 0 to 7 (ps/V) | +0.1 | +0.2 | +0.1 |
+| TDC centre (ps/V) | -0.2 | -0.1 | -0.1 |
+| divided edge (ps/V) | -0.0 | -0.0 | -0.0 |
+| DCO at the preset band, fine code 64 (MHz/V) | +0.046 | +0.026 | +0.033 |
+| vdd_jitter_ps, model (ps pp) | 0.075 | 0.038 | 0.052 |
+
+The vddq current in those decks moves by less than 0.02 uA between the two vdd levels, so the regulator's output does not follow vdd. The same decks with vddq_reg itself in them (rail vddq) start from an operating point at which a latch of the TDC can draw about 0.1 mA more or less than its mean. The regulator's loop corrects that over about 0.1 us, so vddq drifts by up to 7 mV within a run and differently at the two vdd levels. That gave a dither pushing of -5.0 ps/V at fast in one run and +0.7 ps/V in another, and the tt divider deck found no operating point (runs /work/run/vddq/old/push_fast, push_fast_filter and push_tt). The figures therefore come from the ideal rail.
+
+Ripple from vin through vddq adds to supply_jitter_ps. With the pushing of the first attempt as the pushing by vddq and the transfer from vin to vddq above, it adds 0.14 ps pp at tt, 0.11 at slow and 0.17 at fast (model), so supply_jitter_ps would rise from 0.013, 0.029 and 0.009 to about 0.15, 0.14 and 0.18 ps pp.
+
+The rail adds power at vin. The loop deck's 0.48 to 0.54 mA from vdd, all of it taken here as the timing cells' current, and the regulator's own 0.11 to 0.15 mA come from vin through the main regulator instead. The loop's power rises by about 1.4 mW at tt, 1.3 at slow and 1.7 at fast, to about 53.6, 47.2 and 58.3 mW against 60 (estimate by hand from the loop bench's power rows of the clean-clone run).
+
+## Remaining
+
+The row is still judged on the benches' present decks, which keep the cells on vdd. The following must change before model.vdd_jitter_ps reads the rail.
+
+- The loop deck, the tdc bench's decks (including the copy of tspc_div8's output stage), the dco bench's testbench, the spur deck and the model bench's divider and noise decks must take vddq_reg and move the vdd pins listed above, and the model bench must call vdd_push with the rail.
+- vddq_reg must be listed among the cells of the sign-off configuration, and the loop's power row then includes it.
+- The loop deck must start vddq_reg at the mean current of its loads, because the short regulated decks above show that an operating point alone leaves vddq drifting by some mV.
+- A start-up run of vddq_reg behind the main regulator, the crossings and a layout of the 0.2 mm2 of MIM are still to be done.
