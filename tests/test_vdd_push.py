@@ -177,7 +177,8 @@ def test_reference_deck_on_vddq_keeps_the_codes_on_vdd():
     assert re.search(r"(?m)^vdiv .* 1\.2 ", deck) and not re.search(r"(?m)^vdiv .* 1\.15 ", deck)
     assert re.search(r"(?m)^vd0 .* 1\.15\)$", deck)
     assert "let half = vecmax(v(vddq)) / 2" in deck and "let full = vecmax(v(vddq))" in deck
-    assert re.search(r"(?m)^xvddq\s+vqdda\s+vqref\s+vddq\s+vddq\s+0\s+vddq_reg$", deck)
+    assert re.search(r"(?m)^xvddq\s+vqdda\s+vqref\s+vqreg\s+vqreg\s+0\s+vddq_reg$", deck)
+    assert re.search(r"(?m)^vqload\s+vqreg\s+vddq\s+0$", deck)
     assert deck.index("xvddq") < deck.index("\n.control\n")
 
 
@@ -243,21 +244,24 @@ def test_rail_level(tmp_path):
 
 
 def test_rail_prime_from_the_calibration_log():
-    log = ("rail_op             =  -9.396063e-05\n"
-           "rail_mean           =  -1.064137e-03 from=  2.100000e-09 to=  8.900000e-09\n")
-    assert vdd_push.rail_prime(log) == pytest.approx(0.970176e-3)
+    log = "rail_mean           =  -1.064137e-03 from=  2.100000e-09 to=  8.900000e-09\n"
+    assert vdd_push.rail_prime(log) == pytest.approx(1.064137e-3)
     with pytest.raises(vdd_push.PushError):
         vdd_push.rail_prime("rail_op = -9.4e-05\n")
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.rail_prime("rail_mean = 2e-04 from= 0 to= 1e-09\n")
 
 
 def test_quiet_supply_needs_a_control_block_and_a_finite_prime():
     deck = "* deck\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n"
     primed = vdd_push.with_quiet_supply(deck, 1e-3)
-    assert "iprime  vddq    0       pwl(0 0.001 1p 0)" in primed
+    assert "iprime  vqreg   0       pwl(0 0.001 1p 0)" in primed
+    assert "bhold   0       vqreg   i = (time < 1e-12) ? i(vqload) : 0" in primed
     assert primed.index("iprime") < primed.index(".control")
     ideal = vdd_push.with_ideal_rail(deck, 1e-10, 9e-10)
-    assert "tran 1p 1n\nmeas tran rail_op find i(vqideal) at=0\n" in ideal
-    assert "rail_mean avg i(vqideal) from=1e-10 to=9e-10" in ideal
+    assert "tran 1p 1n\nmeas tran rail_mean avg i(vqideal) from=1e-10 to=9e-10\n" in ideal
+    with pytest.raises(vdd_push.PushError):
+        vdd_push.with_quiet_supply(deck, -1e-3)
     with pytest.raises(vdd_push.PushError):
         vdd_push.with_quiet_supply(deck, float("nan"))
     with pytest.raises(vdd_push.PushError):

@@ -50,17 +50,11 @@ class PushError(RuntimeError):
 # levels of their code and reset inputs, and every threshold that times an
 # edge is taken at half of vddq.
 #
-# The regulated decks are sensitive to the operating point of the TDC's
-# latches. Newton can leave one of them drawing 0.1 mA more or less than its
-# mean, the regulator's loop corrects that over about 0.1 us, and vddq drifts
-# by some mV within a run, differently at the two vdd levels. vddq_ideal
-# measures the logic-side path alone, since the vddq current does not
-# follow vdd.
-
 RAILS = ("vdd", "vddq", "vddq_ideal")
 QUIET_LEVEL = 1.2                             # V, vref of the vddq regulator
 QUIET_SUPPLY = ["* quiet rail", "vqdda   vqdda   0       {vreg}", f"vqref   vqref   0       {QUIET_LEVEL:g}",
-                "xvddq   vqdda   vqref   vddq    vddq    0       vddq_reg"]
+                "xvddq   vqdda   vqref   vqreg   vqreg   0       vddq_reg",
+                "vqload  vqreg   vddq    0"]
 
 
 def check_rail(rail):
@@ -78,31 +72,33 @@ def rewrite(deck, moves):
     return deck
 
 
-# The regulator's loop settles in about 0.1 us, and a deck runs for a few
-# tens of ns from an operating point without switching current, so the
-# switching current would discharge the decoupling capacitor through the run.
-# A calibration run on an ideal vddq finds that current, and a sink that
-# draws it at the operating point only sets the pass device to the mean
-# current of the run, as in steady operation.
+# The regulator's loop settles in about 0.1 us, while a deck runs for a few
+# tens of ns from an operating point, so the pass device keeps the current it
+# had there. The cells draw a different current at the operating point than
+# on average, and Newton can leave a TDC latch drawing 0.1 mA more or less,
+# which drifted vddq by up to 7 mV within a run. A calibration run on an
+# ideal vddq therefore finds the mean current of the run. At the operating
+# point only, a sink draws that current from the regulator and a source in
+# its place feeds the cells, so the pass device starts at the mean.
 
 def with_quiet_supply(deck, prime=0.0):
-    """The vddq regulator, its ideal supplies and the priming sink, placed ahead of the first control block."""
+    """The vddq regulator started at prime (A), its ideal supplies, placed ahead of the first control block."""
     head, mark, tail = deck.partition("\n.control\n")
     if not mark:
         raise PushError("the deck holds no control block")
-    if not np.isfinite(prime):
-        raise PushError(f"the priming current of vddq is {prime!r}")
-    lines = QUIET_SUPPLY + [f"iprime  vddq    0       pwl(0 {prime:.6g} 1p 0)"]
+    if not np.isfinite(prime) or prime < 0:
+        raise PushError(f"the starting current of vddq is {prime!r}")
+    lines = QUIET_SUPPLY + [f"iprime  vqreg   0       pwl(0 {prime:.6g} 1p 0)",
+                            "bhold   0       vqreg   i = (time < 1e-12) ? i(vqload) : 0"]
     return head + "\n" + "\n".join(lines) + mark + tail
 
 
 def with_ideal_rail(deck, start, stop):
-    """vddq from an ideal source, with its current at the operating point and its mean from start to stop."""
+    """vddq from an ideal source, with its mean current from start to stop."""
     head, mark, tail = deck.partition("\n.control\n")
     if not mark:
         raise PushError("the deck holds no control block")
-    measures = ["meas tran rail_op find i(vqideal) at=0",
-                f"meas tran rail_mean avg i(vqideal) from={start:.6g} to={stop:.6g}"]
+    measures = [f"meas tran rail_mean avg i(vqideal) from={start:.6g} to={stop:.6g}"]
     tail, count = re.subn(r"(?m)^(run|tran .*)$", lambda match: "\n".join([match.group(1), *measures]), tail,
                           count=1)
     if count != 1:
@@ -111,12 +107,14 @@ def with_ideal_rail(deck, start, stop):
 
 
 def rail_prime(log):
-    """Mean switching current (A) that the run draws from vddq beyond its operating point."""
+    """Mean current (A) that the run draws from vddq."""
     values = spice.values(log)
-    missing = [name for name in ("rail_op", "rail_mean") if name not in values]
-    if missing:
-        raise PushError(f"the calibration run printed no {', '.join(missing)}")
-    return values["rail_op"] - values["rail_mean"]
+    if "rail_mean" not in values:
+        raise PushError("the calibration run printed no rail_mean")
+    current = -values["rail_mean"]
+    if not current > 0:
+        raise PushError(f"the cells draw {current!r} A from vddq in the calibration run")
+    return current
 
 
 def quiet_deck(deck, rail, prime, window):
@@ -265,7 +263,7 @@ class Search:
         return list(low + (high - low) * np.arange(1, cycles + 1) / (cycles + 1))
 
     def calibrate(self):
-        """Switching current of the reference path on an ideal vddq, over cycles that step through the codes."""
+        """Mean current of the reference path on an ideal vddq, over cycles that step through the codes."""
         codes = [index % DITHER_CODES for index in range(REFERENCE_CALIBRATION + 1)]
         deck = reference_deck(self.header, self.netlist, self.vdd, self.nominal,
                               np.zeros(REFERENCE_CALIBRATION + 1), codes, self.rail, prime=None)

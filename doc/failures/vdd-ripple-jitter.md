@@ -51,20 +51,22 @@ The regulator's figures are listed in the following table (schematic, vddq_reg b
 | Droop at a 1 mA load step with 10 ns edges (mV) | 110 | 149 | 85 |
 | vin to vddq through the bandgap and main regulator, worst of 100 kHz to 20 MHz (dB) | -40.2 | -39.7 | -39.6 |
 
-The bandgap's vin ripple on vref reaches vddq near -41 dB from 0.3 to 1 MHz, above the vdda path. A filter corner of 13 kHz (2.5 Mohm and 5 pF) took vin to vddq down to -67 to -69 dB, but vddq then settled for about 60 us after vdda is good, while the sequencer counts the DCO 16 cycles after pgood, so the corner was raised to 0.5 MHz.
+The bandgap's vin ripple on vref reaches vddq near -41 dB from 0.3 to 1 MHz, above the vdda path. A filter corner of 13 kHz (2.5 Mohm and 5 pF) took vin to vddq down to -66.9 to -68.8 dB (runs /work/run/vddq/filter13k_tt, filter13k_slow and filter13k_fast). vddq would then settle for about 60 us after vref (estimate by hand), while the sequencer counts the DCO 16 cycles after pgood, so the corner was raised to 0.5 MHz.
 
-The pushing by vdd was measured again with the vdd_push decks on vddq (vdd_push with rail vddq_ideal, schematic, banks extracted, runs /work/run/vddq/ideal_tt, ideal_slow and ideal_fast). The cells run from an ideal 1.2 V rail there, and vdd steps only the code and reset lines. The following table lists the pushing and the model's vdd_jitter_ps with the loop of the model bench at each corner.
+The pushing by vdd was measured again with the vdd_push decks on vddq (vdd_push with rail vddq, schematic, banks extracted, runs /work/run/vddq/reg_push_tt, reg_push_slow and reg_push_fast). The cells run from vddq_reg on an ideal vdda and vref there, and vdd steps only the code and reset lines. The following table lists the pushing and the model's vdd_jitter_ps with the loop of the model bench at each corner.
 
 | Block | tt | slow | fast |
 |---|---|---|---|
 | ref_buffer (ps/V) | -0.0 | +0.0 | +0.0 |
-| dither, mean of codes 0 to 7 (ps/V) | +0.1 | +0.2 | +0.1 |
-| TDC centre (ps/V) | -0.2 | -0.1 | -0.1 |
+| dither, mean of codes 0 to 7 (ps/V) | +0.2 | +0.2 | +0.1 |
+| TDC centre (ps/V) | -0.2 | -0.2 | -0.1 |
 | divided edge (ps/V) | -0.0 | -0.0 | -0.0 |
-| DCO at the preset band, fine code 64 (MHz/V) | +0.046 | +0.026 | +0.033 |
-| vdd_jitter_ps, model (ps pp) | 0.075 | 0.038 | 0.052 |
+| DCO at the preset band, fine code 64 (MHz/V) | +0.049 | +0.025 | +0.034 |
+| vdd_jitter_ps, model (ps pp) | 0.077 | 0.040 | 0.053 |
 
-The vddq current in those decks moves by less than 0.02 uA between the two vdd levels, so the regulator's output does not follow vdd. The same decks with vddq_reg itself in them (rail vddq) start from an operating point at which a latch of the TDC can draw about 0.1 mA more or less than its mean. The regulator's loop corrects that over about 0.1 us, so vddq drifts by up to 7 mV within a run and differently at the two vdd levels. That gave a dither pushing of -5.0 ps/V at fast in one run and +0.7 ps/V in another, and the tt divider deck found no operating point (runs /work/run/vddq/old/push_fast, push_fast_filter and push_tt). The figures therefore come from the ideal rail.
+What remains is the DCO's pushing of 0.025 to 0.049 MHz/V, which in these decks can only come through the code lines of both banks, worst near 0.34 MHz. The same decks on an ideal 1.2 V rail (rail vddq_ideal, runs /work/run/vddq/ideal_tt, ideal_slow and ideal_fast) give the same pushing to within 0.1 ps/V and 0.003 MHz/V, and vdd_jitter_ps of 0.075, 0.038 and 0.052 ps pp. The mean vddq current of the cells moves by less than 0.02 uA between the two vdd levels, so the regulator's output does not follow vdd.
+
+Each regulated deck starts its regulator at the mean current of its cells, found in a calibration run on an ideal vddq, because the regulator's loop takes about 0.1 us to settle and a deck lasts some tens of ns. Started from the operating point alone, a TDC latch that Newton left drawing about 0.1 mA more or less than its mean drifted vddq by up to 7 mV within a run, differently at the two vdd levels. That gave a dither pushing of +0.7 ps/V at fast and a divided edge of +4.5 ps/V at tt (runs /work/run/vddq/old/reg_push_fast_opprime and reg_push_tt_opprime).
 
 Ripple from vin through vddq adds to supply_jitter_ps. With the pushing of the first attempt as the pushing by vddq and the transfer from vin to vddq above, it adds 0.14 ps pp at tt, 0.11 at slow and 0.17 at fast (model), so supply_jitter_ps would rise from 0.013, 0.029 and 0.009 to about 0.15, 0.14 and 0.18 ps pp.
 
@@ -76,5 +78,5 @@ The row is still judged on the benches' present decks, which keep the cells on v
 
 - The loop deck, the tdc bench's decks (including the copy of tspc_div8's output stage), the dco bench's testbench, the spur deck and the model bench's divider and noise decks must take vddq_reg and move the vdd pins listed above, and the model bench must call vdd_push with the rail.
 - vddq_reg must be listed among the cells of the sign-off configuration, and the loop's power row then includes it.
-- The loop deck must start vddq_reg at the mean current of its loads, because the short regulated decks above show that an operating point alone leaves vddq drifting by some mV.
+- The loop deck must start vddq_reg at the mean current of its loads, as the vdd_push decks do, because an operating point alone leaves vddq drifting by some mV over the first 0.1 us.
 - A start-up run of vddq_reg behind the main regulator, the crossings and a layout of the 0.2 mm2 of MIM are still to be done.
