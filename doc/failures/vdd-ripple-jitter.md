@@ -51,7 +51,7 @@ The regulator's figures are listed in the following table (schematic, vddq_reg b
 | Droop at a 1 mA load step with 10 ns edges (mV) | 110 | 149 | 85 |
 | vin to vddq through the bandgap and main regulator, worst of 100 kHz to 20 MHz (dB) | -40.2 | -39.7 | -39.6 |
 
-The bandgap's vin ripple on vref reaches vddq near -41 dB from 0.3 to 1 MHz, above the vdda path. A filter corner of 13 kHz (2.5 Mohm and 5 pF) took vin to vddq down to -66.9 to -68.8 dB (runs /work/run/vddq/filter13k_tt, filter13k_slow and filter13k_fast). vddq would then settle for about 60 us after vref (estimate by hand), while the sequencer counts the DCO 16 cycles after pgood, so the corner was raised to 0.5 MHz.
+The bandgap's vin ripple on vref reaches vddq near -41 dB from 0.3 to 1 MHz, above the vdda path. A filter corner of 13 kHz (2.5 Mohm and 5 pF) took vin to vddq down to -66.9 to -68.8 dB (runs /work/run/vddq/filter13k_tt, filter13k_slow and filter13k_fast). vddq would then settle for about 60 us after vref (estimate by hand), while the sequencer counts the DCO 16 cycles after pgood, so the corner was raised to 0.5 MHz. Started from en behind the bandgap and the main regulator, with 0.5 or 2 mA on vddq from 0.1 us after en, vddq rises without overshoot and is within 2% of its level 1.8 to 3.9 us after en, before pgood at every corner (schematic, run by hand, /work/run/vddq/startup).
 
 The pushing by vdd was measured again with the vdd_push decks on vddq (vdd_push with rail vddq, schematic, banks extracted, runs /work/run/vddq/reg_push_tt, reg_push_slow and reg_push_fast). The cells run from vddq_reg on an ideal vdda and vref there, and vdd steps only the code and reset lines. The following table lists the pushing and the model's vdd_jitter_ps with the loop of the model bench at each corner.
 
@@ -79,4 +79,4 @@ The row is still judged on the benches' present decks, which keep the cells on v
 - The loop deck, the tdc bench's decks (including the copy of tspc_div8's output stage), the dco bench's testbench, the spur deck and the model bench's divider and noise decks must take vddq_reg and move the vdd pins listed above, and the model bench must call vdd_push with the rail.
 - vddq_reg must be listed among the cells of the sign-off configuration, and the loop's power row then includes it.
 - The loop deck must start vddq_reg at the mean current of its loads, as the vdd_push decks do, because an operating point alone leaves vddq drifting by some mV over the first 0.1 us.
-- A start-up run of vddq_reg behind the main regulator, the crossings and a layout of the 0.2 mm2 of MIM are still to be done.
+- The crossings, a start-up bench of vddq_reg of its own and a layout of the 0.2 mm2 of MIM are still to be done.
