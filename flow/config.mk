@@ -47,8 +47,13 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 # ------------------------------------------------------------------------------
 export GPL_TIMING_DRIVEN  = 0
 
+# A free site beside every cell keeps the cells from abutting, so pin access
+# solves each cell alone instead of each abutting row cluster, which took 90%
+# of its time. padding.tcl sets it in every stage that legalises cells.
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+
 # The buffers of synthesis go before placement, and the floorplan's timing
-# repair with them. Repair after the tree is built sizes and buffers instead.
+# repair with them. Repair after global routing sizes and buffers instead.
 export REMOVE_ABC_BUFFERS = 1
 
 # ------------------------------------------------------------------------------
@@ -64,7 +69,7 @@ export CTS_BUF_LIST       = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 export PRE_CTS_TCL        = $(FLOW_DIR)/pre_cts.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/serial.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_global_route.tcl
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100

@@ -1,17 +1,12 @@
 # ==============================================================================
-# post_cts.tcl: port budgets on the built tree, then timing repair
+# post_cts.tcl: port budgets on the built tree
 # ==============================================================================
 
-# The stock flow repairs before this hook, where the port budgets still count
-# from the ideal clock, so its own repair is skipped and done here instead.
+# The stock flow reads the SDC before the tree is built, where the port
+# budgets still count from the ideal clock, so it is read again here.
 set ::clock_tree_built 1
 uplevel #0 [list source $::env(KHUREN_SDC)]
-estimate_parasitics -placement
 
-repair_timing_helper
-
-set result [catch { detailed_placement } message]
-if { $result != 0 } {
-    error "Detailed placement after the repair failed: $message"
-}
-check_placement -verbose
+# Timing is repaired only after global routing. A repair here works on
+# placement parasitics and took 461 CPU-s, and the repair after global
+# routing ended at about -2.4 ns with it or without it.
