@@ -23,7 +23,8 @@ def test_reference_deck_steps_vdd_but_not_ref_in():
     deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3])
     assert re.search(r"(?m)^\.param vdd=1\.15$", deck)
     assert re.search(r"(?m)^vref\s+src\s+0\s+pulse\(0 1\.2 ", deck)
-    assert re.search(r"(?m)^vdiv .* 1\.15 ", deck)
+    assert re.search(r"(?m)^vclk .* 1\.15 ", deck) and re.search(r"(?m)^vj3 .* 1\.15 ", deck)
+    assert re.search(r"(?m)^xdivout\s+clk\s+j3\s+div\s+vdd\s+0\s+tdc_div_output\s*$", deck)
     assert "meas tran tb when v(buf)=$&half rise=$&k" in deck
     assert 'echo "buffer $&k $&buf_ps"' in deck
 
@@ -174,7 +175,9 @@ def test_reference_deck_on_vddq_keeps_the_codes_on_vdd():
     deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq")
     for cell in ("ref_buffer", "dither", "tdc"):
         assert re.search(rf"(?m)^x\w+\s.*\svddq\s+0\s+{cell}\s*$", deck)
-    assert re.search(r"(?m)^vdiv .* 1\.2 ", deck) and not re.search(r"(?m)^vdiv .* 1\.15 ", deck)
+    assert re.search(r"(?m)^vclk .* 1\.2 ", deck) and not re.search(r"(?m)^vclk .* 1\.15 ", deck)
+    assert re.search(r"(?m)^vj3 .* 1\.2 ", deck) and not re.search(r"(?m)^vj3 .* 1\.15 ", deck)
+    assert re.search(r"(?m)^xdivout\s+clk\s+j3\s+div\s+vddq\s+0\s+tdc_div_output\s*$", deck)
     assert re.search(r"(?m)^vd0 .* 1\.15\)$", deck)
     assert "let half = vecmax(v(vddq)) / 2" in deck and "let full = vecmax(v(vddq))" in deck
     assert re.search(r"(?m)^xvddq\s+vqdda\s+vqref\s+vqreg\s+vqreg\s+0\s+vddq_reg$", deck)

@@ -150,6 +150,12 @@ def toggles(times, start, vdd, length):
     return points
 
 
+def divider_stage(netlist):
+    """The output latch of tspc_div8, cut from the netlist where it holds the cell, from its schematic otherwise."""
+    holds = re.search(r"(?im)^\.subckt\s+tspc_div8\s", netlist)
+    return output_stage(netlist if holds else DIVIDER.read_text())
+
+
 def divider_sources(delays, period, high, vdd):
     """clk and j3 of the output stage: each falling clk edge gives one div edge, at its own delay.
 
@@ -247,10 +253,7 @@ class Session:
     def __init__(self, header, netlist, vdd, folder, plan):
         self.header, self.netlist, self.vdd = header, netlist, vdd
         self.folder, self.plan = Path(folder), plan
-        # The latch is cut from the netlist where it holds tspc_div8 (the loop
-        # bench's), and from the cell's schematic otherwise.
-        holds = re.search(r"(?im)^\.subckt\s+tspc_div8\s", netlist)
-        self.stage = output_stage(netlist if holds else DIVIDER.read_text())
+        self.stage = divider_stage(netlist)
         self.runs = []
 
     def simulate(self, name, delays, codes, period, high, step_limit):

@@ -143,16 +143,19 @@ REFERENCE_MOVES = [(r"(?m)^(xbuf\s+in\s+buf\s+)vddb(\s+0\s+ref_buffer\s*)$", r"\
                    (r"(?m)^(xtdc\s+ref\s+div(?:\s+q\d){8}\s+early\s+late\s+)vdd(\s+0\s+tdc\s*)$", r"\1vddq\2"),
                    (r"(?m)^let half = vecmax\(v\(vdd\)\) / 2$", "let half = vecmax(v(vddq)) / 2"),
                    (r"(?m)^let full = vecmax\(v\(vdd\)\)$", "let full = vecmax(v(vddq))")]
+DIVIDER_MOVE = r"(?m)^(xdivout\s+clk\s+j3\s+div\s+)vdd(\s+0\s+tdc_div_output\s*)$"
 
 
 def reference_deck(header, netlist, vdd, nominal, delays, codes, rail="vdd", prime=0.0):
     """The tdc bench's sweep deck on a vdd of its own, ref_in at the corner's level, and the ref_buffer edge."""
     deck = tdc_bench.sweep_deck(dco.with_parameter(header, "vdd", vdd), netlist, delays, codes, PLAN.period,
-                                PLAN.high, PLAN.step_limit, vdd)
+                                PLAN.high, PLAN.step_limit, vdd, tdc_bench.divider_stage(netlist))
     if check_rail(rail) != "vdd":
-        # div comes from tspc_div8 on vddq, while the dither codes keep the logic's vdd
-        quiet = tdc_bench.div_source(delays, PLAN.period, PLAN.high, QUIET_LEVEL)
-        deck = rewrite(deck, REFERENCE_MOVES + [(r"(?m)^vdiv .*$", lambda match: quiet)])
+        # div comes from tspc_div8's latch on vddq, while the dither codes keep the logic's vdd
+        clock, j3 = tdc_bench.divider_sources(delays, PLAN.period, PLAN.high, QUIET_LEVEL)
+        deck = rewrite(deck, REFERENCE_MOVES + [(r"(?m)^vclk .*$", lambda match: clock),
+                                                (r"(?m)^vj3 .*$", lambda match: j3),
+                                                (DIVIDER_MOVE, r"\1vddq\2")])
         first = REFERENCE_FIRST + PLAN.period
         deck = quiet_deck(deck, rail, prime, (first, REFERENCE_FIRST + len(delays) * PLAN.period))
 
