@@ -62,6 +62,19 @@ def test_crossing_header_holds_its_sections():
     assert ".param vreg=2.45" in text
 
 
+@pytest.mark.parametrize("temp, hot", [(-40, False), (27, False), (105, False), (125, True)])
+def test_hot_runs_skip_the_direct_newton_attempt(temp, hot):
+    options = dco.newton_options(dco.corner_header("tt", temp=temp))
+    assert ("noopiter" in options) == hot
+    assert (options == "") == (not hot)
+
+
+def test_temperature_needs_a_temp_line():
+    assert dco.temperature(dco.corner_header("slow")) == 125
+    with pytest.raises(MeasurementError):
+        dco.temperature(".param vdd=1.2\n")
+
+
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError):
         dco.corner_header("nocorner")
@@ -74,6 +87,10 @@ def test_band_table_rejects_codes_out_of_range():
         dco.band_table("tt", "/nonexistent", [3], [128])
     with pytest.raises(MeasurementError):
         dco.band_table("tt", "/nonexistent", [], [0])
+    with pytest.raises(MeasurementError):
+        dco.band_runs("tt", "/nonexistent", [])
+    with pytest.raises(MeasurementError):
+        dco.band_runs("tt", "/nonexistent", [(3, 200)])
 
 
 # ------------------------------------------------------------------ pushing
@@ -121,14 +138,15 @@ def test_with_parameter_replaces_one_value():
 # ------------------------------------------------------------------ fine step alone
 
 def fake_bands(monkeypatch, frequency):
-    """band_table replaced by frequency(coarse, fine), counting the runs it is asked for."""
+    """band_runs replaced by frequency(coarse, fine), counting the runs and sessions it is asked for."""
     runs = []
 
-    def table(corner, folder, coarse_codes, fine_codes, temp=None):
-        runs.extend((coarse, fine) for coarse in coarse_codes for fine in fine_codes)
-        return {(coarse, fine): frequency(coarse, fine) for coarse in coarse_codes for fine in fine_codes}
+    def table(corner, folder, asked, temp=None):
+        asked = list(asked)
+        runs.append(asked)
+        return {(coarse, fine): frequency(coarse, fine) for coarse, fine in asked}
 
-    monkeypatch.setattr(dco, "band_table", table)
+    monkeypatch.setattr(dco, "band_runs", table)
     return runs
 
 
@@ -142,7 +160,20 @@ def test_middle_code_finds_the_band_nearest_target_either_way(monkeypatch, tmp_p
     runs = fake_bands(monkeypatch, lambda coarse, fine: start + slope * coarse + 130e3 * fine)
     expected = min(range(64), key=lambda coarse: abs(start + slope * coarse + 130e3 * 63.5 - dco.TARGET))
     assert dco.middle_code("tt", tmp_path) == expected
-    assert len(runs) <= 2 * 8
+    assert sum(map(len, runs)) <= 4 + 2 * 3 + 2
+
+
+def test_middle_code_moves_to_the_nearest_band_when_the_survey_misses(monkeypatch, tmp_path):
+    # bands that bend, so interpolation between the survey codes lands two codes off
+    def frequency(coarse, fine):
+        return 4.3e9 - 10e6 * coarse - 0.15e6 * coarse * (63 - coarse) + 130e3 * fine
+
+    sessions = fake_bands(monkeypatch, frequency)
+    expected = min(range(64), key=lambda coarse: abs(frequency(coarse, 63.5) - dco.TARGET))
+    assert dco.middle_code("tt", tmp_path) == expected
+    assert len(sessions) >= 3
+    every = [run for runs in sessions for run in runs]
+    assert len(set(every)) == len(every)
 
 
 def test_middle_code_fails_outside_the_bands(monkeypatch, tmp_path):
@@ -158,8 +189,10 @@ def test_fine_step_takes_the_largest_step_at_either_end(monkeypatch, tmp_path, c
     def frequency(coarse, fine):
         return linear_band(coarse, fine) + (300e3 if fine >= heavy else 0.0)
 
-    fake_bands(monkeypatch, frequency)
+    sessions = fake_bands(monkeypatch, frequency)
     figures = dco.fine_step("tt", tmp_path, 150)
+    assert len(sessions) <= 4
+    assert sessions[-1] == [(31, fine) for fine in dco.FINE_NEAR]
     assert figures["coarse_4g"] == 31
     assert figures["fine_lsb_khz"] == pytest.approx(430.0)
     assert f"from fine code {heavy - 1} to {heavy}" in capsys.readouterr().out
@@ -173,3 +206,37 @@ def test_fine_step_within_limit_prints_no_miss(monkeypatch, tmp_path, capsys):
 
 def test_fine_lsb_limit_is_the_specification_row():
     assert dco.fine_lsb_limit() == 150
+
+
+# ------------------------------------------------------------------ pushing runs
+
+def fake_pushing(monkeypatch, slope):
+    """pushing with each run replaced by a frequency linear in vreg, counting the runs."""
+    values = []
+    monkeypatch.setattr(dco, "pushing_deck", lambda header, *args, **kwargs: header)
+    monkeypatch.setattr(dco.spice, "run", lambda header, folder, name: values.append(
+        dco.header_parameter(header, "vreg")))
+
+    def waves(path, names):
+        level = np.full(4, values[-1])
+        return {"time": np.arange(4.0), "v(tank_p)": 4e9 + slope * (level - 2.5), "v(tank_n)": 0.0 * level,
+                "v(vdda)": level, "i(vcore)": np.full(4, 5e-3)}
+
+    monkeypatch.setattr(dco, "read_wrdata", waves)
+    monkeypatch.setattr(dco, "frequency", lambda time, value, start: float(np.mean(value)))
+    return values
+
+
+def test_pushing_slope_needs_no_nominal_run(monkeypatch, tmp_path):
+    values = fake_pushing(monkeypatch, 2e6)
+    header = ".temp 27\n.param vreg=2.5\n"
+    outer = dco.pushing(header, tmp_path, 28, 64, "vreg", 2.5, regulated=False, nominal_run=False)
+    assert values == pytest.approx([2.45, 2.55])
+    assert outer["hz_per_v"] == pytest.approx(2e6)
+    assert "core_w" not in outer
+
+    values.clear()
+    every = dco.pushing(header, tmp_path, 28, 64, "vreg", 2.5, regulated=False)
+    assert values == pytest.approx([2.45, 2.5, 2.55])
+    assert every["hz_per_v"] == pytest.approx(outer["hz_per_v"])
+    assert every["core_w"] == pytest.approx(2.5 * 5e-3)

@@ -26,6 +26,35 @@ def plan(target):
 
 # ------------------------------------------------------------------ band fit
 
+def fake_runs(monkeypatch, terms):
+    """dco.band_runs replaced by the fit's own frequencies, one list of runs a session."""
+    sessions = []
+
+    def runs(corner, folder, asked, temp=None):
+        asked = list(asked)
+        sessions.append(asked)
+        return table(terms, asked)
+
+    monkeypatch.setattr(model.dco, "band_runs", runs)
+    return sessions
+
+
+def test_band_table_at_another_temperature_runs_the_same_codes_in_one_session(monkeypatch, tmp_path):
+    sessions = fake_runs(monkeypatch, TERMS)
+    first = model.band_table("tt", tmp_path)
+    assert len(sessions) == 2
+    codes = sorted(run for runs in sessions for run in runs)
+
+    sessions.clear()
+    again = model.band_table("tt", tmp_path, 125.0, tag="_+125", fine_coarse=first["fine_coarse"])
+    assert len(sessions) == 1
+    assert sorted(sessions[0]) == codes
+    assert again["coarse"] == first["coarse"]
+    assert again["runs"] == first["runs"]
+    assert np.allclose(again["terms"], first["terms"])
+
+
+
 def test_fit_recovers_every_code():
     measured = table(TERMS, plan(27))
     terms = model.fit_bands(measured)

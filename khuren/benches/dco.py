@@ -36,6 +36,8 @@ SETTLE = 1.5e-9
 TARGET = 4.0e9
 FINE_ENDS = (0, 127)
 FINE_NEAR = range(60, 69)                     # crosses the 63 to 64 edge of the fine MSB
+FINE_MID = 64
+SURVEY_CODES = (0, 21, 42, 63)
 STRESS_CODES = (0, 21, 42, 63)
 TANK = ["v(tank_p)", "v(tank_n)", "v(xdco.tail)"]
 SWITCHES = [f"v(xbank.{node}{bit})" for bit in range(6) for node in ("gate", "sw_p", "sw_n")]
@@ -76,32 +78,45 @@ def testbench(header, regulated=True, hold=True):
 _OPERATING = {}
 
 
+def temperature(header):
+    found = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    if found is None:
+        raise MeasurementError("the header sets no .temp")
+    return float(found.group(1))
+
+
+def newton_options(header):
+    """Operating-point options of a run at the header's temperature.
+
+    Above about 105 C Newton cycles on the quasi-saturation of npn13G2 even
+    from an exact seed, and ngspice spends its whole itl1 count there before
+    it turns to gmin stepping. Hot runs therefore skip the direct attempt and
+    step gmin from the seeds at once, by 100 a step.
+    """
+    from khuren.benches.loop import NEWTON_LIMIT_C
+
+    return ".options noopiter gminfactor=100" if temperature(header) > NEWTON_LIMIT_C else ""
+
+
 def operating_seeds(header):
     """.nodeset of every node at the operating point of one run at codes 32 and 64, once a header.
 
     With only the regulator held, every run of a sweep fell back on dynamic gmin
     stepping, about a quarter of its CPU. Seeded with the whole operating point,
-    each run converges directly, and its frequency moves by under 300 Hz. Above
-    about 105 C Newton fails on npn13G2 even from there, and the failed attempt
-    before the stepping made a run at slow take 1.7 times as long, so no seeds
-    are given there.
+    each run converges directly, and its frequency moves by under 300 Hz. Hot
+    runs still step gmin, from these seeds (newton_options).
     """
     from khuren import regulated as supply
-    from khuren.benches.loop import NEWTON_LIMIT_C, nodesets
+    from khuren.benches.loop import nodesets
 
-    temperature = re.search(r"(?im)^\.temp\s+(\S+)", header)
-    if temperature is None:
-        raise MeasurementError("the header sets no .temp")
-    if float(temperature.group(1)) > NEWTON_LIMIT_C:
-        return []
     if header not in _OPERATING:
         base = os.environ.get("SIGNOFF_DIR") or os.environ.get("TMPDIR") or "/tmp"
         Path(base).mkdir(parents=True, exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix="dco_operating_", dir=base))
         control = ["alterparam coarse=32", "alterparam fine=64", "reset", f"tran {STEP} {STEP} 0 {STEP}",
                    f"write {folder / 'operating.raw'}"]
-        spice.run(f"* dco operating point of the sweep\n{testbench(header)}\n{TRAP}\n.control\n"
-                  + "\n".join(control) + "\n.endc\n.end\n", folder, "operating")
+        spice.run(f"* dco operating point of the sweep\n{testbench(header)}\n{TRAP}\n{newton_options(header)}\n"
+                  ".control\n" + "\n".join(control) + "\n.endc\n.end\n", folder, "operating")
         held = {line.split("=", 1)[0].split(None, 1)[1] for line in supply.bench_seeds(header)}
         _OPERATING[header] = [line for line in nodesets(folder / "operating.raw")
                               if line.split("=", 1)[0].split(None, 1)[1] not in held]
@@ -120,7 +135,8 @@ def sweep_deck(header, runs, stress=True):
                   "destroy all"]
     control = "\n".join(lines)
     seeds = "\n".join(operating_seeds(header))
-    return f"* dco code sweep\n{testbench(header)}\n{seeds}\n{TRAP}\n.control\n{control}\n.endc\n.end\n"
+    return (f"* dco code sweep\n{testbench(header)}\n{seeds}\n{TRAP}\n{newton_options(header)}\n"
+            f".control\n{control}\n.endc\n.end\n")
 
 
 def source_testbench(header):
@@ -217,10 +233,17 @@ def band_table(corner, folder, coarse_codes, fine_codes, temp=None):
     coarse_codes, fine_codes = list(coarse_codes), list(fine_codes)
     if not coarse_codes or not fine_codes:
         raise MeasurementError("a band table needs at least one coarse and one fine code")
-    for code, top in [(code, 63) for code in coarse_codes] + [(code, 127) for code in fine_codes]:
+    return band_runs(corner, folder, product(coarse_codes, fine_codes), temp)
+
+
+def band_runs(corner, folder, runs, temp=None):
+    """Frequency of each listed (coarse, fine) run in one ngspice session."""
+    runs = list(dict.fromkeys((coarse, fine) for coarse, fine in runs))
+    if not runs:
+        raise MeasurementError("a band table needs at least one run")
+    for code, top in [(coarse, 63) for coarse, _ in runs] + [(fine, 127) for _, fine in runs]:
         if not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
             raise MeasurementError(f"code {code!r} lies outside 0 to {top}")
-    runs = list(dict.fromkeys(product(coarse_codes, fine_codes)))
     Path(folder).mkdir(parents=True, exist_ok=True)
     spice.run(sweep_deck(corner_header(corner, temp), runs, stress=False), folder, "band_table")
     table = {}
@@ -262,7 +285,7 @@ def pushing_deck(header, coarse, fine, regulated=True):
     """
     lines = ["set wr_singlescale", "set wr_vecnames", f"alterparam coarse={coarse}", f"alterparam fine={fine}",
              "reset", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata push.txt {' '.join(TANK[:2])} v(vdda) i(vcore)"]
-    return (f"* dco pushing\n{core_testbench(header, regulated)}\n{TRAP}\n.control\n"
+    return (f"* dco pushing\n{core_testbench(header, regulated)}\n{TRAP}\n{newton_options(header)}\n.control\n"
             + "\n".join(lines) + "\n.endc\n.end\n")
 
 
@@ -286,17 +309,22 @@ def header_parameter(header, name):
     return float(found[0])
 
 
-def pushing(header, folder, coarse, fine, parameter, nominal, regulated=True):
+def pushing(header, folder, coarse, fine, parameter, nominal, regulated=True, nominal_run=True):
     """Frequency slope against one supply parameter at a code, and the core's power at the nominal supply.
 
     The slope is taken against the parameter itself, so stepping vin through
-    the regulator gives the pushing seen at the input.
+    the regulator gives the pushing seen at the input. The least-squares slope
+    of three evenly spaced points does not depend on the middle one, so
+    without nominal_run only the two outer runs are made, and the power,
+    supply and frequency at the nominal point are not returned.
     """
     values = [nominal - PUSH_STEP, nominal, nominal + PUSH_STEP]
-    found = []
-    for index, value in enumerate(values):
+    indices = (0, 1, 2) if nominal_run else (0, 2)
+    found, figures = [], {}
+    for index in indices:
         run = Path(folder, f"{parameter}_{index}")
-        spice.run(pushing_deck(with_parameter(header, parameter, value), coarse, fine, regulated), run, "pushing")
+        spice.run(pushing_deck(with_parameter(header, parameter, values[index]), coarse, fine, regulated), run,
+                  "pushing")
         waves = read_wrdata(run / "push.txt", [*TANK[:2], "v(vdda)", "i(vcore)"])
         found.append(frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], SETTLE))
         if index == 1:
@@ -304,8 +332,8 @@ def pushing(header, folder, coarse, fine, parameter, nominal, regulated=True):
             power = float(np.mean(waves["v(vdda)"][late] * waves["i(vcore)"][late]))
             if not power > 0:
                 raise MeasurementError(f"the DCO core draws {power:.3g} W from vdda")
-            supply = float(np.mean(waves["v(vdda)"][late]))
-    return {"hz_per_v": supply_slope(values, found), "f_hz": found[1], "core_w": power, "vdda_v": supply}
+            figures = {"f_hz": found[-1], "core_w": power, "vdda_v": float(np.mean(waves["v(vdda)"][late]))}
+    return {"hz_per_v": supply_slope([values[index] for index in indices], found), **figures}
 
 
 # ------------------------------------------------------------------ bench
@@ -326,7 +354,7 @@ def bench(header, folder):
 
     # pushing at the 4.0 GHz code, from vdda alone and from vin through the regulator
     direct = pushing(header, Path(folder, "pushing_vdda"), middle_code, 64, "vreg",
-                     header_parameter(header, "vreg"), regulated=False)
+                     header_parameter(header, "vreg"), regulated=False, nominal_run=False)
     through = pushing(header, Path(folder, "pushing_vin"), middle_code, 64, "vin", header_parameter(header, "vin"))
 
     with open(Path(folder, "bands.csv"), "w") as handle:
@@ -381,27 +409,42 @@ def plot(path):
 # ------------------------------------------------------------------ fine step alone
 
 def middle_code(corner, folder):
-    """The coarse code whose fine-end mean lies nearest 4.0 GHz, by bisection over the monotonic bands."""
-    def middle(coarse):
-        table = band_table(corner, Path(folder, f"band_{coarse:02d}"), [coarse], FINE_ENDS)
-        return float(np.mean([table[coarse, fine] for fine in FINE_ENDS]))
+    """The coarse code whose fine-end mean lies nearest 4.0 GHz.
 
-    low, high = 0, 63
-    f_low, f_high = middle(low), middle(high)
-    if not min(f_low, f_high) <= TARGET <= max(f_low, f_high):
-        raise MeasurementError(f"4.0 GHz lies outside the bands, {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz")
-    while high - low > 1:
-        centre = (low + high) // 2
-        f_centre = middle(centre)
-        if (f_centre - TARGET) * (f_low - TARGET) > 0:
-            low, f_low = centre, f_centre
-        else:
-            high, f_high = centre, f_centre
-    return low if abs(f_low - TARGET) <= abs(f_high - TARGET) else high
+    A survey at mid fine code places 4.0 GHz by interpolation in 1/f^2, which
+    the bank's capacitance moves nearly linearly. The fine ends of that code
+    and its neighbours then decide, and each pass moves to the nearest code
+    found, at most three times. The fine runs wait for the code, because a
+    faulty fine array moves the survey, and runs at a code left behind would
+    be lost.
+    """
+    survey = band_table(corner, Path(folder, "survey"), SURVEY_CODES, [FINE_MID])
+    inverse = np.array([survey[code, FINE_MID] ** -2.0 for code in SURVEY_CODES])
+    codes = np.array(SURVEY_CODES, dtype=float)
+    if not (np.all(np.diff(inverse) > 0) or np.all(np.diff(inverse) < 0)):
+        raise MeasurementError("the survey frequencies do not run monotonically over the coarse codes")
+    if not inverse.min() <= TARGET ** -2.0 <= inverse.max():
+        raise MeasurementError(f"4.0 GHz lies outside the bands, {survey[0, FINE_MID] / 1e9:.4f} to "
+                               f"{survey[63, FINE_MID] / 1e9:.4f} GHz at fine code {FINE_MID}")
+    order = np.argsort(inverse)
+    code = int(np.rint(np.interp(TARGET ** -2.0, inverse[order], codes[order])))
+
+    found = {}
+    for attempt in range(4):
+        runs = [(coarse, fine) for coarse in (code - 1, code, code + 1) if 0 <= coarse <= 63 for fine in FINE_ENDS]
+        missing = [run for run in runs if run not in found]
+        if missing:
+            found |= band_runs(corner, Path(folder, f"near_{attempt}"), missing)
+        middle = {coarse: np.mean([found[coarse, fine] for fine in FINE_ENDS]) for coarse, _ in found}
+        best = min(middle, key=lambda coarse: abs(middle[coarse] - TARGET))
+        if best == code:
+            return code
+        code = best
+    raise MeasurementError("the search for the 4.0 GHz band did not settle")
 
 
 def fine_step(corner, folder, limit_khz):
-    """fine_lsb_khz of the bench from the fine runs alone, with the 4.0 GHz code found by bisection."""
+    """fine_lsb_khz of the bench from the fine runs alone, at the 4.0 GHz code found by search."""
     code = middle_code(corner, folder)
     near = band_table(corner, Path(folder, "fine"), [code], FINE_NEAR)
     frequencies = np.array([near[code, fine] for fine in FINE_NEAR])

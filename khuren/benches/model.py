@@ -154,27 +154,39 @@ def target_band(terms):
     return coarse, step
 
 
-def band_table(corner, folder, temp=None, tag=""):
+def band_table(corner, folder, temp=None, tag="", fine_coarse=None):
     """Band fit at one temperature: single-bit coarse codes, the target band, and codes held out.
 
-    Every run goes through the DCO bench's own band table at its 5 ps step.
+    Every run goes through the DCO bench's own band runs at its 5 ps step. With
+    fine_coarse given, the fine bits are run in that band, as a fit at another
+    temperature takes the codes of the first, and every run shares one session.
     """
     folder = Path(folder)
     singles = [0, *(1 << bit for bit in range(6)), 63]
-    measured = dco.band_table(corner, folder / f"bands{tag}_coarse", singles, [0, FINE_MAX], temp)
-    coarse, _ = target_band(fit_bands(measured, binary_fine=True))
-
     fine_bits = [0, *(1 << bit for bit in range(7)), FINE_MAX]
-    measured |= dco.band_table(corner, folder / f"bands{tag}_fine", [coarse], fine_bits, temp)
-    terms = fit_bands(measured)
-    weights = fine_weights(measured, coarse)
 
-    held = dco.band_table(corner, folder / f"bands{tag}_check", [coarse - 1, coarse + 1], CHECK_FINE, temp)
-    held |= dco.band_table(corner, folder / f"bands{tag}_far", [(coarse + FAR_OFFSET) % 64], [FINE_MAX], temp)
+    def fine_runs(coarse):
+        held = [(code, fine) for code in (coarse - 1, coarse + 1) for fine in CHECK_FINE]
+        return [(coarse, fine) for fine in fine_bits], held + [((coarse + FAR_OFFSET) % 64, FINE_MAX)]
+
+    coarse_runs = [(code, fine) for code in singles for fine in (0, FINE_MAX)]
+    if fine_coarse is None:
+        measured = dco.band_runs(corner, folder / f"bands{tag}_coarse", coarse_runs, temp)
+        fine_coarse, _ = target_band(fit_bands(measured, binary_fine=True))
+        fit_runs, held_runs = fine_runs(fine_coarse)
+        found = measured | dco.band_runs(corner, folder / f"bands{tag}_fine", fit_runs + held_runs, temp)
+    else:
+        fit_runs, held_runs = fine_runs(fine_coarse)
+        found = dco.band_runs(corner, folder / f"bands{tag}", coarse_runs + fit_runs + held_runs, temp)
+    measured = {run: found[run] for run in coarse_runs + fit_runs}
+    held = {run: found[run] for run in held_runs}
+
+    terms = fit_bands(measured)
+    weights = fine_weights(measured, fine_coarse)
     worst, code = fit_error(terms, held)
     coarse, step = target_band(terms)
     return {"terms": terms, "fine_weights": weights, "measured": measured | held, "worst_hz": worst, "worst_code": code,
-            "coarse": coarse, "band_step_hz": step, "runs": len(measured) + len(held)}
+            "coarse": coarse, "fine_coarse": fine_coarse, "band_step_hz": step, "runs": len(measured) + len(held)}
 
 
 # ------------------------------------------------------------------------------
@@ -222,7 +234,9 @@ def isf_deck(header, codes, times, charges, stop):
     for name, push in (("push_up", PUSH), ("push_down", -PUSH)):
         control += [f"alterparam push={push:g}", "reset", f"tran {STEP:g} {PUSH_STOP:g} 0 {STEP:g}",
                     f"wrdata {name}.txt {' '.join(TANK[:2])}", "destroy all"]
-    return f"{title}\n{dco.testbench(header)}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    seeds = "\n".join(dco.operating_seeds(header))
+    return (f"{title}\n{dco.testbench(header)}\n{body}\n{seeds}\n{dco.newton_options(header)}\n.control\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
 
 
 def differential(path, names=TANK[:2]):
@@ -566,11 +580,11 @@ class Report:
         print(text, flush=True)
 
 
-def temperature_coefficient(corner, folder):
+def temperature_coefficient(corner, folder, fine_coarse):
     """Frequency drift (Hz/K) of every band at mid fine code, from band fits at the two ends of the range."""
     middles = []
     for temp in TEMPERATURES:
-        fitted = band_table(corner, folder, temp, tag=f"_{temp:+.0f}")
+        fitted = band_table(corner, folder, temp, tag=f"_{temp:+.0f}", fine_coarse=fine_coarse)
         if fitted["worst_hz"] > fitted["band_step_hz"] / 4:
             raise BenchError(f"the band fit at {temp:g} C misses code {fitted['worst_code']} by "
                              f"{fitted['worst_hz'] / 1e6:.2f} MHz")
@@ -697,7 +711,7 @@ def blocks(corner, folder, clock, report, run):
     # temperature coefficient, at tt only
     coefficient = None
     if corner == "tt":
-        coefficient = temperature_coefficient(corner, folder)
+        coefficient = temperature_coefficient(corner, folder, bands["fine_coarse"])
         clock.mark("temperature")
         report.note(f"band drift at coarse {coarse}: {coefficient[coarse] / 1e3:.1f} kHz/K")
 
