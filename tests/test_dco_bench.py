@@ -62,11 +62,9 @@ def test_crossing_header_holds_its_sections():
     assert ".param vreg=2.45" in text
 
 
-@pytest.mark.parametrize("temp, hot", [(-40, False), (27, False), (105, False), (125, True)])
-def test_hot_runs_skip_the_direct_newton_attempt(temp, hot):
-    options = dco.newton_options(dco.corner_header("tt", temp=temp))
-    assert ("noopiter" in options) == hot
-    assert (options == "") == (not hot)
+def test_hot_runs_get_no_operating_seeds(monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", lambda *args, **kwargs: pytest.fail("no operating run is made hot"))
+    assert dco.operating_seeds(dco.corner_header("tt", temp=125)) == []
 
 
 def test_temperature_needs_a_temp_line():

@@ -85,38 +85,31 @@ def temperature(header):
     return float(found.group(1))
 
 
-def newton_options(header):
-    """Operating-point options of a run at the header's temperature.
-
-    Above about 105 C Newton cycles on the quasi-saturation of npn13G2 even
-    from an exact seed, and ngspice spends its whole itl1 count there before
-    it turns to gmin stepping. Hot runs therefore skip the direct attempt and
-    step gmin from the seeds at once, by 100 a step.
-    """
-    from khuren.benches.loop import NEWTON_LIMIT_C
-
-    return ".options noopiter gminfactor=100" if temperature(header) > NEWTON_LIMIT_C else ""
-
-
 def operating_seeds(header):
     """.nodeset of every node at the operating point of one run at codes 32 and 64, once a header.
 
     With only the regulator held, every run of a sweep fell back on dynamic gmin
     stepping, about a quarter of its CPU. Seeded with the whole operating point,
-    each run converges directly, and its frequency moves by under 300 Hz. Hot
-    runs still step gmin, from these seeds (newton_options).
+    each run converges directly, and its frequency moves by under 300 Hz. Above
+    about 105 C Newton cycles on the quasi-saturation of npn13G2 even from
+    these seeds and spends its whole itl1 count before gmin stepping, so no
+    seeds are given there. Skipping the direct attempt (noopiter) and stepping
+    gmin from the seeds saved no CPU over the unseeded runs at slow and moved
+    one band frequency by 5 kHz.
     """
     from khuren import regulated as supply
-    from khuren.benches.loop import nodesets
+    from khuren.benches.loop import NEWTON_LIMIT_C, nodesets
 
+    if temperature(header) > NEWTON_LIMIT_C:
+        return []
     if header not in _OPERATING:
         base = os.environ.get("SIGNOFF_DIR") or os.environ.get("TMPDIR") or "/tmp"
         Path(base).mkdir(parents=True, exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix="dco_operating_", dir=base))
         control = ["alterparam coarse=32", "alterparam fine=64", "reset", f"tran {STEP} {STEP} 0 {STEP}",
                    f"write {folder / 'operating.raw'}"]
-        spice.run(f"* dco operating point of the sweep\n{testbench(header)}\n{TRAP}\n{newton_options(header)}\n"
-                  ".control\n" + "\n".join(control) + "\n.endc\n.end\n", folder, "operating")
+        spice.run(f"* dco operating point of the sweep\n{testbench(header)}\n{TRAP}\n.control\n"
+                  + "\n".join(control) + "\n.endc\n.end\n", folder, "operating")
         held = {line.split("=", 1)[0].split(None, 1)[1] for line in supply.bench_seeds(header)}
         _OPERATING[header] = [line for line in nodesets(folder / "operating.raw")
                               if line.split("=", 1)[0].split(None, 1)[1] not in held]
@@ -135,8 +128,7 @@ def sweep_deck(header, runs, stress=True):
                   "destroy all"]
     control = "\n".join(lines)
     seeds = "\n".join(operating_seeds(header))
-    return (f"* dco code sweep\n{testbench(header)}\n{seeds}\n{TRAP}\n{newton_options(header)}\n"
-            f".control\n{control}\n.endc\n.end\n")
+    return f"* dco code sweep\n{testbench(header)}\n{seeds}\n{TRAP}\n.control\n{control}\n.endc\n.end\n"
 
 
 def source_testbench(header):
@@ -285,7 +277,7 @@ def pushing_deck(header, coarse, fine, regulated=True):
     """
     lines = ["set wr_singlescale", "set wr_vecnames", f"alterparam coarse={coarse}", f"alterparam fine={fine}",
              "reset", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata push.txt {' '.join(TANK[:2])} v(vdda) i(vcore)"]
-    return (f"* dco pushing\n{core_testbench(header, regulated)}\n{TRAP}\n{newton_options(header)}\n.control\n"
+    return (f"* dco pushing\n{core_testbench(header, regulated)}\n{TRAP}\n.control\n"
             + "\n".join(lines) + "\n.endc\n.end\n")
 
 

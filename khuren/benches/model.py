@@ -235,7 +235,7 @@ def isf_deck(header, codes, times, charges, stop):
         control += [f"alterparam push={push:g}", "reset", f"tran {STEP:g} {PUSH_STOP:g} 0 {STEP:g}",
                     f"wrdata {name}.txt {' '.join(TANK[:2])}", "destroy all"]
     seeds = "\n".join(dco.operating_seeds(header))
-    return (f"{title}\n{dco.testbench(header)}\n{body}\n{seeds}\n{dco.newton_options(header)}\n.control\n"
+    return (f"{title}\n{dco.testbench(header)}\n{body}\n{seeds}\n.control\n"
             + "\n".join(control) + "\n.endc\n.end\n")
 
 

@@ -74,16 +74,15 @@ def toggle_deck(header, coarse, f_dco):
                   f"alterparam t_first={FIRST + edge_phase / f_dco:.9e}", "reset",
                   f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {table_name(index)} {' '.join(TANK + CHANNELS)}",
                   "destroy all"]
-    # The operating point of the DCO bench's sweep seeds every node it shares
-    # with this testbench, so Newton converges without gmin stepping below
-    # about 105 C.
+    # The operating point of the DCO sweep testbench seeds every node this one
+    # shares with it, so Newton converges without gmin stepping below 105 C.
     operating = dco.operating_seeds(header)
     seeds = regulated.bench_seeds(header)
     header = dco.with_parameter(header, "vreg", regulated.vdda_level(seeds))
     body = "\n".join([regulated.body((BENCH / "toggle.sp").read_text()), *seeds, *operating])
     control = "\n".join(lines)
     return (f"* spur toggle\n{header}\n{spice.netlist()}\n{body}\n"
-            f"{dco.TRAP}\n{dco.newton_options(header)}\n.control\n{control}\n.endc\n.end\n")
+            f"{dco.TRAP}\n.control\n{control}\n.endc\n.end\n")
 
 
 def table_name(index):
