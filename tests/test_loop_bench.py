@@ -201,3 +201,73 @@ def test_fine_weights_refuse_a_falling_carry():
     from khuren.benches.loop import BenchError, fine_weights
     with pytest.raises(BenchError, match="does not raise"):
         fine_weights({48: 4.0e9, 64: 4.0e9 - 20e6}, 120e3)
+
+
+# ------------------------------------------------------------------ coarse search
+
+def bisected(band, target):
+    low, high = 0, 63
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if band(middle) > target else (low, middle)
+    return low, high
+
+
+@pytest.mark.parametrize("top, step, bow", [(4.30e9, 9.0e6, 0.0), (4.21e9, 12.5e6, 4e4), (4.52e9, 10.2e6, -3e4)])
+def test_find_codes_brackets_the_target_as_bisection_does(monkeypatch, top, step, bow):
+    from khuren.benches import loop
+    band = lambda coarse: top - step * coarse - bow * coarse ** 2
+    fine_step = 250e3
+    runs = []
+
+    def oscillator(ctx, coarse, fine):
+        runs.append((coarse, fine))
+        return band(coarse) + (fine - 64) * fine_step
+
+    monkeypatch.setattr(loop, "oscillator_frequency", oscillator)
+    coarse, preset, hertz_per_code, fine = loop.find_codes(None, {31: band(31)})
+    low, high = bisected(band, loop.F_TARGET)
+    assert coarse == min((low, high), key=lambda code: abs(band(code) - loop.F_TARGET))
+    assert hertz_per_code == pytest.approx(fine_step)
+    assert len({code for code, fine in runs if fine == 64}) <= 4
+
+
+def test_next_coarse_stays_inside_the_bracket():
+    from khuren.benches.loop import next_coarse
+    assert next_coarse({31: 3.0e9}, 0, 31) == 1
+    assert next_coarse({31: 5.0e9}, 31, 63) == 62
+    assert next_coarse({10: 4.05e9, 20: 3.95e9}, 10, 20) == 15
+
+
+# ------------------------------------------------------------------ seeds under KLU
+
+NETLIST = """
+.subckt core a b vss
+xr1 a mid vss rhigh w=1u l=3u
+xr2 mid vss vss rppd w=1u l=9u
+xr3 b tap vss rhigh w=1u l=3u
+xq1 tap a vss vss npn13G2 nx=1
+xinner a vss cell
+.ends core
+.subckt cell p vss
+xr4 p hidden vss rsil w=1u l=1u
+xr5 hidden
++ vss vss rsil w=1u l=1u
+c1 p vss 1f
+.ends cell
+"""
+
+
+def test_resistor_nodes_find_nodes_between_resistors_alone():
+    from khuren.benches.loop import resistor_nodes
+    assert resistor_nodes(NETLIST, [("xdco", "core")]) == {"xdco.mid", "xdco.xinner.hidden"}
+
+
+def test_klu_seeds_leave_out_nodes_between_resistors(tmp_path):
+    from types import SimpleNamespace
+    from khuren.benches.loop import klu_seeds
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    seeds = [".nodeset v(xdco.mid)=1.2", ".nodeset v(xdco.tap)=0.8", ".nodeset v(other)=0.1"]
+    kept = klu_seeds(SimpleNamespace(netlist=netlist), seeds, "xdco tank_p tank_n 0 core\nvvdd vdd 0 1.2")
+    assert kept == seeds[1:]

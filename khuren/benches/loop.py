@@ -51,11 +51,12 @@ COSIM = {True: spice.ROOT / "build" / "cosim" / "pi_cosim.so",
 OPTIONS = ".options method=trap reltol={reltol:g} itl1=500 abstol=1e-11 vntol=1e-5"
 STEPPED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
 
-# Newton finds the operating point of npn13G2 directly up to about 105 C, so
-# below that a deck that needs stepping has a fault. The TDC latches alone
-# always need it.
+# Newton finds the operating point of npn13G2 directly only below about 105 C,
+# even from the exact solution, so below that a deck that needs stepping has a
+# fault.
 NEWTON_LIMIT_C = 105
-STEPPING_ALLOWED = ("logic_side",)
+
+RESISTORS = ("rhigh", "rppd", "rsil")
 
 # defaults of the model where this bench measures nothing
 BAND_STEP = 10.2e6          # architecture, section 3
@@ -110,9 +111,10 @@ class Context:
     def part(self, name):
         return Part(self, name)
 
-    def simulate(self, name, body, reltol=1e-3):
-        deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}",
-                          OPTIONS.format(reltol=reltol), body, ".end", ""])
+    def simulate(self, name, body, reltol=1e-3, klu=False):
+        options = OPTIONS.format(reltol=reltol) + (" klu" if klu else "")
+        deck = "\n".join([f"* {name}", f".include {self.header}", f".include {self.netlist}", options, body,
+                          ".end", ""])
         try:
             log = spice.run(deck, self.folder, name)
         except spice.SimulationError as error:
@@ -121,7 +123,7 @@ class Context:
         stepped = STEPPED.findall(log)
         if stepped:
             self.stepped.append(f"{name} ({', '.join(stepped)})")
-            if float(self.values["temp"]) <= NEWTON_LIMIT_C and name not in STEPPING_ALLOWED:
+            if float(self.values["temp"]) <= NEWTON_LIMIT_C:
                 raise BenchError(f"{name}: the operating point needed {stepped[-1]} stepping at {self.corner}")
         return log
 
@@ -248,9 +250,67 @@ def logic(ctx, preset, kp_field, ki_field):
 
 
 def transient(stop, vectors, table, raw=None):
+    # Without a raw file only the table's vectors are kept, because every node
+    # of the whole deck over 56 cycles would take about 3 GB.
     keep = [f"write {raw}"] if raw else []
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6e} 0 {STEP}",
+    save = [] if raw else [f"save {' '.join(vectors)}"]
+    return [".control", "set wr_singlescale", "set wr_vecnames", *save, f"tran {STEP} {stop:.6e} 0 {STEP}",
             f"wrdata {table} {' '.join(vectors)}", *keep, ".endc"]
+
+
+def resistor_nodes(text, instances):
+    """Nodes inside the given instances that touch nothing but the two ends of kit resistors.
+
+    Under KLU a .nodeset needs the node's diagonal in the matrix, which such
+    a node lacks, so the deck leaves its seed out. Its neighbours set it.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split("$")[0].split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "devices": []}
+        elif keyword == ".ends":
+            current = None
+        elif current and not keyword.startswith("."):
+            subcircuits[current]["devices"].append([w.lower() for w in words if "=" not in w])
+
+    def inside(name, prefix):
+        found = set()
+        cell = subcircuits.get(name)
+        if cell is None:
+            return found
+        touches = {}
+        for device in cell["devices"]:
+            resistor = device[0].startswith("x") and device[-1] in RESISTORS
+            nodes = device[1:-1] if device[0].startswith("x") else device[1:3]
+            for pin, node in enumerate(nodes):
+                touches.setdefault(node, []).append(resistor and pin < 2)
+            if device[0].startswith("x") and device[-1] in subcircuits:
+                found |= inside(device[-1], f"{prefix}{device[0]}.")
+        found |= {f"{prefix}{node}" for node, ends in touches.items()
+                  if all(ends) and node not in cell["ports"] and node not in ("0", "gnd")}
+        return found
+
+    found = set()
+    for instance, name in instances:
+        found |= inside(name.lower(), f"{instance.lower()}.")
+    return found
+
+
+def klu_seeds(ctx, seeds, body):
+    """The seeds that KLU can take in a deck."""
+    instances = []
+    for line in body.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower().startswith("x"):
+            instances.append((words[0], words[-1]))
+    skipped = resistor_nodes(ctx.netlist.read_text(), instances)
+    return [line for line in seeds if line.split("(", 1)[1].split(")", 1)[0].lower() not in skipped]
 
 
 def nodesets(raw, point=0, within=""):
@@ -326,26 +386,29 @@ def divider_start(ctx, swing=0.95, frequency=F_TARGET):
     return lines
 
 
-def logic_side_start(ctx):
+def logic_side_start(ctx, ramp=0.5e-9, stop=3e-9):
     """Node voltages of the reference path, dither cell and TDC at time zero of the loop deck.
 
-    The TDC arbiters are latches, so Newton finds their state far more easily
-    alone than inside the whole deck. div_clk is held at its start level.
+    The TDC arbiters are latches whose operating point alone Newton finds
+    only by gmin stepping, so their state is found the way the chip finds it:
+    vdd ramps up from zero with div_clk held at its start level, and the
+    latches settle before the run ends.
     """
     raw = ctx.folder / "logic_side.raw"
     level = next((line.split("=")[1] for line in ctx.chain_lines if line.startswith(".ic v(div_clk)=")), None)
     if level is None:
         raise BenchError("the divider start-up state holds no div_clk level")
-    body = ["vvdd vdd 0 {vdd}", "vref ref_source 0 0",
+    body = [f"vvdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})", "vref ref_source 0 0",
             *reference_path("ref_source", "ref_buf", "ref_clk", ["d0", "d1", "d2"]),
             *(tie(f"d{bit}", 0, f"d{bit}") for bit in range(3)),
             f"vdivlevel div_clk 0 {level}",
             "xtdc ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 early late vdd 0 tdc",
             *(f"xwire_{name} {name} 0 cparasitic c={{3f/cap_cpara}}"
               for name in (*(f"q{bit}" for bit in range(8)), "early", "late")),
-            ".control", "op", f"write {raw}", ".endc"]
+            ".control", f"tran {STEP} {stop:.3e} 0 {STEP} uic", f"write {raw}", ".endc"]
     ctx.simulate("logic_side", "\n".join(body))
-    return [line for line in nodesets(raw) if not line.startswith((".nodeset v(div_clk)", ".nodeset v(vdd)"))]
+    return [line for line in nodesets(raw, point=-1)
+            if not line.startswith((".nodeset v(div_clk)", ".nodeset v(vdd)"))]
 
 
 # ------------------------------------------------------------------------------
@@ -370,19 +433,40 @@ def oscillator_frequency(ctx, coarse, fine, stop=14e-9, settle=4e-9):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def next_coarse(measured, low, high):
+    """Coarse code to run next, strictly between the bracket low and high.
+
+    The code is predicted from the run nearest the target with the band step
+    between the two nearest runs (the nominal step while there is one run),
+    so the bracket closes in two or three runs rather than six.
+    """
+    nearest = sorted(measured, key=lambda code: abs(measured[code] - F_TARGET))
+    step = BAND_STEP
+    if len(nearest) > 1 and nearest[0] != nearest[1]:
+        slope = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[1] - nearest[0])
+        if slope > 0:
+            step = slope
+    guess = nearest[0] + int(round((measured[nearest[0]] - F_TARGET) / step))
+    return min(max(guess, low + 1), high - 1)
+
+
 def find_codes(ctx, measured):
     """Coarse code nearest the target at mid fine code, then the fine step and the preset."""
     low, high = 0, 63
     measured = dict(measured)
     # more capacitance at a higher coarse code, so frequency falls with the code
-    while high - low > 1:
-        middle = (low + high) // 2
-        if middle not in measured:
-            measured[middle] = oscillator_frequency(ctx, middle, 64)
-        if measured[middle] > F_TARGET:
-            low = middle
+    for code, frequency in measured.items():
+        if frequency > F_TARGET:
+            low = max(low, code)
         else:
-            high = middle
+            high = min(high, code)
+    while high - low > 1:
+        code = next_coarse(measured, low, high)
+        measured[code] = oscillator_frequency(ctx, code, 64)
+        if measured[code] > F_TARGET:
+            low = code
+        else:
+            high = code
     for code in (low, high):
         if code not in measured:
             measured[code] = oscillator_frequency(ctx, code, 64)
@@ -786,14 +870,18 @@ def run(corner, folder, dither=True):
     codes = (coarse, preset)
 
     # The main run uses a tighter reltol, so every node is seeded from the
-    # operating point of the alignment run, which is the same deck.
+    # operating point of the alignment run, which is the same deck. KLU takes
+    # the same time points and Newton iterations as SPARSE in a cut of the
+    # deck, at about 13% less CPU.
     with ctx.part("alignment"):
         first_edge, seeds = alignment(ctx, codes, (kp_field, ki_field), logic_side_start(ctx))
     stop = first_edge + (CYCLES_BEFORE + CYCLES_AFTER + 0.5) * T_REF
     table = ctx.folder / "loop.txt"
     with ctx.part("deck"):
+        body = loop_deck(ctx, codes, (kp_field, ki_field), [], first_edge, stop, table)
+        seeds = klu_seeds(ctx, seeds, body)
         ctx.simulate("loop", loop_deck(ctx, codes, (kp_field, ki_field), seeds, first_edge, stop, table),
-                     reltol=5e-4)
+                     reltol=5e-4, klu=True)
         result, trace = judge(ctx, table, hertz_per_code)
 
     # The TDC in the loop decides at other lags than in the sweep, because
