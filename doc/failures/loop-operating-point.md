@@ -22,8 +22,10 @@ The alignment deck adds the reference path, the dither cell and the TDC, whose
 arbiters are latches. At tt its operating point then failed by every method once the
 dither cell was in the path, while each block converged alone. The bench therefore
 finds the operating point of these blocks alone first, with div_clk held at its .ic
-level, and seeds the alignment deck with it. That small run may need gmin stepping, as
-the tdc bench's own decks do. The .ic state is taken at
+level, and seeds the alignment deck with it. The operating point of that small run
+needed gmin stepping at every corner, as the tdc bench's own decks do, so it is now a
+transient from a vdd ramp with uic, whose end state seeds the alignment deck, in the
+way the bias block is seeded from its supply ramp. The .ic state is taken at
 the tank swing of the first oscillator run, because a divider started at the wrong
 swing makes a large start transient (see the note on npn13G2 above 107 °C).
 
@@ -35,5 +37,5 @@ The operating points found by this bench are listed in the following table.
 | fast | Newton, no stepping | Newton, no stepping |
 | slow | dynamic gmin stepping, within the same run | dynamic gmin stepping, true gmin stepping for the alignment deck, within the same run |
 
-At or below 105 °C the bench fails if any deck other than the small TDC run needs
-stepping. It prints the decks that used it and their number (op_stepped_decks).
+At or below 105 °C the bench fails if any deck needs stepping. It prints the decks that
+used it and their number (op_stepped_decks).
