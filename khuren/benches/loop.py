@@ -872,7 +872,7 @@ def run(corner, folder, dither=True):
     # The main run uses a tighter reltol, so every node is seeded from the
     # operating point of the alignment run, which is the same deck. KLU takes
     # the same time points and Newton iterations as SPARSE in a cut of the
-    # deck, at about 13% less CPU.
+    # deck, at 11 to 13% less CPU.
     with ctx.part("alignment"):
         first_edge, seeds = alignment(ctx, codes, (kp_field, ki_field), logic_side_start(ctx))
     stop = first_edge + (CYCLES_BEFORE + CYCLES_AFTER + 0.5) * T_REF

@@ -39,8 +39,21 @@ Each candidate was run on the first 16 ns of the tt deck of cf03500, seeded as i
 
 ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so `.options trtol` has no effect in this deck. That explains the shorter steps around every tank crossing and most of the rejected points. Restoring trtol 7 with `set xtrtol=7` gave fewer rejected points but twice the Newton iterations, as did a looser chgtol. A looser reltol cut the points by 11% and raised the iterations by 7%. No tolerance therefore saves CPU, and none was kept.
 
-KLU took the same points and iterations as SPARSE, with 52.7 against 60.4 user CPU seconds in two cuts run side by side. It had stopped at once with "doAnalyses: out of memory" because a .nodeset on xdco.vbase, a node that touches only the ends of r3_cmc resistors, needs a diagonal element that KLU cannot add. The deck now leaves out the seeds of such nodes and runs under KLU. Saving only the vectors of the deck's table gives the same solution and holds 63 MB instead of 165 MB for the 16 ns, against about 3 GB for the whole deck.
+KLU took the same points and iterations as SPARSE, with 52.7 against 60.4 user CPU seconds in two cuts run side by side, and 92.7 against 104.3 in the first 24 ns of the final tt deck (/work/run/loopcpu/ab), where the divided edges of the two agree within 0.001 ps. It had stopped at once with "doAnalyses: out of memory" because a .nodeset on xdco.vbase, a node that touches only the ends of r3_cmc resistors, needs a diagonal element that KLU cannot add. The deck now leaves out the seeds of such nodes and runs under KLU. Saving only the vectors of the deck's table gives the same solution and holds 63 MB instead of 165 MB for the 16 ns, against about 3 GB for the whole deck.
 
 ## 3 Outcome
 
-The deck runs under KLU and saves only its table. The bench finds the coarse code from the frequencies measured so far instead of by bisection, which saves three or four oscillator runs of 14 ns. The bench still exceeds its budget of 1,200 CPU seconds a corner, because the deck alone needs about 90,800 points at the step the frequency needs, at three or more iterations each, with the circuits and the cycle count of the deck unchanged.
+The deck runs under KLU and saves only its table. The bench finds the coarse code from the frequencies measured so far instead of by bisection, which saves two or three oscillator runs of 14 ns, and the TDC logic side starts from a supply ramp, so no run at tt or fast needs stepping. The full runs of the bench after these changes are compared with the clean-clone run of cf03500 in the following table (schematic blocks, banks extracted, runs /work/run/loopcpu/final_CORNER).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| CPU of the bench (s), cf03500 | 2,015 | 2,206 | 2,432 |
+| CPU of the bench (s), now | 2,010 | 2,148 | 2,942 |
+| CPU of the deck (s), cf03500 | 1,542 | 1,610 | 1,889 |
+| CPU of the deck (s), now | 1,617 | 1,640 | 2,325 |
+| Oscillator runs, now | 6 | 6 | 7 |
+| op_stepped_decks, cf03500 | 1 | 11 | 1 |
+| op_stepped_decks, now | 0 | 8 | 0 |
+| Largest change of a divided-edge offset (ps) | 0.099 | 0.124 | 0.282 |
+
+The machine carried a load average of 4 to 19 during these runs, and the parts of the bench that did not change (the bias runs, the TDC sweep and the alignment run) took 22 to 46% more CPU at fast than in the cf03500 run, so the totals do not show the saving that the cuts run side by side do. The divided edges of KLU and SPARSE agree within 0.001 ps in those cuts, and the fine and dither codes of every cycle are unchanged, so the larger changes at slow and fast come from the TDC's start state, whose latches now hold a settled level instead of the mid-rail state of a stepped operating point. The bench still exceeds its budget of 1,200 CPU seconds a corner, because the deck alone needs about 90,800 points at the step the frequency needs, at three or more iterations each, with the circuits and the cycle count of the deck unchanged. At slow every oscillator run, the alignment and the deck still need dynamic gmin stepping, from the npn13G2 fault above 105 °C described in its own note.
