@@ -39,7 +39,7 @@ Each candidate was run on the first 16 ns of the tt deck of cf03500, seeded as i
 
 ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so `.options trtol` has no effect in this deck. That explains the shorter steps around every tank crossing and most of the rejected points. Restoring trtol 7 with `set xtrtol=7` gave fewer rejected points but twice the Newton iterations, as did a looser chgtol. A looser reltol cut the points by 11% and raised the iterations by 7%. No tolerance therefore saves CPU, and none was kept.
 
-KLU took the same points and iterations as SPARSE, with 52.7 against 60.4 user CPU seconds in two cuts run side by side, and 92.7 against 104.3 in the first 24 ns of the final tt deck (/work/run/loopcpu/ab), where the divided edges of the two agree within 0.001 ps. It had stopped at once with "doAnalyses: out of memory" because a .nodeset on xdco.vbase, a node that touches only the ends of r3_cmc resistors, needs a diagonal element that KLU cannot add. The deck now leaves out the seeds of such nodes and runs under KLU. Saving only the vectors of the deck's table gives the same solution and holds 63 MB instead of 165 MB for the 16 ns, against about 3 GB for the whole deck.
+KLU took the same points and iterations as SPARSE, with 52.7 against 60.4 user CPU seconds in two cuts run side by side, and 92.7 against 104.3 in the first 24 ns of the final tt deck (/work/run/loopcpu/ab), where the divided edges of the two agree within 0.001 ps and the time points are the same. It had stopped at once with "doAnalyses: out of memory" because a .nodeset on xdco.vbase, a node that touches only the ends of r3_cmc resistors, needs a diagonal element that KLU cannot add. The deck now leaves out the seeds of such nodes and runs under KLU. Saving only the vectors of the deck's table gives the same solution and holds 63 MB instead of 165 MB for the 16 ns, against about 3 GB for the whole deck.
 
 ## 3 Outcome
 
@@ -56,4 +56,4 @@ The deck runs under KLU and saves only its table. The bench finds the coarse cod
 | op_stepped_decks, now | 0 | 8 | 0 |
 | Largest change of a divided-edge offset (ps) | 0.099 | 0.124 | 0.282 |
 
-The machine carried a load average of 4 to 19 during these runs, and the parts of the bench that did not change (the bias runs, the TDC sweep and the alignment run) took 22 to 46% more CPU at fast than in the cf03500 run, so the totals do not show the saving that the cuts run side by side do. The divided edges of KLU and SPARSE agree within 0.001 ps in those cuts, and the fine and dither codes of every cycle are unchanged, so the larger changes at slow and fast come from the TDC's start state, whose latches now hold a settled level instead of the mid-rail state of a stepped operating point. The bench still exceeds its budget of 1,200 CPU seconds a corner, because the deck alone needs about 90,800 points at the step the frequency needs, at three or more iterations each, with the circuits and the cycle count of the deck unchanged. At slow every oscillator run, the alignment and the deck still need dynamic gmin stepping, from the npn13G2 fault above 105 °C described in its own note.
+The machine carried a load average of 4 to 19 during these runs, and the parts of the bench that did not change (the bias runs, the TDC sweep and the alignment run) took 22 to 46% more CPU at fast than in the cf03500 run, so the totals do not show the saving that the cuts run side by side do. In the first 60 ns of the fast deck, KLU took 284.8 against 321.5 user CPU seconds for SPARSE, but its time points part from those of SPARSE after the first cycle, and the divided edges of the two then differ by up to 0.11 ps. The changes of up to 0.28 ps at fast therefore come partly from the solver and partly from the TDC's start state, whose latches now hold a settled level instead of the mid-rail state of a stepped operating point. The fine and dither codes of every cycle are unchanged at every corner, and lock_error_ps, step_mismatch_pct and codes_agree_cycles move by at most 0.02 ps, 0.22 points and 0 cycles. The bench still exceeds its budget of 1,200 CPU seconds a corner, because the deck alone needs about 90,800 points at the step the frequency needs, at three or more iterations each, with the circuits and the cycle count of the deck unchanged. At slow every oscillator run, the alignment and the deck still need dynamic gmin stepping, from the npn13G2 fault above 105 °C described in its own note.
