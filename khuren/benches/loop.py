@@ -871,7 +871,7 @@ def run(corner, folder, dither=True):
 
     # The main run uses a tighter reltol, so every node is seeded from the
     # operating point of the alignment run, which is the same deck. KLU takes
-    # the same time points and Newton iterations as SPARSE in a cut of the
+    # about the same time points and Newton iterations as SPARSE in cuts of the
     # deck, at 11 to 13% less CPU.
     with ctx.part("alignment"):
         first_edge, seeds = alignment(ctx, codes, (kp_field, ki_field), logic_side_start(ctx))
