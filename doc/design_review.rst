@@ -350,11 +350,33 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
        every cycle and fails if they part; ``model_agreement`` with them (6.64,
        10.28 and 19.09% in the same runs); ``tests/test_model_constants.py``
        checks the constant.
-   * - C6, C7, C10
-     - A model parameter fitted from the judged deck, no figure for vdd ripple,
-       and CI over two cores' time.
+   * - C6
+     - The agreement model takes a parameter from the deck it is judged against.
      - Medium
-     - Open. The faults are aimed at the logic bench case or the dco bench's fine
-       runs that catch them.
-     - ``signoff/pending`` (``model_shift_fitted``, ``loop_cpu``, ``ci_cpu`` and
-       ``khuren:spec:vdd_supply_jitter``).
+     - The tdc bench's sweep drives div through a copy of tspc_div8's output
+       latch with the loop's div_clk wire, and the loop model takes the edges of
+       that sweep unmoved. The shift that would explain the deck's own decisions
+       is printed as ``tdc_loop_shift_ps``, a diagnostic only.
+     - ``model_agreement`` at tt, slow and fast in the sign-off run of a clean
+       clone (section 1.1 of the README); ``tests/test_tdc_output_stage.py`` and
+       the model-parameter test of ``tests/test_loop_bench.py``.
+   * - C7
+     - Ripple on the 1.2 V supply is in no figure.
+     - Medium
+     - Open. The model bench measures the delay pushing by vdd of ref_buffer,
+       the dither, the TDC centre and the divided edge, and the DCO's pushing by
+       vdd, and prints ``vdd_jitter_ps``, which misses at every corner. A quiet
+       rail, vddq_reg, takes the pushing runs below 0.1 ps but is not yet in
+       the benches' decks.
+     - ``khuren:spec:vdd_supply_jitter`` and ``vddq_integration`` in
+       ``signoff/pending``; attempts 1 and 2 in
+       ``doc/failures/vdd-ripple-jitter.md``.
+   * - C10
+     - CI does not fit a two-core machine.
+     - Medium
+     - Open. The faults run the logic bench case or the dco bench's fine runs
+       that catch them, the flow repairs timing once and pads its cells for pin
+       access, and the loop bench finds its codes in fewer runs, but the loop,
+       model, dco and spur benches and the flow stay over their budgets.
+     - The CPU table of section 1.7 of the README; ``ci_cpu``, ``loop_cpu``,
+       ``model_cpu``, ``block_cpu`` and ``flow_cpu`` in ``signoff/pending``.

@@ -59,6 +59,7 @@ package khuren_pkg;
     localparam int HopCrossings = 2;
     localparam int LossCycles = 8;
     localparam int HopHoldoffCycles = 16;
+    localparam int HopQuietCycles = 1024;
     localparam int MaxAttempts = 3;
     localparam int LearnCycles = 64;
     localparam int MeanShift = 6;

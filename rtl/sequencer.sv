@@ -890,18 +890,28 @@ module sequencer
                                                          counted_lsb);
                                 enter(StateHopcal, HopObserve);
                             end
+                            // A trial band that lands within a fraction of an LSB
+                            // of the target drifts too slowly to measure inside the
+                            // state's time limit. Its step is then taken as the move
+                            // itself, with the in-band count at its largest.
                             HopObserve:
                                 if (error_magnitude >= BandEdge) begin
                                     drift_up_next  = !error[6];
                                     crossing_next  = '0;
                                     in_band_next   = '0;
                                     enter(StateHopcal, HopPreset);
+                                end else if (timer >= 13'(HopQuietCycles - 1)) begin
+                                    cycles_small_next  = '1;
+                                    enter(StateHopcal, HopRecentre);
                                 end
                             HopPreset:
                                 if (hop_position >= RangeEnd) enter(StateHopcal, HopMeasure);
                             HopMeasure: begin
                                 if (hop_in_band && (in_band != '1)) in_band_next  = in_band + 13'd1;
-                                if (hop_position <= -RangeEnd) begin
+                                if ((hop_position > -RangeEnd) && (timer >= 13'(HopQuietCycles - 1))) begin
+                                    cycles_small_next  = '1;
+                                    enter(StateHopcal, HopRecentre);
+                                end else if (hop_position <= -RangeEnd) begin
                                     crossing_next  = crossing + 4'd1;
                                     if (crossing == 4'(HopCrossings - 1)) begin
                                         cycles_small_next  = in_band;

@@ -161,3 +161,14 @@ def test_stage_taken_from_a_netlist_that_holds_the_cell():
     session = bench.Session("", netlist, 1.2, "/nonexistent", bench.FAST)
     assert session.stage == bench.output_stage(netlist) != bench.output_stage(CELL)
     assert bench.Session("", "* no divider\n", 1.2, "/nonexistent", bench.FAST).stage == bench.output_stage(CELL)
+
+
+def test_settling_cycle_limit_is_the_first_clk_edge():
+    bench.divider_sources([bench.EARLIEST_SETTLE + 1e-12, -150e-12], 1.7e-9, 0.7e-9, 1.2)
+    with pytest.raises(RuntimeError):
+        bench.divider_sources([bench.EARLIEST_SETTLE - 1e-12, -150e-12], 1.7e-9, 0.7e-9, 1.2)
+
+
+def test_dither_lead_keeps_the_first_clk_edge_after_time_zero():
+    assert -bench.DITHER_LEAD > bench.EARLIEST_SETTLE
+    bench.divider_sources([-bench.DITHER_LEAD] * 8, 1.5e-9, 0.8e-9, 1.2)

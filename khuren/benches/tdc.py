@@ -31,6 +31,8 @@ CLOCK_EDGE = 72e-12
 CLOCK_LOW = 0.5e-9      # clk low after each edge, half the 1 GHz cycle
 CLOCK_AHEAD = 0.2e-9    # clk rise before the first div edge
 DIV_LEAD = 0.1e-9       # clk falls this far ahead of the requested delay
+DITHER_LEAD = 60e-12    # div ahead of the source edge in the dither runs
+EARLIEST_SETTLE = CLOCK_EDGE / 2 + CLOCK_AHEAD + DIV_LEAD - FIRST_EDGE
 SUPPLIES = ("vdd", "vss")
 CODE_EDGE = 50e-12
 CODE_CHANGE = 0.75e-9
@@ -58,7 +60,8 @@ class Plan:
 # within 0.05 ps at tt and slow. The dither runs hold div far ahead of ref,
 # where no arbiter races, so their period is set by the code lines. The grid
 # ends 60 ps either side of zero lag, and a flag beyond it is reached by
-# widening one and two grid steps at a time.
+# widening one to sixteen grid steps at a time, so a TDC of twice the range
+# still shows both flags within a few rounds.
 FAST = Plan(period=1.7e-9, high=0.7e-9, step_limit=8e-12, spacing=6e-12, span=60e-12, resolution=0.9e-12,
             flag_resolution=4e-12, rounds=10, dither_period=1.5e-9, dither_high=0.8e-9, dither_step_limit=5e-12)
 
@@ -258,7 +261,10 @@ class Session:
 
     def simulate(self, name, delays, codes, period, high, step_limit):
         """One transient after a settling cycle, returning the printed rows of the requested cycles."""
-        delays = np.concatenate([[delays[0]], delays])
+        # The settling cycle repeats the first delay, or the run's latest where
+        # the first is too early for the clk edge ahead of it in the deck.
+        settle = delays[0] if delays[0] > EARLIEST_SETTLE else max(delays)
+        delays = np.concatenate([[settle], delays])
         codes = [codes[0], *codes]
         deck = sweep_deck(self.header, self.netlist, delays, codes, period, high, step_limit, self.vdd, self.stage)
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -273,19 +279,21 @@ class Session:
     def dither(self, count=DITHER_CODES):
         """ref_clk delay at dither codes 0 to count - 1, and the source delay that puts div on ref_clk."""
         plan = self.plan
-        # With the two source edges together, div reaches the TDC over 150 ps
-        # ahead of ref_clk, so every arbiter decides the same way at every code.
+        # div leads the source edge by DITHER_LEAD and reaches the TDC about
+        # 230 ps ahead of ref_clk, so every arbiter decides the same way at every
+        # code, also in a TDC whose range has grown by a slow stage.
         codes = list(range(count))
-        _, bits, edges = self.simulate("dither", np.zeros(count), codes, plan.dither_period,
+        _, bits, edges = self.simulate("dither", np.full(count, -DITHER_LEAD), codes, plan.dither_period,
                                        plan.dither_high, plan.dither_step_limit)
         if np.any(edges[:, 3] < 0.95):
             raise RuntimeError("ref_clk has not completed its rise inside the timing window")
         _, early, _ = decode(bits)
         if not early.all():
-            raise RuntimeError("the early flag is not asserted with the source edges together")
+            raise RuntimeError("the early flag is not asserted with div ahead of the source edge")
         centres = edges[:, 0] * 1e-12
         ref_delay = edges[0, 1] * 1e-12
-        div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, count + 1) * plan.dither_period)
+        # div's delay from an unmoved source edge, so the lead is added back
+        div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, count + 1) * plan.dither_period) + DITHER_LEAD
         return centres, ref_delay - float(np.mean(div_delay))
 
     def sweep(self, offset, flags=True):
@@ -305,7 +313,7 @@ class Session:
             requested, lag, ones, early, late = samples
             wanted = list(measure.midpoints(lag, ones, early, late, plan.resolution, flag_resolution))
             shortest, longest = np.argmin(lag), np.argmax(lag)
-            reach = plan.spacing * np.array([1, 2])
+            reach = plan.spacing * np.array([1, 2, 4, 8, 16])
             if not (early[shortest] if flags else ones[shortest] == 0):
                 wanted += list(lag[shortest] - reach)
             if not (late[longest] if flags else ones[longest] == measure.CODES):

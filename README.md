@@ -215,14 +215,16 @@ The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's
 OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
 and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
 typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
-the bench makes itself (`benches/logic/test_activity.py`). In flow run build/run/flow3/flow2
-of the present RTL, on two threads, the logic routed to 15,668 cells with no routing,
+the bench makes itself (`benches/logic/test_activity.py`). In the sign-off run of a clean
+clone of 7d88710, on two threads, the logic routed to 15,633 cells with no routing,
 antenna, slew or capacitance violation. Hold is met by 0.068 ns at fast. Setup misses by
-1.514 ns at slow in the filter's integral and fine registers, the power estimate is
-22.65 mW against 2.4, and the bench took 4,102 CPU-seconds. Every register that holds in
+1.500 ns at slow in the filter's integral and fine registers, the power estimate is
+20.29 mW against 2.4, and the bench took 2,611 CPU-seconds. Every register that holds in
 TRACK sits behind an sg13g2_lgcp_1 gate (`rtl/clock_gate.sv`), and ref_clk is inverted
-once at the root of the tree (`flow/pre_cts.tcl`). These figures stand in
-`signoff/pending`, and the three attempts are described in
+once at the root of the tree (`flow/pre_cts.tcl`). Timing is repaired once, after global
+routing, and every cell keeps one free site to its right (`flow/padding.tcl`), because
+pin access spent most of its time on clusters of abutting cells. These figures stand in
+`signoff/pending`, and the four attempts are described in
 `doc/failures/flow-logic-attempts.md`.
 
 The PI filter (`rtl/pi_filter.sv`) forms the phase error from q, early, late and the
@@ -298,8 +300,9 @@ bank is drawn with seven rows of switch fingers instead of eight, which LVS of
 `signoff/banks.toml` catches. In `fine_code_swap` the code lines of fine bits 5 and 6
 are swapped in the schematic and the layout alike, so LVS still matches. Sign-off redraws
 and re-extracts the banks with the fault and runs the dco bench's fine runs alone at tt
-(`python3 -m khuren.benches.dco --fine-step`), which find the 4.0 GHz coarse code by
-bisection and measure the fine step from code 60 to 68 as the whole bench does. With the
+(`python3 -m khuren.benches.dco --fine-step`), which find the 4.0 GHz coarse code from
+four coarse codes at fine code 64 and the fine ends of its neighbours, and measure the
+fine step from code 60 to 68 as the whole bench does. With the
 fault it reads 8,057 kHz from code 63 to 64 against the fine_lsb limit of 150 kHz, and
 136.7 kHz without it, in 174 to 195 CPU-seconds.
 
