@@ -87,6 +87,7 @@ plots:
 	$(PYTHON) -m khuren.plots build/run/loop/tt_nodither doc/plots/lock_transient_nodither.png
 	$(PYTHON) -m khuren.benches.dco --plot doc/plots/dco_tuning.png
 	$(PYTHON) -m khuren.benches.regulator --plot build/signoff/khuren/spec/regulator/tt doc/plots/regulator_tt.png
+	$(PYTHON) doc/plots/supply_jitter.py doc/plots/supply_jitter.png $(foreach corner,tt slow fast,build/signoff/khuren/spec/model/$(corner)/vdd_push/curves.json)
 
 signoff: cosim layout
 	@mkdir -p build

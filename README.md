@@ -38,20 +38,19 @@ the regulator, started from en in a run of its own and held at that state when e
 deck starts. After `make ci` every figure of the run is in
 `build/signoff/khuren/report.json`.
 
-The figures of the loop bench are listed in the following table, from the runs
-build/run/lead/loop_tt, loop_slow and loop_fast of the present deck (schematic blocks,
-extracted banks, noiseless).
+The figures of the loop bench are listed in the following table, from the sign-off run
+of `.ci/run` on a clean clone of e34bf8b (schematic blocks, extracted banks, noiseless).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, cycles 24 to 55 (ps) | 3.49 | 2.54 | 4.21 | at most 20 |
+| Lock error, cycles 24 to 55 (ps) | 3.50 | 2.54 | 4.22 | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model, cycles 8 to 31 (%) | 6.64 | 10.28 | 19.09 | at most 20 |
+| Step mismatch against the model, cycles 8 to 31 (%) | 6.63 | 5.80 | 19.21 | at most 20 |
 | Power, vin and vdd (mW) | 52.14 | 45.86 | 56.64 | at most 60 |
 | Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 | |
-| TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 | |
-| Fitted TDC shift, diagnostic (ps) | -4.53 | -11.05 | +1.20 | |
+| TDC step in the loop (ps) | 12.11 | 12.34 | 12.69 | |
+| TDC shift that would explain the deck, diagnostic (ps) | -0.08 | +1.00 | +0.20 | |
 | Codes equal to the model's from the load edge (cycles) | 8 | 9 | 8 | |
 
 The lock error is the largest departure of the divided-edge offset from its median over
@@ -63,9 +62,13 @@ offset, codes, integrator and LFSR state. The model takes the fine bits binary a
 step at the preset, and the carry into bit 6 from the oscillator runs at fine codes 48
 and 64, because the drawn array steps up to half an LSB light there. For a loop with
 half the model's gain this figure reads about 56% (test
-`tests/test_model_agreement.py`). The model's TDC edges are still moved by the shift
-that explains the deck's own TDC decisions, which the architecture allows only as a
-diagnostic. That case stands in `signoff/pending` as `model_shift_fitted`. The deck of
+`tests/test_model_agreement.py`). The model's TDC edges come from the tdc bench's sweep,
+in which div is driven through a copy of tspc_div8's output latch with the loop's
+div_clk wire, and no parameter of the model is fitted to the deck. The shift that would
+explain the deck's own TDC decisions is printed beside the figure as a diagnostic only.
+With the sweep's earlier drive, a pulse source behind 1 kohm, the model read 34.8, 81.4
+and 17.4% against the decks of the clean-clone run of cf03500 (runs /work/run/tdcedge). At fast the figure moves between about 17 and 19% with edges that differ
+by 0.7 ps, so its margin there is small. The deck of
 8 and 24 cycles that the LFSR started from its seed read lock errors of 13.9, 11.7 and
 14.9 ps and step mismatches of 14.42, 14.01 and 20.21%, with d at 0 in most cycles.
 
@@ -97,19 +100,22 @@ lock time from a cold start of the real RTL in Icarus closed around the model, w
 initial phase and residual drawn from a fixed seed. Jitter and phase noise are
 estimates.
 
-The figures of the model bench are listed in the following table.
+The figures of the model bench are listed in the following table, from the sign-off run
+of `.ci/run` on a clean clone of e34bf8b.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Bandwidth (MHz) | 0.945 | 0.984 | 0.976 | 0.7 to 1.4 | model, fed by the block runs |
-| Peaking (dB) | 1.00 | 0.96 | 0.97 | at most 1.5 | model, fed by the block runs |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.50 | 0.51 | 0.41 | at most 2 | model, fed by the block runs |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.012 | 0.028 | 0.009 | at most 2 | model, regulator AC and DCO pushing |
-| Frequency of the worst supply jitter (MHz) | 0.45 | 0.43 | 0.49 | | model |
-| Lock time from enable (µs) | 49.4 | 48.3 | 49.8 | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.7 | -116.3 | -121.2 | | banks extracted, ISF and .noise |
-| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -179.7 | -177.7 | -181.9 | | banks extracted, ISF, .noise and core power |
-| DCO pushing by vdda, bias block included (MHz/V) | 1.98 | 2.55 | 1.72 | | banks extracted, DCO and bias runs |
+| Bandwidth (MHz) | 0.985 | 0.993 | 1.004 | 0.7 to 1.4 | model, fed by the block runs |
+| Peaking (dB) | 1.02 | 1.02 | 1.01 | at most 1.5 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.44 | 0.64 | 0.53 | at most 2 at slow | model, fed by the block runs |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.013 | 0.029 | 0.009 | at most 2 | model, regulator AC and DCO pushing |
+| Frequency of the worst vin jitter (MHz) | 0.43 | 0.40 | 0.50 | | model |
+| Supply-induced jitter, 30 mV pp on vdd (ps pp) | 14.73 | 11.75 | 18.20 | at most 2 | model, delay and DCO pushing by vdd |
+| Frequency of the worst vdd jitter (MHz) | 0.32 | 0.10 | 0.34 | | model |
+| Lock time from enable, worst of 16 seeds (µs) | 51.9 | 50.0 | 53.3 | at most 100 | RTL in Icarus around the model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.6 | -116.1 | -121.1 | | banks extracted, ISF and .noise |
+| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -179.6 | -177.5 | -181.9 | | banks extracted, ISF, .noise and core power |
+| DCO pushing by vdda, bias block included (MHz/V) | 1.99 | 2.54 | 1.80 | | banks extracted, DCO and bias runs |
 
 The .noise runs hold the tank with vdda from a source at the regulator's settled level,
 because a regulator can't sink the current that the holders push back through the coil.
@@ -135,6 +141,23 @@ the dividers and the output buffer is not included. The DCO figure of merit is
 L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at 1 MHz, with P the power that the core and coil draw
 from vdda in the pushing run.
 
+The vdd figure takes the delay pushing by vdd of ref_buffer, the dither, the TDC's
+decision and the divided edge (cml2cmos and tspc_div8), and the DCO's pushing by vdd,
+each from two runs with vdd 50 mV either side of its corner level (`khuren/benches/vdd_push.py`).
+The edges pass to the output through the closed-loop transfer and the DCO's frequency
+through the error transfer, with their signs, since one ripple moves them all. At tt the
+divided edge moves by -400 ps/V against -9 ps/V for ref_buffer and -193 ps/V for the
+dither, and the DCO by 14 MHz/V, most of it through the coarse bank's switch bias, which
+is divided from vdd. The row misses by a factor of six to nine at every corner
+(`khuren:spec:vdd_supply_jitter` in `signoff/pending`). A quiet 1.2 V rail for the timing
+path, vddq_reg (`circuits/vddq_reg.sp`, from vdda following vref), took the same pushing
+runs to 0.08, 0.04 and 0.05 ps pp with those cells on it, but no bench's deck runs them
+there yet (`vddq_integration`, `doc/failures/vdd-ripple-jitter.md`). The curves of vin
+and vdd at every corner are shown below (`doc/plots/supply_jitter.png`, model, drawn by
+`make plots` from the model bench runs of the sign-off run of e34bf8b).
+
+![Supply-induced jitter against ripple frequency](doc/plots/supply_jitter.png)
+
 The bench also ramps the temperature from -40 to 125 °C in TRACK at tt with band tables
 from two dco runs at those temperatures. With vdda from the regulator the DCO drifts by
 -27.6 kHz/K, which moves it about 4.6 MHz over the ramp, inside the fine span,
@@ -145,9 +168,10 @@ coefficient. Band hops through such a ramp are shown by the logic bench at an as
 ### 1.3 Blocks
 
 The figures of the block benches are listed in the following table, from the sign-off
-run of `.ci/run` on a clean clone of cf03500. The DCO and spur figures come from the extracted banks with the other blocks
+run of `.ci/run` on a clean clone of e34bf8b. The DCO and spur figures come from the extracted banks with the other blocks
 from their schematics and vdda from the regulator, the TDC and regulator figures from the
-schematic.
+schematic. The TDC bench drives div through a copy of tspc_div8's output latch with the
+loop's div_clk wire, as the TDC sees it in the loop.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -161,10 +185,10 @@ schematic.
 | Bank switch oxide, worst (V) | 1.089 | 1.028 | 1.152 | at most 1.32 | dco |
 | DCO pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.62 | 1.82 | | dco |
 | DCO pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 | | dco |
-| TDC step (ps) | 12.11 | 12.31 | 12.54 | 7 to 19 | tdc |
-| TDC DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 | at most 0.5 | tdc |
-| TDC DNL over 20 mismatch samples (LSB) | 0.387 | | | at most 0.5 | tdc, seeds 1 to 20 |
-| Dither span (TDC step) | 1.033 | 1.017 | 1.005 | 0.7 to 1.3 | tdc |
+| TDC step (ps) | 12.11 | 12.34 | 12.69 | 7 to 19 | tdc |
+| TDC DNL, worst of codes 1 to 7 (LSB) | 0.192 | 0.155 | 0.122 | at most 0.5 | tdc |
+| TDC DNL over 20 mismatch samples (LSB) | 0.384 | | | at most 0.5 | tdc, seeds 1 to 20 |
+| Dither span (TDC step) | 1.033 | 1.014 | 0.993 | 0.7 to 1.3 | tdc |
 | Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 | at most -40 | spur |
 | Logic bench failures, 28 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
@@ -216,10 +240,11 @@ OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with th
 and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
 typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
 the bench makes itself (`benches/logic/test_activity.py`). In the sign-off run of a clean
-clone of 7d88710, on two threads, the logic routed to 15,633 cells with no routing,
+clone of e34bf8b, on two threads, the logic routed to 15,576 cells with no routing,
 antenna, slew or capacitance violation. Hold is met by 0.068 ns at fast. Setup misses by
-1.500 ns at slow in the filter's integral and fine registers, the power estimate is
-20.29 mW against 2.4, and the bench took 2,611 CPU-seconds. Every register that holds in
+1.714 ns at slow in the filter's integral and fine registers (1.500 ns in the run of
+7d88710, before the change to HOPCAL), the power estimate is 19.60 mW against 2.4, and
+the bench took 2,455 CPU-seconds. Every register that holds in
 TRACK sits behind an sg13g2_lgcp_1 gate (`rtl/clock_gate.sv`), and ref_clk is inverted
 once at the root of the tree (`flow/pre_cts.tcl`). Timing is repaired once, after global
 routing, and every cell keeps one free site to its right (`flow/padding.tcl`), because
@@ -304,7 +329,7 @@ and re-extracts the banks with the fault and runs the dco bench's fine runs alon
 four coarse codes at fine code 64 and the fine ends of its neighbours, and measure the
 fine step from code 60 to 68 as the whole bench does. With the
 fault it reads 8,057 kHz from code 63 to 64 against the fine_lsb limit of 150 kHz, and
-136.7 kHz without it, in 174 to 195 CPU-seconds.
+136.7 kHz without it, in 123 to 132 CPU-seconds.
 
 The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_array.png`).
 
@@ -315,36 +340,37 @@ The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_ar
 ### 1.7 Run time
 
 The CPU time of each run, and the wall time of the whole of `.ci/run`, are listed in the
-following table, from the sign-off run of `.ci/run` on a clean clone of commit cf03500
+following table, from the sign-off run of `.ci/run` on a clean clone of commit e34bf8b
 with an empty HOME on 8 cores (the cpu_s that each run printed, and the budgets of the
 architecture's verification section).
 
 | Run | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget (CPU-s) |
 |---|---|---|---|---|
-| loop | 2015 | 2206 | 2432 | 1200 a corner |
-| model | 1079 | 677 | 650 | 720 a corner |
-| dco | 657 | 929 | 736 | 480 a corner |
-| spur | 406 | 337 | 365 | 240 a corner |
-| tdc | 94 | 84 | 85 | 90 a run |
-| tdc, 20 mismatch samples at tt | 1783 in all | | | 1800 |
-| regulator | 37 | 37 | 38 | 120 a corner with crossings |
-| crossings (no corner) | 158 | | | |
-| logic (no corner) | 190 | | | 300 with reset |
+| loop | 2046 | 2358 | 2653 | 1200 a corner |
+| model | 1282 | 843 | 787 | 720 a corner |
+| dco | 707 | 1050 | 828 | 480 a corner |
+| spur | 457 | 413 | 423 | 240 a corner |
+| tdc | 95 | 112 | 102 | 90 a run |
+| tdc, 20 mismatch samples at tt | 1950 in all | | | 1800 |
+| regulator | 39 | 45 | 53 | 120 a corner with crossings |
+| crossings (no corner) | 193 | | | |
+| logic (no corner) | 202 | | | 300 with reset |
 | reset (no corner) | 1 | | | |
-| flow (no corner, two threads) | 3322 | | | 900 |
-| fault circuit_tdc_stage_length, tdc bench at three corners | 303 | | | |
-| fault regulator_filter_switch, regulator bench at three corners | 118 | | | |
-| fault fine_code_swap, fine runs at tt, clean and with the fault | 251 | | | |
-| faults logic_gray_rising and logic_learned_sign, one case each, clean and with the fault | 81 | | | |
+| flow (no corner, two threads) | 2455 | | | 900 |
+| fault circuit_tdc_stage_length, tdc bench at three corners | 404 | | | |
+| fault regulator_filter_switch, regulator bench at three corners | 134 | | | |
+| fault fine_code_swap, fine runs at tt, clean and with the fault | 255 | | | |
+| faults logic_gray_rising and logic_learned_sign, one case each, clean and with the fault | 88 | | | |
 
-The runs add to about 19,100 CPU-seconds (318 CPU-minutes), and `time` of the whole
-`.ci/run` gave 322 CPU-minutes with the tests, the layout and the drawn banks' sign-off,
+The runs add to about 19,850 CPU-seconds (331 CPU-minutes), and `time` of the whole
+`.ci/run` gave 337 CPU-minutes with the tests, the layout and the drawn banks' sign-off,
 against the 200 that CI is allowed (`ci_cpu` in `signoff/pending`). The wall time was
-50 minutes on 8 cores, where the three loop runs of 36 to 43 minutes and the flow's 39
-minutes set the length, and the faults took 5 minutes after them. On two cores the same
-runs would take about 160 minutes. The loop bench is over its budget at every corner
-(`loop_cpu`), mostly in the deck of 56 cycles, and so are the model bench at tt, from
-the band runs at -40 and 125 °C for the ramp, the dco and spur benches, and the flow.
+55 minutes on 8 cores, where the three loop runs of 36 to 47 minutes and the flow set the
+length, and the faults took 7 minutes after them. On two cores the same runs would take
+about 170 minutes. The loop bench is over its budget at every corner (`loop_cpu`), about
+80% of it in the deck of 56 cycles, whose 90,800 time points at 5 ps cost about 3.7
+Newton iterations each, most of it in the MOS model. The model, dco, spur and tdc
+benches and the flow are over their budgets too (`model_cpu`, `block_cpu`, `flow_cpu`).
 
 ## 2 Use
 

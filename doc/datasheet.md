@@ -56,7 +56,7 @@ The corners at which every figure is given are listed in the following table.
 
 The rows of the specification are listed in the following table, with the figure at
 each corner where the row names it, from the sign-off run of `.ci/run` on a clean clone of
-cf03500.
+e34bf8b.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -65,27 +65,29 @@ cf03500.
 | Band overlap (band) | at least 0.25 | 0.433 | 0.350 | 0.633 | schematic, banks extracted | dco |
 | Fine LSB near 4.0 GHz (kHz) | at most 150 | 136.7 | 136.9 | 138.9 | schematic, banks extracted | dco |
 | Fine span (band) | at least 1.25 | 1.614 | 1.487 | 1.712 | schematic, banks extracted | dco |
-| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.45 | 0.64 | 0.59 | model | model |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.013 | 0.029 | 0.009 | model, regulator and DCO schematic | model |
-| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.991 | 0.980 | 0.987 | model | model |
-| Peaking (dB) | at most 1.5 | 1.02 | 1.03 | 1.02 | model | model |
-| Lock time from enable, worst of 16 seeds (µs) | at most 100 | 51.9 | 51.0 | 52.3 | RTL around the model | model |
-| TDC step (ps) | 7 to 19 | 12.11 | 12.31 | 12.54 | schematic | tdc |
-| TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.387 | | | schematic | tdc |
+| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.44 | 0.64 | 0.53 | model | model |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.012 | 0.029 | 0.009 | model, regulator and DCO schematic | model |
+| Supply-induced jitter, 30 mV pp on vdd (ps pp) | at most 2.0 | 14.73 | 11.75 | 18.20 | model, delay and DCO pushing by vdd | model, open |
+| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.985 | 0.993 | 1.004 | model | model |
+| Peaking (dB) | at most 1.5 | 1.02 | 1.02 | 1.01 | model | model |
+| Lock time from enable, worst of 16 seeds (µs) | at most 100 | 51.9 | 50.0 | 53.3 | RTL around the model | model |
+| TDC step (ps) | 7 to 19 | 12.11 | 12.34 | 12.69 | schematic | tdc |
+| TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.384 | | | schematic | tdc |
 | Reference spur, fine code toggling (dBc) | at most -40 | -61.6 | -60.3 | -59.7 | schematic, banks extracted | spur |
 | Power, both supplies (mW) | at most 60 at tt | 52.14 | 45.86 | 56.64 | schematic, banks extracted | loop |
-| Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.49 | 2.54 | 4.21 | schematic, banks extracted | loop |
+| Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.50 | 2.54 | 4.22 | schematic, banks extracted | loop |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
 | Correction sign after a 40 ps step | 1 | 1 | 1 | 1 | schematic, banks extracted | loop |
-| Model against transistor loop, 40 ps step (%) | at most 20 | 6.64 | 10.28 | 19.09 | model and schematic | loop |
+| Model against transistor loop, 40 ps step (%) | at most 20 | 6.63 | 5.80 | 19.21 | model and schematic | loop |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
-| Setup slack of the routed logic, slow (ns) | at least 0 | -1.514 | | | routed logic | flow, open |
+| Setup slack of the routed logic, slow (ns) | at least 0 | -1.714 | | | routed logic | flow, open |
 | Hold slack of the routed logic, fast (ns) | at least 0 | +0.068 | | | routed logic | flow |
 | Routing and DRC violations of the logic | 0 | 0 | | | routed logic | flow |
 
 The stretch row of integrated jitter (at most 1.6 ps rms) is met at every corner, and the
-stretch row of supply-induced jitter (at most 1.0 ps peak-to-peak) is met at every corner.
+stretch row of supply-induced jitter from vin (at most 1.0 ps peak-to-peak) is met at every
+corner. The row of supply-induced jitter from vdd is missed at every corner (section 5.2).
 
 ## 5 Loop
 
@@ -96,22 +98,23 @@ under Verilator and vdda from the regulator. At each corner it measures its own 
 step and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from
 codes found by oscillator runs, runs 3 preset cycles and 5 more, steps the reference by
 40 ps and runs 48 cycles more. The dither LFSR starts from the state it holds 4,096
-steps after its seed. Its figures, from the runs build/run/lead/loop_tt, loop_slow and
-loop_fast, are listed in the following table.
+steps after its seed. Its figures, from the sign-off run of `.ci/run` on a clean clone
+of e34bf8b, are listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock error, cycles 24 to 55 (ps) | 3.49 | 2.54 | 4.21 |
-| Step mismatch against the model, cycles 8 to 31 (%) | 6.64 | 10.28 | 19.09 |
+| Lock error, cycles 24 to 55 (ps) | 3.50 | 2.54 | 4.22 |
+| Step mismatch against the model, cycles 8 to 31 (%) | 6.63 | 5.80 | 19.21 |
 | Power from vin (mW) | 51.57 | 45.33 | 55.96 |
 | Power from vdd (mW) | 0.57 | 0.53 | 0.67 |
 | Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 |
-| TDC step in the loop (ps) | 12.11 | 12.31 | 12.54 |
+| TDC step in the loop (ps) | 12.11 | 12.34 | 12.69 |
 | PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 6.500, 0.2188 | 6.500, 0.2344 | 7.000, 0.2500 |
 
 The lock error is judged over the last 32 cycles of the deck, which begin 16 cycles
-after the step. The model's TDC edges are still moved by a shift fitted to the deck's own
-decisions (open item `model_shift_fitted`). The power counts the current from vin at 3.3 V and
+after the step. The model's TDC edges come from the tdc bench's sweep with div driven
+through a copy of tspc_div8's output latch, and no parameter of the model is fitted to the
+deck. The power counts the current from vin at 3.3 V and
 from vdd, and leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
 power budget).
 
@@ -122,24 +125,34 @@ power budget).
 The model bench measures the blocks at each corner and runs the phase-domain model of
 `khuren/model/` with the real quantizer, dither, band and fine tables, loop delay and
 noise sources. The cold start runs the RTL in Icarus around the model. Its figures, from
-the sign-off run of `.ci/run` on a clean clone of cf03500, are listed in the following
-table.
+the sign-off run of `.ci/run` on a clean clone of e34bf8b, are listed in the following
+table. The noise of the TDC, divider and reference buffer comes from the same bench in the
+clean-clone run of cf03500.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth (MHz) | 0.991 | 0.980 | 0.987 |
-| Peaking (dB) | 1.02 | 1.03 | 1.02 |
-| Integrated jitter (ps rms, estimate) | 0.45 | 0.64 | 0.59 |
-| Supply-induced jitter (ps pp) | 0.013 | 0.029 | 0.009 |
-| Worst ripple frequency (MHz) | 0.44 | 0.39 | 0.49 |
-| Lock time, worst of 16 seeds (µs) | 51.9 | 51.0 | 52.3 |
+| Bandwidth (MHz) | 0.985 | 0.993 | 1.004 |
+| Peaking (dB) | 1.02 | 1.02 | 1.01 |
+| Integrated jitter (ps rms, estimate) | 0.44 | 0.64 | 0.53 |
+| Supply-induced jitter from vin (ps pp) | 0.013 | 0.029 | 0.009 |
+| Worst vin ripple frequency (MHz) | 0.43 | 0.40 | 0.50 |
+| Supply-induced jitter from vdd (ps pp) | 14.73 | 11.75 | 18.20 |
+| Worst vdd ripple frequency (MHz) | 0.32 | 0.10 | 0.34 |
+| Lock time, worst of 16 seeds (µs) | 51.9 | 50.0 | 53.3 |
 | TDC, divider and reference buffer noise (ps rms, estimate) | 0.26, 0.23, 0.10 | 0.42, 0.35, 0.14 | 0.17, 0.16, 0.08 |
 
-Supply-induced jitter is the peak-to-peak output jitter for a 30 mV peak-to-peak sine on
-vin, from the regulator's vin-to-vdda transfer at 13.3 mA, the DCO's pushing by vdda
-(the bias block's own change with vdda included) and the linearised loop with the
-normalisation result, taken at its worst frequency from 100 kHz to 20 MHz. It leaves
-out the delay pushing of the dividers and the output buffer.
+Supply-induced jitter is the peak-to-peak output jitter for a 30 mV peak-to-peak sine,
+taken at its worst frequency from 100 kHz to 20 MHz with the linearised loop and the
+normalisation result. On vin it comes from the regulator's vin-to-vdda transfer at
+13.3 mA and the DCO's pushing by vdda (the bias block's own change with vdda included).
+On vdd it comes from the delay pushing of ref_buffer, the dither, the TDC's decision and
+the divided edge, and from the DCO's pushing by vdd through the banks' bias and code
+lines, each measured with vdd 50 mV either side of its level. The vdd figure misses its
+limit by a factor of six to nine, because the timing path and the coarse bank's switch
+bias run from vdd. A quiet 1.2 V rail of its own regulator takes the same pushing runs
+below 0.1 ps pp, and is not yet in the loop (section 12).
+
+![Supply-induced jitter against ripple frequency at every corner (model)](plots/supply_jitter.png)
 
 ![Phase noise by source at slow (estimate)](plots/phase_noise_slow.png)
 
@@ -147,7 +160,7 @@ out the delay pushing of the dividers and the output buffer.
 
 The DCO bench sweeps every coarse code at both fine ends on the extracted banks with
 vdda from the regulator, and steps the fine code across the carry into bit 6 near
-4.0 GHz. Its figures, from the sign-off run of `.ci/run` on a clean clone of cf03500, are
+4.0 GHz. Its figures, from the sign-off run of `.ci/run` on a clean clone of e34bf8b, are
 listed in the following table.
 
 | Figure | tt | slow | fast |
@@ -211,13 +224,16 @@ At the four crossings of the corners the regulator meets every row that sign-off
 
 ## 8 TDC, dither and spur
 
-The figures of the TDC and spur benches are listed in the following table.
+The TDC bench sweeps the lag between ref and div at the TDC's pins, with ref from
+ref_buffer and the dither cell and div from a copy of tspc_div8's output latch with the
+loop's div_clk wire. The figures of the TDC and spur benches, from the sign-off run of
+`.ci/run` on a clean clone of e34bf8b, are listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| TDC step (ps) | 12.11 | 12.31 | 12.54 |
-| DNL, worst of codes 1 to 7 (LSB) | 0.175 | 0.156 | 0.115 |
-| Dither span (TDC step) | 1.033 | 1.017 | 1.005 |
+| TDC step (ps) | 12.11 | 12.34 | 12.69 |
+| DNL, worst of codes 1 to 7 (LSB) | 0.192 | 0.155 | 0.122 |
+| Dither span (TDC step) | 1.033 | 1.014 | 0.993 |
 | Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 |
 
 ## 9 Logic
@@ -298,22 +314,25 @@ parameters of the model bench run build/run/modelhelper/model_tt).
 | model bench, fast | 16 | 72.02 | 46.98 | 0 | 0 |
 | lock-seeds, tt | 256 | 56.37 of the 255 that locked | 45.84 | 1 (0.4%) | 1 (seed 218) |
 
-Seed 218 retried once and was still in HOPCAL at the cut-off. Its cause is not yet
-found, and it stands in `signoff/pending` as `lock_seeds_tt`.
+Seed 218 retried once and was still in HOPCAL at the cut-off. HOPCAL waited there on a
+trial band that landed within half an LSB of the target and drifted too slowly to be
+timed. A trial band that has not drifted across the window within 1,024 cycles is now
+taken as on frequency, and seed 218 then locks in 51.5 µs (model plant with the tt
+parameters of the clean-clone run of 7d88710). The sweep of 256 has not been run again,
+so the case stays in `signoff/pending` as `lock_seeds_tt`.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
 flow`) on two threads. The figures of the routed logic are listed in the following table
-(flow run build/run/flow3/flow2 of the present RTL, routed and extracted, and the same
-in the flow bench of the sign-off run of `.ci/run` on a clean clone of cf03500).
+(flow bench of the sign-off run of `.ci/run` on a clean clone of e34bf8b).
 
 | Figure | Result | Requirement |
 |---|---|---|
-| Cells | 15,668 | at most 8,000 (architecture) |
-| Setup slack at slow, 5% derate (ns) | -1.514 | at least 0 |
+| Cells | 15,576 | at most 8,000 (architecture) |
+| Setup slack at slow, 5% derate (ns) | -1.714 | at least 0 |
 | Hold slack at fast, 5% derate (ns) | +0.068 | at least 0 |
 | Routing, antenna, slew and capacitance violations | 0 | 0 |
-| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 22.65 | at most 2.4 |
-| CPU time of the flow bench (s) | 3,322 in the sign-off run of cf03500, 4,102 in flow2 | at most 900 (architecture) |
+| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 19.60 | at most 2.4 |
+| CPU time of the flow bench on two threads (s) | 2,455 | at most 900 (architecture) |
 
 The filter registers the phase error ahead of the falling edge that samples the TDC, and
 forms the code for the free integrator and both of its limits at once in the next cycle.
@@ -360,8 +379,10 @@ are not drawn yet.
 ## 12 Open items
 
 Every row not yet met and every part not yet built is listed in `signoff/pending`, with
-its reason. The open rows are the routed logic's setup slack, route violations and
-power, the model agreement at fast (20.21% against 20%), and the jitter from the 1.2 V
-supply, whose bench is not built yet. The cases listed there include the first hop
-across a carry of the coarse bank, one cold start of 256 that did not lock, and the CPU
-time of CI. Every other row of the specification is met at every corner it names.
+its reason. The open rows are the routed logic's setup slack and power, and the jitter
+from the 1.2 V supply, whose quiet rail (vddq_reg) is designed but not yet in the benches'
+decks. The cases listed there include the first hop across a carry of the coarse bank,
+one cold start of 256 that did not lock before the fix of HOPCAL's quiet trial band, the
+loop at two crossings, and the CPU time of CI and of the loop, model, dco, spur and tdc
+benches and the flow. Every other row of the specification is met at every corner it
+names.

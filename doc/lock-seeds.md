@@ -27,3 +27,7 @@ The figures of the sweep are listed in the following table.
 | Starts that did not lock within 100 µs | 1 (seed 218) |
 
 Seed 218 needed one retry and was still in HOPCAL at coarse 28, fine 83 when the sweep stopped it, so the lock-time limit of 100 µs is missed for that start. Its cause has not been found yet. The 16 seeds of the model bench at the same corner all locked, the worst in 51.71 µs.
+
+## 3 HOPCAL's quiet trial band
+
+The same mode stopped seed 4 at fast among the 16 cold starts of the clean-clone sign-off run of 7d88710. HOPCAL times the phase drift in the trial band, and a band whose step the counted move matches within half an LSB drifts too slowly to be timed inside the state's limit. A trial band that has not drifted across the window within 1,024 cycles is now taken as on frequency (`doc/failures/hopcal-quiet-trial.md`). With that change seed 218 locks in 51.5 µs on the tt parameters of that run, whose 16 seeds at each corner lock within 53.3 µs. The sweep of 256 starts above was made before the change and has not been run again.
