@@ -8,7 +8,7 @@ import pytest
 
 from khuren.benches import tdc as bench
 
-CELL = bench.DIVIDER.read_text()
+CELL = (bench.ROOT / "circuits" / "tspc_div8.sp").read_text()
 LATCH = {"xp5a", "xp5k", "xn5a", "xp5b", "xp5l", "xn5b", "xp5i", "xn5i", "xwout"}
 
 
@@ -117,7 +117,7 @@ class Converter(bench.Session):
     """Session whose runs answer from a known transfer instead of ngspice."""
 
     def __init__(self, edges, early, late, lead=170e-12):
-        super().__init__("", "", 1.2, "/nonexistent", bench.FAST)
+        super().__init__("", CELL, 1.2, "/nonexistent", bench.FAST)
         self.edges, self.early, self.late, self.lead = np.asarray(edges), early, late, lead
 
     def simulate(self, name, delays, codes, period, high, step_limit):
@@ -160,7 +160,8 @@ def test_stage_taken_from_a_netlist_that_holds_the_cell():
     netlist = "* cells\n.subckt other a b\nr1 a b 1k\n.ends other\n" + CELL.replace("w=4u", "w=6u", 1)
     session = bench.Session("", netlist, 1.2, "/nonexistent", bench.FAST)
     assert session.stage == bench.output_stage(netlist) != bench.output_stage(CELL)
-    assert bench.Session("", "* no divider\n", 1.2, "/nonexistent", bench.FAST).stage == bench.output_stage(CELL)
+    with pytest.raises(RuntimeError, match="0 definitions of tspc_div8"):
+        bench.Session("", "* no divider\n", 1.2, "/nonexistent", bench.FAST)
 
 
 def test_settling_cycle_limit_is_the_first_clk_edge():

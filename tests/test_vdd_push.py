@@ -11,6 +11,7 @@ from khuren.benches import tdc as tdc_bench
 from khuren.benches import vdd_push
 
 HEADER = ".temp 27\n.param vdd=1.2\n.param vreg=2.5\n"
+DIVIDER = (tdc_bench.ROOT / "circuits" / "tspc_div8.sp").read_text()
 EDGES = np.array([-39.05, -27.65, -14.84, -3.10, 8.25, 20.32, 31.51, 45.74]) * 1e-12
 DITHER = np.arange(8) * 1.56e-12
 
@@ -20,7 +21,7 @@ DITHER = np.arange(8) * 1.56e-12
 # ------------------------------------------------------------------------------
 
 def test_reference_deck_steps_vdd_but_not_ref_in():
-    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3])
+    deck = vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0, 5e-12], [0, 3])
     assert re.search(r"(?m)^\.param vdd=1\.15$", deck)
     assert re.search(r"(?m)^vref\s+src\s+0\s+pulse\(0 1\.2 ", deck)
     assert re.search(r"(?m)^vclk .* 1\.15 ", deck) and re.search(r"(?m)^vj3 .* 1\.15 ", deck)
@@ -34,12 +35,12 @@ def test_reference_deck_without_its_source_fails(tmp_path, monkeypatch):
     garbled.write_text(tdc_bench.SWEEP_DECK.read_text().replace("vref    src", "vclock  src"))
     monkeypatch.setattr(tdc_bench, "SWEEP_DECK", garbled)
     with pytest.raises(vdd_push.PushError):
-        vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0])
+        vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0], [0])
 
 
 def test_header_without_vdd_fails():
     with pytest.raises(ValueError):
-        vdd_push.reference_deck(".temp 27\n", "", 1.15, 1.2, [0.0], [0])
+        vdd_push.reference_deck(".temp 27\n", DIVIDER, 1.15, 1.2, [0.0], [0])
 
 
 def test_buffer_times():
@@ -172,7 +173,7 @@ def test_delay_pushing_and_curves(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_reference_deck_on_vddq_keeps_the_codes_on_vdd():
-    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq")
+    deck = vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq")
     for cell in ("ref_buffer", "dither", "tdc"):
         assert re.search(rf"(?m)^x\w+\s.*\svddq\s+0\s+{cell}\s*$", deck)
     assert re.search(r"(?m)^vclk .* 1\.2 ", deck) and not re.search(r"(?m)^vclk .* 1\.15 ", deck)
@@ -186,22 +187,22 @@ def test_reference_deck_on_vddq_keeps_the_codes_on_vdd():
 
 
 def test_default_rail_leaves_the_deck_as_it_was():
-    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3])
+    deck = vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0, 5e-12], [0, 3])
     assert "vddq" not in deck
 
 
 def test_unknown_rail_fails():
     with pytest.raises(vdd_push.PushError):
-        vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0], rail="vddx")
+        vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0], [0], rail="vddx")
 
 
 def test_quiet_reference_deck_without_its_tdc_fails(tmp_path, monkeypatch):
     garbled = tmp_path / "sweep.sp"
     garbled.write_text(tdc_bench.SWEEP_DECK.read_text().replace("xtdc    ref", "xconv   ref"))
     monkeypatch.setattr(tdc_bench, "SWEEP_DECK", garbled)
-    vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0])
+    vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0], [0])
     with pytest.raises(vdd_push.PushError):
-        vdd_push.reference_deck(HEADER, "", 1.15, 1.2, [0.0], [0], rail="vddq")
+        vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0], [0], rail="vddq")
 
 
 def test_divider_deck_on_vddq(monkeypatch):
@@ -274,7 +275,7 @@ def test_quiet_supply_needs_a_control_block_and_a_finite_prime():
 
 
 def test_ideal_rail_ignores_the_prime():
-    deck = vdd_push.reference_deck(HEADER, "* netlist\n", 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq_ideal",
+    deck = vdd_push.reference_deck(HEADER, DIVIDER, 1.15, 1.2, [0.0, 5e-12], [0, 3], rail="vddq_ideal",
                                    prime=1e-3)
     assert "vqideal vddq" in deck and "xvddq" not in deck and "iprime" not in deck
 

@@ -19,7 +19,6 @@ DECK = ROOT / "benches" / "tdc" / "transfer.sp"
 SWEEP_DECK = ROOT / "benches" / "tdc" / "sweep.sp"
 BUFFER_DECK = ROOT / "benches" / "tdc" / "ref_buffer.sp"
 NOISE_DECK = ROOT / "benches" / "tdc" / "dither_noise.sp"
-DIVIDER = ROOT / "circuits" / "tspc_div8.sp"
 
 FIRST_EDGE = 0.4e-9
 EDGE = 40e-12
@@ -154,9 +153,8 @@ def toggles(times, start, vdd, length):
 
 
 def divider_stage(netlist):
-    """The output latch of tspc_div8, cut from the netlist where it holds the cell, from its schematic otherwise."""
-    holds = re.search(r"(?im)^\.subckt\s+tspc_div8\s", netlist)
-    return output_stage(netlist if holds else DIVIDER.read_text())
+    """The output latch of tspc_div8, cut from the netlist of the run, which must hold the cell."""
+    return output_stage(netlist)
 
 
 def divider_sources(delays, period, high, vdd):
@@ -292,7 +290,7 @@ class Session:
             raise RuntimeError("the early flag is not asserted with div ahead of the source edge")
         centres = edges[:, 0] * 1e-12
         ref_delay = edges[0, 1] * 1e-12
-        # div's delay from an unmoved source edge, so the lead is added back
+        # div's delay from an unmoved source edge, with DITHER_LEAD added back
         div_delay = edges[:, 2] * 1e-12 - (FIRST_EDGE + np.arange(1, count + 1) * plan.dither_period) + DITHER_LEAD
         return centres, ref_delay - float(np.mean(div_delay))
 
