@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci cosim layout tables test loop logic reset flow regulator crossings dco-crossings loop-crossings bandgap-mismatch lock-seeds plots signoff pending clean
+.PHONY: all ci cosim layout tables test loop logic reset flow flow-report regulator crossings dco-crossings loop-crossings bandgap-mismatch lock-seeds plots signoff pending clean
 
 all: cosim
 
@@ -39,8 +39,17 @@ logic:
 reset:
 	$(PYTHON) -m khuren.cosim.reset
 
-# The routed flow alone, as sign-off runs it
-flow:
+# The routed logic, built ahead of sign-off on two threads. The flow bench
+# and the loop bench's power read it, and fail if its sources have changed.
+ROUTED_SOURCES := $(wildcard rtl/*.sv) $(filter-out flow/power.tcl flow/report.tcl,$(wildcard flow/*))
+
+flow: build/flow/build.json
+
+build/flow/build.json: $(ROUTED_SOURCES)
+	NUM_CORES=2 $(PYTHON) -m khuren.benches.flow --build build/flow
+
+# Final reports and power of the routed logic, as sign-off runs them
+flow-report: flow
 	$(PYTHON) -m khuren.benches.flow
 
 regulator:
@@ -89,7 +98,9 @@ plots:
 	$(PYTHON) -m khuren.benches.regulator --plot build/signoff/khuren/spec/regulator/tt doc/plots/regulator_tt.png
 	$(PYTHON) doc/plots/supply_jitter.py doc/plots/supply_jitter.png $(foreach corner,tt slow fast,build/signoff/khuren/spec/model/$(corner)/vdd_push/curves.json)
 
-signoff: cosim layout
+SIGNOFF_BUILD ?= cosim layout flow
+
+signoff: $(SIGNOFF_BUILD)
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -102,7 +113,11 @@ signoff: cosim layout
 pending:
 	@echo "== signoff/pending: open rows =="; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
-ci: cosim test signoff
+# The flow runs beside the tests, because neither needs the other, and
+# sign-off then takes what they built.
+ci: cosim
+	$(MAKE) --no-print-directory -j2 test flow
+	$(MAKE) --no-print-directory SIGNOFF_BUILD= signoff
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # test_flow_bench.py: slack, rule and area figures of the routed logic
 # ==============================================================================
 import io
+import json
 
 import pytest
 
@@ -201,6 +202,70 @@ def test_bench_without_a_report_fails(tmp_path):
     (tmp_path / "final_slow.rpt").write_text(report("slow"))
     with pytest.raises(flow.ReportError, match="does not exist"):
         bench.figures(tmp_path)
+
+
+# ------------------------------------------------------------------ build record
+
+def routed(folder, sources=None, cpu=2400.0, drop=None):
+    results = folder / "results" / bench.STAGE
+    results.mkdir(parents=True)
+    for name in ("6_final.odb", "6_final.spef"):
+        if name != drop:
+            (results / name).write_text("")
+    record = {"sources": bench.digest(bench.sources()) if sources is None else sources, "cpu_s": cpu, "wall_s": 1300}
+    (folder / bench.MANIFEST).write_text(json.dumps(record))
+    return record
+
+
+def test_build_of_the_present_sources_passes(tmp_path):
+    record = routed(tmp_path)
+    assert bench.built(tmp_path) == record
+
+
+def test_build_without_a_record_fails(tmp_path):
+    with pytest.raises(bench.FlowError, match="make flow"):
+        bench.built(tmp_path)
+
+
+def test_build_of_other_sources_fails(tmp_path):
+    sources = bench.digest(bench.sources())
+    sources["rtl/pi_filter.sv"] = "0" * 64
+    routed(tmp_path, sources)
+    with pytest.raises(bench.FlowError, match="rtl/pi_filter.sv"):
+        bench.built(tmp_path)
+
+
+def test_build_missing_a_source_fails(tmp_path):
+    sources = bench.digest(bench.sources())
+    del sources["flow/config.mk"]
+    routed(tmp_path, sources)
+    with pytest.raises(bench.FlowError, match="flow/config.mk"):
+        bench.built(tmp_path)
+
+
+def test_build_without_parasitics_fails(tmp_path):
+    routed(tmp_path, drop="6_final.spef")
+    with pytest.raises(bench.FlowError, match="6_final.spef"):
+        bench.built(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"sources": {}}', '{"cpu_s": 10}'])
+def test_garbled_build_record_fails(tmp_path, text):
+    (tmp_path / bench.MANIFEST).write_text(text)
+    with pytest.raises(bench.FlowError):
+        bench.built(tmp_path)
+
+
+def test_build_record_without_cpu_fails(tmp_path):
+    routed(tmp_path, cpu=0.0)
+    with pytest.raises(bench.FlowError, match="CPU"):
+        bench.built(tmp_path)
+
+
+def test_report_and_power_scripts_are_not_build_sources():
+    names = {path.name for path in bench.sources()}
+    assert {"config.mk", "khuren_logic.sdc", "run.sh", "pi_filter.sv"} <= names
+    assert not {"power.tcl", "report.tcl"} & names
 
 
 # ------------------------------------------------------------------ power report

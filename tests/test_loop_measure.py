@@ -6,7 +6,7 @@ import pytest
 
 from khuren.measure.edges import MeasurementError, crossings
 from khuren.measure.loop import (correction_sign, count_error, edge_offsets, code_move, lock_error,
-                                 mean_power)
+                                 mean_power, total_power_mw)
 
 
 # ------------------------------------------------------------------ crossings
@@ -126,6 +126,18 @@ def test_mean_power_rejects_garbled_input():
         mean_power(time, [np.zeros(10)], [1.2])
     with pytest.raises(MeasurementError):
         mean_power(time, [np.zeros(11)], [])
+
+
+def test_total_power_adds_the_logic():
+    assert total_power_mw(45.5, 7.25) == pytest.approx(52.75)
+    assert total_power_mw(7.25, 45.5) == pytest.approx(52.75)
+
+
+@pytest.mark.parametrize("parts", [(45.5, None), (None, 7.25), (45.5, float("nan")), (45.5, 0.0), (-45.5, 7.25),
+                                   (45.5, "7.25"), (True, 7.25)])
+def test_total_power_rejects_a_missing_or_garbled_part(parts):
+    with pytest.raises(MeasurementError):
+        total_power_mw(*parts)
 
 
 # ------------------------------------------------------------------ wrdata tables

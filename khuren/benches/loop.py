@@ -12,8 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from khuren import regulated, spice
+from khuren.benches import flow
+from khuren.cosim.activity import ActivityError
 from khuren.measure import loop as figures
 from khuren.measure.edges import MeasurementError, crossings
+from khuren.measure.flow import ReportError
 from khuren.measure.waves import read_wrdata
 
 F_TARGET = 4.0e9
@@ -60,6 +63,10 @@ RESISTORS = ("rhigh", "rppd", "rsil")
 
 # defaults of the model where this bench measures nothing
 BAND_STEP = 10.2e6          # architecture, section 3
+
+# The power row is set at the typical corner, where the routed logic has its
+# typical Liberty view.
+POWER_CORNER = "tt"
 
 
 class BenchError(RuntimeError):
@@ -752,7 +759,7 @@ def judge(ctx, table, hertz_per_code):
         "lock_error_ps": figures.lock_error(offsets, CYCLES_JUDGED) * 1e12,
         "count_error": figures.count_error(oscillator, divided, RATIO),
         "correction_sign": figures.correction_sign(move, hertz_per_code, -1.0),
-        "power_mw": power * 1e3,
+        "power_transistor_mw": power * 1e3,
         "power_vin_mw": figures.mean_power(time[window], [-wave["i(vvin)"][window]], [volts_at_input]) * 1e3,
         "power_vdd_mw": figures.mean_power(time[window], [-wave["i(vvdd)"][window]], [ctx.vdd]) * 1e3,
         "settled_offset_ps": float(np.median(unstepped[-CYCLES_JUDGED:])
@@ -839,6 +846,8 @@ def run(corner, folder, dither=True):
 
     started = clock.time()
     ctx = Context(corner, folder, dither)
+    if corner == POWER_CORNER:
+        flow.built()
     with ctx.part("bias"):
         ctx.bias_seeds = bias_start(ctx)
     with ctx.part("divider"):
@@ -899,6 +908,14 @@ def run(corner, folder, dither=True):
         mismatch = step_mismatch_pct(deck, model, before=CYCLES_BEFORE - FIRST_SAMPLE, after=CYCLES_AGREED,
                                      step_s=REF_STEP)
 
+    # The logic runs as Verilog in the deck and draws nothing there, so the
+    # routed logic's power is added from its own TRACK run.
+    if corner == POWER_CORNER:
+        with ctx.part("logic_power"):
+            logic = flow.logic_power(ctx.folder / "logic_power")
+        result |= {"power_logic_mw": logic["power_mw"],
+                   "power_mw": figures.total_power_mw(result["power_transistor_mw"], logic["power_mw"])}
+
     np.savetxt(ctx.folder / "offsets.csv", np.column_stack([trace["offsets"] * 1e12, trace["codes"], trace["dither"]]),
                header=f"{ctx.source}, loop bench, {corner}, dither {'on' if dither else 'off'}\n"
                       "divided-edge offset (ps) against the buffered reference, fine code, dither code; one a cycle",
@@ -936,7 +953,8 @@ def main(argv=None):
     folder = args.folder or spice.ROOT / "build" / "run" / "loop" / name
     try:
         result, ctx = run(args.corner, folder, not args.no_dither)
-    except (BenchError, MeasurementError, spice.SimulationError, ValueError) as error:
+    except (BenchError, MeasurementError, spice.SimulationError, flow.FlowError, ActivityError, ReportError,
+            ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     print(f"# {ctx.source}, loop bench at {args.corner}, dither {'off' if args.no_dither else 'on'}, run in {folder}")
@@ -945,6 +963,11 @@ def main(argv=None):
     print(f"# step_mismatch_pct: loop: transistor deck at {args.corner} against the model started from the deck's state")
     print(f"# codes_agree_cycles: cycles from the load edge (cycle {FIRST_SAMPLE}) in which the deck's fine code "
           f"equals the model's; the code that answers the step is driven after cycle {CYCLES_BEFORE + 1}")
+    print("# power_transistor_mw: vin and vdd sources of the deck from its first reference edge (transistors)")
+    if "power_mw" in result:
+        print(f"# power_logic_mw: routed logic of {flow.ROUTED.relative_to(spice.ROOT)} at the typical Liberty "
+              f"corner with TRACK activity (estimate, run in {ctx.folder / 'logic_power'}); "
+              "power_mw: both together")
     if ctx.stepped:
         print(f"# operating point by gmin stepping in: {' '.join(ctx.stepped)}")
     for name, value in result.items():

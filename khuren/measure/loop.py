@@ -73,6 +73,15 @@ def mean_power(time, currents, volts):
     return float(total)
 
 
+def total_power_mw(transistor_mw, logic_mw):
+    """Power of the IP from the transistor loop's supplies and the routed logic's estimate, both in mW."""
+    parts = (transistor_mw, logic_mw)
+    if not all(isinstance(part, (int, float)) and not isinstance(part, bool) and np.isfinite(part) and part > 0
+               for part in parts):
+        raise MeasurementError(f"power parts {parts} must be positive numbers")
+    return float(transistor_mw + logic_mw)
+
+
 def sample_code(time, bits, at, threshold):
     """Binary code read from bit waveforms (LSB first) at the given times."""
     time = np.asarray(time, dtype=float)
