@@ -46,6 +46,42 @@ def test_overlap_rejects_equal_bands():
         dco.overlaps(*dco.bands(band_table(same - 7e6, same + 7e6))[1:])
 
 
+# ------------------------------------------------------------------ output swing
+
+def write_run(folder, names, columns):
+    time = np.linspace(0, 3.5e-9, 7001)
+    table = np.column_stack([time] + [column(time) for column in columns])
+    np.savetxt(folder / dco.table_name(5, 0), table, header=" ".join(["time", *names]), comments="")
+
+
+def wave(level, amplitude, phase=0.0):
+    return lambda time: level + amplitude * np.sin(2 * np.pi * 4e9 * time - phase)
+
+
+TANK_WAVES = [wave(2.5, 0.4), wave(2.5, -0.4), wave(1.4, 0.0)]
+
+
+def test_measure_reads_the_output_swing(tmp_path):
+    write_run(tmp_path, dco.TANK + dco.OUTPUT, TANK_WAVES + [wave(2.3, 0.17, 1.0), wave(2.3, -0.17, 1.0)])
+    figures = dco.measure(tmp_path, 5, 0)
+    assert figures["f"] == pytest.approx(4e9, rel=1e-4)
+    assert figures["swing"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["out_swing"] == pytest.approx(0.68, rel=1e-3)
+
+
+def test_measure_fails_without_the_output_nodes(tmp_path):
+    write_run(tmp_path, dco.TANK, TANK_WAVES)
+    with pytest.raises(MeasurementError):
+        dco.measure(tmp_path, 5, 0)
+
+
+def test_sweep_writes_the_output_nodes(monkeypatch):
+    monkeypatch.setattr(dco, "testbench", lambda header: "")
+    monkeypatch.setattr(dco, "operating_seeds", lambda header: [])
+    deck = dco.sweep_deck(".temp 125\n", [(5, 0)])
+    assert "v(clk_out_p) v(clk_out_n)" in deck
+
+
 # ------------------------------------------------------------------ headers
 
 def test_temperature_replaces_the_corner_temperature():

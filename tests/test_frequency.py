@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from khuren.measure.edges import MeasurementError
-from khuren.measure.frequency import cycle_swings, frequency, peak_swing, startup_time
+from khuren.measure.frequency import cycle_swings, frequency, peak_swing, smallest_swing, startup_time
 
 
 def sine(freq, amplitude, stop=10e-9, points=200001, delay=0.0):
@@ -66,6 +66,30 @@ def test_cycle_swings_give_one_value_a_cycle():
     starts, swings = cycle_swings(time, value)
     assert starts.size == swings.size == 19
     assert np.allclose(np.diff(starts), 250e-12, rtol=1e-4)
+
+
+def test_smallest_swing_is_the_whole_peak_to_peak():
+    time, value = sine(4e9, 0.35, delay=20e-12)
+    assert smallest_swing(time, value) == pytest.approx(0.70, rel=1e-3)
+
+
+def test_smallest_swing_takes_the_weakest_cycle_after_start():
+    time, value = sine(4e9, 1.0)
+    dipped = value * np.where((time > 6e-9) & (time < 6.6e-9), 0.3, 0.4)
+    assert smallest_swing(time, dipped, start=1e-9) == pytest.approx(0.60, rel=1e-3)
+    assert smallest_swing(time, dipped, start=7e-9) == pytest.approx(0.80, rel=1e-3)
+
+
+def test_smallest_swing_needs_a_whole_waveform():
+    time, value = sine(4e9, 0.35)
+    with pytest.raises(MeasurementError):
+        smallest_swing(time[:-1], value)
+    with pytest.raises(MeasurementError):
+        smallest_swing(time, np.where(time > 3e-9, np.nan, value))
+    with pytest.raises(MeasurementError):
+        smallest_swing(time, np.full_like(time, 2.3))
+    with pytest.raises(MeasurementError):
+        smallest_swing(time, value, start=9.8e-9)
 
 
 # ------------------------------------------------------------------ start-up

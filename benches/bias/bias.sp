@@ -2,7 +2,7 @@
 * ==============================================================================
 * bias.sp: cold start and output currents of the bias block
 * ==============================================================================
-.include /work/main/circuits/bias.sp
+.include ../../circuits/bias.sp
 .options method=trap
 
 * ------------------------------------------------------------------------------

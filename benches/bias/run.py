@@ -2,6 +2,7 @@
 # run.py: bias and out_buffer testbenches over PVT
 # ==============================================================================
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,11 +13,26 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CORNERS = ("tt", "slow", "fast")
 
 
+def resolved(path):
+    """Deck text with each relative .include made absolute from the deck's own folder.
+
+    The deck is copied into its run folder, where a relative path no longer
+    reaches the circuits of this checkout.
+    """
+    def absolute(found):
+        name = found.group(2).strip('"')
+        if Path(name).is_absolute():
+            return found.group(0)
+        return f'{found.group(1)}"{(path.parent / name).resolve()}"'
+
+    return re.sub(r'(?im)^(\s*\.include\s+)("[^"]+"|\S+)', absolute, path.read_text())
+
+
 def run(deck, corner, folder=None):
     path = ROOT / deck
     folder = folder or ROOT / "build" / "run" / "bias" / path.stem / corner
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = spice.values(spice.run(spice.header(corner) + path.read_text(), folder))
+    figures = spice.values(spice.run(spice.header(corner) + resolved(path), folder))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return figures
@@ -28,14 +44,17 @@ def main(argv=None):
     parser.add_argument("corners", nargs="*", help="locked corners (default all three)")
     parser.add_argument("--crossing", action="append", default=[], choices=sorted(spice.CROSSINGS),
                         help="crossing of the corner ranges, run outside sign-off")
+    parser.add_argument("--folder", type=Path, help="run folder, one subfolder a corner (default under build/run)")
     args = parser.parse_args(argv)
     unknown = [corner for corner in args.corners if corner not in CORNERS]
     if unknown:
         parser.error(f"not a locked corner: {', '.join(unknown)}")
 
     # Crossings go to their own run folder, so they never mix with the locked corners.
-    plan = [(corner, None) for corner in args.corners or ([] if args.crossing else CORNERS)]
-    plan += [(name, ROOT / "build" / "run" / "crossings" / Path(args.deck).stem / name) for name in args.crossing]
+    plan = [(corner, args.folder and args.folder / corner)
+            for corner in args.corners or ([] if args.crossing else CORNERS)]
+    crossings = args.folder or ROOT / "build" / "run" / "crossings" / Path(args.deck).stem
+    plan += [(name, crossings / name) for name in args.crossing]
     for corner, folder in plan:
         try:
             figures = run(args.deck, corner, folder)

@@ -2,18 +2,22 @@
 * ==============================================================================
 * out_buffer.sp: swing, current and tank load of the clock buffer
 * ==============================================================================
-.include /work/main/circuits/out_buffer.sp
+.include ../../circuits/out_buffer.sp
 .options method=trap
-.param freq=4g amplitude=0.475
+.param freq=4g amplitude=0.475 ripple=0.15
 
 * ------------------------------------------------------------------------------
 * Supplies and tank drive
 * ------------------------------------------------------------------------------
 * The tank is a 4 GHz sine at vdda common mode behind 150 ohm per side. The
 * bias block is stood in by an ideal 100 uA source.
+* The common mode carries the tank's 2f ripple, 0.11 to 0.16 V at 92 to 126
+* degrees in the DCO bench over codes and corners. Without it the buffer
+* reads 0.05 to 0.1 V pp more swing than it gives beside the real tank.
 vdda  vdda 0 {vreg}
-vtp   tank_p 0 sin({vreg} {amplitude} {freq} 0 0 0)
-vtn   tank_n 0 sin({vreg} {amplitude} {freq} 0 0 180)
+vcm   tank_cm 0 sin({vreg} {ripple} {2*freq} 0 0 105)
+vtp   tank_p tank_cm sin(0 {amplitude} {freq} 0 0 0)
+vtn   tank_n tank_cm sin(0 {amplitude} {freq} 0 0 180)
 xsp   tank_p drive_p 0 rppd w=2u l=1u
 xsn   tank_n drive_n 0 rppd w=2u l=1u
 vmp   drive_p inp 0

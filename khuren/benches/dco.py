@@ -15,7 +15,7 @@ import numpy as np
 from khuren import spice
 from khuren.benches import report
 from khuren.measure.edges import MeasurementError
-from khuren.measure.frequency import frequency, peak_swing
+from khuren.measure.frequency import frequency, peak_swing, smallest_swing
 from khuren.measure.waves import read_wrdata
 
 # Trap with a trace of damping. Plain trap stopped about one tank run in 50
@@ -40,6 +40,7 @@ FINE_MID = 64
 SURVEY_CODES = (0, 21, 42, 63)
 STRESS_CODES = (0, 21, 42, 63)
 TANK = ["v(tank_p)", "v(tank_n)", "v(xdco.tail)"]
+OUTPUT = ["v(clk_out_p)", "v(clk_out_n)"]
 SWITCHES = [f"v(xbank.{node}{bit})" for bit in range(6) for node in ("gate", "sw_p", "sw_n")]
 
 
@@ -120,7 +121,7 @@ def sweep_deck(header, runs, stress=True):
     """One ngspice session that steps the codes with alterparam and writes one table a run."""
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for coarse, fine in runs:
-        vectors = TANK if stress else TANK[:2]
+        vectors = TANK + OUTPUT if stress else TANK[:2]
         if stress and fine == FINE_ENDS[1] and coarse in STRESS_CODES:
             vectors = vectors + SWITCHES
         lines += [f"alterparam coarse={coarse}", f"alterparam fine={fine}", "reset",
@@ -166,12 +167,14 @@ def run_deck(name, header, folder):
 # ------------------------------------------------------------------ measurement
 
 def measure(folder, coarse, fine):
-    table = read_wrdata(Path(folder, table_name(coarse, fine)), TANK)
+    table = read_wrdata(Path(folder, table_name(coarse, fine)), TANK + OUTPUT)
     time = table["time"]
     diff = table["v(tank_p)"] - table["v(tank_n)"]
+    output = table["v(clk_out_p)"] - table["v(clk_out_n)"]
     late = time >= SETTLE
     tail = table["v(xdco.tail)"][late]
     figures = {"f": frequency(time, diff, SETTLE), "swing": peak_swing(time, diff, SETTLE),
+               "out_swing": smallest_swing(time, output, SETTLE),
                "vce_mean": max(np.mean(table[name][late] - tail) for name in TANK[:2]),
                "vce_peak": max(np.max(table[name][late] - tail) for name in TANK[:2])}
     if coarse in STRESS_CODES and fine == FINE_ENDS[1]:
@@ -362,6 +365,7 @@ def bench(header, folder):
         "fine_lsb_khz": lsb / 1e3,
         "fine_span_band": float(span),
         "swing_v": min(run["swing"] for run in every),
+        "out_swing_v": min(run["out_swing"] for run in every),
         "vce_max_v": max(tank_dc - tail_dc, *(run["vce_mean"] for run in every)),
         "vce_peak_v": max(run["vce_peak"] for run in every),
         "tox_max_v": max(run["tox"] for run in every if "tox" in run),

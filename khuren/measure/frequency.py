@@ -35,6 +35,11 @@ def peak_swing(time, value, start=0.0):
     return float(np.mean(cycle_swings(time, value, start)[1]))
 
 
+def smallest_swing(time, value, start=0.0):
+    """Smallest peak-to-peak value of one whole cycle of a zero-centred waveform after start."""
+    return float(2 * np.min(cycle_swings(time, value, start)[1]))
+
+
 def startup_time(time, value, fraction=0.9):
     """Start of the first cycle whose swing reaches fraction of the final cycle's swing."""
     if not 0 < fraction <= 1:

@@ -101,18 +101,19 @@ The mend has not been made. The gate time constant at -40 °C with wcs must come
 
 ## 6 out_buffer
 
-The out_buffer testbench drives the buffer from a 4 GHz tank of 0.95 V peak differential behind rppd, with an ideal 100 µA bias, and loads each output with a 10 µm × 10 µm cap_cmim (150 fF at typical). Its figures are listed in the following table.
+The out_buffer testbench drives the buffer from a 4 GHz tank of 0.95 V peak differential behind rppd, with an ideal 100 µA bias, and loads each output with a 10 µm × 10 µm cap_cmim (150 fF at typical). The tank's common mode carries a 0.15 V ripple at 8 GHz, as the DCO bench shows it. The buffer was resized from a 4.0 mA tail with 80 Ω loads to a 2.0 mA tail with 200 Ω loads and a pair of Nx = 1 (the failure note "out_buffer: half the current at the same swing a side"). The figures of the resized buffer on the schematic are listed in the following table. The supply current includes the 100 µA bias.
 
 | Figure | Limit | slow_cold | fast_hot_low | ss_bcs | ff_wcs | Result |
 |---|---|---|---|---|---|---|
-| Differential swing (V pp) | at least 0.6 | 0.827 | 0.715 | 0.671 | 0.875 | met |
-| Supply current (mA) | allocation 4.0 | 4.10 | 4.19 | 4.09 | 4.23 | |
-| DC Vce of the pair (V) | at most 1.6 | 1.008 | 0.765 | 0.973 | 0.844 | met |
-| Peak Vce of the pair (V) | | 1.249 | 0.965 | 1.140 | 1.129 | |
-| Load on the tank, per side (fF) | | 11.85 | 10.22 | 11.20 | 10.82 | |
-| CPU time (s) | | 0.35 | 0.32 | 0.32 | 0.36 | |
+| Differential swing (V pp) | at least 0.6 | 0.778 | 0.693 | 0.671 | 0.804 | met |
+| Differential swing, 0.7 V tank (V pp) | at least 0.6 | 0.777 | 0.696 | 0.663 | 0.806 | met |
+| Supply current (mA) | allocation 4.0 | 2.06 | 2.09 | 2.06 | 2.11 | |
+| DC Vce of the pair (V) | at most 1.6 | 0.868 | 0.666 | 0.799 | 0.762 | met |
+| Peak Vce of the pair (V) | | 1.093 | 0.865 | 0.984 | 1.014 | |
+| Load on the tank, per side (fF) | | 8.41 | 7.32 | 8.15 | 7.63 | |
+| CPU time (s) | | 0.36 | 0.34 | 0.33 | 0.36 | |
 
-The load capacitor follows the capacitor section, so at the bcs crossings (fast_hot_low and ss_bcs) it is about 135 fF rather than 150 fF, and the smallest swing (ss_bcs) is slightly optimistic. The block contains no thin-oxide device.
+The row at a 0.7 V tank, the smallest swing the DCO may deliver, comes from a copy of the testbench with the amplitude parameter set to 0.35. In the same testbench the 4.0 mA buffer gives 0.725, 0.607, 0.573 and 0.761 V pp at the four crossings, so it missed 0.6 V at ss_bcs. Its earlier figures, 0.671 V pp at ss_bcs, came from a tank without the common-mode ripple. The load capacitor follows the capacitor section, so at the bcs crossings (fast_hot_low and ss_bcs) it is about 135 fF rather than 150 fF. At those crossings the swing is set by the load resistors, which are 10% low, rather than by the output pole, so the smaller load adds little. The block contains no thin-oxide device.
 
 ## 7 ref_buffer
 
@@ -132,7 +133,7 @@ The following were not run at the crossings:
 
 - the fine-array code sweep (LSB, span, monotonicity and tank Q ratio), because the settling and skew budgets are carried by the transient alone
 - the start-up state check of the divider chain (`--ic`) and the tspc_div8 reset check
-- the divider chain and out_buffer at the smaller tank swings the dco bench found at the crossings (down to 0.795 V at slow_cold), and out_buffer into a fixed 150 fF
+- the divider chain at the smaller tank swings the dco bench found at the crossings (down to 0.795 V at slow_cold), and out_buffer into a fixed 150 fF
 - the divider chain and out_buffer fed from the bias block rather than from ideal 100 µA sources, so the bias spread of the crossings (at most -2.4%) is not carried into them
 - a thin-oxide check of ref_buffer, which its bench does not measure (its supply is at most 1.26 V)
 
