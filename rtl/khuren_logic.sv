@@ -142,12 +142,14 @@ module khuren_logic
     // --------------------------------------------------------------------------
 
     logic [12:0] count;
+    logic        counting;
 
     freq_counter counter (
         .ref_clk   (ref_clk),
         .reset_n   (reset_n),
         .div_clk   (div_clk),
         .div_rst_n (div_rst_n),
+        .counting  (counting),
         .j         (j),
         .count     (count)
     );
@@ -222,6 +224,7 @@ module khuren_logic
         .scale_nominal           (scale_nominal),
         .bandstep_nominal        (bandstep_nominal),
         .bandstep_select         (bandstep_select),
+        .register_write          (reg_we),
         .pgood                   (pgood_sync[1]),
         .ref_lost                (ref_lost_sync[1]),
         .count                   (count),
@@ -234,6 +237,7 @@ module khuren_logic
         .bias_en                 (bias_en),
         .dco_en                  (dco_en),
         .div_rst_n               (div_rst_n),
+        .counting                (counting),
         .coarse                  (coarse),
         .tracking                (tracking),
         .cal_fail                (cal_fail),

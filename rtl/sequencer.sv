@@ -16,6 +16,7 @@ module sequencer
     input  logic [15:0]        scale_nominal,      // unsigned 8.8
     input  logic [7:0]         bandstep_nominal,   // fine LSB
     input  logic [5:0]         bandstep_select,    // boundary read back
+    input  logic               register_write,
     input  logic               pgood,              // synchronised
     input  logic               ref_lost,           // synchronised
     input  logic [12:0]        count,
@@ -28,6 +29,7 @@ module sequencer
     output logic               bias_en,
     output logic               dco_en,
     output logic               div_rst_n,
+    output logic               counting,           // a frequency count is wanted
     output logic [5:0]         coarse,
     output logic               tracking,
     output logic               cal_fail,
@@ -199,9 +201,9 @@ module sequencer
     logic [7:0]  bandstep_hop;
     logic [7:0]  bandstep_rounded;
     logic [7:0]  step_table [63];
-    logic [62:0] step_learned;
+    logic [62:0] step_learned, step_learned_next;
     logic [5:0]  lookup_boundary;
-    logic [7:0]  lookup_step;
+    logic [7:0]  lookup_step, lookup_step_next;
     logic        table_clear, table_write;
     logic [5:0]  write_boundary;
     logic [7:0]  write_step;
@@ -220,26 +222,21 @@ module sequencer
 
     // The step of the boundary on the side the fine code leans to is looked
     // up a cycle ahead, because a hop needs the code far from the middle.
-    assign lookup_boundary = (fine >= MidFine) ? band - 6'd1 : band;
+    assign lookup_boundary  = (fine >= MidFine) ? band - 6'd1 : band;
+    assign lookup_step_next = entry(lookup_boundary, step_learned[lookup_boundary], step_table[lookup_boundary],
+                                    bandstep_hop);
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) lookup_step <= '0;
-        else          lookup_step <= entry(lookup_boundary, step_learned[lookup_boundary],
-                                               step_table[lookup_boundary], bandstep_hop);
-    end
-
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            step_learned <= '0;
-        end else if (table_clear) begin
-            step_learned <= '0;
-        end else if (table_write) begin
-            step_learned[write_boundary] <= 1'b1;
-        end
+    always_comb begin
+        step_learned_next = step_learned;
+        if (table_clear)      step_learned_next = '0;
+        else if (table_write) step_learned_next[write_boundary] = 1'b1;
     end
 
     // Every row has its own gate, which passes only the edge that writes it.
-    // The rows take the ordinary reset, which saves a tie cell each.
+    // The rows take the ordinary reset, which saves a tie cell each. The row
+    // gates take the sequencer's gated clock, which is open whenever a step
+    // is learned, so their cells see no clock in TRACK between hops.
+    logic        sequencer_clock;
     logic [62:0] row_write;
     logic [62:0] row_clock;
 
@@ -247,7 +244,7 @@ module sequencer
         assign row_write[row] = table_write && (write_boundary == 6'(row));
 
         clock_gate row_gate (
-            .clock  (ref_clk),
+            .clock  (sequencer_clock),
             .enable (row_write[row]),
             .gated  (row_clock[row])
         );
@@ -261,14 +258,41 @@ module sequencer
     // The read-back of the selected entry is registered, so it follows a new
     // select or a learned step one cycle late. The bus read through the 63-row
     // multiplexer does not fit in the half cycle of a register read.
-    always_ff @(negedge ref_clk or negedge reset_n) begin
+    logic [7:0] bandstep_entry_next;
+    logic       bandstep_learned_next;
+
+    assign bandstep_entry_next   = entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
+                                         bandstep_hop);
+    assign bandstep_learned_next = (bandstep_select != 6'd63) && step_learned[bandstep_select];
+
+    // Table read gate
+    // Both reads change only in the cycle after a write to the sequencer's
+    // registers, the table or the register block, which refresh marks, or
+    // when the fine code moves to the other side of the middle.
+    logic refresh;
+    logic lookup_high;
+    logic read_active;
+    logic read_clock;
+
+    assign read_active = refresh || ((fine >= MidFine) != lookup_high);
+
+    clock_gate read_gate (
+        .clock  (ref_clk),
+        .enable (read_active),
+        .gated  (read_clock)
+    );
+
+    always_ff @(negedge read_clock or negedge reset_n) begin
         if (!reset_n) begin
+            lookup_high      <= 1'b0;
+            lookup_step      <= '0;
             bandstep_entry   <= '0;
             bandstep_learned <= 1'b0;
         end else begin
-            bandstep_entry   <= entry(bandstep_select, step_learned[bandstep_select], step_table[bandstep_select],
-                                      bandstep_hop);
-            bandstep_learned <= (bandstep_select != 6'd63) && step_learned[bandstep_select];
+            lookup_high      <= fine >= MidFine;
+            lookup_step      <= lookup_step_next;
+            bandstep_entry   <= bandstep_entry_next;
+            bandstep_learned <= bandstep_learned_next;
         end
     end
 
@@ -314,17 +338,12 @@ module sequencer
     assign sar_code_above = sar_accept ? sar_trial + 6'd1 : sar_code + 6'd1;
 
     // Span between the counts of the two final bands. Both sums hold still
-    // for the whole window before the span is taken, so copies registered
-    // every cycle take an adder off the path from count.
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            start_plus_low  <= '0;
-            high_plus_start <= '0;
-        end else begin
-            start_plus_low  <= count_start + count_low;
-            high_plus_start <= count_high + count_start;
-        end
-    end
+    // for the whole window before the span is taken, so registered copies
+    // take an adder off the path from count.
+    logic [12:0] start_plus_low_next, high_plus_start_next;
+
+    assign start_plus_low_next  = count_start + count_low;
+    assign high_plus_start_next = count_high + count_start;
 
     assign counted_span = sar_accept ? count - start_plus_low : high_plus_start - count;
 
@@ -407,7 +426,7 @@ module sequencer
     logic        divide_start;
     logic        reverse_valid;
     logic [39:0] dividend;
-    logic [19:0] divisor, divisor_next;
+    logic [19:0] divisor_next;
     logic        divide_busy;
     logic [39:0] quotient, quotient_next;
     logic        divide_done;
@@ -450,21 +469,14 @@ module sequencer
         end
     end
 
-    // The divider reads its divisor only in the cycles after a start, and the
-    // counts it is formed from hold still from the start cycle until the
-    // result is taken, so a copy registered every cycle serves in place of the
-    // product and takes the multiplications off the divider's loop.
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) divisor <= '0;
-        else          divisor <= divisor_next;
-    end
-
+    // The divider takes its divisor at the start, which keeps the
+    // multiplications off the divider's loop.
     divider #(.Width(40), .DivisorWidth(20)) gain_divider (
         .ref_clk       (ref_clk),
         .reset_n       (reset_n),
         .start         (divide_start),
         .dividend      (dividend),
-        .divisor       (divisor),
+        .divisor       (divisor_next),
         .busy          (divide_busy),
         .quotient      (quotient),
         .quotient_next (quotient_next)
@@ -474,7 +486,7 @@ module sequencer
     logic [15:0]        bandstep_result;
     logic [7:0]         move_magnitude;
     logic [9:0]         counted_product;
-    logic [6:0]         counted_limited;
+    logic [6:0]         counted_limited, counted_limited_next;
     logic [7:0]         counted_lsb;
     logic               scale_small;       // result below 1.0
     logic               bandstep_plausible;
@@ -488,10 +500,7 @@ module sequencer
     assign move_magnitude  = move[7] ? 8'(-move) : 8'(move);
     assign scale_result    = (quotient > 40'hffff) ? 16'hffff : quotient[15:0];
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) counted_limited <= '0;
-        else          counted_limited <= (counted_product > 10'd127) ? 7'd127 : counted_product[6:0];
-    end
+    assign counted_limited_next = (counted_product > 10'd127) ? 7'd127 : counted_product[6:0];
 
     // B = M +- drift, the drift term saturated to 20 bits
     function automatic logic signed [20:0] band_step(input logic [39:0] ratio, input logic [7:0] moved,
@@ -505,12 +514,9 @@ module sequencer
     // so that its range check, which gates every register through the failure
     // term, starts from a register. It is read only once the divider is idle,
     // when quotient and the hop terms have held for a cycle.
-    logic signed [20:0] bandstep_early;
+    logic signed [20:0] bandstep_early, bandstep_early_next;
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) bandstep_early <= '0;
-        else          bandstep_early <= band_step(quotient_next, move_magnitude, trial_faster != drift_up);
-    end
+    assign bandstep_early_next = band_step(quotient_next, move_magnitude, trial_faster != drift_up);
 
     // A step of 128 LSB or more leaves no overlap between neighbouring bands,
     // so the part stays in its band without hops rather than failing.
@@ -690,13 +696,26 @@ module sequencer
             hops_unavailable_next   = 1'b0;
             table_clear             = 1'b1;
         end else begin
-            if (timer != '1)   timer_next    = timer + 13'd1;
-            if (elapsed != '1) elapsed_next  = elapsed + 13'd1;
+            // TRACK reads neither count, and every way out of it clears
+            // both, so they stand still there.
+            if (state != StateTrack) begin
+                if (timer != '1)   timer_next    = timer + 13'd1;
+                if (elapsed != '1) elapsed_next  = elapsed + 13'd1;
+            end
+
+            // TRACK reads the quiet count only at the end of a learning
+            // window, which counts for at least 63 cycles, so the count
+            // stands still between hops and still saturates or clears as it
+            // would have. Outside TRACK it is read 31 cycles or more after
+            // TRACK is left, by which time it no longer depends on the
+            // cycles it did not count.
+            if ((state != StateTrack) || (learn_count != '0)) begin
+                if (!quiet)                     recentre_count_next  = '0;
+                else if (recentre_count != '1)  recentre_count_next  = recentre_count + 5'd1;
+            end
 
             if (!at_rail)                   rail_count_next  = '0;
             else if (rail_count != '1)      rail_count_next  = rail_count + 11'd1;
-            if (!quiet)                     recentre_count_next  = '0;
-            else if (recentre_count != '1)  recentre_count_next  = recentre_count + 5'd1;
             if (holdoff != '0)              holdoff_next  = holdoff - 5'd1;
 
             // holdover code
@@ -962,153 +981,6 @@ module sequencer
         end
     end
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            state          <= StateReg;
-            phase          <= '0;
-            timer          <= '0;
-            elapsed        <= '0;
-            band           <= MidCoarse;
-            rail_count     <= '0;
-            recentre_count <= '0;
-            holdoff        <= '0;
-            track_mean     <= '0;
-            learn_count    <= '0;
-            learn_boundary <= '0;
-            learn_faster   <= 1'b0;
-            learn_base     <= '0;
-            holdover_fine  <= MidFine;
-        end else begin
-            state          <= state_next;
-            phase          <= phase_next;
-            timer          <= timer_next;
-            elapsed        <= elapsed_next;
-            band           <= band_next;
-            rail_count     <= rail_count_next;
-            recentre_count <= recentre_count_next;
-            holdoff        <= holdoff_next;
-            track_mean     <= track_mean_next;
-            learn_count    <= learn_count_next;
-            learn_boundary <= learn_boundary_next;
-            learn_faster   <= learn_faster_next;
-            learn_base     <= learn_base_next;
-            holdover_fine  <= holdover_fine_next;
-        end
-    end
-
-    // The calibration registers hold still in TRACK, and take the free clock
-    // in every cycle that leaves or enters it.
-    logic calibration_active;
-    logic calibration_clock;
-
-    assign calibration_active = (state != StateTrack) || (state_next != StateTrack);
-
-    clock_gate calibration_gate (
-        .clock  (ref_clk),
-        .enable (calibration_active),
-        .gated  (calibration_clock)
-    );
-
-    always_ff @(negedge calibration_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            band_final        <= 1'b0;
-            sar_code          <= '0;
-            sar_bit           <= 3'd5;
-            count_high        <= '0;
-            count_low         <= '0;
-            count_start       <= '0;
-            have_high         <= 1'b0;
-            have_low          <= 1'b0;
-            counted_step      <= '0;
-            counted_valid     <= 1'b0;
-            preset_fine       <= MidFine;
-            quiet_count       <= '0;
-            integral_sum      <= '0;
-            integral_mean     <= '0;
-            base_fine         <= MidFine;
-            side_high         <= 1'b0;
-            crossing          <= '0;
-            in_band           <= '0;
-            count_product     <= '0;
-            cycles_small      <= '0;
-            cycles_large      <= '0;
-            cycles_reverse    <= '0;
-            trial_faster      <= 1'b0;
-            move              <= '0;
-            drift_up          <= 1'b0;
-            scale_measured    <= '0;
-            norm_valid        <= 1'b0;
-            bandstep_measured <= '0;
-            hop_valid         <= 1'b0;
-            attempts          <= '0;
-            cal_fail          <= 1'b0;
-            supply_fail       <= 1'b0;
-            good_count        <= '0;
-            resume_track      <= 1'b0;
-            resumed           <= 1'b0;
-            hops_unavailable  <= 1'b0;
-        end else begin
-            band_final        <= band_final_next;
-            sar_code          <= sar_code_next;
-            sar_bit           <= sar_bit_next;
-            count_high        <= count_high_next;
-            count_low         <= count_low_next;
-            count_start       <= count_start_next;
-            have_high         <= have_high_next;
-            have_low          <= have_low_next;
-            counted_step      <= counted_step_next;
-            counted_valid     <= counted_valid_next;
-            preset_fine       <= preset_fine_next;
-            quiet_count       <= quiet_count_next;
-            integral_sum      <= integral_sum_next;
-            integral_mean     <= integral_mean_next;
-            base_fine         <= base_fine_next;
-            side_high         <= side_high_next;
-            crossing          <= crossing_next;
-            in_band           <= in_band_next;
-            count_product     <= count_product_next;
-            cycles_small      <= cycles_small_next;
-            cycles_large      <= cycles_large_next;
-            cycles_reverse    <= cycles_reverse_next;
-            trial_faster      <= trial_faster_next;
-            move              <= move_next;
-            drift_up          <= drift_up_next;
-            scale_measured    <= scale_measured_next;
-            norm_valid        <= norm_valid_next;
-            bandstep_measured <= bandstep_measured_next;
-            hop_valid         <= hop_valid_next;
-            attempts          <= attempts_next;
-            cal_fail          <= cal_fail_next;
-            supply_fail       <= supply_fail_next;
-            good_count        <= good_count_next;
-            resume_track      <= resume_track_next;
-            resumed           <= resumed_next;
-            hops_unavailable  <= hops_unavailable_next;
-        end
-    end
-
-    // A calibration register that moved while its clock is stopped would be
-    // lost, so simulation stops on it.
-`ifndef SYNTHESIS
-    always @(negedge ref_clk) begin
-        if (reset_n && !calibration_active
-                && ({band_final, sar_code, sar_bit, count_high, count_low, count_start, have_high, have_low,
-                     counted_step, counted_valid, preset_fine, quiet_count, integral_sum, integral_mean, base_fine,
-                     side_high, crossing, in_band, count_product, cycles_small, cycles_large, cycles_reverse,
-                     trial_faster, move, drift_up, scale_measured, norm_valid, bandstep_measured, hop_valid,
-                     attempts, cal_fail, supply_fail, good_count, resume_track, resumed, hops_unavailable}
-                    != {band_final_next, sar_code_next, sar_bit_next, count_high_next, count_low_next,
-                        count_start_next, have_high_next, have_low_next, counted_step_next, counted_valid_next,
-                        preset_fine_next, quiet_count_next, integral_sum_next, integral_mean_next, base_fine_next,
-                        side_high_next, crossing_next, in_band_next, count_product_next, cycles_small_next,
-                        cycles_large_next, cycles_reverse_next, trial_faster_next, move_next, drift_up_next,
-                        scale_measured_next, norm_valid_next, bandstep_measured_next, hop_valid_next, attempts_next,
-                        cal_fail_next, supply_fail_next, good_count_next, resume_track_next, resumed_next,
-                        hops_unavailable_next}))
-            $fatal(1, "sequencer: a calibration register moved while its clock was stopped");
-    end
-`endif
-
     // Move of the fine code for the trial hop, -+B with L - +B clamped to
     // the preset range
     function automatic logic signed [7:0] hop_move(input logic [6:0] code, input logic faster,
@@ -1225,7 +1097,210 @@ module sequencer
         end
     end
 
+    // --------------------------------------------------------------------------
+    // Outputs
+    // --------------------------------------------------------------------------
+
+    logic regulator_en_next, bias_en_next, dco_en_next, div_rst_n_next, tracking_next, counting_next;
+
+    assign regulator_en_next = enable;
+    assign bias_en_next      = enable && (state != StateReg) && !supply_fail;
+    assign dco_en_next       = enable && (state != StateReg) && (state != StateBias) && !supply_fail;
+    assign div_rst_n_next    = enable && (state != StateReg) && (state != StateBias) && !supply_fail
+                            && !((state == StateDco) && (phase == DcoRun) && (timer < 13'(DividerHoldCycles)))
+                            && !((state == StateBand) && (phase == BandHold));
+    assign tracking_next     = enable && (state == StateTrack);
+
+    // The band search reads the count, and DCO counts as well, so that the
+    // count of a part held at manual codes can be read.
+    assign counting_next     = enable && ((state == StateDco) || (state == StateBand));
+
+    // --------------------------------------------------------------------------
+    // Sequencer clock gate
+    // --------------------------------------------------------------------------
+    // In TRACK between hops the sequencer's registers hold, except those of
+    // the holdover code. The gate stays open in every cycle that leaves or
+    // enters TRACK and in the first cycle of it, because the outputs are
+    // registered from the present state. In TRACK it also opens from a hop
+    // until the step is learned and while the code sits at a rail.
+    logic steady, steady_before;
+    logic hop_window, rail_window;
+    logic sequencer_active;
+
+    assign steady           = (state == StateTrack) && (state_next == StateTrack);
+    assign hop_window       = hop_faster || hop_slower || (holdoff != '0) || (learn_count != '0);
+    assign rail_window      = at_rail || (rail_count != '0);
+    assign sequencer_active = !steady || !steady_before || hop_window || rail_window;
+
+    clock_gate sequencer_gate (
+        .clock  (ref_clk),
+        .enable (sequencer_active),
+        .gated  (sequencer_clock)
+    );
+
+    // --------------------------------------------------------------------------
+    // Free-running registers
+    // --------------------------------------------------------------------------
+    // refresh opens the table read gate in the cycle after any register that
+    // the reads depend on may have changed.
+
     always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            track_mean    <= '0;
+            steady_before <= 1'b0;
+            refresh       <= 1'b1;
+        end else begin
+            track_mean    <= track_mean_next;
+            steady_before <= steady;
+            refresh       <= sequencer_active || register_write;
+        end
+    end
+
+    // Holdover code gate
+    // The code follows the integrator's mean, which crosses a code step
+    // only now and then in TRACK, so the gate opens on a change alone.
+    logic holdover_changed;
+    logic holdover_clock;
+
+    assign holdover_changed = holdover_fine_next != holdover_fine;
+
+    clock_gate holdover_gate (
+        .clock  (ref_clk),
+        .enable (holdover_changed),
+        .gated  (holdover_clock)
+    );
+
+    always_ff @(negedge holdover_clock or negedge reset_n) begin
+        if (!reset_n) holdover_fine <= MidFine;
+        else          holdover_fine <= holdover_fine_next;
+    end
+
+    // --------------------------------------------------------------------------
+    // Gated registers
+    // --------------------------------------------------------------------------
+
+    // Sequence and tracking
+    always_ff @(negedge sequencer_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state          <= StateReg;
+            phase          <= '0;
+            timer          <= '0;
+            elapsed        <= '0;
+            band           <= MidCoarse;
+            rail_count     <= '0;
+            recentre_count <= '0;
+            holdoff        <= '0;
+            learn_count    <= '0;
+            learn_boundary <= '0;
+            learn_faster   <= 1'b0;
+            learn_base     <= '0;
+            step_learned   <= '0;
+        end else begin
+            state          <= state_next;
+            phase          <= phase_next;
+            timer          <= timer_next;
+            elapsed        <= elapsed_next;
+            band           <= band_next;
+            rail_count     <= rail_count_next;
+            recentre_count <= recentre_count_next;
+            holdoff        <= holdoff_next;
+            learn_count    <= learn_count_next;
+            learn_boundary <= learn_boundary_next;
+            learn_faster   <= learn_faster_next;
+            learn_base     <= learn_base_next;
+            step_learned   <= step_learned_next;
+        end
+    end
+
+    // Calibration
+    always_ff @(negedge sequencer_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            band_final        <= 1'b0;
+            sar_code          <= '0;
+            sar_bit           <= 3'd5;
+            count_high        <= '0;
+            count_low         <= '0;
+            count_start       <= '0;
+            start_plus_low    <= '0;
+            high_plus_start   <= '0;
+            have_high         <= 1'b0;
+            have_low          <= 1'b0;
+            counted_step      <= '0;
+            counted_valid     <= 1'b0;
+            counted_limited   <= '0;
+            preset_fine       <= MidFine;
+            quiet_count       <= '0;
+            integral_sum      <= '0;
+            integral_mean     <= '0;
+            base_fine         <= MidFine;
+            side_high         <= 1'b0;
+            crossing          <= '0;
+            in_band           <= '0;
+            count_product     <= '0;
+            cycles_small      <= '0;
+            cycles_large      <= '0;
+            cycles_reverse    <= '0;
+            trial_faster      <= 1'b0;
+            move              <= '0;
+            drift_up          <= 1'b0;
+            scale_measured    <= '0;
+            norm_valid        <= 1'b0;
+            bandstep_early    <= '0;
+            bandstep_measured <= '0;
+            hop_valid         <= 1'b0;
+            attempts          <= '0;
+            cal_fail          <= 1'b0;
+            supply_fail       <= 1'b0;
+            good_count        <= '0;
+            resume_track      <= 1'b0;
+            resumed           <= 1'b0;
+            hops_unavailable  <= 1'b0;
+        end else begin
+            band_final        <= band_final_next;
+            sar_code          <= sar_code_next;
+            sar_bit           <= sar_bit_next;
+            count_high        <= count_high_next;
+            count_low         <= count_low_next;
+            count_start       <= count_start_next;
+            start_plus_low    <= start_plus_low_next;
+            high_plus_start   <= high_plus_start_next;
+            have_high         <= have_high_next;
+            have_low          <= have_low_next;
+            counted_step      <= counted_step_next;
+            counted_valid     <= counted_valid_next;
+            counted_limited   <= counted_limited_next;
+            preset_fine       <= preset_fine_next;
+            quiet_count       <= quiet_count_next;
+            integral_sum      <= integral_sum_next;
+            integral_mean     <= integral_mean_next;
+            base_fine         <= base_fine_next;
+            side_high         <= side_high_next;
+            crossing          <= crossing_next;
+            in_band           <= in_band_next;
+            count_product     <= count_product_next;
+            cycles_small      <= cycles_small_next;
+            cycles_large      <= cycles_large_next;
+            cycles_reverse    <= cycles_reverse_next;
+            trial_faster      <= trial_faster_next;
+            move              <= move_next;
+            drift_up          <= drift_up_next;
+            scale_measured    <= scale_measured_next;
+            norm_valid        <= norm_valid_next;
+            bandstep_early    <= bandstep_early_next;
+            bandstep_measured <= bandstep_measured_next;
+            hop_valid         <= hop_valid_next;
+            attempts          <= attempts_next;
+            cal_fail          <= cal_fail_next;
+            supply_fail       <= supply_fail_next;
+            good_count        <= good_count_next;
+            resume_track      <= resume_track_next;
+            resumed           <= resumed_next;
+            hops_unavailable  <= hops_unavailable_next;
+        end
+    end
+
+    // Filter controls and outputs
+    always_ff @(negedge sequencer_clock or negedge reset_n) begin
         if (!reset_n) begin
             filter_hold             <= 1'b1;
             filter_freeze           <= 1'b0;
@@ -1234,6 +1309,13 @@ module sequencer
             filter_preset           <= '0;
             filter_step             <= '0;
             filter_offset           <= '0;
+            coarse                  <= MidCoarse;
+            regulator_en            <= 1'b0;
+            bias_en                 <= 1'b0;
+            dco_en                  <= 1'b0;
+            div_rst_n               <= 1'b0;
+            tracking                <= 1'b0;
+            counting                <= 1'b0;
         end else begin
             filter_hold             <= hold_next;
             filter_freeze           <= freeze_next;
@@ -1242,31 +1324,65 @@ module sequencer
             filter_preset           <= preset_next;
             filter_step             <= step_next;
             filter_offset           <= offset_next;
+            coarse                  <= coarse_next;
+            regulator_en            <= regulator_en_next;
+            bias_en                 <= bias_en_next;
+            dco_en                  <= dco_en_next;
+            div_rst_n               <= div_rst_n_next;
+            tracking                <= tracking_next;
+            counting                <= counting_next;
         end
     end
 
     // --------------------------------------------------------------------------
-    // Outputs
+    // Gate checks
     // --------------------------------------------------------------------------
+    // A register that would change while its gate is closed would lose the
+    // change, so simulation stops on it.
+`ifndef SYNTHESIS
+    always @(negedge ref_clk) begin
+        if (reset_n && !sequencer_active
+                && ({state, phase, timer, elapsed, band, rail_count, recentre_count, holdoff, learn_count,
+                     learn_boundary, learn_faster, learn_base, step_learned}
+                    != {state_next, phase_next, timer_next, elapsed_next, band_next, rail_count_next,
+                        recentre_count_next, holdoff_next, learn_count_next, learn_boundary_next, learn_faster_next,
+                        learn_base_next, step_learned_next}))
+            $fatal(1, "sequencer: a sequence register moved while its clock was stopped");
 
-    always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            coarse       <= MidCoarse;
-            regulator_en <= 1'b0;
-            bias_en      <= 1'b0;
-            dco_en       <= 1'b0;
-            div_rst_n    <= 1'b0;
-            tracking     <= 1'b0;
-        end else begin
-            coarse       <= coarse_next;
-            regulator_en <= enable;
-            bias_en      <= enable && (state != StateReg) && !supply_fail;
-            dco_en       <= enable && (state != StateReg) && (state != StateBias) && !supply_fail;
-            div_rst_n    <= enable && (state != StateReg) && (state != StateBias) && !supply_fail
-                         && !((state == StateDco) && (phase == DcoRun) && (timer < 13'(DividerHoldCycles)))
-                         && !((state == StateBand) && (phase == BandHold));
-            tracking     <= enable && (state == StateTrack);
-        end
+        if (reset_n && !sequencer_active
+                && ({band_final, sar_code, sar_bit, count_high, count_low, count_start, start_plus_low,
+                     high_plus_start, have_high, have_low, counted_step, counted_valid, counted_limited, preset_fine,
+                     quiet_count, integral_sum, integral_mean, base_fine, side_high, crossing, in_band, count_product,
+                     cycles_small, cycles_large, cycles_reverse, trial_faster, move, drift_up, scale_measured,
+                     norm_valid, bandstep_early, bandstep_measured, hop_valid, attempts, cal_fail, supply_fail,
+                     good_count, resume_track, resumed, hops_unavailable}
+                    != {band_final_next, sar_code_next, sar_bit_next, count_high_next, count_low_next,
+                        count_start_next, start_plus_low_next, high_plus_start_next, have_high_next, have_low_next,
+                        counted_step_next, counted_valid_next, counted_limited_next, preset_fine_next,
+                        quiet_count_next, integral_sum_next, integral_mean_next, base_fine_next, side_high_next,
+                        crossing_next, in_band_next, count_product_next, cycles_small_next, cycles_large_next,
+                        cycles_reverse_next, trial_faster_next, move_next, drift_up_next, scale_measured_next,
+                        norm_valid_next, bandstep_early_next, bandstep_measured_next, hop_valid_next, attempts_next,
+                        cal_fail_next, supply_fail_next, good_count_next, resume_track_next, resumed_next,
+                        hops_unavailable_next}))
+            $fatal(1, "sequencer: a calibration register moved while its clock was stopped");
+
+        if (reset_n && !sequencer_active
+                && ({filter_hold, filter_freeze, filter_proportional_off, filter_load, filter_preset, filter_step,
+                     filter_offset, coarse, regulator_en, bias_en, dco_en, div_rst_n, tracking, counting}
+                    != {hold_next, freeze_next, proportional_off_next, load_next, preset_next, step_next,
+                        offset_next, coarse_next, regulator_en_next, bias_en_next, dco_en_next, div_rst_n_next,
+                        tracking_next, counting_next}))
+            $fatal(1, "sequencer: a filter control or output moved while its clock was stopped");
+
+        if (reset_n && !sequencer_active && table_write)
+            $fatal(1, "sequencer: a band step was learned while the row clocks were stopped");
+
+        if (reset_n && !read_active
+                && ({lookup_high, lookup_step, bandstep_entry, bandstep_learned}
+                    != {fine >= MidFine, lookup_step_next, bandstep_entry_next, bandstep_learned_next}))
+            $fatal(1, "sequencer: a table read moved while its clock was stopped");
     end
+`endif
 
 endmodule
