@@ -59,13 +59,16 @@ export REMOVE_ABC_BUFFERS = 1
 # ------------------------------------------------------------------------------
 # Clock tree and repair
 # ------------------------------------------------------------------------------
-# Liberty limits every fanout to 8, the tree's leaves included.
+# Liberty limits every fanout to 8, the tree's leaves included. A buffer
+# every 50 um keeps each level of a small H-tree buffered. At 100 um the
+# root buffer of a gate with 61 sinks spread over 180 um drove 16 buffers.
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 50
 
-# The tree is built without sg13g2_buf_16 to cut the power of the clock
-# network.
-export CTS_BUF_LIST       = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
+# The tree is built of sg13g2_buf_2 and buf_4 to cut the power of the clock
+# network. With buf_8 allowed it took buf_8 throughout, and with buf_2 alone
+# it missed hold at the fast corner.
+export CTS_BUF_LIST       = sg13g2_buf_2 sg13g2_buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 export PRE_CTS_TCL        = $(FLOW_DIR)/pre_cts.tcl

@@ -13,4 +13,4 @@ The power splits as shown in the following table. The last column repeats the ru
 
 The clocks alone draw 13.3 mW, so the miss does not depend on the propagated densities, which assume independent input switching and make the combinational part an estimate. Every flop on a falling edge (906 of 925) gets its own sg13g2_inv_1 from the flow's clock-inverter repair. The tree drives them through 224 sg13g2_buf_16, and each flop's clock pin draws about 50 fJ a cycle. In TRACK 754 of the 923 named flops hold their value, because the calibration datapath, the gain divider and the configuration registers are idle.
 
-This is not fixed yet. The candidates are clock gates (sg13g2_lgcp_1) on the registers that are idle in TRACK, a single inversion of ref_clk at the root of the tree, and smaller tree buffers.
+The candidates were clock gates (sg13g2_lgcp_1) on the registers that are idle in TRACK, a single inversion of ref_clk at the root of the tree, and smaller tree buffers. All three are now in place, and 124 of 1,608 flops still see a clock in TRACK. The routed logic then draws 12.01 mW (/work/run/gating/flow4), still above the 2.4 mW of the specification, and 9.4 mW of that lies in the combinational cones of the filter. The runs are described in the note on the power of the routed logic in TRACK.
