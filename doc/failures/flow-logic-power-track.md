@@ -25,7 +25,7 @@ Both gates on div_clk take their enable from div_clk registers only. The counter
 
 Every output takes the same value in every cycle as before. timer and elapsed stand still in TRACK, which reads neither and clears both on every exit. The quiet count is read in TRACK only at the end of a learning window, which counts for at least 63 cycles, so it stands still between hops. Outside TRACK it is read 31 cycles or more after TRACK is left, when it no longer depends on the cycles it did not count. Every entry to BAND holds tspc_div8 and the Gray counters in reset for 64 cycles, which also clears the stopped counters.
 
-Simulation stops if a register behind the sequencer or read gate would change while its gate is closed, if a step is learned while the row clocks are stopped, or if the count moves apart from a free-running copy of the counter while a count is wanted. The logic bench gave 0 failures and the 35 listed misses in /work/run/gating/logic1, logic2 and logic3 (the RTL of flow2, flow3 and flow4), and every figure of its 28 cases equals that of the unchanged RTL in /work/run/gating/logic0_base, the CPU times aside. The reset bench gave 0 unknown outputs.
+Simulation stops if a register behind the sequencer or read gate would change while its gate is closed, if a step is learned while the row clocks are stopped, or if the count moves apart from a free-running copy of the counter while a count is wanted. The logic bench gave 0 failures and the 35 listed misses in /work/run/gating/logic1 (the first gated RTL, before flow1), logic2 (the RTL of flow3) and logic3 (the RTL of flow4), and no logic bench was run on the RTL of flow2, and every figure of its 28 cases equals that of the unchanged RTL in /work/run/gating/logic0_base, the CPU times aside. The reset bench gave 0 unknown outputs.
 
 The fault patch of the falling Gray counter now moves that counter to the leading edge of the gated clock. With it, johnson_wrap fails in /work/run/gating/fault_gray2 through the counter check in simulation. With that check reduced to a message in a scratch copy, the case fails through its own count checks (errors of +8, /work/run/gating/fault_gray3). The learned-sign fault still fails carry_hops_tt (/work/run/gating/fault_learned2).
 
