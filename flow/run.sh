@@ -14,7 +14,9 @@ mode=${2:-all}
 
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-orfs="make -s -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=${NUM_CORES:-2}"
+# The stock flow's Makefile runs its steps in order: it must not take the
+# job server of a make that called this script with -j.
+orfs="env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=${NUM_CORES:-2}"
 
 # ------------------------------------------------------------------------------
 # Stock flow, from an empty work folder
