@@ -168,6 +168,58 @@ def test_kick_plan_covers_the_cycle_and_pairs():
         assert charges[double] == pytest.approx(2 * charges[single])
 
 
+class SineIsf:
+    """Single-kick phase step per charge, sin(phase), in rad per coulomb."""
+
+    def __call__(self, phases):
+        return np.sin(np.asarray(phases, dtype=float))
+
+
+def linearity_kicks(pairs, gain=2.0):
+    """Phases and steps of the regular kicks and of the pairs [(single phase, double phase)]."""
+    phases = list(np.linspace(0, 2 * np.pi, model.KICKS, endpoint=False))
+    steps = [np.sin(phase) * 10e-15 for phase in phases]
+    for single, double in pairs:
+        phases += [single, double]
+        steps += [np.sin(single) * 10e-15, gain * np.sin(double) * 10e-15]
+    return np.array(phases), np.array(steps)
+
+
+def test_linearity_takes_each_kick_at_its_own_phase():
+    # on the steep side of the ISF the double kick lands 0.004 cycle later
+    steep = 0.2
+    phases, steps = linearity_kicks([(steep, steep + 2 * np.pi * 0.004), (1.6, 1.6)])
+    assert not 1.9 <= steps[model.KICKS + 1] / steps[model.KICKS] <= 2.1
+    assert model.kick_linearity(phases, steps, SineIsf()) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_linearity_shows_a_compressed_double_kick():
+    phases, steps = linearity_kicks([(0.2, 0.21), (1.6, 1.61)], gain=1.8)
+    assert model.kick_linearity(phases, steps, SineIsf()) == pytest.approx(1.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_linearity_judges_the_pair_with_the_larger_step(order):
+    pairs = [(0.2, 0.2), (1.6, 1.6)]
+    phases, steps = linearity_kicks(pairs[::-1] if order else pairs)
+    large = model.KICKS + 2 * (0 if order else 1)
+    steps[large + 1] *= 0.9         # only the pair at 1.6 rad is compressed
+    assert model.kick_linearity(phases, steps, SineIsf()) == pytest.approx(1.8, rel=1e-9)
+
+
+def test_linearity_across_a_zero_of_the_isf_raises():
+    phases, steps = linearity_kicks([(np.pi - 0.001, np.pi + 0.001), (np.pi, np.pi)])
+    steps[model.KICKS + 2:] = 0
+    with pytest.raises(model.BenchError):
+        model.kick_linearity(phases, steps, SineIsf())
+
+
+def test_linearity_with_a_missing_kick_raises():
+    phases, steps = linearity_kicks([(0.2, 0.2), (1.6, 1.6)])
+    with pytest.raises(model.BenchError):
+        model.kick_linearity(phases[:-1], steps[:-1], SineIsf())
+
+
 def test_kick_source_carries_the_charge():
     line = model.kick_source([1e-9, 2e-9], [10e-15, 20e-15])
     numbers = re.findall(r"([-\d.e+]+) \{kick\*([-\d.e+]+)\}", line)

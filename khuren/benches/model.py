@@ -244,6 +244,26 @@ def differential(path, names=TANK[:2]):
     return wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"], wave
 
 
+def kick_linearity(phases, steps, isf):
+    """Step of the double kick of a pair over that of its single kick, at one phase.
+
+    The kicks of a pair lie 12 cycles of the fitted frequency apart, so they meet the
+    oscillator up to a few thousandths of a cycle apart, where the ISF can fall by 5%.
+    Each step is therefore taken relative to the single-kick ISF at its own phase. The
+    pair whose single kick moved the phase furthest is judged.
+    """
+    pairs = [(KICKS + 2 * index, KICKS + 2 * index + 1) for index in range(len(LINEAR_PHASES))]
+    if len(steps) != KICKS + 2 * len(LINEAR_PHASES) or len(phases) != len(steps):
+        raise BenchError(f"{len(steps)} kick steps and {len(phases)} phases for {KICKS} kicks and "
+                         f"{len(LINEAR_PHASES)} pairs")
+    single, double = max(pairs, key=lambda pair: abs(steps[pair[0]]))
+    shape = isf(np.array([phases[single], phases[double]]))
+    if not np.all(np.isfinite(shape)) or shape[0] * shape[1] <= 0 or not np.isfinite(steps[single]) \
+            or steps[single] == 0:
+        raise BenchError("the ISF changes sign between the kicks of the linearity pair")
+    return float(steps[double] / steps[single] * shape[0] / shape[1])
+
+
 def isf_run(corner, folder, codes, frequency):
     """Sensitivity of the phase to charge into tank_p over the cycle, and the tail pushing."""
     period = 1 / frequency
@@ -257,15 +277,10 @@ def isf_run(corner, folder, codes, frequency):
     phases, steps = noise.kick_response((ref_time, ref_diff), (kick_time, kick_diff), times,
                                         KICK_SETTLE, KICK_AVERAGE)
     values = noise.sensitivity(steps, charges)
-
-    # linearity: the double kick of each pair against the single one before it
-    pairs = [(KICKS + 2 * index, KICKS + 2 * index + 1) for index in range(len(LINEAR_PHASES))]
-    single, double = max(pairs, key=lambda pair: abs(steps[pair[0]]))
-    ratio = steps[double] / steps[single]
+    isf = noise.Isf(phases[charges == KICK_CHARGE], values[charges == KICK_CHARGE])
+    ratio = kick_linearity(phases, steps, isf)
     if not 1.9 <= ratio <= 2.1:
         raise BenchError(f"a kick of twice the charge moved the phase {ratio:.3f} times as far")
-
-    isf = noise.Isf(phases[charges == KICK_CHARGE], values[charges == KICK_CHARGE])
 
     # pushing by the tail current, from the last cycles of both runs
     pushed = {}
