@@ -380,3 +380,9 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
        model, dco and spur benches and the flow stay over their budgets.
      - The CPU table of section 1.7 of the README; ``ci_cpu``, ``loop_cpu``,
        ``model_cpu``, ``block_cpu`` and ``flow_cpu`` in ``signoff/pending``.
+   * - C13
+     - The power row left out the routed logic, about 20 mW.
+     - High
+     - The loop bench at tt adds it; half the out_buffer current, filter
+       products from gain tables and clock gates give 51.25 mW.
+     - The ``power`` row; ``doc/failures/power-with-logic.md``.

@@ -3,8 +3,9 @@
 Khuren is a 4.0 GHz all-digital PLL with its own low-dropout regulator, the fabric
 clock IP of a network-switch die on IHP SG13G2. It multiplies a 125 MHz reference by
 32. A differential LC DCO with a cross-coupled npn13G2 pair is tuned by a six-bit MIM
-coarse bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages, a
-CML-to-CMOS converter and a TSPC divide-by-8 return the divided clock, an 8-stage
+coarse bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages (tails
+of 2.5 mA at 4 GHz, ntail=24, and 1.5 mA at 2 GHz, ntail=14), a CML-to-CMOS converter
+and a TSPC divide-by-8 return the divided clock, an 8-stage
 vernier TDC compares it with the buffered reference, and a PI filter at the reference
 rate closes the loop. Every analog block is a hand-written ngspice subcircuit on the
 kit's devices, and the logic is SystemVerilog. The datasheet is `doc/datasheet.md`.
@@ -39,19 +40,22 @@ deck starts. After `make ci` every figure of the run is in
 `build/signoff/khuren/report.json`.
 
 The figures of the loop bench are listed in the following table, from the sign-off run
-of `.ci/run` on a clean clone of e34bf8b (schematic blocks, extracted banks, noiseless).
+of `.ci/run` on a clean clone of b610a94 (schematic blocks, extracted banks, noiseless;
+the routed logic's power is an estimate of the flow bench's power step).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lock error, cycles 24 to 55 (ps) | 3.50 | 2.54 | 4.22 | at most 20 |
+| Lock error, cycles 24 to 55 (ps) | 3.00 | 2.11 | 3.10 | at most 20 |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 |
 | Correction sign after the step | 1 | 1 | 1 | 1 |
-| Step mismatch against the model, cycles 8 to 31 (%) | 6.63 | 5.80 | 19.21 | at most 20 |
-| Power, vin and vdd (mW) | 52.14 | 45.86 | 56.64 | at most 60 |
-| Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 | |
+| Step mismatch against the model, cycles 8 to 31 (%) | 10.82 | 7.08 | 8.37 | at most 20 |
+| Power of the transistor loop, vin and vdd (mW) | 45.23 | 39.98 | 49.04 | |
+| Power of the routed logic, typical Liberty corner, TRACK activity (mW, estimate) | 6.02 | | | |
+| Power, both supplies with the routed logic (mW) | 51.25 | | | at most 60 at tt |
+| Fine step in the loop (kHz) | 129.9 | 130.5 | 123.7 | |
 | TDC step in the loop (ps) | 12.11 | 12.34 | 12.69 | |
-| TDC shift that would explain the deck, diagnostic (ps) | -0.08 | +1.00 | +0.20 | |
-| Codes equal to the model's from the load edge (cycles) | 8 | 9 | 8 | |
+| TDC shift that would explain the deck, diagnostic (ps) | +0.35 | +1.03 | -0.03 | |
+| Codes equal to the model's from the load edge (cycles) | 7 | 6 | 7 | |
 
 The lock error is the largest departure of the divided-edge offset from its median over
 the last 32 cycles of the deck, which begin 16 cycles after the step, once the 5 MHz
@@ -67,20 +71,23 @@ in which div is driven through a copy of tspc_div8's output latch with the loop'
 div_clk wire, and no parameter of the model is fitted to the deck. The shift that would
 explain the deck's own TDC decisions is printed beside the figure as a diagnostic only.
 With the sweep's earlier drive, a pulse source behind 1 kohm, the model read 34.8, 81.4
-and 17.4% against the decks of the clean-clone run of cf03500 (runs /work/run/tdcedge). At fast the figure moves between about 17 and 19% with edges that differ
-by 0.7 ps, so its margin there is small. The deck of
+and 17.4% against the decks of the clean-clone run of cf03500 (runs /work/run/tdcedge). The deck of
 8 and 24 cycles that the LFSR started from its seed read lock errors of 13.9, 11.7 and
 14.9 ps and step mismatches of 14.42, 14.01 and 20.21%, with d at 0 in most cycles.
 
-The power figure counts the current from vin at its corner voltage, which carries every
-vdda block and the regulator's own current, and the current from vdd. It leaves out the
-logic, which runs as Verilog in the loop (2.4 mW in the power budget).
+The transistor loop's power counts the current from vin at its corner voltage, which
+carries every vdda block and the regulator's own current, and the current from vdd. The
+logic runs as Verilog in the deck and draws nothing there, so at tt the bench runs the
+flow bench's power step on the routed logic that `make flow` builds (section 1.5) and adds
+its power, an estimate at 1.2 V and 25 °C with the activity of a TRACK run of the RTL.
+The sum is the figure of the specification's power row, at tt, where the row is set. The
+bench fails if that build is missing or older than the RTL and flow files.
 
 The lock transient at tt is shown below, with the dither on (`doc/plots/lock_transient.png`)
 and with the logic built without dither (`doc/plots/lock_transient_nodither.png`). Both
 are drawn by `make plots` from the runs in `build/signoff/khuren/spec/loop/tt` and
-`build/run/loop/tt_nodither`. The committed plot with dither comes from the run
-build/run/lead/loop_tt of the present deck. The one without dither comes from the earlier
+`build/run/loop/tt_nodither`. The committed plot with dither comes from the loop bench at
+tt of the sign-off run of b610a94. The one without dither comes from the earlier
 deck of 8 and 24 cycles, made before the regulator with vdda from a source. The noiseless deck shows the step response and the codes that the dither adds,
 not the wander inside one TDC step that the dither removes. That shows in the model's
 jitter runs, which carry the noise sources (section 1.2).
@@ -101,30 +108,32 @@ initial phase and residual drawn from a fixed seed. Jitter and phase noise are
 estimates.
 
 The figures of the model bench are listed in the following table, from the sign-off run
-of `.ci/run` on a clean clone of e34bf8b.
+of `.ci/run` on a clean clone of b610a94.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Bandwidth (MHz) | 0.985 | 0.993 | 1.004 | 0.7 to 1.4 | model, fed by the block runs |
-| Peaking (dB) | 1.02 | 1.02 | 1.01 | at most 1.5 | model, fed by the block runs |
-| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.44 | 0.64 | 0.53 | at most 2 at slow | model, fed by the block runs |
+| Bandwidth (MHz) | 0.981 | 0.979 | 0.995 | 0.7 to 1.4 | model, fed by the block runs |
+| Peaking (dB) | 1.03 | 1.03 | 1.02 | at most 1.5 | model, fed by the block runs |
+| Jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | 0.47 | 0.50 | 0.59 | at most 2 at slow | model, fed by the block runs |
 | Supply-induced jitter, 30 mV pp on vin (ps pp) | 0.013 | 0.029 | 0.009 | at most 2 | model, regulator AC and DCO pushing |
-| Frequency of the worst vin jitter (MHz) | 0.43 | 0.40 | 0.50 | | model |
-| Supply-induced jitter, 30 mV pp on vdd (ps pp) | 14.73 | 11.75 | 18.20 | at most 2 | model, delay and DCO pushing by vdd |
+| Frequency of the worst vin jitter (MHz) | 0.43 | 0.39 | 0.49 | | model |
+| Supply-induced jitter, 30 mV pp on vdd (ps pp) | 15.28 | 11.77 | 18.95 | at most 2 | model, delay and DCO pushing by vdd |
 | Frequency of the worst vdd jitter (MHz) | 0.32 | 0.10 | 0.34 | | model |
-| Lock time from enable, worst of 16 seeds (µs) | 51.9 | 50.0 | 53.3 | at most 100 | RTL in Icarus around the model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.6 | -116.1 | -121.1 | | banks extracted, ISF and .noise |
-| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -179.6 | -177.5 | -181.9 | | banks extracted, ISF, .noise and core power |
-| DCO pushing by vdda, bias block included (MHz/V) | 1.99 | 2.54 | 1.80 | | banks extracted, DCO and bias runs |
+| Lock time from enable, worst of 16 seeds (µs) | 55.0 | 51.5 | 59.9 | at most 100 | RTL in Icarus around the model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | -118.9 | -116.4 | -121.4 | | banks extracted, ISF and .noise |
+| DCO figure of merit at 1 MHz (dBc/Hz, estimate) | -180.0 | -177.8 | -182.2 | | banks extracted, ISF, .noise and core power |
+| DCO pushing by vdda, bias block included (MHz/V) | 1.99 | 2.49 | 1.74 | | banks extracted, DCO and bias runs |
 
 The .noise runs hold the tank with vdda from a source at the regulator's settled level,
 because a regulator can't sink the current that the holders push back through the coil.
-The regulator's own output noise at 1 MHz (210 to 270 nV/rtHz at 13.3 mA) enters through
-the pushing by vdda as white FM, -126 to -132 dBc/Hz.
+The regulator's own output noise at 1 MHz (218 to 313 nV/rtHz at 13.3 mA) enters through
+the pushing by vdda as white FM, -125 to -131 dBc/Hz (sign-off run of b610a94).
 
-At slow the quantizer without dither would give 3.46 ps (a deterministic limit cycle
+At slow the quantizer without dither would give 3.54 ps (a deterministic limit cycle
 in the model, not random jitter), so the dither carries the jitter row there. The phase
-noise by source at slow is shown below (`doc/plots/phase_noise_slow.png`, an estimate).
+noise by source at slow is shown below (`doc/plots/phase_noise_slow.png`, an estimate,
+drawn by `python3 -m khuren.model.plot` from the parameters of the model bench at slow in
+the sign-off run of b610a94).
 
 ![Phase noise by source at slow](doc/plots/phase_noise_slow.png)
 
@@ -148,13 +157,13 @@ The edges pass to the output through the closed-loop transfer and the DCO's freq
 through the error transfer, with their signs, since one ripple moves them all. At tt the
 divided edge moves by -400 ps/V against -9 ps/V for ref_buffer and -193 ps/V for the
 dither, and the DCO by 14 MHz/V, most of it through the coarse bank's switch bias, which
-is divided from vdd. The row misses by a factor of six to nine at every corner
+is divided from vdd. The row misses by a factor of six to ten at every corner
 (`khuren:spec:vdd_supply_jitter` in `signoff/pending`). A quiet 1.2 V rail for the timing
 path, vddq_reg (`circuits/vddq_reg.sp`, from vdda following vref), took the same pushing
 runs to 0.08, 0.04 and 0.05 ps pp with those cells on it, but no bench's deck runs them
 there yet (`vddq_integration`, `doc/failures/vdd-ripple-jitter.md`). The curves of vin
 and vdd at every corner are shown below (`doc/plots/supply_jitter.png`, model, drawn by
-`make plots` from the model bench runs of the sign-off run of e34bf8b).
+`make plots` from the model bench runs of the sign-off run of b610a94).
 
 ![Supply-induced jitter against ripple frequency](doc/plots/supply_jitter.png)
 
@@ -168,28 +177,29 @@ coefficient. Band hops through such a ramp are shown by the logic bench at an as
 ### 1.3 Blocks
 
 The figures of the block benches are listed in the following table, from the sign-off
-run of `.ci/run` on a clean clone of e34bf8b. The DCO and spur figures come from the extracted banks with the other blocks
+run of `.ci/run` on a clean clone of b610a94. The DCO and spur figures come from the extracted banks with the other blocks
 from their schematics and vdda from the regulator, the TDC and regulator figures from the
 schematic. The TDC bench drives div through a copy of tspc_div8's output latch with the
 loop's div_clk wire, as the TDC sees it in the loop.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 3.677 | 3.514 | 3.872 | at most 3.90 | dco |
-| Highest frequency (GHz) | 4.320 | 4.153 | 4.507 | at least 4.10 | dco |
-| Band overlap (band) | 0.433 | 0.350 | 0.633 | at least 0.25 | dco |
-| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 136.7 | 136.9 | 138.9 | at most 150 | dco |
-| Fine span (band) | 1.614 | 1.487 | 1.712 | at least 1.25 | dco |
-| DCO swing, peak differential (V) | 0.866 | 0.732 | 0.986 | at least 0.7 | dco |
+| Lowest frequency (GHz) | 3.679 | 3.516 | 3.874 | at most 3.90 | dco |
+| Highest frequency (GHz) | 4.323 | 4.155 | 4.509 | at least 4.10 | dco |
+| Band overlap (band) | 0.432 | 0.351 | 0.636 | at least 0.25 | dco |
+| Fine step near 4.0 GHz, largest of codes 60 to 68 (kHz) | 139.6 | 135.7 | 142.9 | at most 150 | dco |
+| Fine span (band) | 1.615 | 1.487 | 1.716 | at least 1.25 | dco |
+| DCO swing, peak differential (V) | 0.867 | 0.733 | 0.987 | at least 0.7 | dco |
+| out_buffer swing into 150 fF a side (V pp differential) | 0.728 | 0.715 | 0.730 | at least 0.6 | dco |
 | Pair DC Vce, worst (V) | 1.389 | 1.390 | 1.407 | at most 1.6 | dco |
 | Bank switch oxide, worst (V) | 1.089 | 1.028 | 1.152 | at most 1.32 | dco |
-| DCO pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.62 | 1.82 | | dco |
-| DCO pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 | | dco |
+| DCO pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.56 | 1.76 | | dco |
+| DCO pushing by vin through the regulator (MHz/V) | 0.008 | 0.022 | 0.005 | | dco |
 | TDC step (ps) | 12.11 | 12.34 | 12.69 | 7 to 19 | tdc |
 | TDC DNL, worst of codes 1 to 7 (LSB) | 0.192 | 0.155 | 0.122 | at most 0.5 | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | 0.384 | | | at most 0.5 | tdc, seeds 1 to 20 |
 | Dither span (TDC step) | 1.033 | 1.014 | 0.993 | 0.7 to 1.3 | tdc |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 | at most -40 | spur |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.3 | -60.4 | -59.6 | at most -40 | spur |
 | Logic bench failures, 28 cases | 0 | | | 0 | logic (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | | 0 | reset (RTL in Icarus) |
 
@@ -211,56 +221,71 @@ no start-up current flows once vdda is up, and filtered from 13 kHz up once vdda
 good. pgood rises on vdd once vdda is within 2% of its level, and a clamp sinks from
 vdda once it is 2.5% high. The bias block's outputs and the DCO tail switch on and off
 softly. The figures of the regulator bench (`python3 -m khuren.benches.regulator`,
-schematic, runs build/run/final/tt, slow and fast) are listed in the following table.
+schematic), from the sign-off run of `.ci/run` on a clean clone of b610a94, are listed in
+the following table.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| vdda error at 0 and 20 mA (%) | 0.05 | 0.33 | 0.09 | at most 2 |
+| vdda error at 0 and 20 mA (%) | 0.04 | 0.33 | 0.08 | at most 2 |
 | PSRR, 100 kHz to 2 MHz, worst load (dB) | -44.9 | -37.6 | -44.1 | at most -36 |
 | PSRR, 2 to 20 MHz, worst load (dB) | -37.2 | -38.6 | -36.2 | at most -30 |
 | Phase margin, worst of 0, 13.3 and 20 mA (deg) | 52.1 | 50.2 | 51.4 | at least 45 |
-| Quiescent current with the bandgap (mA) | 0.250 | 0.241 | 0.275 | at most 0.3 |
+| Quiescent current with the bandgap (mA) | 0.250 | 0.241 | 0.276 | at most 0.3 |
 | Start-up peak of vdda (V) | 2.509 | 2.525 | 2.502 | at most 2.65 |
 | Start-up settling to 1% from en (µs) | 3.88 | 4.84 | 3.08 | at most 5 |
-| Lowest vdda through the load enables (V) | 2.352 | 2.332 | 2.374 | at least 2.30 |
-| Highest vdda, release and en falling (V) | 2.614 | 2.602 | 2.608 | at most 2.65 |
-| Bandgap vref error against 1.2 V (%) | 0.13 | 0.24 | 0.00 | at most 1 |
+| Lowest vdda through the load enables (V) | 2.376 | 2.355 | 2.391 | at least 2.30 |
+| Highest vdda, release and en falling (V) | 2.604 | 2.592 | 2.598 | at most 2.65 |
+| Bandgap vref error against 1.2 V (%) | 0.12 | 0.25 | 0.01 | at most 1 |
 
 The crossings bench (`python3 -m khuren.benches.crossings`) runs the same bench at
 slow_cold, fast_hot_low, ss_bcs and ff_wcs and prints the worst of each figure. Every
 row it feeds is met there (`doc/crossings-regulator.md`). The narrowest margins are
-1.9 degrees of phase margin and 15 mV above the lowest vdda, both at fast_hot_low. The
+1.9 degrees of phase margin and 41 mV above the lowest vdda, both at fast_hot_low
+(crossings bench of the same sign-off run). The
 design attempts that did not work are in `doc/failures/regulator-*.md` and
 `doc/failures/bandgap-*.md`.
 
 ### 1.5 Logic flow
 
-The `flow` bench of sign-off (also `make flow`) runs the logic through the kit's stock
-OpenROAD flow (`flow/run.sh`, `flow/config.mk`, `flow/khuren_logic.sdc`) with the slow
-and fast Liberty and a 5% derate, and then estimates the routed logic's power at the
-typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK run of the RTL that
-the bench makes itself (`benches/logic/test_activity.py`). In the sign-off run of a clean
-clone of e34bf8b, on two threads, the logic routed to 15,576 cells with no routing,
-antenna, slew or capacitance violation. Hold is met by 0.068 ns at fast. Setup misses by
-1.714 ns at slow in the filter's integral and fine registers (1.500 ns in the run of
-7d88710, before the change to HOPCAL), the power estimate is 19.60 mW against 2.4, and
-the bench took 2,455 CPU-seconds. Every register that holds in
-TRACK sits behind an sg13g2_lgcp_1 gate (`rtl/clock_gate.sv`), and ref_clk is inverted
-once at the root of the tree (`flow/pre_cts.tcl`). Timing is repaired once, after global
-routing, and every cell keeps one free site to its right (`flow/padding.tcl`), because
-pin access spent most of its time on clusters of abutting cells. These figures stand in
-`signoff/pending`, and the four attempts are described in
-`doc/failures/flow-logic-attempts.md`.
+`make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`,
+`flow/config.mk`, `flow/khuren_logic.sdc`) on two threads into `build/flow`, ahead of
+sign-off, and records the digest of every RTL and flow file it read
+(`build/flow/build.json`). The `flow` bench of sign-off (also `make flow-report`) times
+that build with the slow and fast Liberty and a 5% derate, and estimates the routed
+logic's power at the typical Liberty corner (1.2 V, 25 °C, `flow/power.tcl`) from a TRACK
+run of the RTL that the bench makes itself (`benches/logic/test_activity.py`). The loop
+bench at tt runs the same power step and adds it to the transistor loop's power. Both
+fail if the build is missing or older than its sources. In the sign-off run of a clean
+clone of b610a94 the logic routed to 17,284 cells with no routing, antenna, slew or
+capacitance violation. Hold is met by 0.098 ns at fast. Setup misses by 0.894 ns at slow,
+worst from the gain register ki into the filter's integral register, the power estimate
+is 6.02 mW against the logic's own 2.4 (sequential 1.23, combinational 4.06, clock
+0.73 mW), and the build took 2,884 CPU-seconds (1,769 s wall).
+
+Every register that holds in TRACK sits behind an sg13g2_lgcp_1 gate
+(`rtl/clock_gate.sv`): the sequencer's registers, the rows of the band-step table behind
+the sequencer's gate, the table read-back, the holdover code, the gain divider, the
+register block, the gain former and the frequency count, whose div_clk counters stop
+outside DCO and BAND. Of 1,608 flops, 124 see a clock in TRACK. ref_clk is inverted once
+at the root of the tree (`flow/pre_cts.tcl`), and the tree is built of sg13g2_buf_2 and
+buf_4 with a buffer every 50 µm. Timing is repaired once, after global routing, every
+incremental global route runs as a full route (`flow/pre_global_route.tcl`), and every
+cell keeps one free site to its right (`flow/padding.tcl`), because pin access spent most
+of its time on clusters of abutting cells. Setup, power, cells and CPU time stand in
+`signoff/pending`, and the attempts are described in `doc/failures/flow-logic-attempts.md`,
+`doc/failures/flow-filter-activity.md` and `doc/failures/flow-logic-power-track.md`.
 
 The PI filter (`rtl/pi_filter.sv`) forms the phase error from q, early, late and the
-applied dither ahead of the falling edge that samples them and registers it there. The
-next cycle forms the code for the free integrator and both of its limits at once, so the
-loop delay is 1.5 reference cycles in the RTL, the model and the co-simulation. It matches the
+applied dither ahead of the falling edge that samples them and registers it there, as
+e + 40 in eighths of a TDC step. The next cycle takes Kp·e and Ki·e from tables of the
+multiples 0 to 10 of each gain, selected by the upper and lower bits of that register, and
+forms the code for the free integrator and both of its limits at once, so the loop delay
+is 1.5 reference cycles in the RTL, the model and the co-simulation. It matches the
 direct form exactly over random cycles (`tests/test_pi_filter_equivalence.py`). Kp and
 Ki are formed serially by `rtl/loop_gains.sv`.
 
-The logic bench (`make logic`, 28 cases, 0 failures and 35 listed misses in run
-build/run/lead/logic) adds band hops across the carries 15-16, 31-32 and 47-48 with the
+The logic bench (`make logic`, 28 cases, 0 failures and 35 listed misses in the
+sign-off run of b610a94) adds band hops across the carries 15-16, 31-32 and 47-48 with the
 dco bench's band tables at tt, slow, fast and ff_wcs (`tests/cases/bands_dco_*.json`,
 made by `python3 -m khuren.cosim.bands --dco`), bands that do not overlap, a reference
 that stops for 500 cycles or during BAND, and pgood late or never. Every hop on a
@@ -270,17 +295,18 @@ extracted coarse bank's carries are 30 to 50% light. Its checks are listed misse
 `coarse_carry_first_hop` in `signoff/pending`. A check that names a listed miss counts
 as a failure when its key is not in `signoff/pending`. The fault `logic_learned_sign`
 flips the sign of the learned change and is caught by the case carry_hops_tt with 15
-failed checks, and `logic_gray_rising` clocks the second Gray counter of the frequency
-count on the rising div_clk edge and is caught by johnson_wrap with 10. Each fault runs
-only the case that catches it (`--cases NAME --strict`), in 19 to 43 s.
+failed checks, and `logic_gray_rising` moves the second Gray counter of the frequency
+count to the leading edge of the gated div_clk, which stops the case johnson_wrap at the
+RTL's own counter check. Each fault runs only the case that catches it (`--cases NAME
+--strict`), in 2 and 35 CPU-seconds in the same run.
 
 The fine varactors meet the tank through their own small cap_cmim and are biased through
 rhigh, the tail mirror is bypassed by a 1 pF MIM, and the bases are coupled to the
 opposite collectors through MIMs, after the 10 GHz LC VCO paper (sections 2.3 and 2.4).
 The series MIM blocks the DC and low-frequency path from the code lines and wells to the
 tank, which is what lets the fine array be switched from the 1.2 V logic supply. The
-base coupling lets the tank swing 0.74 to 1.01 V peak with the pair's DC Vce at or below
-1.42 V.
+base coupling lets the tank swing 0.73 to 0.99 V peak with the pair's DC Vce at or below
+1.41 V (dco bench, sign-off run of b610a94).
 
 ### 1.6 Drawn banks
 
@@ -340,37 +366,39 @@ The drawn banks are shown below (`doc/plots/coarse_bank.png`, `doc/plots/fine_ar
 ### 1.7 Run time
 
 The CPU time of each run, and the wall time of the whole of `.ci/run`, are listed in the
-following table, from the sign-off run of `.ci/run` on a clean clone of commit e34bf8b
+following table, from the sign-off run of `.ci/run` on a clean clone of commit b610a94
 with an empty HOME on 8 cores (the cpu_s that each run printed, and the budgets of the
 architecture's verification section).
 
 | Run | tt (CPU-s) | slow (CPU-s) | fast (CPU-s) | Budget (CPU-s) |
 |---|---|---|---|---|
-| loop | 2046 | 2358 | 2653 | 1200 a corner |
-| model | 1282 | 843 | 787 | 720 a corner |
-| dco | 707 | 1050 | 828 | 480 a corner |
-| spur | 457 | 413 | 423 | 240 a corner |
-| tdc | 95 | 112 | 102 | 90 a run |
-| tdc, 20 mismatch samples at tt | 1950 in all | | | 1800 |
-| regulator | 39 | 45 | 53 | 120 a corner with crossings |
-| crossings (no corner) | 193 | | | |
-| logic (no corner) | 202 | | | 300 with reset |
+| loop (tt with the logic's power step, 63 s) | 1773 | 1727 | 2095 | 1200 a corner |
+| model | 1048 | 749 | 712 | 720 a corner |
+| dco | 618 | 882 | 690 | 480 a corner |
+| spur | 355 | 348 | 391 | 240 a corner |
+| tdc | 102 | 109 | 104 | 90 a run |
+| tdc, 20 mismatch samples at tt | 1521 in all | | | 1800 |
+| regulator | 42 | 37 | 36 | 120 a corner with crossings |
+| crossings (no corner) | 157 | | | |
+| logic (no corner) | 205 | | | 300 with reset |
 | reset (no corner) | 1 | | | |
-| flow (no corner, two threads) | 2455 | | | 900 |
-| fault circuit_tdc_stage_length, tdc bench at three corners | 404 | | | |
-| fault regulator_filter_switch, regulator bench at three corners | 134 | | | |
-| fault fine_code_swap, fine runs at tt, clean and with the fault | 255 | | | |
-| faults logic_gray_rising and logic_learned_sign, one case each, clean and with the fault | 88 | | | |
+| make flow, the build on two threads (no corner) | 2884 (1769 s wall) | | | 900 for the flow |
+| flow bench, reports and power step (no corner) | 126 | | | |
+| fault circuit_tdc_stage_length, tdc bench at three corners | 384 | | | |
+| fault regulator_filter_switch, regulator bench at three corners | 128 | | | |
+| fault fine_code_swap, fine runs at tt, clean and with the fault | 102 | | | |
+| faults logic_gray_rising and logic_learned_sign, one case each, clean and with the fault | 37 | | | |
 
-The runs add to about 19,850 CPU-seconds (331 CPU-minutes), and `time` of the whole
-`.ci/run` gave 337 CPU-minutes with the tests, the layout and the drawn banks' sign-off,
+The runs add to about 17,360 CPU-seconds (289 CPU-minutes), and `time` of the whole
+`.ci/run` gave 295 CPU-minutes with the tests, the layout and the drawn banks' sign-off,
 against the 200 that CI is allowed (`ci_cpu` in `signoff/pending`). The wall time was
-55 minutes on 8 cores, where the three loop runs of 36 to 47 minutes and the flow set the
-length, and the faults took 7 minutes after them. On two cores the same runs would take
-about 170 minutes. The loop bench is over its budget at every corner (`loop_cpu`), about
-80% of it in the deck of 56 cycles, whose 90,800 time points at 5 ps cost about 3.7
-Newton iterations each, most of it in the MOS model. The model, dco, spur and tdc
-benches and the flow are over their budgets too (`model_cpu`, `block_cpu`, `flow_cpu`).
+72 minutes on 8 cores, where the flow build of 29 minutes beside the tests and then the
+three loop runs of 29 to 35 minutes set the length, and the faults took 7 minutes after
+them. On two cores the same runs would take about 150 minutes. The loop bench is over
+its budget at every corner (`loop_cpu`), 66 to 77% of it in the deck of 56 cycles, whose
+90,800 time points at 5 ps cost about 3.7 Newton iterations each, most of it in the MOS
+model. The model, dco, spur and tdc benches and the flow are over their budgets too
+(`model_cpu`, `block_cpu`, `flow_cpu`).
 
 ## 2 Use
 
@@ -383,14 +411,15 @@ second runs the closed transistor loop at the typical corner and prints its figu
 | `bash .ci/run` | Installs the Python packages, then runs `make ci` (build, tests, sign-off) |
 | `make layout` | Draws both banks into `build/gds`, extracts them and merges their parallel devices |
 | `make loop` | Runs the loop bench at tt alone, in `build/run/loop/tt` |
-| `make ci` | Builds the logic library, runs the Python tests, runs `signoff run` on every configuration and prints the open rows |
+| `make ci` | Builds the co-simulation logic, runs the Python tests beside `make flow`, runs `signoff run` on every configuration and prints the open rows |
 | `make test` | Draws and extracts the banks, then runs the Python tests |
 | `make tables` | Regenerates the gm/ID, delay, varactor and passive tables in `tables/` |
 | `make regulator` | Runs the regulator bench at tt, in `build/run/regulator/tt` |
 | `make crossings` | Runs the regulator bench at the four crossings of the corners, in `build/run/crossings` |
 | `make bandgap-mismatch` | Runs the bandgap at 20 mismatch samples at tt and writes `build/run/bandgap/mismatch/summary.txt` (outside sign-off) |
 | `make dco-crossings` | Runs the dco bench at the four crossings, in `build/run/crossings/dco` (outside sign-off) |
-| `make flow` | Runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and violations (outside sign-off) |
+| `make flow` | Places and routes the logic through the stock OpenROAD flow into `build/flow` on two threads, ahead of sign-off and of the loop bench at tt |
+| `make flow-report` | Runs the flow bench on that build: slack at slow and fast, violations, cells and the power at typical with TRACK activity |
 
 ## 3 Layout of the repository
 

@@ -6,8 +6,9 @@ Khuren is an integer-N all-digital PLL that multiplies a 125 MHz reference by 32
 4.0 GHz, the fabric clock of a network-switch die on IHP SG13G2. It carries its own
 low-dropout regulator, which makes the 2.5 V analog rail from the 3.3 V input. A
 differential LC DCO with a cross-coupled npn13G2 pair is tuned by a six-bit MIM coarse
-bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages, a CML-to-CMOS
-converter and a TSPC divide-by-8 return the divided clock, and an 8-stage vernier TDC
+bank and a seven-bit varactor fine array. Two HBT CML divide-by-2 stages (tails of
+2.5 mA at 4 GHz and 1.5 mA at 2 GHz, ntail=24 and ntail=14), a CML-to-CMOS converter and
+a TSPC divide-by-8 return the divided clock, and an 8-stage vernier TDC
 compares it with the buffered reference. The logic closes the loop with a PI filter at
 the reference rate, calibrates the band, the loop gain and the band step at start-up,
 and follows temperature by hopping bands.
@@ -56,33 +57,34 @@ The corners at which every figure is given are listed in the following table.
 
 The rows of the specification are listed in the following table, with the figure at
 each corner where the row names it, from the sign-off run of `.ci/run` on a clean clone of
-e34bf8b.
+b610a94.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Output range, low end (GHz) | at most 3.90 | 3.677 | 3.514 | 3.872 | schematic, banks extracted | dco |
-| Output range, high end (GHz) | at least 4.10 | 4.320 | 4.153 | 4.507 | schematic, banks extracted | dco |
-| Band overlap (band) | at least 0.25 | 0.433 | 0.350 | 0.633 | schematic, banks extracted | dco |
-| Fine LSB near 4.0 GHz (kHz) | at most 150 | 136.7 | 136.9 | 138.9 | schematic, banks extracted | dco |
-| Fine span (band) | at least 1.25 | 1.614 | 1.487 | 1.712 | schematic, banks extracted | dco |
-| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.44 | 0.64 | 0.53 | model | model |
-| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.012 | 0.029 | 0.009 | model, regulator and DCO schematic | model |
-| Supply-induced jitter, 30 mV pp on vdd (ps pp) | at most 2.0 | 14.73 | 11.75 | 18.20 | model, delay and DCO pushing by vdd | model, open |
-| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.985 | 0.993 | 1.004 | model | model |
-| Peaking (dB) | at most 1.5 | 1.02 | 1.02 | 1.01 | model | model |
-| Lock time from enable, worst of 16 seeds (µs) | at most 100 | 51.9 | 50.0 | 53.3 | RTL around the model | model |
+| Output range, low end (GHz) | at most 3.90 | 3.679 | 3.516 | 3.874 | schematic, banks extracted | dco |
+| Output range, high end (GHz) | at least 4.10 | 4.323 | 4.155 | 4.509 | schematic, banks extracted | dco |
+| Band overlap (band) | at least 0.25 | 0.432 | 0.351 | 0.636 | schematic, banks extracted | dco |
+| Fine LSB near 4.0 GHz (kHz) | at most 150 | 139.6 | 135.7 | 142.9 | schematic, banks extracted | dco |
+| Fine span (band) | at least 1.25 | 1.615 | 1.487 | 1.716 | schematic, banks extracted | dco |
+| Output swing, differential (V pp) | at least 0.6 | 0.728 | 0.715 | 0.730 | schematic, banks extracted | dco |
+| Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate) | at most 2.0 at slow | 0.47 | 0.50 | 0.59 | model | model |
+| Supply-induced jitter, 30 mV pp on vin (ps pp) | at most 2.0 | 0.013 | 0.029 | 0.009 | model, regulator and DCO schematic | model |
+| Supply-induced jitter, 30 mV pp on vdd (ps pp) | at most 2.0 | 15.28 | 11.77 | 18.95 | model, delay and DCO pushing by vdd | model, open |
+| Bandwidth after normalisation (MHz) | 0.7 to 1.4 | 0.981 | 0.979 | 0.995 | model | model |
+| Peaking (dB) | at most 1.5 | 1.03 | 1.03 | 1.02 | model | model |
+| Lock time from enable, worst of 16 seeds (µs) | at most 100 | 55.0 | 51.5 | 59.9 | RTL around the model | model |
 | TDC step (ps) | 7 to 19 | 12.11 | 12.34 | 12.69 | schematic | tdc |
 | TDC DNL over 20 mismatch samples (LSB) | at most 0.5 | 0.384 | | | schematic | tdc |
-| Reference spur, fine code toggling (dBc) | at most -40 | -61.6 | -60.3 | -59.7 | schematic, banks extracted | spur |
-| Power, both supplies (mW) | at most 60 at tt | 52.14 | 45.86 | 56.64 | schematic, banks extracted | loop |
-| Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.50 | 2.54 | 4.22 | schematic, banks extracted | loop |
+| Reference spur, fine code toggling (dBc) | at most -40 | -61.3 | -60.4 | -59.6 | schematic, banks extracted | spur |
+| Power, both supplies with the routed logic (mW) | at most 60 at tt | 51.25 | | | transistor loop 45.23 (schematic, banks extracted) and routed logic 6.02 (estimate) | loop, flow |
+| Lock error, last 32 of 56 cycles (ps) | at most 20 | 3.00 | 2.11 | 3.10 | schematic, banks extracted | loop |
 | Divide count error (cycles) | 0 | 0 | 0 | 0 | schematic, banks extracted | loop |
 | Correction sign after a 40 ps step | 1 | 1 | 1 | 1 | schematic, banks extracted | loop |
-| Model against transistor loop, 40 ps step (%) | at most 20 | 6.63 | 5.80 | 19.21 | model and schematic | loop |
+| Model against transistor loop, 40 ps step (%) | at most 20 | 10.82 | 7.08 | 8.37 | model and schematic | loop |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
-| Setup slack of the routed logic, slow (ns) | at least 0 | -1.714 | | | routed logic | flow, open |
-| Hold slack of the routed logic, fast (ns) | at least 0 | +0.068 | | | routed logic | flow |
+| Setup slack of the routed logic, slow (ns) | at least 0 | -0.894 | | | routed logic | flow, open |
+| Hold slack of the routed logic, fast (ns) | at least 0 | +0.098 | | | routed logic | flow |
 | Routing and DRC violations of the logic | 0 | 0 | | | routed logic | flow |
 
 The stretch row of integrated jitter (at most 1.6 ps rms) is met at every corner, and the
@@ -98,25 +100,30 @@ under Verilator and vdda from the regulator. At each corner it measures its own 
 step and TDC step, sets both PI gains for a 5 MHz bandwidth, starts in tracking from
 codes found by oscillator runs, runs 3 preset cycles and 5 more, steps the reference by
 40 ps and runs 48 cycles more. The dither LFSR starts from the state it holds 4,096
-steps after its seed. Its figures, from the sign-off run of `.ci/run` on a clean clone
-of e34bf8b, are listed in the following table.
+steps after its seed. At tt it also runs the power step of the flow bench on the routed
+logic that `make flow` builds. Its figures, from the sign-off run of `.ci/run` on a clean
+clone of b610a94, are listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock error, cycles 24 to 55 (ps) | 3.50 | 2.54 | 4.22 |
-| Step mismatch against the model, cycles 8 to 31 (%) | 6.63 | 5.80 | 19.21 |
-| Power from vin (mW) | 51.57 | 45.33 | 55.96 |
-| Power from vdd (mW) | 0.57 | 0.53 | 0.67 |
-| Fine step in the loop (kHz) | 131.0 | 132.3 | 125.7 |
+| Lock error, cycles 24 to 55 (ps) | 3.00 | 2.11 | 3.10 |
+| Step mismatch against the model, cycles 8 to 31 (%) | 10.82 | 7.08 | 8.37 |
+| Power from vin (mW) | 44.65 | 39.46 | 48.37 |
+| Power from vdd (mW) | 0.58 | 0.53 | 0.67 |
+| Power of the transistor loop, vin and vdd (mW) | 45.23 | 39.98 | 49.04 |
+| Power of the routed logic at 1.2 V, typical Liberty corner, TRACK activity (mW, estimate) | 6.02 | | |
+| Power, both supplies with the routed logic (mW) | 51.25 | | |
+| Fine step in the loop (kHz) | 129.9 | 130.5 | 123.7 |
 | TDC step in the loop (ps) | 12.11 | 12.34 | 12.69 |
-| PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 6.500, 0.2188 | 6.500, 0.2344 | 7.000, 0.2500 |
+| PI gains Kp and Ki for 5 MHz (fine LSB per TDC step) | 6.500, 0.2344 | 6.625, 0.2344 | 7.125, 0.2500 |
 
 The lock error is judged over the last 32 cycles of the deck, which begin 16 cycles
 after the step. The model's TDC edges come from the tdc bench's sweep with div driven
 through a copy of tspc_div8's output latch, and no parameter of the model is fitted to the
-deck. The power counts the current from vin at 3.3 V and
-from vdd, and leaves out the logic, which runs as Verilog in the loop (2.4 mW in the
-power budget).
+deck. The transistor loop's power counts the current from vin at 3.3 V and from vdd in
+the deck, where the logic runs as Verilog and draws nothing from vdd. The power of the
+logic is therefore added from the routed logic (section 9), at the typical corner only,
+where the specification sets the row. The row is met at tt with 8.75 mW to spare.
 
 ![Lock transient at tt](plots/lock_transient.png)
 
@@ -125,20 +132,19 @@ power budget).
 The model bench measures the blocks at each corner and runs the phase-domain model of
 `khuren/model/` with the real quantizer, dither, band and fine tables, loop delay and
 noise sources. The cold start runs the RTL in Icarus around the model. Its figures, from
-the sign-off run of `.ci/run` on a clean clone of e34bf8b, are listed in the following
-table. The noise of the TDC, divider and reference buffer comes from the same bench in the
-clean-clone run of cf03500.
+the sign-off run of `.ci/run` on a clean clone of b610a94, are listed in the following
+table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth (MHz) | 0.985 | 0.993 | 1.004 |
-| Peaking (dB) | 1.02 | 1.02 | 1.01 |
-| Integrated jitter (ps rms, estimate) | 0.44 | 0.64 | 0.53 |
+| Bandwidth (MHz) | 0.981 | 0.979 | 0.995 |
+| Peaking (dB) | 1.03 | 1.03 | 1.02 |
+| Integrated jitter (ps rms, estimate) | 0.47 | 0.50 | 0.59 |
 | Supply-induced jitter from vin (ps pp) | 0.013 | 0.029 | 0.009 |
-| Worst vin ripple frequency (MHz) | 0.43 | 0.40 | 0.50 |
-| Supply-induced jitter from vdd (ps pp) | 14.73 | 11.75 | 18.20 |
+| Worst vin ripple frequency (MHz) | 0.43 | 0.39 | 0.49 |
+| Supply-induced jitter from vdd (ps pp) | 15.28 | 11.77 | 18.95 |
 | Worst vdd ripple frequency (MHz) | 0.32 | 0.10 | 0.34 |
-| Lock time, worst of 16 seeds (µs) | 51.9 | 50.0 | 53.3 |
+| Lock time, worst of 16 seeds (µs) | 55.0 | 51.5 | 59.9 |
 | TDC, divider and reference buffer noise (ps rms, estimate) | 0.26, 0.23, 0.10 | 0.42, 0.35, 0.14 | 0.17, 0.16, 0.08 |
 
 Supply-induced jitter is the peak-to-peak output jitter for a 30 mV peak-to-peak sine,
@@ -148,7 +154,7 @@ normalisation result. On vin it comes from the regulator's vin-to-vdda transfer 
 On vdd it comes from the delay pushing of ref_buffer, the dither, the TDC's decision and
 the divided edge, and from the DCO's pushing by vdd through the banks' bias and code
 lines, each measured with vdd 50 mV either side of its level. The vdd figure misses its
-limit by a factor of six to nine, because the timing path and the coarse bank's switch
+limit by a factor of six to ten, because the timing path and the coarse bank's switch
 bias run from vdd. A quiet 1.2 V rail of its own regulator takes the same pushing runs
 below 0.1 ps pp, and is not yet in the loop (section 12).
 
@@ -160,21 +166,22 @@ below 0.1 ps pp, and is not yet in the loop (section 12).
 
 The DCO bench sweeps every coarse code at both fine ends on the extracted banks with
 vdda from the regulator, and steps the fine code across the carry into bit 6 near
-4.0 GHz. Its figures, from the sign-off run of `.ci/run` on a clean clone of e34bf8b, are
+4.0 GHz. Its figures, from the sign-off run of `.ci/run` on a clean clone of b610a94, are
 listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest and highest frequency (GHz) | 3.677, 4.320 | 3.514, 4.153 | 3.872, 4.507 |
-| Coarse code nearest 4.0 GHz, band step (MHz) | 28, 10.07 | 12, 11.39 | 49, 8.97 |
-| Band overlap (band) | 0.433 | 0.350 | 0.633 |
-| Fine LSB, largest of codes 60 to 68 (kHz) | 136.7 | 136.9 | 138.9 |
-| Fine span (band) | 1.614 | 1.487 | 1.712 |
-| Swing, peak differential (V) | 0.866 | 0.732 | 0.986 |
+| Lowest and highest frequency (GHz) | 3.679, 4.323 | 3.516, 4.155 | 3.874, 4.509 |
+| Coarse code nearest 4.0 GHz, band step (MHz) | 28, 10.09 | 12, 11.40 | 49, 8.97 |
+| Band overlap (band) | 0.432 | 0.351 | 0.636 |
+| Fine LSB, largest of codes 60 to 68 (kHz) | 139.6 | 135.7 | 142.9 |
+| Fine span (band) | 1.615 | 1.487 | 1.716 |
+| Swing, peak differential (V) | 0.867 | 0.733 | 0.987 |
+| out_buffer swing into 150 fF a side (V pp differential) | 0.728 | 0.715 | 0.730 |
 | Pair DC Vce, worst (V) | 1.389 | 1.390 | 1.407 |
-| Pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.62 | 1.82 |
-| Pushing by vin through the regulator (MHz/V) | 0.007 | 0.022 | 0.005 |
-| Core and coil power from vdda (mW) | 12.56 | 11.87 | 12.98 |
+| Pushing by vdda, ideal tail bias (MHz/V) | 2.03 | 2.56 | 1.76 |
+| Pushing by vin through the regulator (MHz/V) | 0.008 | 0.022 | 0.005 |
+| Core and coil power from vdda (mW) | 12.59 | 11.89 | 13.00 |
 
 The figure of merit is L(Δf) − 20lg(f0/Δf) + 10lg(P/1 mW) at Δf = 1 MHz, with the phase
 noise estimate of the model bench and the power the DCO core and coil draw from vdda in
@@ -182,8 +189,8 @@ the same bench. It is an estimate, and is listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.6 | -116.1 | -121.1 |
-| Figure of merit at 1 MHz (dBc/Hz, estimate) | -179.6 | -177.5 | -181.9 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.9 | -116.4 | -121.4 |
+| Figure of merit at 1 MHz (dBc/Hz, estimate) | -180.0 | -177.8 | -182.2 |
 
 The .noise runs hold the tank at the cycle's bias points with vdda from a source at the level the regulator settles at, because a regulator can't sink the current that the holders push back through the coil. The regulator's own output noise at 1 MHz, from a .noise run at 13.3 mA, enters through the pushing by vdda and is added to the 1/f² part as white FM.
 
@@ -193,26 +200,26 @@ The .noise runs hold the tank at the cycle's bias points with vdda from a source
 
 The regulator makes vdda from vin with a 9200/1.15 µm sg13_hv_pmos pass device whose gate rides on vin through a cascoded driver and a 1:20 diode on vin. A two-stage Miller amplifier biased from a constant-gm cell on vin drives it, with an rppd zero-nulling resistor in series with its Miller capacitor, so the amplifier is flat above its zero near 150 kHz and the 2.5 nF output capacitor (1.0 nF MIM and 1.5 nF of hv MOS gate) sets the dominant pole at every load. Its reference is a bandgap of its own on vin, a Brokaw cell of npn13G2 in 1:8 whose resistors are all rppd, started by a device that turns off once the core conducts. The reference reaches the amplifier through a 0.7 µs soft start, so vdda ramps under loop control and no start-up current flows once it is up, and once vdda is good a 13 kHz filter keeps the bandgap's ripple off vdda. pgood rises on vdd once vdda is within 2% of its level. A clamp at +2.5% sinks up to 2.5 mA after a load release, and the bias block's outputs and the DCO tail switch softly.
 
-The figures of the regulator bench on the schematic (runs build/run/final/tt, slow and fast) are listed in the following table. The AC figures are worst of 0, 13.3 and 20 mA.
+The figures of the regulator bench on the schematic, from the sign-off run of `.ci/run` on a clean clone of b610a94, are listed in the following table. The AC figures are worst of 0, 13.3 and 20 mA.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| vdda error at 0 and 20 mA (%) | at most 2 | 0.05 | 0.33 | 0.09 |
+| vdda error at 0 and 20 mA (%) | at most 2 | 0.04 | 0.33 | 0.08 |
 | PSRR, 100 kHz to 2 MHz (dB) | at most -36 | -44.9 | -37.6 | -44.1 |
 | PSRR, 2 to 20 MHz (dB) | at most -30 | -37.2 | -38.6 | -36.2 |
 | Phase margin (deg) | at least 45 | 52.1 | 50.2 | 51.4 |
 | Unity crossing at 0 and 20 mA (MHz) | | 0.42, 4.95 | 0.25, 3.47 | 0.63, 6.00 |
-| Quiescent current with the bandgap (mA) | at most 0.3 | 0.250 | 0.241 | 0.275 |
+| Quiescent current with the bandgap (mA) | at most 0.3 | 0.250 | 0.241 | 0.276 |
 | Ground current at 13.3 mA (mA) | | 0.96 | 0.96 | 0.98 |
 | Start-up peak of vdda (V) | at most 2.65 | 2.509 | 2.525 | 2.502 |
 | Start-up settling to 1% from en (µs) | at most 5 | 3.88 | 4.84 | 3.08 |
 | vdda where pgood rises, from its final value (%) | -3 to -0.5 | -1.81 to -1.49 | -1.76 to -1.14 | -1.84 to -1.57 |
-| Lowest vdda through the load enables (V) | at least 2.30 | 2.352 | 2.332 | 2.374 |
-| Highest vdda, release and en falling (V) | at most 2.65 | 2.614 | 2.602 | 2.608 |
-| Load current with every block on (mA) | | 14.4 | 13.4 | 14.8 |
-| Bandgap vref error against 1.2 V (%) | at most 1 | 0.13 | 0.24 | 0.00 |
+| Lowest vdda through the load enables (V) | at least 2.30 | 2.376 | 2.355 | 2.391 |
+| Highest vdda, release and en falling (V) | at most 2.65 | 2.604 | 2.592 | 2.598 |
+| Load current with every block on (mA) | | 12.3 | 11.5 | 12.7 |
+| Bandgap vref error against 1.2 V (%) | at most 1 | 0.12 | 0.25 | 0.01 |
 | Bandgap settling after en (µs) | at most 2 | 0.45 | 0.66 | 0.45 |
-| Bandgap supply current (µA) | | 18.7 | 17.8 | 20.4 |
+| Bandgap supply current (µA) | | 18.7 | 17.7 | 20.5 |
 
 ![Regulator supply rejection and load transient at tt](plots/regulator_tt.png)
 
@@ -227,14 +234,14 @@ At the four crossings of the corners the regulator meets every row that sign-off
 The TDC bench sweeps the lag between ref and div at the TDC's pins, with ref from
 ref_buffer and the dither cell and div from a copy of tspc_div8's output latch with the
 loop's div_clk wire. The figures of the TDC and spur benches, from the sign-off run of
-`.ci/run` on a clean clone of e34bf8b, are listed in the following table.
+`.ci/run` on a clean clone of b610a94, are listed in the following table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | TDC step (ps) | 12.11 | 12.34 | 12.69 |
 | DNL, worst of codes 1 to 7 (LSB) | 0.192 | 0.155 | 0.122 |
 | Dither span (TDC step) | 1.033 | 1.014 | 0.993 |
-| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.6 | -60.3 | -59.7 |
+| Reference spur, worst of 62.5 to 250 MHz (dBc) | -61.3 | -60.4 | -59.6 |
 
 ## 9 Logic
 
@@ -285,8 +292,8 @@ The register block is listed in the following table.
 | | | 15:8 | nominal B in fine LSB (read: the selected entry) |
 
 The self-checking logic bench closes the logic's loops around the model plant in Icarus.
-Its figures are listed in the following table (run build/run/lead/logic of the present
-RTL, 28 cases, 0 failures, 35 listed misses).
+Its figures are listed in the following table (sign-off run of `.ci/run` on a clean
+clone of b610a94, 28 cases, 0 failures, 35 listed misses).
 
 | Case | Figure | Result | Requirement |
 |---|---|---|---|
@@ -321,44 +328,73 @@ taken as on frequency, and seed 218 then locks in 51.5 µs (model plant with the
 parameters of the clean-clone run of 7d88710). The sweep of 256 has not been run again,
 so the case stays in `signoff/pending` as `lock_seeds_tt`.
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`flow` bench, `make
-flow`) on two threads. The figures of the routed logic are listed in the following table
-(flow bench of the sign-off run of `.ci/run` on a clean clone of e34bf8b).
+The logic is placed and routed by the kit's stock OpenROAD flow on two threads in the
+build (`make flow`, ahead of sign-off), and the `flow` bench of sign-off reads that build,
+times it at slow and fast and estimates its power. The flow bench and the loop bench at
+tt fail if the build is missing or older than the RTL and flow files. The figures of the routed logic are listed in the
+following table (sign-off run of `.ci/run` on a clean clone of b610a94).
 
 | Figure | Result | Requirement |
 |---|---|---|
-| Cells | 15,576 | at most 8,000 (architecture) |
-| Setup slack at slow, 5% derate (ns) | -1.714 | at least 0 |
-| Hold slack at fast, 5% derate (ns) | +0.068 | at least 0 |
+| Cells | 17,284 | at most 8,000 (architecture) |
+| Setup slack at slow, 5% derate (ns) | -0.894 | at least 0 |
+| Hold slack at fast, 5% derate (ns) | +0.098 | at least 0 |
 | Routing, antenna, slew and capacitance violations | 0 | 0 |
-| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 19.60 | at most 2.4 |
-| CPU time of the flow bench on two threads (s) | 2,455 | at most 900 (architecture) |
+| Power at 1.2 V, 25 °C, TRACK activity (mW, estimate) | 6.02 (sequential 1.23, combinational 4.06, clock 0.73) | at most 2.4 |
+| CPU time of the build on two threads (s) | 2,884 (1,769 s wall) | at most 900 for the flow bench (architecture) |
+| CPU time of the flow bench's reports and power step (s) | 126 | |
 
-The filter registers the phase error ahead of the falling edge that samples the TDC, and
-forms the code for the free integrator and both of its limits at once in the next cycle.
-The 27 failing endpoints all lie in the filter's integral and fine registers, worst from
-its hold control. Every register that holds in TRACK sits behind an sg13g2_lgcp_1 gate,
-one for each row of the band-step table, and ref_clk is inverted once at the root of the
-clock tree. The read-back of the selected band-step entry is registered, so it follows a
-new select or a learned step one cycle late. The power figure is an estimate, because most
-data nets take densities propagated by OpenSTA, and the 504 table flops take propagated
-activity though their gates hold them still. Setup, cells, power and the bench's CPU time
-stand in `signoff/pending`, with the three attempts in `doc/failures/flow-logic-attempts.md`.
-No LVS of the logic is claimed, because the flow's LVS step fails as installed.
+The filter registers the phase error ahead of the falling edge that samples the TDC as
+e + 40 in eighths of a TDC step, and in the next cycle forms Kp·e and Ki·e from tables of
+the multiples 0 to 10 of each gain, selected by the upper and lower bits of that register.
+The multiples change only after NORM or a register write, so in TRACK only the selection
+switches. The code is formed for the free integrator and both of its limits at once. The
+worst setup path runs from the gain register ki into the filter's integral register.
+
+Every register that holds in TRACK sits behind an sg13g2_lgcp_1 gate: the sequencer's
+state, timers, band, hop learning and calibration registers, the 63 rows of the band-step
+table behind the sequencer's gate, the table read-back, the holdover code, the gain
+divider, the register block and the frequency count with its div_clk counters, which
+stop outside DCO and BAND. Of 1,608 flops, 124 see a clock in TRACK. ref_clk is
+inverted once at the root of the clock tree, which is built of sg13g2_buf_2 and buf_4.
+Each incremental global route of the stock flow runs as a full route, because the
+incremental route after timing repair reported congestion that a full route did not
+find. The read-back of the selected band-step entry is registered, so it follows a new
+select or a learned step one cycle late.
+
+The power figure is an estimate, because most data nets take densities propagated by
+OpenSTA from a TRACK run of the RTL. Setup, cells, power and the CPU time stand in
+`signoff/pending`, with the attempts in `doc/failures/flow-logic-attempts.md`,
+`doc/failures/flow-filter-activity.md` and `doc/failures/flow-logic-power-track.md`. No
+LVS of the logic is claimed, because the flow's LVS step fails as installed.
 
 ## 10 Power
 
-The power at tt is listed by supply and block in the following table.
+The power at tt is listed by supply in the following table. The specification's row
+takes in both supplies with the routed logic, and is met at tt.
 
 | Item | Power (mW) | Source |
 |---|---|---|
-| vin, every vdda block and the regulator | 51.57 | loop run build/run/lead/loop_tt, schematic, banks extracted |
-| of which the DCO core and coil | 12.83 | dco, pushing run at vdda from the regulator |
-| of which the regulator's quiescent and ground current | 2.70 | regulator bench, 0.82 mA at 13.3 mA |
-| vdd, TDC, reference path, dither, dividers' CMOS stages and code drivers | 0.57 | loop run build/run/lead/loop_tt, schematic |
-| logic | 22.65 (routed logic, estimate at 1.2 V, 25 °C, against 2.4 in the budget) | flow run build/run/flow3/flow2 |
-| Total of the transistor loop | 52.14 | loop |
-| Total with the routed logic | 74.8 | loop and flow runs |
+| vin, every vdda block and the regulator (13.53 mA at 3.3 V) | 44.65 | loop bench, schematic, banks extracted |
+| vdd, TDC, reference path, dither, the dividers' CMOS stages and code drivers | 0.58 | loop bench, schematic |
+| Transistor loop, vin and vdd | 45.23 | loop bench |
+| Routed logic on vdd, 1.2 V, 25 °C, TRACK activity (estimate) | 6.02 | flow bench's power step in the loop bench at tt |
+| Both supplies with the routed logic | 51.25 | loop bench (power_mw), limit 60 |
+
+Every figure above comes from the sign-off run of `.ci/run` on a clean clone of b610a94.
+The current from vin is split by block in the following table. The tails are those of the
+schematics, the DCO's from the dco bench of the same run, and the regulator's from its
+own bench.
+
+| Block on vdda | Current (mA) | Source |
+|---|---|---|
+| dco_core, tail and coil | 5.03 | dco bench, 12.59 mW at 2.50 V |
+| first cml_div2, 4 GHz (ntail=24) | 2.5 | schematic tail |
+| second cml_div2, 2 GHz (ntail=14) | 1.5 | schematic tail |
+| cml2cmos, vdda side | 0.55 | schematic, pair tail 0.15 and followers 0.4 |
+| out_buffer (mirror 1:19 from 100 µA) | 2.0 | schematic tail |
+| Regulator ground current with the bandgap | 0.96 | regulator bench at 13.3 mA |
+| bias block, five 100 µA outputs and its core, and the rest | 1.0 | by difference from the loop bench's 13.53 mA |
 
 ## 11 Area
 
@@ -370,7 +406,7 @@ are not drawn yet.
 | coarse_bank | 26,638 | drawn, `signoff run signoff/banks.toml` |
 | fine_array | 15,166 | drawn, `signoff run signoff/banks.toml` |
 | regulator output capacitor | about 1,050,000 | schematic: 666,000 of MIM (740 cells of 30 by 30 µm) and 384,000 of hv MOS gate (960 devices of 100 by 4 µm) |
-| logic | 486,820 (die), 234,332 of cells | routed logic, flow bench, clean-clone run of b01d339 |
+| logic | 502,164 (die), 219,962 of cells | routed logic, flow bench, clean-clone run of b610a94 |
 
 ![Coarse bank](plots/coarse_bank.png)
 
@@ -379,10 +415,12 @@ are not drawn yet.
 ## 12 Open items
 
 Every row not yet met and every part not yet built is listed in `signoff/pending`, with
-its reason. The open rows are the routed logic's setup slack and power, and the jitter
-from the 1.2 V supply, whose quiet rail (vddq_reg) is designed but not yet in the benches'
-decks. The cases listed there include the first hop across a carry of the coarse bank,
-one cold start of 256 that did not lock before the fix of HOPCAL's quiet trial band, the
-loop at two crossings, and the CPU time of CI and of the loop, model, dco, spur and tdc
-benches and the flow. Every other row of the specification is met at every corner it
-names.
+its reason. In the sign-off run of b610a94 three rows of the specification are missed:
+the routed logic's setup slack and its own power of 6.02 mW against 2.4 (section 9), and
+the jitter from the 1.2 V supply, whose quiet rail (vddq_reg) is designed but not yet in
+the benches' decks. The parts not yet built include that rail's place in the decks and the
+drawn DCO core. The cases listed there include the first hop across a carry of the coarse
+bank, one cold start of 256 that did not lock before the fix of HOPCAL's quiet trial band,
+the loop at two crossings, and the cell count of the logic and the CPU time of CI and of
+the loop, model, dco, spur and tdc benches and the flow. The other rows that sign-off
+judges are met at every corner they name.
