@@ -304,10 +304,9 @@ Cases whose parts are not built yet stand in ``signoff/pending``.
        ``logic_power`` from the flow bench; ``bandwidth``, ``peaking`` and
        ``lock_time`` from the model bench and ``model_agreement`` from the loop
        bench at tt, slow and fast. Setup and power of the routed logic and its
-       cell count are still open in ``signoff/pending`` after three attempts
-       (-1.514 ns, 22.65 mW and 15,668 cells in flow run
-       build/run/flow3/flow2), and ``model_agreement`` reads 6.64, 10.28 and
-       19.09% with the dithered deck.
+       cell count are still open in ``signoff/pending`` (-0.894 ns, 6.02 mW
+       and 17,284 cells in the sign-off run of b610a94), and
+       ``model_agreement`` reads 10.82, 7.08 and 8.37% with the dithered deck.
    * - C4
      - Every band hop uses the one band step that HOPCAL measured.
      - High
