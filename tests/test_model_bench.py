@@ -214,6 +214,13 @@ def test_linearity_across_a_zero_of_the_isf_raises():
         model.kick_linearity(phases, steps, SineIsf())
 
 
+def test_linearity_with_a_garbled_step_raises():
+    phases, steps = linearity_kicks([(0.2, 0.2), (1.6, 1.6)])
+    steps[model.KICKS + 3] = np.nan
+    with pytest.raises(model.BenchError):
+        model.kick_linearity(phases, steps, SineIsf())
+
+
 def test_linearity_with_a_missing_kick_raises():
     phases, steps = linearity_kicks([(0.2, 0.2), (1.6, 1.6)])
     with pytest.raises(model.BenchError):

@@ -257,9 +257,10 @@ def kick_linearity(phases, steps, isf):
         raise BenchError(f"{len(steps)} kick steps and {len(phases)} phases for {KICKS} kicks and "
                          f"{len(LINEAR_PHASES)} pairs")
     single, double = max(pairs, key=lambda pair: abs(steps[pair[0]]))
+    if not (np.isfinite(steps[single]) and np.isfinite(steps[double])) or steps[single] == 0:
+        raise BenchError(f"the linearity pair moved the phase by {steps[single]:.3e} and {steps[double]:.3e} rad")
     shape = isf(np.array([phases[single], phases[double]]))
-    if not np.all(np.isfinite(shape)) or shape[0] * shape[1] <= 0 or not np.isfinite(steps[single]) \
-            or steps[single] == 0:
+    if not np.all(np.isfinite(shape)) or shape[0] * shape[1] <= 0:
         raise BenchError("the ISF changes sign between the kicks of the linearity pair")
     return float(steps[double] / steps[single] * shape[0] / shape[1])
 
